@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# build.py
+# Cell build: schematic, placement, routing, drawing, LEF
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import ortools
+import z3
+
+from . import records
+from .cdl import kit_models, read_cdl
+from .cellplan import check_sizes, least_sites, routing_problem
+from .draw import draw
+from .errors import GeneratorError
+from .geometry import load_grid
+from .kit import Kit
+from .lef import write_lef
+from .placer import place
+from .router import Unroutable, route
+from .textio import remove, write_atomic
+
+ATTEMPTS = 6          # placement and routing rounds before a cell fails
+BREAKS = 2            # empty slots that an unsat core may ask for
+
+
+class Paths:
+    def __init__(self, root, build, cell):
+        self.schematic = Path(root) / "cells" / f"{cell}.cdl"
+        self.folder = Path(build) / "cells" / cell
+        self.placement = self.folder / "placement.txt"
+        self.routing = self.folder / "routing.txt"
+        self.gds = Path(build) / "gds" / f"{cell}.gds"
+        self.lef = Path(build) / "lef" / f"{cell}.lef"
+
+    def outputs(self):
+        return (self.placement, self.routing, self.gds, self.lef)
+
+
+def solver_names():
+    return f"ortools-{ortools.__version__}", f"z3-{z3.get_version_string()}"
+
+
+def build_cell(cell, kit, root=".", build="build", schematic=None, log=print):
+    paths = Paths(root, build, cell)
+    if schematic is not None:
+        paths.schematic = Path(schematic)
+    remove(*paths.outputs())
+    try:
+        return _build_cell(cell, kit, paths, log)
+    except BaseException:
+        remove(*paths.outputs())
+        raise
+
+
+def _build_cell(cell, kit, paths, log):
+    started = time.process_time()
+    grid = load_grid(kit)
+    models = kit_models(kit.path("cell_cdl").read_text())
+    schematic = read_cdl(paths.schematic, cell, models)
+    fingers = schematic.fingers()
+    check_sizes(cell, fingers, grid)
+    ports = schematic.ports
+    placer_name, router_name = solver_names()
+
+    gaps = []
+    extra_sites = 0
+    attempts = []
+    routing = None
+    for attempt in range(ATTEMPTS):
+        placement = place(cell, fingers, grid, ports, gaps=gaps)
+        records.write(paths.placement, records.format_placement(placement, paths.schematic.as_posix(),
+                                                                placer_name))
+        placement = records.read_placement(paths.placement)
+        sites = least_sites(placement, grid) + extra_sites
+        problem = routing_problem(placement, grid, ports, sites)
+        described = f"{attempt} slots {placement.slots} sites {sites} gaps " + \
+            (",".join(f"{a}-{b}" for a, b in gaps) or "-")
+        try:
+            routing = route(problem)
+        except Unroutable as error:
+            attempts.append(f"{described} unsat {','.join(error.kinds)} span "
+                            f"{'%d-%d' % error.span if error.span else '-'}")
+            # an empty slot where the core lies, else one site wider
+            if error.span and len(gaps) < BREAKS:
+                gaps.append((error.span[0] // 2, (error.span[1] + 1) // 2))
+            else:
+                extra_sites += 1
+            continue
+        attempts.append(f"{described} sat")
+        break
+    if routing is None:
+        raise GeneratorError(f"cell {cell}: no routing after {ATTEMPTS} attempts "
+                             f"({'; '.join(attempts)})")
+    records.write(paths.routing, records.format_routing(routing, sites, router_name, attempts))
+
+    # drawing and abstract read back the records and the layout
+    placement = records.read_placement(paths.placement)
+    routing, sites = records.read_routing(paths.routing)
+    draw(kit, grid, placement, routing, sites, ports, paths.gds)
+    text = write_lef(kit, paths.gds, cell, ports, schematic.directions,
+                     _site_name(), paths.lef)
+    write_atomic(paths.lef, text)
+    seconds = time.process_time() - started
+    log(f"{cell}: {placement.slots} slots, {sites} sites, routing {routing.length} nodes, "
+        f"rlimit {routing.used}/{routing.rlimit}, {seconds:.1f} s")
+    return placement, routing, sites
+
+
+def _site_name():
+    from .kit_template import TEMPLATE
+    return TEMPLATE["site_name"][0]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m updownflops.build",
+                                     description="generate cells from their schematics")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--schematic", help="schematic file, for a single cell")
+    args = parser.parse_args(argv)
+    failed = 0
+    try:
+        kit = Kit(args.kit)
+    except GeneratorError as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    for cell in args.cells:
+        try:
+            build_cell(cell, kit, args.root, args.build, args.schematic)
+        except GeneratorError as error:
+            print(f"build: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,214 @@
+# ----------------------------------------------------------------------------
+# cdl.py
+# CDL schematic reader
+# ----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import SchematicError
+
+SUPPLIES = ("VDD", "VSS")
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str            # "n" or "p"
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: int           # nm, total
+    length: int          # nm
+    fingers: int
+
+
+@dataclass
+class Finger:
+    name: str
+    kind: str
+    gate: str
+    left: str            # terminal nets before any flip
+    right: str
+    width: int
+    length: int
+
+
+@dataclass
+class Schematic:
+    cell: str
+    file: str
+    ports: list
+    directions: dict
+    devices: list = field(default_factory=list)
+
+    def fingers(self):
+        result = []
+        for device in self.devices:
+            for index in range(device.fingers):
+                name = device.name if device.fingers == 1 else f"{device.name}.{index}"
+                width = device.width // device.fingers
+                result.append(Finger(name, device.kind, device.gate, device.drain,
+                                     device.source, width, device.length))
+        return result
+
+    def nets(self):
+        names = []
+        for device in self.devices:
+            for net in (device.drain, device.gate, device.source):
+                if net not in names:
+                    names.append(net)
+        return names
+
+
+def parse_value(text, where):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise SchematicError(f"{where}: cannot read the value '{text}'")
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise SchematicError(f"line {number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def read_cdl(path, cell, models):
+    """Read one subcircuit; models maps a kit device name to 'n' or 'p'."""
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"cell {cell}: schematic {path} is missing")
+    where = f"cell {cell}, {path}"
+    schematic = None
+    pininfo = None
+    ended = False
+    for number, line in logical_lines(path.read_text()):
+        stripped = line.strip()
+        if not stripped:
+            continue
+        upper = stripped.upper()
+        if upper.startswith("*.PININFO"):
+            if schematic is None:
+                raise SchematicError(f"{where} line {number}: .PININFO outside the subcircuit")
+            pininfo = {}
+            for item in stripped.split()[1:]:
+                if ":" not in item:
+                    raise SchematicError(f"{where} line {number}: cannot read '{item}' in .PININFO")
+                name, direction = item.rsplit(":", 1)
+                if direction.upper() not in DIRECTIONS:
+                    raise SchematicError(f"{where} line {number}: unknown direction '{direction}'")
+                pininfo[name] = DIRECTIONS[direction.upper()]
+            continue
+        if stripped.startswith("*"):
+            continue
+        words = stripped.split()
+        if upper.startswith(".SUBCKT"):
+            if len(words) < 2:
+                raise SchematicError(f"{where} line {number}: .SUBCKT without a name")
+            if words[1] == cell:
+                if schematic is not None:
+                    raise SchematicError(f"{where} line {number}: subcircuit {cell} defined twice")
+                schematic = Schematic(cell, str(path), words[2:], {})
+                ended = False
+            continue
+        if upper.startswith(".ENDS"):
+            if schematic is not None and not ended:
+                ended = True
+            continue
+        if schematic is None or ended:
+            continue
+        if upper.startswith("M"):
+            schematic.devices.append(read_device(words, models, f"{where} line {number}"))
+            continue
+        raise SchematicError(f"{where} line {number}: cannot read '{stripped[:40]}'")
+
+    if schematic is None:
+        raise SchematicError(f"{where}: no subcircuit {cell}")
+    if not ended:
+        raise SchematicError(f"{where}: subcircuit {cell} has no .ENDS")
+    check_ports(schematic, pininfo, where)
+    return schematic
+
+
+def read_device(words, models, where):
+    params = {}
+    positional = []
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+        else:
+            positional.append(word)
+    if len(positional) != 5:
+        raise SchematicError(f"{where}: device {words[0]} needs four nets and a model")
+    drain, gate, source, bulk, model = positional
+    if model not in models:
+        raise SchematicError(f"{where}: device {words[0]} has the unknown model '{model}'")
+    kind = models[model]
+    for key in ("w", "l"):
+        if key not in params:
+            raise SchematicError(f"{where}: device {words[0]} has no {key}=")
+    if params.get("m", "1") not in ("1",):
+        raise SchematicError(f"{where}: device {words[0]} has m={params['m']}; "
+                             "give fingers with ng= instead")
+    width = int(round(parse_value(params["w"], where) * 1e9))
+    length = int(round(parse_value(params["l"], where) * 1e9))
+    fingers = int(parse_value(params.get("ng", "1"), where))
+    if fingers < 1 or width <= 0 or length <= 0:
+        raise SchematicError(f"{where}: device {words[0]} has a size that is not positive")
+    if width % (5 * fingers):
+        raise SchematicError(f"{where}: device {words[0]} finger width {width / fingers} nm "
+                             "is off the 5 nm grid")
+    expected_bulk = "VSS" if kind == "n" else "VDD"
+    if bulk != expected_bulk:
+        raise SchematicError(f"{where}: device {words[0]} has its bulk on {bulk}, "
+                             f"not on {expected_bulk}")
+    return Device(words[0], kind, model, drain, gate, source, bulk, width, length, fingers)
+
+
+def check_ports(schematic, pininfo, where):
+    ports = schematic.ports
+    if pininfo is None:
+        raise SchematicError(f"{where}: subcircuit {schematic.cell} has no *.PININFO line")
+    for name in pininfo:
+        if name not in ports:
+            raise SchematicError(f"{where}: port {name} of *.PININFO is missing from the "
+                                 ".SUBCKT line")
+    for name in ports:
+        if name not in pininfo:
+            raise SchematicError(f"{where}: port {name} has no direction in *.PININFO")
+    for supply in SUPPLIES:
+        if supply not in ports:
+            raise SchematicError(f"{where}: supply port {supply} is missing")
+    used = set(schematic.nets())
+    for name in ports:
+        if name not in used and name not in SUPPLIES:
+            raise SchematicError(f"{where}: port {name} is connected to no device")
+    if not schematic.devices:
+        raise SchematicError(f"{where}: subcircuit {schematic.cell} has no devices")
+    schematic.directions = dict(pininfo)
+
+
+def kit_models(kit_cdl_text):
+    """Device models that the kit's own cell netlist uses, with their polarity."""
+    models = {}
+    for match in re.finditer(r"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_\w+)", kit_cdl_text, re.M):
+        name = match.group(1)
+        if name.endswith("nmos"):
+            models[name] = "n"
+        elif name.endswith("pmos"):
+            models[name] = "p"
+    return models

@@ -1,0 +1,186 @@
+# ----------------------------------------------------------------------------
+# cellplan.py
+# Columns, diffusions and gates of a placed cell
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from .cdl import SUPPLIES
+from .errors import PlacementError
+from .router import Problem, Terminal
+
+
+@dataclass
+class Diffusion:
+    kind: str
+    column: int
+    net: str
+    width: int            # widest device on this diffusion, nm
+    contacts: list        # track indexes; empty when shared and uncontacted
+
+
+@dataclass
+class Gate:
+    column: int
+    net: str
+    n_length: int         # 0 where the row has no device
+    p_length: int
+    group: tuple = ()     # gate columns joined by a poly strap in the gap
+
+
+def stack_nets(devices, ports):
+    """Nets whose only two ends are diffusions of one row and touch nothing else."""
+    result = set()
+    nets = {d.gate for d in devices} | {d.left for d in devices} | {d.right for d in devices}
+    for net in nets:
+        if net in SUPPLIES or net in ports:
+            continue
+        if any(d.gate == net for d in devices):
+            continue
+        ends = [d.kind for d in devices for side in (d.left, d.right) if side == net]
+        if len(ends) == 2 and ends[0] == ends[1]:
+            result.add(net)
+    return result
+
+
+def placed_sides(device):
+    return (device.right, device.left) if device.flip else (device.left, device.right)
+
+
+def diffusions(placement, grid, ports):
+    stacks = stack_nets(placement.devices, ports)
+    found = {}
+    for device in placement.devices:
+        left, right = placed_sides(device)
+        for column, net in ((2 * device.slot, left), (2 * device.slot + 2, right)):
+            key = (device.kind, column)
+            if key in found:
+                if found[key][0] != net:
+                    raise PlacementError(f"cell {placement.cell}: column {column} of the "
+                                         f"{device.kind} row holds {found[key][0]} and {net}")
+                found[key] = (net, max(found[key][1], device.width), found[key][2] + 1)
+            else:
+                found[key] = (net, device.width, 1)
+    result = []
+    for (kind, column), (net, width, users) in sorted(found.items(), key=lambda i: (i[0][1], i[0][0])):
+        if net in stacks and users == 2:
+            contacts = []
+        else:
+            contacts = grid.n_contacts(width) if kind == "n" else grid.p_contacts(width)
+            if not contacts:
+                raise PlacementError(f"cell {placement.cell}: a {width} nm {kind}MOS diffusion "
+                                     "has room for no contact")
+        result.append(Diffusion(kind, column, net, width, contacts))
+    return result
+
+
+def gates(placement):
+    found = {}
+    occupant = {}
+    for device in placement.devices:
+        column = 2 * device.slot + 1
+        occupant[device.kind, device.slot] = device.gate
+        net, n_length, p_length = found.get(column, (device.gate, 0, 0))
+        if net != device.gate:
+            raise PlacementError(f"cell {placement.cell}: gate column {column} holds "
+                                 f"{net} and {device.gate}")
+        if device.kind == "n":
+            n_length = device.length
+        else:
+            p_length = device.length
+        found[column] = (device.gate, n_length, p_length)
+
+    # neighbours in a row with one gate net share a poly strap
+    groups = []
+    for column in sorted(found):
+        slot = column // 2
+        joined = any(occupant.get((kind, slot - 1)) == found[column][0]
+                     and occupant.get((kind, slot)) == found[column][0] for kind in ("n", "p"))
+        if joined and groups and groups[-1][-1] == column - 2:
+            groups[-1].append(column)
+        else:
+            groups.append([column])
+    group_of = {c: tuple(g) for g in groups for c in g}
+    return [Gate(c, *found[c], group_of[c]) for c in sorted(found)]
+
+
+def pitches(placement, grid):
+    """Tight and loose pitch between each column and the next."""
+    lengths = {g.column: max(g.n_length, g.p_length) for g in gates(placement)}
+    shortest = min(d.length for d in placement.devices)
+    tight, loose, wider = [], [], []
+    for column in range(2 * placement.slots):
+        gate_column = column if column % 2 else column + 1
+        length = lengths.get(gate_column, shortest)
+        tight.append(grid.tight_pitch(length))
+        loose.append(grid.loose_pitch(length))
+        wider.append(grid.wider_pitch(length))
+    return tight, loose, wider
+
+
+def least_sites(placement, grid):
+    tight, _, _ = pitches(placement, grid)
+    return grid.sites_for(2 * grid.margin + sum(tight))
+
+
+def check_sizes(cell, fingers, grid):
+    for finger in fingers:
+        least, most = grid.width_limits(finger.kind)
+        if finger.width < least or finger.width > most:
+            raise PlacementError(f"cell {cell}: finger {finger.name} is {finger.width} nm wide; "
+                                 f"the {finger.kind}MOS row takes {least} to {most} nm a finger")
+        if grid.tight_pitch(finger.length) < grid.tight_pitch(grid.poly_width):
+            raise PlacementError(f"cell {cell}: finger {finger.name} is shorter than the rule")
+
+
+def routing_problem(placement, grid, ports, sites):
+    tight, loose, wider = pitches(placement, grid)
+    terminals = []
+    nets = []
+
+    def use(net):
+        if net not in nets:
+            nets.append(net)
+
+    for diffusion in diffusions(placement, grid, ports):
+        if diffusion.contacts:
+            terminals.append(Terminal(diffusion.net, diffusion.column, list(diffusion.contacts)))
+            use(diffusion.net)
+    for gate in gates(placement):
+        if gate.column == gate.group[0]:
+            terminals.append(Terminal(gate.net, gate.column, list(grid.gate_tracks), gate=True,
+                                      columns=list(gate.group)))
+            use(gate.net)
+    for port in ports:
+        if port not in SUPPLIES:
+            use(port)
+    return Problem(
+        cell=placement.cell,
+        columns=2 * placement.slots + 1,
+        tracks=len(grid.tracks),
+        tight=tight,
+        loose=loose,
+        wider=wider,
+        budget=sites * grid.site - 2 * grid.margin,
+        terminals=terminals,
+        ports=[p for p in ports if p not in SUPPLIES],
+        nets=nets,
+        node_width={"narrow": grid.narrow, "wide": grid.wide, "pitch": grid.track_pitch},
+        metal_area=grid.metal_area,
+    )
+
+
+def column_positions(routing, placement, grid, sites):
+    choices = pitches(placement, grid)
+    steps = [choices[routing.loose[c]][c] for c in range(len(choices[0]))]
+    width = sites * grid.site
+    slack = width - 2 * grid.margin - sum(steps)
+    if slack < 0:
+        raise PlacementError(f"cell {placement.cell}: columns need {sum(steps)} nm, "
+                             f"more than {sites} sites hold")
+    x = grid.margin + (slack // 2) // 5 * 5
+    positions = [x]
+    for step in steps:
+        x += step
+        positions.append(x)
+    return positions

@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# draw.py
+# Cell layout drawn with klayout.db from the records
+# ----------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+from .cdl import SUPPLIES
+from .cellplan import column_positions, diffusions, gates
+from .errors import GeneratorError
+
+LAYERS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing",
+          "Metal1.pin", "Metal1.text", "NWell.drawing", "pSD.drawing", "prBoundary.boundary")
+
+
+class Canvas:
+    def __init__(self, kit, cell):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(cell)
+        self.index = {}
+        for name in LAYERS:
+            number, datatype = kit.layer(name)
+            self.index[name] = self.layout.layer(number, datatype)
+
+    def box(self, layer, left, bottom, right, top):
+        self.cell.shapes(self.index[layer]).insert(db.Box(int(left), int(bottom), int(right), int(top)))
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+    def text(self, layer, name, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.Text(name, db.Trans(int(x), int(y))))
+
+    def merge(self):
+        for name, index in self.index.items():
+            if name == "Metal1.text":
+                continue
+            region = db.Region(self.cell.shapes(index))
+            region.merge()
+            self.cell.shapes(index).clear()
+            self.cell.shapes(index).insert(region)
+
+
+def draw(kit, grid, placement, routing, sites, ports, out_path):
+    canvas = Canvas(kit, placement.cell)
+    g = grid
+    width = sites * g.site
+    x = column_positions(routing, placement, grid, sites)
+    y = g.tracks
+
+    # frame, wells and implants
+    canvas.box("prBoundary.boundary", 0, 0, width, g.height)
+    canvas.box("NWell.drawing", -g.nwell_overhang, g.nwell[0], width + g.nwell_overhang, g.nwell[1])
+    canvas.box("pSD.drawing", -g.psd_overhang, g.psd_tie[0], width + g.psd_overhang, g.psd_tie[1])
+    canvas.box("pSD.drawing", -g.psd_overhang, g.psd_pmos[0], width + g.psd_overhang, g.psd_pmos[1])
+
+    # ties and rails
+    for tie, rail in ((g.substrate_tie, g.vss_rail), (g.well_tie, g.vdd_rail)):
+        canvas.box("Activ.drawing", 0, tie[0], width, tie[1])
+        canvas.box("Metal1.drawing", 0, rail[0], width, rail[1])
+        centre = (tie[0] + tie[1]) // 2
+        position = g.tie_contact_offset
+        while position + g.contact // 2 <= width:
+            canvas.centred("Cont.drawing", position, centre, g.contact, g.contact)
+            position += g.tie_contact_pitch
+
+    # device rows
+    span = g.contact_span()
+    for device in placement.devices:
+        left = x[2 * device.slot] - span
+        right = x[2 * device.slot + 2] + span
+        if device.kind == "n":
+            canvas.box("Activ.drawing", left, g.n_activ_bottom, right, g.n_activ_bottom + device.width)
+        else:
+            canvas.box("Activ.drawing", left, g.p_activ_top - device.width, right, g.p_activ_top)
+    for diffusion in diffusions(placement, grid, ports):
+        for track in diffusion.contacts:
+            canvas.centred("Cont.drawing", x[diffusion.column], y[track], g.contact, g.contact)
+
+    # gates, poly straps along a group and one contact pad a group
+    for gate in gates(placement):
+        column = gate.column
+        pad_columns = [c for c in gate.group if c in routing.pads]
+        if len(pad_columns) != 1:
+            raise GeneratorError(f"cell {placement.cell}: gate group {gate.group} has "
+                                 f"{len(pad_columns)} pads in the routing record")
+        pad_y = y[routing.pads[pad_columns[0]]]
+        if gate.n_length:
+            canvas.box("GatPoly.drawing", x[column] - gate.n_length // 2, g.n_activ_bottom - g.poly_endcap,
+                       x[column] + gate.n_length // 2, pad_y + g.poly_width // 2)
+        if gate.p_length:
+            canvas.box("GatPoly.drawing", x[column] - gate.p_length // 2, pad_y - g.poly_width // 2,
+                       x[column] + gate.p_length // 2, g.p_activ_top + g.poly_endcap)
+        if column == gate.group[0] and len(gate.group) > 1:
+            half_length = max(gate.n_length, gate.p_length) // 2
+            canvas.box("GatPoly.drawing", x[gate.group[0]] - half_length, pad_y - g.poly_width // 2,
+                       x[gate.group[-1]] + half_length, pad_y + g.poly_width // 2)
+        if column == pad_columns[0]:
+            canvas.box("GatPoly.drawing", x[column] - g.pad // 2, pad_y - g.pad // 2,
+                       x[column] + g.pad // 2, pad_y + g.pad // 2)
+            canvas.centred("Cont.drawing", x[column], pad_y, g.contact, g.contact)
+
+    # Metal1 nodes, the links between them and filled blocks
+    node = routing.node
+    sizes = {"narrow": (g.narrow, g.narrow), "wide": (g.wide, g.narrow), "tall": (g.narrow, g.wide)}
+    half = g.narrow // 2
+    rails = {"VSS": (0, g.vss_rail[1] - half), "VDD": (len(y) - 1, g.vdd_rail[0] + half)}
+    for (column, track), net in node.items():
+        w, h = sizes[routing.shape[column, track]]
+        canvas.centred("Metal1.drawing", x[column], y[track], w, h)
+        right = node.get((column + 1, track))
+        if right == net:
+            canvas.box("Metal1.drawing", x[column], y[track] - half, x[column + 1], y[track] + half)
+        above = node.get((column, track + 1))
+        if above == net:
+            both_wide = routing.shape[column, track] == "wide" and routing.shape[column, track + 1] == "wide"
+            link = g.wide if both_wide else g.narrow
+            canvas.box("Metal1.drawing", x[column] - link // 2, y[track], x[column] + link // 2, y[track + 1])
+            if right == net and node.get((column + 1, track + 1)) == net:
+                canvas.box("Metal1.drawing", x[column] - half, y[track] - half,
+                           x[column + 1] + half, y[track + 1] + half)
+        if net in rails and track == rails[net][0]:
+            rail_y = rails[net][1]
+            low, high = sorted((y[track], rail_y))
+            canvas.box("Metal1.drawing", x[column] - w // 2, low, x[column] + w // 2, high)
+            if right == net:
+                canvas.box("Metal1.drawing", x[column] - half, low, x[column + 1] + half, high)
+
+    # pins and labels
+    for net, (column, track) in sorted(routing.pins.items()):
+        canvas.box("Metal1.pin", x[column] - g.wide // 2, y[track] - half,
+                   x[column] + g.wide // 2, y[track + 1] + half)
+        canvas.text("Metal1.text", net, x[column], (y[track] + y[track + 1]) // 2)
+    for net, rail in (("VSS", g.vss_rail), ("VDD", g.vdd_rail)):
+        if net in ports:
+            canvas.box("Metal1.pin", 0, rail[0], width, rail[1])
+            canvas.text("Metal1.text", net, width // 2, (rail[0] + rail[1]) // 2)
+
+    canvas.merge()
+    write_gds(canvas.layout, out_path)
+
+
+def write_gds(layout, out_path):
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = out_path.with_name(f".{out_path.name}.partial")
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(temporary), options)
+    os.replace(temporary, out_path)

@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# kit.py
+# Kit files, layer map and DRC rule table
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import re
+from pathlib import Path
+
+from .errors import KitError
+
+
+KIT_NAMES = ("ihp-sg13g2",)
+
+# files of the kit, relative to its root
+KIT_FILES = {
+    "cell_lef":   "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+    "tech_lef":   "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+    "cell_gds":   "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
+    "cell_cdl":   "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl",
+    "layer_map":  "libs.tech/klayout/tech/sg13g2.lyp",
+    "rule_table": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+}
+
+# track definitions of the OpenROAD flow platform
+PLATFORM_TRACKS = "platforms/ihp-sg13g2/make_tracks.tcl"
+
+
+class Kit:
+    """The SG13G2 kit under PDK_ROOT, with its layer map and rule table."""
+
+    def __init__(self, name="ihp-sg13g2", pdk_root=None, flow_home=None):
+        if name not in KIT_NAMES:
+            raise KitError(f"kit '{name}' is not supported; the library is drawn "
+                           f"for {', '.join(KIT_NAMES)} only")
+        self.name = name
+        root = pdk_root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        self.root = Path(root) / name
+        if not self.root.is_dir():
+            raise KitError(f"kit folder {self.root} is missing")
+        self.flow_home = Path(flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+        self._layers = None
+        self._rules = None
+
+    def path(self, key):
+        file = self.root / KIT_FILES[key]
+        if not file.is_file():
+            raise KitError(f"kit file {file} is missing")
+        return file
+
+    def platform_tracks(self):
+        file = self.flow_home / PLATFORM_TRACKS
+        if not file.is_file():
+            raise KitError(f"platform file {file} is missing")
+        return file
+
+    # layer map
+    def layers(self):
+        if self._layers is None:
+            self._layers = read_layer_map(self.path("layer_map"))
+        return self._layers
+
+    def layer(self, name):
+        layers = self.layers()
+        if name not in layers:
+            raise KitError(f"layer {name} is not in the kit's layer map")
+        return layers[name]
+
+    # DRC rule table
+    def rules(self):
+        if self._rules is None:
+            self._rules = read_rule_table(self.path("rule_table"))
+        return self._rules
+
+    def rule(self, name):
+        rules = self.rules()
+        if name not in rules:
+            raise KitError(f"rule {name} is not in the kit's rule table")
+        return rules[name]
+
+
+def read_layer_map(file):
+    """Map 'Metal1.drawing' style names to (layer, datatype) from a .lyp file."""
+    text = Path(file).read_text()
+    layers = {}
+    for match in re.finditer(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)", text):
+        layers[match.group(1)] = (int(match.group(2)), int(match.group(3)))
+    if not layers:
+        raise KitError(f"no layers could be read from {file}")
+    return layers
+
+
+def read_rule_table(file):
+    try:
+        table = json.loads(Path(file).read_text())["drc_rules"]
+    except (ValueError, KeyError) as error:
+        raise KitError(f"rule table {file} cannot be read: {error}") from None
+    return {key: float(value) for key, value in table.items()
+            if isinstance(value, (int, float))}

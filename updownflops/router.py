@@ -1,0 +1,433 @@
+# ----------------------------------------------------------------------------
+# router.py
+# Metal1 track and contact assignment with z3
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import z3
+
+from .cdl import SUPPLIES
+from .errors import RoutingError
+
+SEED = 1
+RLIMIT = 40_000_000             # z3 resource units a check, not seconds
+IMPROVE_STEPS = 12              # checks spent shortening the wiring
+
+# constraint kinds, each tracked on its own so that an unsat core names it
+KINDS = ("terminal", "trunk", "overlap", "endcap", "spacing_h", "spacing_v", "spacing_d",
+         "notch", "pin", "min_area", "width")
+
+
+@dataclass
+class Terminal:
+    net: str
+    column: int
+    tracks: list          # contact nodes, or the choice of pad tracks for a gate
+    gate: bool = False
+    columns: list = None  # gate columns joined in poly; the pad goes on one of them
+
+    def places(self):
+        return self.columns or [self.column]
+
+
+@dataclass
+class Problem:
+    """A routing problem on a grid of columns and tracks."""
+
+    cell: str
+    columns: int
+    tracks: int
+    tight: list           # pitch to the next column when packed, nm
+    loose: list           # pitch when narrow Metal1 of two nets may face each other
+    wider: list           # pitch when a wide node may face another net's narrow one
+    budget: int           # room for the sum of the pitches, nm
+    terminals: list
+    ports: list           # nets that need a pin
+    nets: list
+    node_width: dict      # narrow, wide (x end cap), tall (y end cap), track pitch
+    metal_area: int       # nm^2
+    blocked: set = field(default_factory=set)
+
+
+@dataclass
+class Routing:
+    cell: str
+    columns: int
+    tracks: int
+    nets: list
+    node: dict            # (column, track) -> net
+    shape: dict           # (column, track) -> 'narrow' | 'wide' | 'tall'
+    loose: list
+    pads: dict            # gate column -> track
+    pins: dict            # net -> (column, track) of the lower pin node
+    length: int
+    rlimit: int
+    used: int
+    checks: int
+    optimal: bool
+
+
+class Unroutable(RoutingError):
+    def __init__(self, message, kinds, span):
+        super().__init__(message)
+        self.kinds = kinds
+        self.span = span
+
+
+def route(problem, rlimit=RLIMIT, improve=IMPROVE_STEPS):
+    model = Model(problem)
+    solver = z3.SolverFor("QF_FD")
+    solver.set("random_seed", SEED)
+    solver.set("rlimit", rlimit)
+    for constraint in model.constraints:
+        solver.add(constraint)
+    assumptions = list(model.trackers)
+
+    result = solver.check(*assumptions)
+    used = rlimit_count(solver)
+    if result == z3.unknown:
+        raise RoutingError(f"cell {problem.cell}: routing undecided within rlimit {rlimit} "
+                           f"({solver.reason_unknown()})")
+    if result == z3.unsat:
+        core = solver.unsat_core()
+        kinds, columns = model.explain(core)
+        span = (min(columns), max(columns)) if columns else None
+        raise Unroutable(f"cell {problem.cell}: routing is unsat; the core holds "
+                         f"{', '.join(kinds)}" + (f" in columns {span[0]}..{span[1]}" if span else ""),
+                         kinds, span)
+    best = model.read(solver.model())
+    checks = 1
+    optimal = False
+
+    # shorten the wiring while the count allows
+    for _ in range(improve):
+        solver.push()
+        solver.add(model.bound_length(best_length(best) - 1))
+        result = solver.check(*assumptions)
+        checks += 1
+        used = max(used, rlimit_count(solver))
+        if result == z3.sat:
+            best = model.read(solver.model())
+            solver.pop()
+            continue
+        solver.pop()
+        optimal = result == z3.unsat
+        break
+    node, shape, loose, pads, pins = best
+    return Routing(problem.cell, problem.columns, problem.tracks, problem.nets, node, shape,
+                   loose, pads, pins, len(node), rlimit, used, checks, optimal)
+
+
+def best_length(solution):
+    return len(solution[0])
+
+
+def rlimit_count(solver):
+    statistics = solver.statistics()
+    for key in statistics.keys():
+        if key == "rlimit count":
+            return int(statistics.get_key_value(key))
+    return 0
+
+
+class Model:
+    """Each signal net runs on one trunk track from its first to its last
+    terminal column, with a vertical stub at every terminal; the supplies
+    strap straight to their rails. The trunk and stubs connect a net by
+    construction, so the constraints below are about shapes and spacing."""
+
+    def __init__(self, problem):
+        self.problem = problem
+        self.constraints = []
+        self.trackers = []
+        self.tracker_names = {}
+        self._build()
+
+    def track(self, kind, column):
+        key = (kind, column)
+        if key not in self.tracker_names:
+            name = f"{kind}@{column}" if column is not None else kind
+            self.tracker_names[key] = z3.Bool(name)
+            self.trackers.append(self.tracker_names[key])
+        return self.tracker_names[key]
+
+    def add(self, kind, column, constraint):
+        self.constraints.append(z3.Implies(self.track(kind, column), constraint))
+
+    def explain(self, core):
+        names = {str(v): k for k, v in self.tracker_names.items()}
+        kinds = []
+        columns = []
+        for item in core:
+            kind, column = names[str(item)]
+            if kind not in kinds:
+                kinds.append(kind)
+            if column is not None:
+                columns.append(column)
+        return [k for k in KINDS if k in kinds], columns
+
+    def _build(self):
+        p = self.problem
+        nets = list(p.nets)
+        C, T = p.columns, p.tracks
+        cells = [(c, t) for c in range(C) for t in range(T)]
+        self.cells = cells
+        wide = {v: z3.Bool(f"w_{v[0]}_{v[1]}") for v in cells}
+        tall = {v: z3.Bool(f"t_{v[0]}_{v[1]}") for v in cells}
+        loose = [z3.Bool(f"loose_{c}") for c in range(C - 1)]
+        wider = [z3.Bool(f"wider_{c}") for c in range(C - 1)]
+        for c in range(C - 1):
+            self.constraints.append(z3.Implies(wider[c], loose[c]))
+        self.wide, self.tall, self.loose, self.wider = wide, tall, loose, wider
+        cover = {(v, n): [] for v in cells for n in nets}
+        contact = {v: [] for v in cells}
+
+        # terminals by net; a gate's pad goes on one column and track of its group
+        by_net = {n: [] for n in nets}
+        self.pads = {}
+        fixed = {}
+        for terminal in p.terminals:
+            if terminal.net not in by_net:
+                raise RoutingError(f"cell {p.cell}: terminal of unknown net {terminal.net}")
+            by_net[terminal.net].append(terminal)
+            if terminal.gate:
+                options = {}
+                for c in terminal.places():
+                    for t in terminal.tracks:
+                        options[c, t] = z3.Bool(f"pad_{c}_{t}")
+                        contact[c, t].append(options[c, t])
+                self.pads[terminal.column] = options
+                self.add("terminal", terminal.column, z3.PbEq([(b, 1) for b in options.values()], 1))
+            else:
+                c = terminal.column
+                for t in terminal.tracks:
+                    if fixed.get((c, t), terminal.net) != terminal.net:
+                        raise RoutingError(f"cell {p.cell}: two nets share the contact node "
+                                           f"({c}, {t})")
+                    fixed[c, t] = terminal.net
+                    contact[c, t].append(z3.BoolVal(True))
+        self.contact = {v: (z3.Or(*contact[v]) if contact[v] else z3.BoolVal(False)) for v in cells}
+
+        # trunks and stubs of the signal nets
+        self.trunk = {}
+        for net in nets:
+            terminals = by_net[net]
+            if not terminals:
+                raise RoutingError(f"cell {p.cell}: net {net} has no terminal")
+            if net in SUPPLIES:
+                self._supply(net, terminals, cover)
+                continue
+            trunk = [z3.Bool(f"trunk_{net}_{k}") for k in range(T)]
+            self.trunk[net] = trunk
+            first = min(min(t.places()) for t in terminals)
+            self.add("trunk", first, z3.PbEq([(b, 1) for b in trunk], 1))
+
+            # the trunk runs between the outermost terminals as placed
+            def reaches(terminal, test):
+                if not terminal.gate:
+                    return z3.BoolVal(test(terminal.column))
+                chosen = [b for (c, t), b in self.pads[terminal.column].items() if test(c)]
+                return z3.Or(*chosen) if chosen else z3.BoolVal(False)
+
+            low = min(min(t.places()) for t in terminals)
+            high = max(max(t.places()) for t in terminals)
+            for c in range(low, high + 1):
+                left = z3.Or(*[reaches(t, lambda col: col <= c) for t in terminals])
+                right = z3.Or(*[reaches(t, lambda col: col >= c) for t in terminals])
+                span = z3.simplify(z3.And(left, right))
+                for k in range(T):
+                    cover[(c, k), net].append(z3.And(span, trunk[k]))
+            for terminal in terminals:
+                self._stub(net, terminal, trunk, cover)
+            by_net[net] = {c: None for t in terminals for c in t.places()}
+
+        # pins: two stacked wide nodes of each port net, on its own metal
+        base = {key: (z3.Or(*terms) if terms else z3.BoolVal(False)) for key, terms in cover.items()}
+        self.pin_choice = {}
+        for net in p.ports:
+            if net in SUPPLIES:
+                continue
+            choices = []
+            for c in sorted(by_net[net]):
+                for t in range(T - 1):
+                    u, v = (c, t), (c, t + 1)
+                    choice = z3.Bool(f"pin_{net}_{c}_{t}")
+                    self.pin_choice[net, c, t] = choice
+                    self.add("pin", c, z3.Implies(choice, z3.And(
+                        z3.Or(base[u, net], base[v, net]), wide[u], wide[v])))
+                    cover[u, net].append(choice)
+                    cover[v, net].append(choice)
+                    choices.append(choice)
+            self.add("pin", None, z3.Or(*choices))
+
+        # occupancy: one net a node
+        x = {}
+        occupied = {}
+        for v in cells:
+            holders = []
+            for n in nets:
+                terms = cover[v, n]
+                if not terms:
+                    x[v, n] = z3.BoolVal(False)
+                    continue
+                x[v, n] = z3.Bool(f"x_{v[0]}_{v[1]}_{n}")
+                self.constraints.append(x[v, n] == z3.Or(*terms))
+                holders.append(x[v, n])
+            occupied[v] = z3.Bool(f"o_{v[0]}_{v[1]}")
+            self.constraints.append(occupied[v] == (z3.Or(*holders) if holders else z3.BoolVal(False)))
+            if len(holders) > 1:
+                self.add("overlap", v[0], z3.AtMost(*holders, 1))
+            if v in p.blocked:
+                self.add("overlap", v[0], z3.Not(occupied[v]))
+            if v in fixed:
+                self.add("terminal", v[0], x[v, fixed[v]])
+            self.constraints.append(z3.Not(z3.And(wide[v], tall[v])))
+            self.constraints.append(z3.Implies(z3.Not(occupied[v]),
+                                               z3.And(z3.Not(wide[v]), z3.Not(tall[v]))))
+        self.x, self.occupied = x, occupied
+
+        def differ(u, v, n):
+            return z3.And(x[u, n], occupied[v], z3.Not(x[v, n]))
+
+        # end caps: a contact needs a wide or tall node, only pins are wide besides
+        for v in cells:
+            pinned = [choice for (net, c, t), choice in self.pin_choice.items()
+                      if c == v[0] and t in (v[1], v[1] - 1)]
+            is_contact = self.contact[v]
+            self.add("endcap", v[0], z3.Implies(is_contact, z3.Or(wide[v], tall[v])))
+            self.add("endcap", v[0], z3.Implies(z3.Not(is_contact), z3.Not(tall[v])))
+            self.add("endcap", v[0], z3.Implies(wide[v], z3.Or(is_contact, *pinned)))
+
+        # spacing between shapes of the grid
+        for c in range(C - 1):
+            for t in range(T):
+                u, v = (c, t), (c + 1, t)
+                for n in nets:
+                    if z3.is_false(x[u, n]):
+                        continue
+                    self.add("spacing_h", c, z3.Implies(differ(u, v, n), z3.And(
+                        loose[c], z3.Not(z3.And(wide[u], wide[v])),
+                        z3.Or(wider[c], z3.And(z3.Not(wide[u]), z3.Not(wide[v]))))))
+                    if not z3.is_false(x[v, n]):
+                        self.add("notch", c, z3.Implies(
+                            z3.And(x[u, n], x[v, n], z3.Not(loose[c])),
+                            z3.Not(z3.And(tall[u], tall[v]))))
+        for c in range(C):
+            for t in range(T - 1):
+                u, v = (c, t), (c, t + 1)
+                for n in nets:
+                    if z3.is_false(x[u, n]):
+                        continue
+                    self.add("spacing_v", c, z3.Implies(differ(u, v, n), z3.And(
+                        z3.Not(tall[u]), z3.Not(tall[v]))))
+        for c in range(C - 1):
+            for t in range(T - 1):
+                block = [(c, t), (c + 1, t), (c, t + 1), (c + 1, t + 1)]
+                filled = z3.Or(*[z3.And(*[x[b, n] for b in block]) for n in nets])
+                for u, v in (((c, t), (c + 1, t + 1)), ((c, t + 1), (c + 1, t))):
+                    self.add("spacing_d", c, z3.Implies(
+                        z3.And(occupied[u], occupied[v], z3.Not(loose[c]), z3.Not(filled)),
+                        z3.And(z3.Not(tall[u]), z3.Not(tall[v]))))
+
+        # Metal1 area of every signal net, counted from below
+        widths = p.node_width
+        narrow, big, pitch = widths["narrow"], widths["wide"], widths["pitch"]
+        for net in nets:
+            if net in SUPPLIES:
+                continue
+            terms = []
+            for v in cells:
+                if z3.is_false(x[v, net]):
+                    continue
+                terms.append((x[v, net], narrow * narrow))
+                terms.append((z3.And(x[v, net], z3.Or(wide[v], tall[v])), (big - narrow) * narrow))
+            for c in range(C - 1):
+                gap = p.tight[c] - narrow
+                if gap > 0:
+                    for t in range(T):
+                        terms.append((z3.And(x[(c, t), net], x[(c + 1, t), net]), gap * narrow))
+            for c in range(C):
+                for t in range(T - 1):
+                    terms.append((z3.And(x[(c, t), net], x[(c, t + 1), net]), (pitch - narrow) * narrow))
+            self.add("min_area", None, z3.PbGe(terms, p.metal_area))
+
+        # the pitches must fit the cell
+        extra = []
+        for c in range(C - 1):
+            if p.loose[c] > p.tight[c]:
+                extra.append((loose[c], p.loose[c] - p.tight[c]))
+            else:
+                self.constraints.append(loose[c])
+            if p.wider[c] > p.loose[c]:
+                extra.append((wider[c], p.wider[c] - p.loose[c]))
+            else:
+                self.constraints.append(z3.Implies(loose[c], wider[c]))
+        room = p.budget - sum(p.tight)
+        if room < 0:
+            self.add("width", None, z3.BoolVal(False))
+        elif extra:
+            self.add("width", None, z3.PbLe(extra, room))
+
+        self.total_terms = [(occupied[v], 1) for v in cells]
+
+    def _supply(self, net, terminals, cover):
+        """Supply contacts strap straight to their rail."""
+        T = self.problem.tracks
+        for terminal in terminals:
+            if terminal.gate:
+                raise RoutingError(f"cell {self.problem.cell}: supply {net} drives a gate")
+            c = terminal.column
+            low, high = min(terminal.tracks), max(terminal.tracks)
+            span = range(0, high + 1) if net == "VSS" else range(low, T)
+            for t in span:
+                cover[(c, t), net].append(z3.BoolVal(True))
+
+    def _stub(self, net, terminal, trunk, cover):
+        T = self.problem.tracks
+        c = terminal.column
+        if terminal.gate:
+            for (column, pad), selected in self.pads[c].items():
+                for k in range(T):
+                    for t in range(min(pad, k), max(pad, k) + 1):
+                        cover[(column, t), net].append(z3.And(selected, trunk[k]))
+            return
+        low, high = min(terminal.tracks), max(terminal.tracks)
+        for t in range(low, high + 1):
+            cover[(c, t), net].append(z3.BoolVal(True))
+        for k in range(T):
+            for t in range(min(low, k), max(high, k) + 1):
+                if not low <= t <= high:
+                    cover[(c, t), net].append(trunk[k])
+
+    def bound_length(self, most):
+        return z3.PbLe(self.total_terms, most)
+
+    def read(self, model):
+        node = {}
+        shape = {}
+
+        def true(expr):
+            return z3.is_true(model.eval(expr, model_completion=True))
+
+        for (v, n), var in self.x.items():
+            if not z3.is_false(var) and true(var):
+                node[v] = n
+                if true(self.wide[v]):
+                    shape[v] = "wide"
+                elif true(self.tall[v]):
+                    shape[v] = "tall"
+                else:
+                    shape[v] = "narrow"
+        loose = [2 if true(self.wider[c]) else 1 if true(self.loose[c]) else 0
+                 for c in range(len(self.loose))]
+        pads = {}
+        for options in self.pads.values():
+            for (c, t), choice in options.items():
+                if true(choice):
+                    pads[c] = t
+        pins = {}
+        for (net, c, t), choice in sorted(self.pin_choice.items()):
+            if net not in pins and true(choice):
+                pins[net] = (c, t)
+        return node, shape, loose, pads, pins
