@@ -188,10 +188,10 @@ class PlacerProblem:
         return self.f[index] if value else self.f[index].Not()
 
     def _demand(self):
-        """Lower bound on the Metal1 nodes that each column needs."""
+        """Metal1 nodes that each column needs at the least."""
         model = self.model
         fingers = self.fingers
-        at = {}
+        terms = {}
         for index, finger in enumerate(fingers):
             for column in range(0, self.columns, 2):
                 slot_left = column // 2
@@ -203,50 +203,55 @@ class PlacerProblem:
                 model.Add(self.x[index] != slot_left - 1).OnlyEnforceIf(ends.Not())
                 for net, left_value in ((finger.left, 0), (finger.right, 1)):
                     # terminal 'net' sits on the left end when flip == left_value
-                    key = (net, finger.kind, column)
-                    if key not in at:
-                        at[key] = model.NewBoolVar("")
-                    model.AddBoolOr([starts.Not(), self._is(index, 1 - left_value), at[key]])
-                    model.AddBoolOr([ends.Not(), self._is(index, left_value), at[key]])
+                    for place, flip in ((starts, left_value), (ends, 1 - left_value)):
+                        term = model.NewBoolVar("")
+                        model.AddBoolAnd([place, self._is(index, flip)]).OnlyEnforceIf(term)
+                        model.AddBoolOr([place.Not(), self._is(index, 1 - flip), term])
+                        terms.setdefault((net, finger.kind, column), []).append(term)
+        at = {}
+        for key, found in terms.items():
+            at[key] = model.NewBoolVar("")
+            model.AddMaxEquality(at[key], found)
 
         self.demand = []
+        count = self.contacts
         for column in range(self.columns):
             needs = []
             for net in self.nets:
-                rows_here = [at[(net, kind, column)] for kind in ("n", "p")
-                             if (net, kind, column) in at]
-                count = self.contacts
+                rows = [(kind, at[(net, kind, column)]) for kind in ("n", "p")
+                        if (net, kind, column) in at]
+                contacts = sum(count[kind] * flag for kind, flag in rows) if rows else 0
                 if net in SUPPLIES:
-                    if rows_here:
-                        needs.append(sum(count[kind] * at[(net, kind, column)]
-                                         for kind in ("n", "p") if (net, kind, column) in at))
+                    if rows:
+                        needs.append(contacts)
                     continue
-                need = model.NewIntVar(0, 4, "")
-                inside = model.NewBoolVar("")
                 after = model.NewBoolVar("")
-                before = model.NewBoolVar("")
                 model.Add(self.low[net] <= column).OnlyEnforceIf(after)
                 model.Add(self.low[net] > column).OnlyEnforceIf(after.Not())
+                before = model.NewBoolVar("")
                 model.Add(self.high[net] >= column).OnlyEnforceIf(before)
                 model.Add(self.high[net] < column).OnlyEnforceIf(before.Not())
+                inside = model.NewBoolVar("")
+                present = [after, before]
+                # a stack net in one shared diffusion has no contact and no wire
                 if net in self.stack_nets:
                     apart = model.NewBoolVar("")
                     model.Add(self.high[net] > self.low[net]).OnlyEnforceIf(apart)
                     model.Add(self.high[net] == self.low[net]).OnlyEnforceIf(apart.Not())
-                    model.AddBoolOr([after.Not(), before.Not(), apart.Not(), inside])
-                    for kind in ("n", "p"):
-                        if (net, kind, column) in at:
-                            model.Add(need >= count[kind] * at[(net, kind, column)]
-                                      - count[kind] * apart.Not())
+                    present.append(apart)
+                    contacted = model.NewIntVar(0, 4, "")
+                    model.Add(contacted == contacts).OnlyEnforceIf(apart)
+                    model.Add(contacted == 0).OnlyEnforceIf(apart.Not())
+                    contacts = contacted
+                model.AddBoolAnd(present).OnlyEnforceIf(inside)
+                model.AddBoolOr([p.Not() for p in present] + [inside])
+                need = model.NewIntVar(0, 4, "")
+                if rows:
+                    held = model.NewIntVar(0, 4, "")
+                    model.Add(held == contacts)
+                    model.AddMaxEquality(need, [inside, held])
                 else:
-                    model.AddBoolOr([after.Not(), before.Not(), inside])
-                    for kind in ("n", "p"):
-                        if (net, kind, column) in at:
-                            model.Add(need >= count[kind] * at[(net, kind, column)])
-                model.Add(need >= inside)
-                # a net with contacts in both rows needs both contact sets
-                if len(rows_here) == 2:
-                    model.Add(need >= count["n"] * rows_here[0] + count["p"] * rows_here[1])
+                    model.Add(need == inside)
                 needs.append(need)
             total = sum(needs)
             model.Add(total <= self.tracks)

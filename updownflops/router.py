@@ -26,6 +26,7 @@ class Terminal:
     tracks: list          # contact nodes, or the choice of pad tracks for a gate
     gate: bool = False
     columns: list = None  # gate columns joined in poly; the pad goes on one of them
+    key: int = -1
 
     def places(self):
         return self.columns or [self.column]
@@ -187,7 +188,7 @@ class Model:
         by_net = {n: [] for n in nets}
         self.pads = {}
         fixed = {}
-        for terminal in p.terminals:
+        for number, terminal in enumerate(p.terminals):
             if terminal.net not in by_net:
                 raise RoutingError(f"cell {p.cell}: terminal of unknown net {terminal.net}")
             by_net[terminal.net].append(terminal)
@@ -195,9 +196,10 @@ class Model:
                 options = {}
                 for c in terminal.places():
                     for t in terminal.tracks:
-                        options[c, t] = z3.Bool(f"pad_{c}_{t}")
+                        options[c, t] = z3.Bool(f"pad_{number}_{c}_{t}")
                         contact[c, t].append(options[c, t])
-                self.pads[terminal.column] = options
+                terminal.key = number
+                self.pads[number] = options
                 self.add("terminal", terminal.column, z3.PbEq([(b, 1) for b in options.values()], 1))
             else:
                 c = terminal.column
@@ -227,7 +229,7 @@ class Model:
             def reaches(terminal, test):
                 if not terminal.gate:
                     return z3.BoolVal(test(terminal.column))
-                chosen = [b for (c, t), b in self.pads[terminal.column].items() if test(c)]
+                chosen = [b for (c, t), b in self.pads[terminal.key].items() if test(c)]
                 return z3.Or(*chosen) if chosen else z3.BoolVal(False)
 
             low = min(min(t.places()) for t in terminals)
@@ -387,7 +389,7 @@ class Model:
         T = self.problem.tracks
         c = terminal.column
         if terminal.gate:
-            for (column, pad), selected in self.pads[c].items():
+            for (column, pad), selected in self.pads[terminal.key].items():
                 for k in range(T):
                     for t in range(min(pad, k), max(pad, k) + 1):
                         cover[(column, t), net].append(z3.And(selected, trunk[k]))

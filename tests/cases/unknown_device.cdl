@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* unknown_device.cdl
+* A schematic with a device model the kit does not have
+* ----------------------------------------------------------------------------
+.SUBCKT unknown_device A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_xx_nmos w=720n l=130n ng=1
+MP1 Y A VDD VDD sg13_lv_pmos w=1.08u l=130n ng=1
+.ENDS

@@ -1,0 +1,59 @@
+<!-- ------------------------------------------------------------------------
+     README.md
+     updownflops, a DET flip-flop library for SG13G2
+     ------------------------------------------------------------------------ -->
+
+# updownflops
+
+updownflops is a cell library of double-edge-triggered (DET) and multi-bit
+flip-flops for IHP SG13G2 at 1.2 V. Its cells are drawn in the 3.78 um row of
+sg13g2_stdcell and abut the kit's cells. Every cell is generated from a CDL
+schematic by the package in `updownflops/`: a transistor placer (OR-Tools
+CP-SAT), a Metal1 router (z3), a drawing step (klayout.db) and a LEF writer
+that reads the drawn layout back.
+
+## 1. Commands
+
+Two commands do all the work on a fresh machine. Both create a virtual
+environment in `.venv/` with the pinned packages of `pyproject.toml` on first
+use.
+
+| Command      | What it does |
+|--------------|--------------|
+| `make`       | measures the cell template from the kit and builds every cell into `build/` |
+| `make check` | builds, runs the tests, runs `signoff run signoff/updownflops.toml` whole and prints `signoff/pending` |
+
+`.ci/run` installs what it uses and calls `make check`.
+
+## 2. Tools
+
+The project needs these tools on the machine:
+
+| Tool | Use |
+|------|-----|
+| `signoff` | the sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, models and rebuilt views |
+| Python 3.11 | the generator, with ortools, z3-solver, klayout and pytest from PyPI |
+| the IHP SG13G2 kit under `PDK_ROOT` | cell LEF and GDS, layer map, DRC rule table, device models |
+| OpenROAD-flow-scripts under `FLOW_HOME` | the ihp-sg13g2 platform's track definitions |
+
+Only a last line of `SIGNOFF PASS` from `signoff` means signed off. A last
+line of `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which also lists every part of the library not built yet.
+
+## 3. Layout
+
+The build writes the layout to `build/gds/`, the placement and routing
+records to `build/cells/CELL/` and the LEF abstract to `build/lef/`. The
+committed LEF in `lef/` and the template record in
+`updownflops/kit_template.py` are compared with the built ones by the
+sign-off; `make accept` copies the built ones over them after a change has
+been reviewed.
+
+| Path | Contents |
+|------|----------|
+| `updownflops/` | template measurement, placer, router, drawing, LEF writer |
+| `cells/` | CDL schematics |
+| `lef/`, `verilog/` | committed views |
+| `signoff/` | sign-off configuration and the pending list |
+| `doc/` | design review |
+| `tests/` | pytest tests, `tests/cases/` written here, `tests/fixtures/` taken from elsewhere |
