@@ -8,7 +8,7 @@ import pytest
 from updownflops.errors import RoutingError
 from updownflops.router import Problem, Terminal, Unroutable, route
 
-WIDTHS = {"narrow": 160, "wide": 260, "pitch": 340}
+WIDTHS = {"narrow": 160, "wide": 260, "pitch": 340, "space": 180, "via": (210, 290)}
 
 
 def crossing(nets, tracks):
@@ -56,3 +56,46 @@ def test_shortest_wiring_is_proved():
     routing = route(crossing(2, 2))
     assert routing.optimal
     assert routing.length == 6
+
+
+def test_unsat_core_names_the_binding_kind(grid, schematic):
+    # at its least width the quad needs looser pitches than the cell holds;
+    # without the horizontal spacing kind the same problem is sat
+    import z3
+    from updownflops.cellplan import least_sites, routing_problem
+    from updownflops.placer import place
+    from updownflops.router import Model
+
+    cell = schematic("inverter_quad")
+    placement = place("inverter_quad", cell.fingers(), grid, cell.ports)
+    problem = routing_problem(placement, grid, cell.ports, least_sites(placement, grid))
+    with pytest.raises(Unroutable) as caught:
+        route(problem)
+    assert "spacing_h" in caught.value.kinds
+
+    model = Model(problem)
+    solver = z3.SolverFor("QF_FD")
+    solver.set("random_seed", 1)
+    for constraint in model.constraints:
+        solver.add(constraint)
+    kept = [tracker for (kind, _), tracker in model.tracker_names.items() if kind != "spacing_h"]
+    assert solver.check(*kept) == z3.sat
+
+
+def blocked_crossing(metal2):
+    """Net A must pass a column that net X fills from rail to rail."""
+    terminals = [Terminal("A", 0, [0, 1]), Terminal("A", 4, [0, 1]),
+                 Terminal("X", 2, [0, 1, 2, 3, 4, 5])]
+    return Problem(cell="blocked", columns=5, tracks=6, tight=[255] * 4, loose=[340] * 4,
+                   wider=[390] * 4, budget=10_000, terminals=terminals, ports=[],
+                   nets=["A", "X"], node_width=WIDTHS, metal_area=90_000, metal2=metal2)
+
+
+def test_metal2_only_where_metal1_has_no_solution():
+    with pytest.raises(Unroutable):
+        route(blocked_crossing(False))
+    routing = route(blocked_crossing(True))
+    track, first, last = routing.metal2["A"]
+    assert (first, last) == (0, 4)
+    assert routing.shape[0, track] == "via" and routing.shape[4, track] == "via"
+    assert "X" not in routing.metal2

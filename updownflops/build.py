@@ -66,10 +66,36 @@ def _build_cell(cell, kit, paths, log):
     ports = schematic.ports
     placer_name, router_name = solver_names()
 
-    gaps = []
-    extra_sites = 0
     attempts = []
     routing = None
+    for metal2 in (False, True):
+        routing, placement, sites = _attempts(cell, grid, fingers, ports, paths, placer_name,
+                                              metal2, attempts)
+        if routing is not None:
+            break
+    if routing is None:
+        raise GeneratorError(f"cell {cell}: no routing after {ATTEMPTS} attempts in Metal1 "
+                             f"and {ATTEMPTS} with Metal2 ({'; '.join(attempts)})")
+    records.write(paths.routing, records.format_routing(routing, sites, router_name, attempts))
+
+    # drawing and abstract read back the records and the layout
+    placement = records.read_placement(paths.placement)
+    routing, sites = records.read_routing(paths.routing)
+    draw(kit, grid, placement, routing, sites, ports, paths.gds)
+    text = write_lef(kit, paths.gds, cell, ports, schematic.directions,
+                     _site_name(), paths.lef)
+    write_atomic(paths.lef, text)
+    seconds = time.process_time() - started
+    log(f"{cell}: {placement.slots} slots, {sites} sites, routing {routing.length} nodes, "
+        f"{len(routing.metal2)} Metal2 trunks, rlimit {routing.used}/{routing.rlimit}, {seconds:.1f} s")
+    return placement, routing, sites
+
+
+def _attempts(cell, grid, fingers, ports, paths, placer_name, metal2, attempts):
+    """Placement and routing rounds; each unsat core asks for room where it lies."""
+    gaps = []
+    extra_sites = 0
+    layers = "Metal1 and Metal2" if metal2 else "Metal1"
     for attempt in range(ATTEMPTS):
         placement = place(cell, fingers, grid, ports, gaps=gaps)
         records.write(paths.placement, records.format_placement(placement, paths.schematic.as_posix(),
@@ -77,7 +103,8 @@ def _build_cell(cell, kit, paths, log):
         placement = records.read_placement(paths.placement)
         sites = least_sites(placement, grid) + extra_sites
         problem = routing_problem(placement, grid, ports, sites)
-        described = f"{attempt} slots {placement.slots} sites {sites} gaps " + \
+        problem.metal2 = metal2
+        described = f"{layers} {attempt} slots {placement.slots} sites {sites} gaps " + \
             (",".join(f"{a}-{b}" for a, b in gaps) or "-")
         try:
             routing = route(problem)
@@ -91,23 +118,8 @@ def _build_cell(cell, kit, paths, log):
                 extra_sites += 1
             continue
         attempts.append(f"{described} sat")
-        break
-    if routing is None:
-        raise GeneratorError(f"cell {cell}: no routing after {ATTEMPTS} attempts "
-                             f"({'; '.join(attempts)})")
-    records.write(paths.routing, records.format_routing(routing, sites, router_name, attempts))
-
-    # drawing and abstract read back the records and the layout
-    placement = records.read_placement(paths.placement)
-    routing, sites = records.read_routing(paths.routing)
-    draw(kit, grid, placement, routing, sites, ports, paths.gds)
-    text = write_lef(kit, paths.gds, cell, ports, schematic.directions,
-                     _site_name(), paths.lef)
-    write_atomic(paths.lef, text)
-    seconds = time.process_time() - started
-    log(f"{cell}: {placement.slots} slots, {sites} sites, routing {routing.length} nodes, "
-        f"rlimit {routing.used}/{routing.rlimit}, {seconds:.1f} s")
-    return placement, routing, sites
+        return routing, placement, sites
+    return None, None, None
 
 
 def _site_name():

@@ -165,7 +165,8 @@ def routing_problem(placement, grid, ports, sites):
         terminals=terminals,
         ports=[p for p in ports if p not in SUPPLIES],
         nets=nets,
-        node_width={"narrow": grid.narrow, "wide": grid.wide, "pitch": grid.track_pitch},
+        node_width={"narrow": grid.narrow, "wide": grid.wide, "pitch": grid.track_pitch,
+                    "space": grid.metal_space, "via": grid.via_landing},
         metal_area=grid.metal_area,
     )
 

@@ -13,7 +13,8 @@ from .cellplan import column_positions, diffusions, gates
 from .errors import GeneratorError
 
 LAYERS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing",
-          "Metal1.pin", "Metal1.text", "NWell.drawing", "pSD.drawing", "prBoundary.boundary")
+          "Metal1.pin", "Metal1.text", "Via1.drawing", "Metal2.drawing", "NWell.drawing",
+          "pSD.drawing", "prBoundary.boundary")
 
 
 class Canvas:
@@ -106,20 +107,30 @@ def draw(kit, grid, placement, routing, sites, ports, out_path):
 
     # Metal1 nodes, the links between them and filled blocks
     node = routing.node
-    sizes = {"narrow": (g.narrow, g.narrow), "wide": (g.wide, g.narrow), "tall": (g.narrow, g.wide)}
+    sizes = {"narrow": (g.narrow, g.narrow), "wide": (g.wide, g.narrow), "tall": (g.narrow, g.wide),
+             "via": g.via_landing}
     half = g.narrow // 2
     rails = {"VSS": (0, g.vss_rail[1] - half), "VDD": (len(y) - 1, g.vdd_rail[0] + half)}
+    def size(where):
+        return sizes[routing.shape[where]]
+
     for (column, track), net in node.items():
-        w, h = sizes[routing.shape[column, track]]
+        w, h = size((column, track))
         canvas.centred("Metal1.drawing", x[column], y[track], w, h)
+        if routing.shape[column, track] == "via":
+            canvas.centred("Via1.drawing", x[column], y[track], g.via_width, g.via_width)
+
+        # links take the smaller node's width, so that no notch is left
         right = node.get((column + 1, track))
         if right == net:
-            canvas.box("Metal1.drawing", x[column], y[track] - half, x[column + 1], y[track] + half)
+            across = min(h, size((column + 1, track))[1])
+            canvas.box("Metal1.drawing", x[column], y[track] - across // 2,
+                       x[column + 1], y[track] + across // 2)
         above = node.get((column, track + 1))
         if above == net:
-            both_wide = routing.shape[column, track] == "wide" and routing.shape[column, track + 1] == "wide"
-            link = g.wide if both_wide else g.narrow
-            canvas.box("Metal1.drawing", x[column] - link // 2, y[track], x[column] + link // 2, y[track + 1])
+            across = min(w, size((column, track + 1))[0])
+            canvas.box("Metal1.drawing", x[column] - across // 2, y[track],
+                       x[column] + across // 2, y[track + 1])
             if right == net and node.get((column + 1, track + 1)) == net:
                 canvas.box("Metal1.drawing", x[column] - half, y[track] - half,
                            x[column + 1] + half, y[track + 1] + half)
@@ -129,6 +140,12 @@ def draw(kit, grid, placement, routing, sites, ports, out_path):
             canvas.box("Metal1.drawing", x[column] - w // 2, low, x[column] + w // 2, high)
             if right == net:
                 canvas.box("Metal1.drawing", x[column] - half, low, x[column + 1] + half, high)
+
+    # Metal2 trunks between their vias
+    reach = g.via_width // 2 + g.metal2_endcap
+    for net, (track, first, last) in sorted(routing.metal2.items()):
+        canvas.box("Metal2.drawing", x[first] - reach, y[track] - g.metal2_width // 2,
+                   x[last] + reach, y[track] + g.metal2_width // 2)
 
     # pins and labels
     for net, (column, track) in sorted(routing.pins.items()):

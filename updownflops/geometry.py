@@ -60,6 +60,8 @@ class Grid:
     via_width: int
     via_enclosure: int
     via_endcap: int
+    metal2_width: int
+    metal2_endcap: int
 
     # derived
     tracks: list = field(default_factory=list)
@@ -75,6 +77,7 @@ class Grid:
     wide: int = 0
     track_pitch: int = 0
     pad: int = 0
+    via_landing: tuple = (0, 0)
 
     def tight_pitch(self, length_nm):
         """Gate centre to contacted diffusion centre for a gate of this length."""
@@ -153,12 +156,15 @@ def build_grid(template, kit):
         via_width=r("V1_a"),
         via_enclosure=r("V1_c"),
         via_endcap=r("V1_c1"),
+        metal2_width=r("Mn_a"),
+        metal2_endcap=nm(kit.deck_rule("M2.c1")),
     )
     g = grid
     g.narrow = g.metal_width
     g.wide = g.contact + 2 * g.metal_endcap
     g.track_pitch = g.metal_width + g.metal_space
     g.pad = g.contact + 2 * g.poly_contact_enclosure
+    g.via_landing = (g.via_width + 2 * g.via_enclosure, g.via_width + 2 * g.via_endcap)
     span = g.contact_span()
 
     # device rows between the ties, leaving room for the poly end caps
@@ -203,7 +209,8 @@ def build_grid(template, kit):
     g.gate_tracks = [k, k + 1]
 
     # first column centre from the cell side, so that any neighbour abuts cleanly
-    activ_side = max(g.activ_space - nm(t("side_clearance_activ")), (g.activ_space + 1) // 2)
+    activ_side = max(g.activ_space - nm(t("side_clearance_activ")), (g.activ_space + 1) // 2,
+                     nm(kit.rule("pSD_c")) - g.psd_overhang)
     metal_side = max(g.metal_space - nm(t("side_clearance_metal1")), g.metal_space // 2)
     g.margin = up(max(activ_side + span, metal_side + g.wide // 2))
     return g

@@ -21,6 +21,7 @@ KIT_FILES = {
     "cell_cdl":   "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl",
     "layer_map":  "libs.tech/klayout/tech/sg13g2.lyp",
     "rule_table": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+    "rule_deck":  "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc",
 }
 
 # track definitions of the OpenROAD flow platform
@@ -80,6 +81,15 @@ class Kit:
         if name not in rules:
             raise KitError(f"rule {name} is not in the kit's rule table")
         return rules[name]
+
+
+    def deck_rule(self, name):
+        """A rule value that only the deck's own message states."""
+        text = self.path("rule_deck").read_text()
+        match = re.search(r'output\("' + re.escape(name) + r'",\s*"[^"]*=\s*([\d.]+)"\)', text)
+        if not match:
+            raise KitError(f"rule {name} is not in the kit's rule deck")
+        return float(match.group(1))
 
 
 def read_layer_map(file):

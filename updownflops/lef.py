@@ -47,10 +47,25 @@ def write_lef(kit, gds_path, cell, ports, directions, site_name, out_path):
 
     boundary = db.Region(top.begin_shapes_rec(layer("prBoundary.boundary"))).bbox()
     metal = db.Region(top.begin_shapes_rec(layer("Metal1.drawing"))).merged()
+    upper = db.Region()
+    vias = db.Region()
+    if layout.find_layer(*kit.layer("Metal2.drawing")) is not None:
+        upper = db.Region(top.begin_shapes_rec(layer("Metal2.drawing"))).merged()
+    if layout.find_layer(*kit.layer("Via1.drawing")) is not None:
+        vias = db.Region(top.begin_shapes_rec(layer("Via1.drawing"))).merged()
     labels = {}
     for shape in top.shapes(layer("Metal1.text")).each():
         if shape.is_text():
             labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
+
+    def joined(pieces):
+        """Metal1 reached from these pieces through vias and Metal2."""
+        while True:
+            bridges = upper.interacting(vias.interacting(pieces))
+            grown = (pieces + metal.interacting(vias.interacting(bridges))).merged()
+            if grown.area() == pieces.area():
+                return pieces
+            pieces = grown
 
     pins = {}
     claimed = db.Region()
@@ -64,7 +79,7 @@ def write_lef(kit, gds_path, cell, ports, directions, site_name, out_path):
             if touched.is_empty():
                 raise GeneratorError(f"cell {cell}: label {port} lies on no Metal1")
             pieces += touched
-        pieces.merge()
+        pieces = joined(pieces.merged())
         if not (pieces & claimed).is_empty():
             raise GeneratorError(f"cell {cell}: port {port} shares its Metal1 with another port")
         claimed += pieces
@@ -90,11 +105,14 @@ def write_lef(kit, gds_path, cell, ports, directions, site_name, out_path):
             lines.append(f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
         lines.append("    END")
         lines.append(f"  END {port}")
-    if not obstruction.is_empty():
+    if not obstruction.is_empty() or not upper.is_empty():
         lines.append("  OBS")
-        lines.append("    LAYER Metal1 ;")
-        for box in rectangles(obstruction):
-            lines.append(f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
+        for name, region in (("Metal1", obstruction), ("Metal2", upper)):
+            if region.is_empty():
+                continue
+            lines.append(f"    LAYER {name} ;")
+            for box in rectangles(region):
+                lines.append(f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
         lines.append("  END")
     lines.append(f"END {cell}")
     header = ["# " + "-" * 76,

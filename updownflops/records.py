@@ -109,6 +109,8 @@ def format_routing(routing, sites, solver, attempts):
         lines.append(_line("pad", column, routing.pads[column]))
     for net in sorted(routing.pins):
         lines.append(_line("pin", net, *routing.pins[net]))
+    for net in sorted(routing.metal2):
+        lines.append(_line("metal2", net, *routing.metal2[net]))
     for (column, track) in sorted(routing.node):
         lines.append(_line("node", column, track, routing.node[column, track],
                            routing.shape[column, track]))
@@ -120,7 +122,7 @@ def read_routing(path):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"routing record {path} is missing")
-    values = {"pads": {}, "pins": {}, "node": {}, "shape": {}, "attempts": []}
+    values = {"pads": {}, "pins": {}, "node": {}, "shape": {}, "attempts": [], "metal2": {}}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
@@ -153,9 +155,11 @@ def read_routing(path):
                 values["pads"][int(words[1])] = int(words[2])
             elif key == "pin":
                 values["pins"][words[1]] = (int(words[2]), int(words[3]))
+            elif key == "metal2":
+                values["metal2"][words[1]] = (int(words[2]), int(words[3]), int(words[4]))
             elif key == "node":
                 where = (int(words[1]), int(words[2]))
-                if words[4] not in ("narrow", "wide", "tall"):
+                if words[4] not in ("narrow", "wide", "tall", "via"):
                     raise ValueError(f"unknown shape '{words[4]}'")
                 values["node"][where] = words[3]
                 values["shape"][where] = words[4]
@@ -178,7 +182,8 @@ def read_routing(path):
             raise RecordError(f"routing record {path}: node ({column}, {track}) has unknown net {net}")
     routing = Routing(values["cell"], values["columns"], values["tracks"], values["nets"],
                       values["node"], values["shape"], values["loose"], values["pads"],
-                      values["pins"], values["length"], values["rlimit"], values["used"],
+                      values["pins"], values["metal2"], values["length"], values["rlimit"],
+                      values["used"],
                       values["checks"], values["optimal"])
     return routing, values["sites"]
 

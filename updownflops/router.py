@@ -16,7 +16,7 @@ IMPROVE_STEPS = 12              # checks spent shortening the wiring
 
 # constraint kinds, each tracked on its own so that an unsat core names it
 KINDS = ("terminal", "trunk", "overlap", "endcap", "spacing_h", "spacing_v", "spacing_d",
-         "notch", "pin", "min_area", "width")
+         "pin", "min_area", "metal2", "width")
 
 
 @dataclass
@@ -49,6 +49,13 @@ class Problem:
     node_width: dict      # narrow, wide (x end cap), tall (y end cap), track pitch
     metal_area: int       # nm^2
     blocked: set = field(default_factory=set)
+    metal2: bool = False  # trunks may run in Metal2
+
+    def node_sizes(self):
+        """Width and height of each Metal1 node shape, nm."""
+        w = self.node_width
+        return {"narrow": (w["narrow"], w["narrow"]), "wide": (w["wide"], w["narrow"]),
+                "tall": (w["narrow"], w["wide"]), "via": tuple(w["via"])}
 
 
 @dataclass
@@ -62,6 +69,7 @@ class Routing:
     loose: list
     pads: dict            # gate column -> track
     pins: dict            # net -> (column, track) of the lower pin node
+    metal2: dict          # net -> (track, first column, last column) of a Metal2 trunk
     length: int
     rlimit: int
     used: int
@@ -101,23 +109,49 @@ def route(problem, rlimit=RLIMIT, improve=IMPROVE_STEPS):
     checks = 1
     optimal = False
 
-    # shorten the wiring while the count allows
-    for _ in range(improve):
-        solver.push()
-        solver.add(model.bound_length(best_length(best) - 1))
-        result = solver.check(*assumptions)
+    # fewest Metal2 trunks first, proved, then the shortest wiring while the count allows
+    while best[5]:
+        if checks > improve:
+            raise RoutingError(f"cell {problem.cell}: the fewest Metal2 trunks were not "
+                               f"proved within {improve} checks")
+        result = bounded(solver, assumptions, z3.PbLe(model.upper_terms, len(best[5]) - 1))
         checks += 1
         used = max(used, rlimit_count(solver))
-        if result == z3.sat:
-            best = model.read(solver.model())
-            solver.pop()
-            continue
-        solver.pop()
-        optimal = result == z3.unsat
-        break
-    node, shape, loose, pads, pins = best
+        if result is None:
+            break
+        if result is False:
+            raise RoutingError(f"cell {problem.cell}: the fewest Metal2 trunks undecided "
+                               f"within rlimit {rlimit}")
+        best = model.read(result)
+    trunks = z3.PbLe(model.upper_terms, len(best[5]))
+    while checks <= improve:
+        result = bounded(solver, assumptions, trunks, model.bound_length(best_length(best) - 1))
+        checks += 1
+        used = max(used, rlimit_count(solver))
+        if result is None:
+            optimal = True
+            break
+        if result is False:
+            break
+        best = model.read(result)
+    node, shape, loose, pads, pins, metal2 = best
     return Routing(problem.cell, problem.columns, problem.tracks, problem.nets, node, shape,
-                   loose, pads, pins, len(node), rlimit, used, checks, optimal)
+                   loose, pads, pins, metal2, len(node), rlimit, used, checks, optimal)
+
+
+def bounded(solver, assumptions, *bounds):
+    """Model under extra bounds; None when unsat, False when undecided."""
+    solver.push()
+    for bound in bounds:
+        solver.add(bound)
+    result = solver.check(*assumptions)
+    model = solver.model() if result == z3.sat else None
+    solver.pop()
+    if result == z3.unsat:
+        return None
+    if result == z3.unknown:
+        return False
+    return model
 
 
 def best_length(solution):
@@ -176,6 +210,7 @@ class Model:
         self.cells = cells
         wide = {v: z3.Bool(f"w_{v[0]}_{v[1]}") for v in cells}
         tall = {v: z3.Bool(f"t_{v[0]}_{v[1]}") for v in cells}
+        via_terms = {v: [] for v in cells}
         loose = [z3.Bool(f"loose_{c}") for c in range(C - 1)]
         wider = [z3.Bool(f"wider_{c}") for c in range(C - 1)]
         for c in range(C - 1):
@@ -211,8 +246,11 @@ class Model:
                     contact[c, t].append(z3.BoolVal(True))
         self.contact = {v: (z3.Or(*contact[v]) if contact[v] else z3.BoolVal(False)) for v in cells}
 
-        # trunks and stubs of the signal nets
+        # trunks and stubs of the signal nets; a trunk may run in Metal2
+        # above the Metal1 of other nets, with a via at the end of each stub
         self.trunk = {}
+        self.upper = {}
+        self.span = {}
         for net in nets:
             terminals = by_net[net]
             if not terminals:
@@ -222,6 +260,10 @@ class Model:
                 continue
             trunk = [z3.Bool(f"trunk_{net}_{k}") for k in range(T)]
             self.trunk[net] = trunk
+            upper = z3.Bool(f"metal2_{net}")
+            self.upper[net] = upper
+            if not p.metal2:
+                self.constraints.append(z3.Not(upper))
             first = min(min(t.places()) for t in terminals)
             self.add("trunk", first, z3.PbEq([(b, 1) for b in trunk], 1))
 
@@ -238,10 +280,12 @@ class Model:
                 left = z3.Or(*[reaches(t, lambda col: col <= c) for t in terminals])
                 right = z3.Or(*[reaches(t, lambda col: col >= c) for t in terminals])
                 span = z3.simplify(z3.And(left, right))
+                self.span[net, c] = span
                 for k in range(T):
-                    cover[(c, k), net].append(z3.And(span, trunk[k]))
+                    cover[(c, k), net].append(z3.And(span, trunk[k], z3.Not(upper)))
             for terminal in terminals:
                 self._stub(net, terminal, trunk, cover)
+                self._via(net, terminal, trunk, upper, via_terms)
             by_net[net] = {c: None for t in terminals for c in t.places()}
 
         # pins: two stacked wide nodes of each port net, on its own metal
@@ -289,6 +333,15 @@ class Model:
                                                z3.And(z3.Not(wide[v]), z3.Not(tall[v]))))
         self.x, self.occupied = x, occupied
 
+        # via landings at the stub ends of Metal2 trunks
+        via = {}
+        for v in cells:
+            via[v] = z3.Bool(f"v_{v[0]}_{v[1]}")
+            self.constraints.append(via[v] == (z3.Or(*via_terms[v]) if via_terms[v] else z3.BoolVal(False)))
+            self.constraints.append(z3.Not(z3.And(via[v], z3.Or(wide[v], tall[v]))))
+        self.via = via
+        self._metal2(nets, by_net)
+
         def differ(u, v, n):
             return z3.And(x[u, n], occupied[v], z3.Not(x[v, n]))
 
@@ -297,44 +350,77 @@ class Model:
             pinned = [choice for (net, c, t), choice in self.pin_choice.items()
                       if c == v[0] and t in (v[1], v[1] - 1)]
             is_contact = self.contact[v]
-            self.add("endcap", v[0], z3.Implies(is_contact, z3.Or(wide[v], tall[v])))
+            self.add("endcap", v[0], z3.Implies(is_contact, z3.Or(wide[v], tall[v], via[v])))
             self.add("endcap", v[0], z3.Implies(z3.Not(is_contact), z3.Not(tall[v])))
             self.add("endcap", v[0], z3.Implies(wide[v], z3.Or(is_contact, *pinned)))
+
+        # node shapes; a link between two nodes of a net takes the smaller one's
+        # width, so that neither sticks out on both sides and leaves no notch
+        sizes = p.node_sizes()
+        shape = {}
+        for v in cells:
+            shape[v] = {"narrow": z3.And(z3.Not(wide[v]), z3.Not(tall[v]), z3.Not(via[v])),
+                        "wide": wide[v], "tall": tall[v], "via": via[v]}
+        self.shape_of = shape
+        space = p.node_width["space"]
+        pitch_t = p.node_width["pitch"]
+
+        def pitch_options(c):
+            return ((z3.Not(loose[c]), p.tight[c]),
+                    (z3.And(loose[c], z3.Not(wider[c])), p.loose[c]),
+                    (wider[c], p.wider[c]))
+
+        def forbidden(u, v, dx, dy):
+            """Shape pairs of u and v closer than the Metal1 space."""
+            pairs = []
+            for a, (wa, ha) in sizes.items():
+                for b, (wb, hb) in sizes.items():
+                    gx = dx - (wa + wb) / 2 if dx else -1
+                    gy = dy - (ha + hb) / 2 if dy else -1
+                    if gx < 0 and gy < 0:
+                        close = True
+                    elif gx < 0 or gy < 0:
+                        close = max(gx, gy) < space
+                    else:
+                        close = (gx * gx + gy * gy) < space * space
+                    if close:
+                        pairs.append(z3.And(shape[u][a], shape[v][b]))
+            return pairs
 
         # spacing between shapes of the grid
         for c in range(C - 1):
             for t in range(T):
                 u, v = (c, t), (c + 1, t)
-                for n in nets:
-                    if z3.is_false(x[u, n]):
-                        continue
-                    self.add("spacing_h", c, z3.Implies(differ(u, v, n), z3.And(
-                        loose[c], z3.Not(z3.And(wide[u], wide[v])),
-                        z3.Or(wider[c], z3.And(z3.Not(wide[u]), z3.Not(wide[v]))))))
-                    if not z3.is_false(x[v, n]):
-                        self.add("notch", c, z3.Implies(
-                            z3.And(x[u, n], x[v, n], z3.Not(loose[c])),
-                            z3.Not(z3.And(tall[u], tall[v]))))
+                apart = z3.Or(*[x[u, n] for n in nets if not z3.is_false(x[u, n])])
+                for choice, dx in pitch_options(c):
+                    bad = forbidden(u, v, dx, 0)
+                    for n in nets:
+                        if z3.is_false(x[u, n]):
+                            continue
+                        self.add("spacing_h", c, z3.Implies(z3.And(differ(u, v, n), choice),
+                                                            z3.Not(z3.Or(*bad)) if bad else True))
         for c in range(C):
             for t in range(T - 1):
                 u, v = (c, t), (c, t + 1)
+                bad = forbidden(u, v, 0, pitch_t)
                 for n in nets:
                     if z3.is_false(x[u, n]):
                         continue
-                    self.add("spacing_v", c, z3.Implies(differ(u, v, n), z3.And(
-                        z3.Not(tall[u]), z3.Not(tall[v]))))
+                    self.add("spacing_v", c, z3.Implies(differ(u, v, n),
+                                                        z3.Not(z3.Or(*bad)) if bad else True))
         for c in range(C - 1):
             for t in range(T - 1):
                 block = [(c, t), (c + 1, t), (c, t + 1), (c + 1, t + 1)]
                 filled = z3.Or(*[z3.And(*[x[b, n] for b in block]) for n in nets])
                 for u, v in (((c, t), (c + 1, t + 1)), ((c, t + 1), (c + 1, t))):
-                    self.add("spacing_d", c, z3.Implies(
-                        z3.And(occupied[u], occupied[v], z3.Not(loose[c]), z3.Not(filled)),
-                        z3.And(z3.Not(tall[u]), z3.Not(tall[v]))))
+                    for choice, dx in pitch_options(c):
+                        bad = forbidden(u, v, dx, pitch_t)
+                        if bad:
+                            self.add("spacing_d", c, z3.Implies(
+                                z3.And(occupied[u], occupied[v], choice, z3.Not(filled)),
+                                z3.Not(z3.Or(*bad))))
 
-        # Metal1 area of every signal net, counted from below
-        widths = p.node_width
-        narrow, big, pitch = widths["narrow"], widths["wide"], widths["pitch"]
+        # Metal1 area of every signal net: node shapes plus the links outside them
         for net in nets:
             if net in SUPPLIES:
                 continue
@@ -342,17 +428,29 @@ class Model:
             for v in cells:
                 if z3.is_false(x[v, net]):
                     continue
-                terms.append((x[v, net], narrow * narrow))
-                terms.append((z3.And(x[v, net], z3.Or(wide[v], tall[v])), (big - narrow) * narrow))
-            for c in range(C - 1):
-                gap = p.tight[c] - narrow
-                if gap > 0:
-                    for t in range(T):
-                        terms.append((z3.And(x[(c, t), net], x[(c + 1, t), net]), gap * narrow))
+                for name, (w, h) in sizes.items():
+                    terms.append((z3.And(x[v, net], shape[v][name]), w * h))
             for c in range(C):
-                for t in range(T - 1):
-                    terms.append((z3.And(x[(c, t), net], x[(c, t + 1), net]), (pitch - narrow) * narrow))
-            self.add("min_area", None, z3.PbGe(terms, p.metal_area))
+                for t in range(T):
+                    for u, v, along in ((((c, t), (c + 1, t), p.tight[c] if c < C - 1 else 0)),
+                                        ((c, t), (c, t + 1), pitch_t)):
+                        if v not in occupied or not along:
+                            continue
+                        if z3.is_false(x[u, net]) or z3.is_false(x[v, net]):
+                            continue
+                        for a, (wa, ha) in sizes.items():
+                            for b, (wb, hb) in sizes.items():
+                                if v[1] == u[1]:
+                                    outside = along - (wa + wb) // 2
+                                    across = min(ha, hb)
+                                else:
+                                    outside = along - (ha + hb) // 2
+                                    across = min(wa, wb)
+                                if outside > 0:
+                                    terms.append((z3.And(x[u, net], x[v, net], shape[u][a],
+                                                         shape[v][b]), outside * across))
+            self.add("min_area", None, z3.Implies(z3.Not(self.upper[net]),
+                                                  z3.PbGe(terms, p.metal_area)))
 
         # the pitches must fit the cell
         extra = []
@@ -372,6 +470,48 @@ class Model:
             self.add("width", None, z3.PbLe(extra, room))
 
         self.total_terms = [(occupied[v], 1) for v in cells]
+        self.upper_terms = [(b, 1) for b in self.upper.values()]
+
+    def _via(self, net, terminal, trunk, upper, via_terms):
+        """A Metal2 trunk lands on a via at the end of every stub."""
+        T = self.problem.tracks
+        if terminal.gate:
+            for (column, pad), selected in self.pads[terminal.key].items():
+                for k in range(T):
+                    via_terms[column, k].append(z3.And(upper, selected, trunk[k]))
+                # a stub of one node is below the Metal1 area
+                self.add("min_area", column, z3.Not(z3.And(upper, selected, trunk[pad])))
+            return
+        for k in range(T):
+            via_terms[terminal.column, k].append(z3.And(upper, trunk[k]))
+        if len(terminal.tracks) == 1:
+            self.add("min_area", terminal.column,
+                     z3.Not(z3.And(upper, trunk[terminal.tracks[0]])))
+
+    def _metal2(self, nets, by_net):
+        """Metal2 trunks keep their spacing and area and stay off pin columns."""
+        p = self.problem
+        C, T = p.columns, p.tracks
+        held = {}
+        for net, upper in self.upper.items():
+            for c in range(C):
+                span = self.span.get((net, c))
+                if span is None:
+                    continue
+                for k in range(T):
+                    held[c, k, net] = z3.And(upper, self.trunk[net][k], span)
+            columns = [span for (n, c), span in self.span.items() if n == net]
+            self.add("metal2", None, z3.Implies(upper, z3.PbGe([(s, 1) for s in columns], 3)))
+        self.metal2_held = held
+        keys = sorted(held)
+        for (c, k, a) in keys:
+            for (d, l, b) in keys:
+                if a < b and abs(c - d) <= 1 and abs(k - l) <= 1:
+                    self.add("metal2", min(c, d), z3.Not(z3.And(held[c, k, a], held[d, l, b])))
+        for (net, c, t), choice in self.pin_choice.items():
+            above = [b for (d, k, n), b in held.items() if d == c]
+            if above:
+                self.add("pin", c, z3.Implies(choice, z3.Not(z3.Or(*above))))
 
     def _supply(self, net, terminals, cover):
         """Supply contacts strap straight to their rail."""
@@ -417,6 +557,8 @@ class Model:
                 node[v] = n
                 if true(self.wide[v]):
                     shape[v] = "wide"
+                elif true(self.via[v]):
+                    shape[v] = "via"
                 elif true(self.tall[v]):
                     shape[v] = "tall"
                 else:
@@ -432,4 +574,9 @@ class Model:
         for (net, c, t), choice in sorted(self.pin_choice.items()):
             if net not in pins and true(choice):
                 pins[net] = (c, t)
-        return node, shape, loose, pads, pins
+        metal2 = {}
+        for (c, k, net), held in sorted(self.metal2_held.items()):
+            if true(held):
+                track, first, last = metal2.get(net, (k, c, c))
+                metal2[net] = (k, min(first, c), max(last, c))
+        return node, shape, loose, pads, pins, metal2
