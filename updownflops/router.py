@@ -391,7 +391,6 @@ class Model:
         for c in range(C - 1):
             for t in range(T):
                 u, v = (c, t), (c + 1, t)
-                apart = z3.Or(*[x[u, n] for n in nets if not z3.is_false(x[u, n])])
                 for choice, dx in pitch_options(c):
                     bad = forbidden(u, v, dx, 0)
                     for n in nets:
