@@ -14,7 +14,9 @@ export PDK_ROOT  ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all template cells check test signoff pending accept clean
+CASES       := nand2 tgate_pair clocked_inverter inverter inverter_pair inverter_quad
+
+.PHONY: all template cells cases case check test signoff pending accept clean
 
 all: template cells
 
@@ -32,6 +34,14 @@ template: $(VENV)/ready
 # ---- cells: placement, routing, drawing, LEF -------------------------------
 cells: $(VENV)/ready
 	$(PYTHON) -m updownflops.build --kit $(KIT) --build $(BUILD) $(CELLS)
+
+# ---- generator cases of tests/cases, drawn and checked ---------------------
+cases: $(VENV)/ready
+	$(foreach case,$(CASES),$(PYTHON) -m updownflops.build $(case) \
+	    --schematic tests/cases/$(case).cdl --build $(BUILD)/cases &&) true
+
+case: $(VENV)/ready
+	$(PYTHON) -m updownflops.build $(CASE) --schematic tests/cases/$(CASE).cdl --build $(BUILD)/cases
 
 # ---- tests and sign-off ----------------------------------------------------
 check: all test signoff pending

@@ -45,10 +45,12 @@ row in ``signoff/pending``.
      - high
      - The fault runs on a case in ``tests/cases/`` whose routing at a fixed
        width is unsat with the kind and sat without it.
-     - Unsat cores name their kinds today
-       (``tests/test_router.py::test_width_budget_one_step_short_is_unsat``).
-       Later part: the independent checker and its fault (pending rows
-       ``checker:independent``, ``fault:drop_router_constraint``).
+     - ``tests/test_router.py::test_unsat_core_names_the_binding_kind`` shows
+       that ``tests/cases/inverter_quad.cdl`` at its least width is unsat with
+       ``spacing_h`` in the core and sat without it. The ``[[fault]]``
+       ``drop_spacing_h`` applies ``tests/faults/drop_spacing_h.patch`` to a
+       copy, builds that case with ``make case`` and must print the kind
+       ``spacing_h`` from the independent checker (``updownflops/checker.py``).
    * - L3
      - A write of 0 to the latch node is weakest at mos_sf and a write of 1
        at mos_fs, which the logic check at tt and ss never simulates.
@@ -79,8 +81,10 @@ row in ``signoff/pending``.
      - medium
      - ortools and z3-solver are pinned exactly in ``pyproject.toml``; the
        placement ends with a lexicographic tie-break on device order.
-     - ``tests/test_build.py::test_two_builds_are_byte_equal``; the
-       ``rebuilt`` check of ``signoff run``.
+     - ``tests/test_build.py::test_two_builds_are_byte_equal`` (placement and
+       routing records and LEF); the ``rebuilt`` check of ``signoff run``; the
+       independent checker re-reads every build, so a view that moved with a
+       solver release is judged again on its polygons.
    * - L7
      - A pass device gated by CLK itself sits near mid-rail through the
        window at a 2.5 ns clock slew.
@@ -130,7 +134,10 @@ row in ``signoff/pending``.
        comes back as a column span, and the placer must leave an empty slot
        there before the cell is widened.
      - ``tests/test_placer.py::test_column_demand_one_over_the_tracks_is_infeasible``;
-       the attempt lines of ``build/cells/detclkdrv_2/routing.txt``.
+       the ``demand`` kind of the independent checker compares the tracks
+       drawn in every column with the placement's count
+       (``tests/test_checker.py``); the attempt lines of
+       ``build/cells/detclkdrv_2/routing.txt``.
    * - B2
      - A long ngspice session keeps every transient plot and runs out of
        memory.
@@ -197,3 +204,12 @@ the generator, not a requirement.
        one contact.
      - The build of detclkdrv_2, whose routing record lists the unsat
        attempts and the one that routed.
+   * - P4
+     - The placer counts the Metal1 of a poly-strapped gate group at its first
+       column, but the router could put the group's pad on another column,
+       so the drawn cell used fewer tracks there than the placement record
+       claimed (found by the independent checker on the transmission-gate
+       pair).
+     - medium
+     - The pad of a strapped group goes on its first column.
+     - ``tests/test_checker.py::test_clean_builds_have_no_findings[tgate_pair]``.

@@ -56,8 +56,9 @@ def test_missing_kit_file_fails_cleanly(tmp_path):
                     kit / "libs.ref" / "sg13g2_stdcell", symlinks=True)
     drc = kit / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
     drc.mkdir(parents=True)
-    shutil.copy(os.path.join(source, "libs.tech", "klayout", "tech", "drc", "rule_decks",
-                             "sg13g2_tech_default.json"), drc)
+    for name in ("sg13g2_tech_default.json", "sg13g2_maximal.drc"):
+        shutil.copy(os.path.join(source, "libs.tech", "klayout", "tech", "drc", "rule_decks",
+                                 name), drc)
     build = tmp_path / "build"
     result = run_build("detclkdrv_2", "--build", str(build), env={"PDK_ROOT": str(tmp_path / "pdk")})
     assert result.returncode != 0

@@ -13,6 +13,7 @@ import z3
 
 from . import records
 from .cdl import kit_models, read_cdl
+from .checker import check_cell
 from .cellplan import check_sizes, least_sites, routing_problem
 from .draw import draw
 from .errors import GeneratorError
@@ -82,6 +83,13 @@ def _build_cell(cell, kit, paths, log):
     placement = records.read_placement(paths.placement)
     routing, sites = records.read_routing(paths.routing)
     draw(kit, grid, placement, routing, sites, ports, paths.gds)
+    findings = check_cell(kit, cell, paths.gds, paths.placement, paths.routing, paths.schematic)
+    if findings:
+        for finding in findings:
+            log(f"checker: {cell}: {finding.kind}: {finding.message}")
+        kinds = sorted({f.kind for f in findings})
+        raise GeneratorError(f"cell {cell}: the independent checker reports "
+                             f"{', '.join(kinds)} on {paths.gds}")
     text = write_lef(kit, paths.gds, cell, ports, schematic.directions,
                      _site_name(), paths.lef)
     write_atomic(paths.lef, text)

@@ -148,8 +148,9 @@ def routing_problem(placement, grid, ports, sites):
             use(diffusion.net)
     for gate in gates(placement):
         if gate.column == gate.group[0]:
-            terminals.append(Terminal(gate.net, gate.column, list(grid.gate_tracks), gate=True,
-                                      columns=list(gate.group)))
+            # the pad sits on the group's first column, where the placer's
+            # demand count expects the gate net's Metal1
+            terminals.append(Terminal(gate.net, gate.column, list(grid.gate_tracks), gate=True))
             use(gate.net)
     for port in ports:
         if port not in SUPPLIES:

@@ -23,6 +23,12 @@ use.
 | `make`       | measures the cell template from the kit and builds every cell into `build/` |
 | `make check` | builds, runs the tests, runs `signoff run signoff/updownflops.toml` whole and prints `signoff/pending` |
 
+Each cell build ends with the independent checker (`updownflops/checker.py`),
+which reads the drawn layout back and re-verifies every constraint kind that
+placement and routing were given; a finding fails the build. `make case
+CASE=nand2` builds and checks one of the netlists in `tests/cases/`, which are
+no library cells.
+
 `.ci/run` installs what it uses and calls `make check`.
 
 ## 2. Tools
@@ -51,9 +57,9 @@ been reviewed.
 
 | Path | Contents |
 |------|----------|
-| `updownflops/` | template measurement, placer, router, drawing, LEF writer |
+| `updownflops/` | template measurement, placer, router, drawing, independent checker, LEF writer |
 | `cells/` | CDL schematics |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | sign-off configuration and the pending list |
 | `doc/` | design review |
-| `tests/` | pytest tests, `tests/cases/` written here, `tests/fixtures/` taken from elsewhere |
+| `tests/` | pytest tests, `tests/cases/` written here, `tests/faults/` planted faults |
