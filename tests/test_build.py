@@ -71,3 +71,12 @@ def test_wrong_kit_name_is_refused(tmp_path):
     assert result.returncode != 0
     assert "nokit" in result.stderr
     assert not (tmp_path / "gds").exists()
+
+
+@pytest.mark.xfail(strict=True, reason="the mux needs A and B to cross; Metal1 alone is planar "
+                   "and a Metal2 trunk lands only on straight stubs in the terminal columns, "
+                   "so no attempt routes it")
+def test_transmission_gate_mux_routes(tmp_path):
+    result = run_build("tgate_mux", "--build", str(tmp_path),
+                       "--schematic", str(CASES / "tgate_mux.cdl"))
+    assert result.returncode == 0, result.stderr
