@@ -202,6 +202,21 @@ def check_ports(schematic, pininfo, where):
     schematic.directions = dict(pininfo)
 
 
+def stack_nets(devices, ports):
+    """Nets whose only two ends are diffusions of one row and touch nothing else."""
+    result = set()
+    nets = {d.gate for d in devices} | {d.left for d in devices} | {d.right for d in devices}
+    for net in nets:
+        if net in SUPPLIES or net in ports:
+            continue
+        if any(d.gate == net for d in devices):
+            continue
+        ends = [d.kind for d in devices for side in (d.left, d.right) if side == net]
+        if len(ends) == 2 and ends[0] == ends[1]:
+            result.add(net)
+    return result
+
+
 def kit_models(kit_cdl_text):
     """Device models that the kit's own cell netlist uses, with their polarity."""
     models = {}

@@ -5,7 +5,7 @@
 
 from dataclasses import dataclass
 
-from .cdl import SUPPLIES
+from .cdl import SUPPLIES, stack_nets
 from .errors import PlacementError
 from .router import Problem, Terminal
 
@@ -26,21 +26,6 @@ class Gate:
     n_length: int         # 0 where the row has no device
     p_length: int
     group: tuple = ()     # gate columns joined by a poly strap in the gap
-
-
-def stack_nets(devices, ports):
-    """Nets whose only two ends are diffusions of one row and touch nothing else."""
-    result = set()
-    nets = {d.gate for d in devices} | {d.left for d in devices} | {d.right for d in devices}
-    for net in nets:
-        if net in SUPPLIES or net in ports:
-            continue
-        if any(d.gate == net for d in devices):
-            continue
-        ends = [d.kind for d in devices for side in (d.left, d.right) if side == net]
-        if len(ends) == 2 and ends[0] == ends[1]:
-            result.add(net)
-    return result
 
 
 def placed_sides(device):

@@ -111,6 +111,7 @@ def draw(kit, grid, placement, routing, sites, ports, out_path):
              "via": g.via_landing}
     half = g.narrow // 2
     rails = {"VSS": (0, g.vss_rail[1] - half), "VDD": (len(y) - 1, g.vdd_rail[0] + half)}
+
     def size(where):
         return sizes[routing.shape[where]]
 

@@ -82,7 +82,6 @@ class Kit:
             raise KitError(f"rule {name} is not in the kit's rule table")
         return rules[name]
 
-
     def deck_rule(self, name):
         """A rule value that only the deck's own message states."""
         text = self.path("rule_deck").read_text()

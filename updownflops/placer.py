@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from .cdl import SUPPLIES
+from .cdl import SUPPLIES, stack_nets
 from .errors import PlacementError
 
 SEED = 1
@@ -85,21 +85,8 @@ class PlacerProblem:
             for net in (finger.gate, finger.left, finger.right):
                 if net not in self.nets:
                     self.nets.append(net)
-        self.stack_nets = self._stack_nets()
+        self.stack_nets = stack_nets(fingers, self.ports)
         self._build()
-
-    def _stack_nets(self):
-        """Nets that can vanish into a shared, uncontacted diffusion."""
-        result = set()
-        for net in self.nets:
-            if net in SUPPLIES or net in self.ports:
-                continue
-            gates = [f for f in self.fingers if f.gate == net]
-            ends = [(f.kind, side) for f in self.fingers
-                    for side in (f.left, f.right) if side == net]
-            if not gates and len(ends) == 2 and ends[0][0] == ends[1][0]:
-                result.add(net)
-        return result
 
     def _build(self):
         model = cp_model.CpModel()

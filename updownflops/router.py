@@ -25,11 +25,7 @@ class Terminal:
     column: int
     tracks: list          # contact nodes, or the choice of pad tracks for a gate
     gate: bool = False
-    columns: list = None  # gate columns joined in poly; the pad goes on one of them
     key: int = -1
-
-    def places(self):
-        return self.columns or [self.column]
 
 
 @dataclass
@@ -229,10 +225,10 @@ class Model:
             by_net[terminal.net].append(terminal)
             if terminal.gate:
                 options = {}
-                for c in terminal.places():
-                    for t in terminal.tracks:
-                        options[c, t] = z3.Bool(f"pad_{number}_{c}_{t}")
-                        contact[c, t].append(options[c, t])
+                c = terminal.column
+                for t in terminal.tracks:
+                    options[c, t] = z3.Bool(f"pad_{number}_{c}_{t}")
+                    contact[c, t].append(options[c, t])
                 terminal.key = number
                 self.pads[number] = options
                 self.add("terminal", terminal.column, z3.PbEq([(b, 1) for b in options.values()], 1))
@@ -264,29 +260,18 @@ class Model:
             self.upper[net] = upper
             if not p.metal2:
                 self.constraints.append(z3.Not(upper))
-            first = min(min(t.places()) for t in terminals)
-            self.add("trunk", first, z3.PbEq([(b, 1) for b in trunk], 1))
+            low = min(t.column for t in terminals)
+            high = max(t.column for t in terminals)
+            self.add("trunk", low, z3.PbEq([(b, 1) for b in trunk], 1))
 
-            # the trunk runs between the outermost terminals as placed
-            def reaches(terminal, test):
-                if not terminal.gate:
-                    return z3.BoolVal(test(terminal.column))
-                chosen = [b for (c, t), b in self.pads[terminal.key].items() if test(c)]
-                return z3.Or(*chosen) if chosen else z3.BoolVal(False)
-
-            low = min(min(t.places()) for t in terminals)
-            high = max(max(t.places()) for t in terminals)
+            # the trunk runs between the outermost terminals
+            self.span[net] = (low, high)
             for c in range(low, high + 1):
-                left = z3.Or(*[reaches(t, lambda col: col <= c) for t in terminals])
-                right = z3.Or(*[reaches(t, lambda col: col >= c) for t in terminals])
-                span = z3.simplify(z3.And(left, right))
-                self.span[net, c] = span
                 for k in range(T):
-                    cover[(c, k), net].append(z3.And(span, trunk[k], z3.Not(upper)))
+                    cover[(c, k), net].append(z3.And(trunk[k], z3.Not(upper)))
             for terminal in terminals:
                 self._stub(net, terminal, trunk, cover)
                 self._via(net, terminal, trunk, upper, via_terms)
-            by_net[net] = {c: None for t in terminals for c in t.places()}
 
         # pins: two stacked wide nodes of each port net, on its own metal
         base = {key: (z3.Or(*terms) if terms else z3.BoolVal(False)) for key, terms in cover.items()}
@@ -295,7 +280,7 @@ class Model:
             if net in SUPPLIES:
                 continue
             choices = []
-            for c in sorted(by_net[net]):
+            for c in sorted({terminal.column for terminal in by_net[net]}):
                 for t in range(T - 1):
                     u, v = (c, t), (c, t + 1)
                     choice = z3.Bool(f"pin_{net}_{c}_{t}")
@@ -340,7 +325,7 @@ class Model:
             self.constraints.append(via[v] == (z3.Or(*via_terms[v]) if via_terms[v] else z3.BoolVal(False)))
             self.constraints.append(z3.Not(z3.And(via[v], z3.Or(wide[v], tall[v]))))
         self.via = via
-        self._metal2(nets, by_net)
+        self._metal2()
 
         def differ(u, v, n):
             return z3.And(x[u, n], occupied[v], z3.Not(x[v, n]))
@@ -487,20 +472,18 @@ class Model:
             self.add("min_area", terminal.column,
                      z3.Not(z3.And(upper, trunk[terminal.tracks[0]])))
 
-    def _metal2(self, nets, by_net):
+    def _metal2(self):
         """Metal2 trunks keep their spacing and area and stay off pin columns."""
-        p = self.problem
-        C, T = p.columns, p.tracks
+        T = self.problem.tracks
         held = {}
         for net, upper in self.upper.items():
-            for c in range(C):
-                span = self.span.get((net, c))
-                if span is None:
-                    continue
+            low, high = self.span[net]
+            for c in range(low, high + 1):
                 for k in range(T):
-                    held[c, k, net] = z3.And(upper, self.trunk[net][k], span)
-            columns = [span for (n, c), span in self.span.items() if n == net]
-            self.add("metal2", None, z3.Implies(upper, z3.PbGe([(s, 1) for s in columns], 3)))
+                    held[c, k, net] = z3.And(upper, self.trunk[net][k])
+            # Metal2 area: a trunk reaches over three columns at least
+            if high - low < 2:
+                self.add("metal2", None, z3.Not(upper))
         self.metal2_held = held
         keys = sorted(held)
         for (c, k, a) in keys:
