@@ -14,7 +14,7 @@ import z3
 from . import records
 from .cdl import kit_models, read_cdl
 from .checker import check_cell
-from .cellplan import check_sizes, least_sites, routing_problem
+from .cellplan import check_sizes, column_positions, least_sites, routing_problem
 from .draw import draw
 from .errors import GeneratorError
 from .geometry import load_grid
@@ -77,6 +77,8 @@ def _build_cell(cell, kit, paths, log):
     if routing is None:
         raise GeneratorError(f"cell {cell}: no routing after {ATTEMPTS} attempts in Metal1 "
                              f"and {ATTEMPTS} with Metal2 ({'; '.join(attempts)})")
+    routing.column_x = column_positions(routing, placement, grid, sites)
+    routing.track_y = list(grid.tracks)
     records.write(paths.routing, records.format_routing(routing, sites, router_name, attempts))
 
     # drawing and abstract read back the records and the layout

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .cdl import SUPPLIES
-from .cellplan import column_positions, diffusions, gates
+from .cellplan import diffusions, gates
 from .errors import GeneratorError
 
 LAYERS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing",
@@ -50,8 +50,8 @@ def draw(kit, grid, placement, routing, sites, ports, out_path):
     canvas = Canvas(kit, placement.cell)
     g = grid
     width = sites * g.site
-    x = column_positions(routing, placement, grid, sites)
-    y = g.tracks
+    x = routing.column_x
+    y = routing.track_y
 
     # frame, wells and implants
     canvas.box("prBoundary.boundary", 0, 0, width, g.height)

@@ -102,7 +102,9 @@ def format_routing(routing, sites, solver, attempts):
              _line("sites", sites),
              _line("grid", routing.columns, routing.tracks),
              _line("nets", *routing.nets),
-             _line("loose", *routing.loose)]
+             _line("loose", *routing.loose),
+             _line("column_x", *routing.column_x),
+             _line("track_y", *routing.track_y)]
     for attempt in attempts:
         lines.append(_line("attempt", attempt))
     for column in sorted(routing.pads):
@@ -149,6 +151,8 @@ def read_routing(path):
                 if any(w not in ("0", "1", "2") for w in words[1:]):
                     raise ValueError("pitch choices must be 0, 1 or 2")
                 values["loose"] = [int(w) for w in words[1:]]
+            elif key in ("column_x", "track_y"):
+                values[key] = [int(w) for w in words[1:]]
             elif key == "attempt":
                 values["attempts"].append(" ".join(words[1:]))
             elif key == "pad":
@@ -169,9 +173,14 @@ def read_routing(path):
                 raise ValueError(f"unknown key '{key}'")
         except (IndexError, ValueError) as error:
             raise RecordError(f"routing record {path} line {number}: cannot read it ({error})")
-    for key in ("cell", "sites", "columns", "nets", "loose", "length", "rlimit", "checks"):
+    for key in ("cell", "sites", "columns", "nets", "loose", "column_x", "track_y", "length",
+                "rlimit", "checks"):
         if key not in values:
             raise RecordError(f"routing record {path}: no '{key}' line")
+    if len(values["column_x"]) != values["columns"] or len(values["track_y"]) != values["tracks"]:
+        raise RecordError(f"routing record {path}: {len(values['column_x'])} column and "
+                          f"{len(values['track_y'])} track positions for a grid of "
+                          f"{values['columns']} by {values['tracks']}")
     if len(values["loose"]) != values["columns"] - 1:
         raise RecordError(f"routing record {path}: {len(values['loose'])} loose flags for "
                           f"{values['columns']} columns")
@@ -184,7 +193,7 @@ def read_routing(path):
                       values["node"], values["shape"], values["loose"], values["pads"],
                       values["pins"], values["metal2"], values["length"], values["rlimit"],
                       values["used"],
-                      values["checks"], values["optimal"])
+                      values["checks"], values["optimal"], values["column_x"], values["track_y"])
     return routing, values["sites"]
 
 

@@ -9,14 +9,14 @@ import z3
 
 from .cdl import SUPPLIES
 from .errors import RoutingError
+from .kinds import ROUTER
 
 SEED = 1
 RLIMIT = 40_000_000             # z3 resource units a check, not seconds
 IMPROVE_STEPS = 12              # checks spent shortening the wiring
 
 # constraint kinds, each tracked on its own so that an unsat core names it
-KINDS = ("terminal", "trunk", "overlap", "endcap", "spacing_h", "spacing_v", "spacing_d",
-         "pin", "min_area", "metal2", "width")
+KINDS = ROUTER
 
 
 @dataclass
@@ -71,6 +71,8 @@ class Routing:
     used: int
     checks: int
     optimal: bool
+    column_x: list = field(default_factory=list)   # nm, from the chosen pitches
+    track_y: list = field(default_factory=list)    # nm
 
 
 class Unroutable(RoutingError):
