@@ -74,7 +74,7 @@ def test_unsat_core_names_the_binding_kind(grid, schematic):
     assert "spacing_h" in caught.value.kinds
 
     model = Model(problem)
-    solver = z3.SolverFor("QF_FD")
+    solver = z3.SolverFor("QF_FD", ctx=model.ctx)
     solver.set("random_seed", 1)
     for constraint in model.constraints:
         solver.add(constraint)

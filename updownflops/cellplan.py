@@ -90,16 +90,26 @@ def gates(placement):
 
 
 def pitches(placement, grid):
-    """Tight and loose pitch between each column and the next."""
+    """Tight, loose and wider pitch between each column and the next."""
     lengths = {g.column: max(g.n_length, g.p_length) for g in gates(placement)}
     shortest = min(d.length for d in placement.devices)
+    widths = {(d.kind, d.slot): d.width for d in placement.devices}
     tight, loose, wider = [], [], []
     for column in range(2 * placement.slots):
         gate_column = column if column % 2 else column + 1
+        slot = gate_column // 2
         length = lengths.get(gate_column, shortest)
-        tight.append(grid.tight_pitch(length))
-        loose.append(grid.loose_pitch(length))
-        wider.append(grid.wider_pitch(length))
+        pitch = grid.tight_pitch(length)
+
+        # a wider neighbour across the shared diffusion puts an Activ step beside this gate
+        other = slot + 1 if column % 2 else slot - 1
+        for kind in ("n", "p"):
+            own, beside = widths.get((kind, slot)), widths.get((kind, other))
+            if own is not None and beside is not None and beside > own:
+                pitch = max(pitch, grid.step_pitch(length))
+        tight.append(pitch)
+        loose.append(max(pitch, grid.loose_pitch(length)))
+        wider.append(max(pitch, grid.wider_pitch(length)))
     return tight, loose, wider
 
 
@@ -113,9 +123,32 @@ def check_sizes(cell, fingers, grid):
         least, most = grid.width_limits(finger.kind)
         if finger.width < least or finger.width > most:
             raise PlacementError(f"cell {cell}: finger {finger.name} is {finger.width} nm wide; "
-                                 f"the {finger.kind}MOS row takes {least} to {most} nm a finger")
+                                 f"the kit draws {finger.kind}MOS fingers of {least} to {most} nm "
+                                 "in this row")
         if grid.tight_pitch(finger.length) < grid.tight_pitch(grid.poly_width):
             raise PlacementError(f"cell {cell}: finger {finger.name} is shorter than the rule")
+
+
+def pad_tracks(placement, grid, group):
+    """Gate tracks on which a group's pad and strap clear the Activ around them."""
+    slots = [column // 2 for column in group]
+
+    def edges(first, last):
+        tops, bottoms = [], []
+        for device in placement.devices:
+            if first <= device.slot <= last:
+                bottom, top = grid.activ_edges(device.kind, device.width)
+                (tops if device.kind == "n" else bottoms).append(top if device.kind == "n"
+                                                                 else bottom)
+        return tops, bottoms
+
+    pad = edges(slots[0] - 1, slots[0] + 1)
+    strap = edges(slots[0] - 1, slots[-1] + 1) if len(group) > 1 else ([], [])
+    tracks = grid.pad_tracks(pad[0], pad[1], strap[0], strap[1])
+    if not tracks:
+        raise PlacementError(f"cell {placement.cell}: no gate track clears the Activ around "
+                             f"the gate columns {', '.join(str(c) for c in group)}")
+    return tracks
 
 
 def routing_problem(placement, grid, ports, sites):
@@ -135,7 +168,8 @@ def routing_problem(placement, grid, ports, sites):
         if gate.column == gate.group[0]:
             # the pad sits on the group's first column, where the placer's
             # demand count expects the gate net's Metal1
-            terminals.append(Terminal(gate.net, gate.column, list(grid.gate_tracks), gate=True))
+            terminals.append(Terminal(gate.net, gate.column, pad_tracks(placement, grid, gate.group),
+                                      gate=True))
             use(gate.net)
     for port in ports:
         if port not in SUPPLIES:
@@ -165,7 +199,7 @@ def column_positions(routing, placement, grid, sites):
     if slack < 0:
         raise PlacementError(f"cell {placement.cell}: columns need {sum(steps)} nm, "
                              f"more than {sites} sites hold")
-    x = grid.margin + (slack // 2) // 5 * 5
+    x = grid.margin + grid.down(slack // 2)
     positions = [x]
     for step in steps:
         x += step

@@ -13,10 +13,12 @@ from .errors import PlacementError
 SEED = 1
 DETERMINISTIC_LIMIT = 20.0     # CP-SAT work units a solve, not seconds
 CROSSING_WEIGHT = 2
+TIE_BLOCK = 6                  # fingers ordered by one tie-break solve
 ACCEPTED = {cp_model.OPTIMAL: "OPTIMAL", cp_model.FEASIBLE: "FEASIBLE"}
 STATUS_NAMES = {cp_model.OPTIMAL: "OPTIMAL", cp_model.FEASIBLE: "FEASIBLE",
                 cp_model.INFEASIBLE: "INFEASIBLE", cp_model.MODEL_INVALID: "MODEL_INVALID",
                 cp_model.UNKNOWN: "UNKNOWN"}
+ROWS = ("n", "p")
 
 
 @dataclass
@@ -55,341 +57,448 @@ class Placement:
     notes: list = field(default_factory=list)
 
 
-class PlacerProblem:
-    """One placement model; the stages below add objectives and bounds to it."""
+# ----------------------------------------------------------------------------
+# first placement
+# ----------------------------------------------------------------------------
 
-    def __init__(self, cell, fingers, grid, ports, tracks=None, breaks=(), max_slots=None,
-                 contacts=None):
+def first_placement(fingers):
+    """A legal placement built column by column, as upper bound and hint.
+
+    Fingers of one gate net are paired across the rows in the order given;
+    each column joins the row when some flip lets it share the diffusions of
+    the previous column, and otherwise starts after an empty slot.
+    """
+    columns = []
+    for gate in unique(f.gate for f in fingers):
+        rows = {kind: [i for i, f in enumerate(fingers) if f.gate == gate and f.kind == kind]
+                for kind in ROWS}
+        for index in range(max(len(rows["n"]), len(rows["p"]))):
+            columns.append({kind: rows[kind][index] for kind in ROWS if index < len(rows[kind])})
+
+    def ends(column, flips):
+        result = {}
+        for kind, i in column.items():
+            left, right = fingers[i].left, fingers[i].right
+            result[kind] = (right, left) if flips[kind] else (left, right)
+        return result
+
+    def flip_choices(column):
+        kinds = sorted(column)
+        for code in range(2 ** len(kinds)):
+            yield {kind: (code >> bit) & 1 for bit, kind in enumerate(kinds)}
+
+    slot = {}
+    flip = {}
+    previous = {}
+    position = 0
+    remaining = list(columns)
+    while remaining:
+        chosen = None
+        for column in remaining:
+            for flips in flip_choices(column):
+                sides = ends(column, flips)
+                if all(kind not in previous or previous[kind] == sides[kind][0]
+                       for kind in column):
+                    chosen = (column, flips)
+                    break
+            if chosen:
+                break
+        if chosen is None:
+            if previous:
+                position += 1
+            column = remaining[0]
+            chosen = (column, {kind: 0 for kind in column})
+        column, flips = chosen
+        remaining.remove(column)
+        sides = ends(column, flips)
+        for kind, i in column.items():
+            slot[i] = position
+            flip[i] = flips[kind]
+        previous = {kind: sides[kind][1] for kind in column}
+        position += 1
+    return slot, flip, position
+
+
+def unique(items):
+    seen = []
+    for item in items:
+        if item not in seen:
+            seen.append(item)
+    return seen
+
+
+# ----------------------------------------------------------------------------
+# model
+# ----------------------------------------------------------------------------
+
+class PlacerProblem:
+    """Fingers on slots of two rows; neighbours in a row share a diffusion.
+
+    u[i][s] and f[i][s] say that finger i sits on slot s unflipped or
+    flipped. A diffusion column 2s holds at most one net in each row, which
+    is how neighbours are made to share; a gate column 2s+1 holds at most one
+    gate net, so an n and a p finger on one slot share their gate.
+    """
+
+    def __init__(self, cell, fingers, grid, ports, capacity, tracks=None, contacts=None):
         self.cell = cell
         self.fingers = fingers
-        self.grid = grid
         self.ports = set(ports)
         self.tracks = len(grid.tracks) if tracks is None else tracks
-        self.forced = sorted(set(breaks))
-        self.breaks = []
+        self.capacity = capacity
+        self.columns = 2 * capacity + 1
         self.contacts = contacts or least_contacts(grid, fingers)
-        rows = {"n": [], "p": []}
-        for index, finger in enumerate(fingers):
-            if finger.kind not in rows:
-                raise PlacementError(f"cell {cell}: device {finger.name} is neither n nor p")
-            rows[finger.kind].append(index)
-        self.rows = rows
-        longest = max(len(rows["n"]), len(rows["p"]))
-        self.capacity = max_slots if max_slots is not None else \
-            len(rows["n"]) + len(rows["p"]) + len(self.forced) + 4
-        self.columns = 2 * self.capacity + 1
-        if longest == 0:
-            raise PlacementError(f"cell {cell}: no devices to place")
-        self.nets = []
+        self.rows = {kind: [i for i, f in enumerate(fingers) if f.kind == kind] for kind in ROWS}
         for finger in fingers:
-            for net in (finger.gate, finger.left, finger.right):
-                if net not in self.nets:
-                    self.nets.append(net)
-        self.stack_nets = stack_nets(fingers, self.ports)
+            if finger.kind not in ROWS:
+                raise PlacementError(f"cell {cell}: device {finger.name} is neither n nor p")
+        if not fingers:
+            raise PlacementError(f"cell {cell}: no devices to place")
+        self.nets = unique(net for f in fingers for net in (f.gate, f.left, f.right))
+        self.signals = [net for net in self.nets if net not in SUPPLIES]
+        self.stacks = stack_nets(fingers, self.ports)
+        self.breaks = []
         self._build()
 
+    # ---- helpers -------------------------------------------------------------
+    def _bool(self, name=""):
+        return self.model.NewBoolVar(name)
+
+    def _or(self, literals, name=""):
+        """A literal equal to the OR of the given ones."""
+        literals = list(literals)
+        if not literals:
+            return None
+        if len(literals) == 1:
+            return literals[0]
+        result = self._bool(name)
+        self.model.AddBoolOr(literals).OnlyEnforceIf(result)
+        for literal in literals:
+            self.model.AddImplication(literal, result)
+        return result
+
+    def _and(self, literals, name=""):
+        literals = list(literals)
+        result = self._bool(name)
+        self.model.AddBoolAnd(literals).OnlyEnforceIf(result)
+        self.model.AddBoolOr([literal.Not() for literal in literals]).OnlyEnforceIf(result.Not())
+        return result
+
+    # ---- model ---------------------------------------------------------------
     def _build(self):
         model = cp_model.CpModel()
-        fingers = self.fingers
-        capacity = self.capacity
         self.model = model
-        self.x = [model.NewIntVar(0, capacity - 1, f"x_{f.name}") for f in fingers]
-        self.f = [model.NewBoolVar(f"flip_{f.name}") for f in fingers]
-        self.width = model.NewIntVar(1, capacity, "slots")
+        fingers, S = self.fingers, self.capacity
 
-        for index in range(len(fingers)):
-            model.Add(self.width >= self.x[index] + 1)
-            for slot in self.forced:
-                if slot < capacity:
-                    model.Add(self.x[index] != slot)
-
-        # one device a slot in each row, neighbours share their diffusion
-        strapped = [[] for _ in fingers]
+        # placement literals
+        self.u = [[self._bool(f"u_{f.name}_{s}") for s in range(S)] for f in fingers]
+        self.f = [[self._bool(f"f_{f.name}_{s}") for s in range(S)] for f in fingers]
+        self.occupied = []
+        for i in range(len(fingers)):
+            model.AddExactlyOne(self.u[i] + self.f[i])
+            self.occupied.append([self.u[i][s] + self.f[i][s] for s in range(S)])
+        self.x = [sum(s * (self.u[i][s] + self.f[i][s]) for s in range(S))
+                  for i in range(len(fingers))]
+        self.flip = [sum(self.f[i]) for i in range(len(fingers))]
+        self.row_occupied = {}
         for kind, members in self.rows.items():
-            if len(members) > 1:
-                model.AddAllDifferent([self.x[i] for i in members])
-            for d in members:
-                for e in members:
-                    if d == e:
-                        continue
-                    adjacent = model.NewBoolVar(f"adj_{fingers[d].name}_{fingers[e].name}")
-                    if fingers[d].gate == fingers[e].gate:
-                        strapped[e].append(adjacent)
-                    model.Add(self.x[e] == self.x[d] + 1).OnlyEnforceIf(adjacent)
-                    model.Add(self.x[e] != self.x[d] + 1).OnlyEnforceIf(adjacent.Not())
-                    for flip_d in (0, 1):
-                        for flip_e in (0, 1):
-                            right = fingers[d].left if flip_d else fingers[d].right
-                            left = fingers[e].right if flip_e else fingers[e].left
-                            if right != left:
-                                model.AddBoolOr([adjacent.Not(), self._is(d, 1 - flip_d),
-                                                 self._is(e, 1 - flip_e)])
+            for s in range(S):
+                if members:
+                    model.AddAtMostOne([lit for i in members for lit in (self.u[i][s], self.f[i][s])])
+                self.row_occupied[kind, s] = sum(self.u[i][s] + self.f[i][s] for i in members)
+        self.width = model.NewIntVar(1, S, "slots")
+        for i in range(len(fingers)):
+            model.Add(self.width >= self.x[i] + 1)
+        for members in self.rows.values():
+            model.Add(self.width >= len(members))
 
-        # an n and a p device in one slot share their gate
-        for d in self.rows["n"]:
-            for e in self.rows["p"]:
-                if fingers[d].gate != fingers[e].gate:
-                    model.Add(self.x[d] != self.x[e])
+        # diffusion nets: column 2s takes the left end of slot s and the right end of slot s-1
+        self.diffusion = {}
+        for kind, members in self.rows.items():
+            for s in range(S + 1):
+                sources = {}
+                for i in members:
+                    finger = fingers[i]
+                    if s < S:
+                        sources.setdefault(finger.left, []).append(self.u[i][s])
+                        sources.setdefault(finger.right, []).append(self.f[i][s])
+                    if s > 0:
+                        sources.setdefault(finger.right, []).append(self.u[i][s - 1])
+                        sources.setdefault(finger.left, []).append(self.f[i][s - 1])
+                present = []
+                for net in self.nets:
+                    if net in sources:
+                        literal = self._or(sources[net], f"d_{kind}_{2 * s}_{net}")
+                        self.diffusion[kind, 2 * s, net] = literal
+                        present.append(literal)
+                if len(present) > 1:
+                    model.AddAtMostOne(present)
 
-        # terminal columns and net spans
-        # a gate strapped in poly to its left neighbour is reached there
-        self.terminals = {net: [] for net in self.nets}
-        for index, finger in enumerate(fingers):
-            x2 = 2 * self.x[index]
-            flip = self.f[index]
-            if strapped[index]:
-                joined = model.NewBoolVar("")
-                model.AddMaxEquality(joined, strapped[index])
-                self.terminals[finger.gate].append(x2 + 1 - 2 * joined)
-            else:
-                self.terminals[finger.gate].append(x2 + 1)
-            self.terminals[finger.left].append(x2 + 2 * flip)
-            self.terminals[finger.right].append(x2 + 2 - 2 * flip)
-        self.low = {}
-        self.high = {}
-        spans = []
-        for net in self.nets:
+        # gate nets, and gate columns joined to their left neighbour by a poly strap
+        self.gate = {}
+        for s in range(S):
+            present = []
+            for net in self.nets:
+                users = [lit for i, finger in enumerate(fingers) if finger.gate == net
+                         for lit in (self.u[i][s], self.f[i][s])]
+                if users:
+                    self.gate[s, net] = self._or(users, f"g_{2 * s + 1}_{net}")
+                    present.append(self.gate[s, net])
+            if len(present) > 1:
+                model.AddAtMostOne(present)
+        self.joined = {}
+        for s in range(1, S):
+            same = [self._and([self.gate[s, net], self.gate[s - 1, net]])
+                    for net in self.nets if (s, net) in self.gate and (s - 1, net) in self.gate]
+            if not same:
+                continue
+            both = []
+            for kind, members in self.rows.items():
+                if members:
+                    here = self._or([lit for i in members for lit in (self.u[i][s], self.f[i][s])])
+                    there = self._or([lit for i in members
+                                      for lit in (self.u[i][s - 1], self.f[i][s - 1])])
+                    both.append(self._and([here, there]))
+            self.joined[s] = self._and([self._or(same), self._or(both)], f"strap_{2 * s + 1}")
+
+        # terminal columns of each signal net; a strapped gate is reached at its group's first column
+        self.terminal = {}
+        for net in self.signals:
+            for c in range(self.columns):
+                if c % 2 == 0:
+                    literal = self._or([self.diffusion[kind, c, net] for kind in ROWS
+                                        if (kind, c, net) in self.diffusion])
+                else:
+                    s = c // 2
+                    literal = None
+                    if (s, net) in self.gate:
+                        literal = self.gate[s, net]
+                        if s in self.joined:
+                            literal = self._and([literal, self.joined[s].Not()])
+                if literal is not None:
+                    self.terminal[net, c] = literal
+
+        # net spans as runs of columns
+        self.before, self.after, self.inside = {}, {}, {}
+        for net in self.signals:
+            running = None
+            for c in range(self.columns):
+                here = self.terminal.get((net, c))
+                running = self._or([lit for lit in (running, here) if lit is not None])
+                if running is not None:
+                    self.before[net, c] = running
+            running = None
+            for c in reversed(range(self.columns)):
+                here = self.terminal.get((net, c))
+                running = self._or([lit for lit in (running, here) if lit is not None])
+                if running is not None:
+                    self.after[net, c] = running
+            for c in range(self.columns):
+                if (net, c) in self.before and (net, c) in self.after:
+                    self.inside[net, c] = self._and([self.before[net, c], self.after[net, c]])
+
+        # a stack net whose two ends share one diffusion takes no contact and no wire
+        self.wired = {}
+        for net in self.signals:
+            if net in self.stacks:
+                ends = [self.terminal[net, c] for c in range(self.columns) if (net, c) in self.terminal]
+                apart = self._bool(f"apart_{net}")
+                model.Add(sum(ends) >= 2).OnlyEnforceIf(apart)
+                model.Add(sum(ends) <= 1).OnlyEnforceIf(apart.Not())
+                self.wired[net] = apart
+        self.span = sum(self._wire(net, self.inside[net, c]) for net in self.signals
+                        for c in range(self.columns) if (net, c) in self.inside)
+        self._demand()
+        self._penalties()
+
+    def _wire(self, net, literal):
+        if net not in self.wired:
+            return literal
+        return self._and([literal, self.wired[net]])
+
+    def _demand(self):
+        """Metal1 nodes that each column needs at the least: contacts and passing trunks."""
+        self.demand = []
+        for c in range(self.columns):
+            needs = []
+            for net in self.nets:
+                if c % 2 == 0:
+                    for kind in ROWS:
+                        if (kind, c, net) in self.diffusion:
+                            flag = self.diffusion[kind, c, net]
+                            if net not in SUPPLIES:
+                                flag = self._wire(net, flag)
+                            needs.append(self.contacts[kind] * flag)
+                if net in SUPPLIES or (net, c) not in self.inside:
+                    continue
+                if c % 2 == 0 and (net, c) in self.terminal:
+                    passing = self._and([self.inside[net, c], self.terminal[net, c].Not()])
+                else:
+                    passing = self.inside[net, c]
+                needs.append(self._wire(net, passing))
+            total = sum(needs) if needs else 0
+            if needs:
+                self.model.Add(total <= self.tracks)
+            self.demand.append(total)
+
+    def _penalties(self):
+        model = self.model
+        S = self.capacity
+
+        # nets that pass over a column where another net joins its two rows
+        crossings = []
+        for c in range(2, self.columns - 2, 2):
+            joins = {}
+            for net in self.signals:
+                if ("n", c, net) in self.diffusion and ("p", c, net) in self.diffusion:
+                    joins[net] = self._and([self.diffusion["n", c, net],
+                                            self.diffusion["p", c, net]])
+            if not joins:
+                continue
+            any_join = self._or(list(joins.values()))
+            for net in self.signals:
+                if (net, c - 1) not in self.before or (net, c + 1) not in self.after:
+                    continue
+                cross = self._bool()
+                own = joins.get(net, 0)
+                model.Add(cross >= self.before[net, c - 1] + self.after[net, c + 1] +
+                          any_join - own - 2)
+                crossings.append(cross)
+        self.crossings = sum(crossings)
+
+        # a signal diffusion with no diffusion of its own net across the gap
+        unmatched = []
+        for (kind, c, net), literal in self.diffusion.items():
             if net in SUPPLIES:
                 continue
-            low = model.NewIntVar(0, self.columns - 1, f"low_{net}")
-            high = model.NewIntVar(0, self.columns - 1, f"high_{net}")
-            model.AddMinEquality(low, self.terminals[net])
-            model.AddMaxEquality(high, self.terminals[net])
-            self.low[net] = low
-            self.high[net] = high
-            spans.append(high - low)
-        self.span = sum(spans)
-        self._demand()
+            other = self.diffusion.get(("p" if kind == "n" else "n", c, net))
+            lonely = self._bool()
+            model.Add(lonely >= literal - (other if other is not None else 0))
+            unmatched.append(lonely)
+        self.unmatched = sum(unmatched)
+
+        # slots with a device in one row only
+        alone = []
+        for s in range(S):
+            single = self._bool()
+            model.Add(single >= self.row_occupied["n", s] - self.row_occupied["p", s])
+            model.Add(single >= self.row_occupied["p", s] - self.row_occupied["n", s])
+            alone.append(single)
+        self.alone = sum(alone)
 
     def empty_in(self, first, last):
+        """One slot of first..last holds no finger in either row."""
         chosen = []
-        for slot in range(first, last + 1):
-            empty = self.model.NewBoolVar(f"empty_{slot}")
-            for index in range(len(self.fingers)):
-                self.model.Add(self.x[index] != slot).OnlyEnforceIf(empty)
+        for s in range(first, last + 1):
+            empty = self._bool(f"empty_{s}")
+            for i in range(len(self.fingers)):
+                self.model.AddImplication(empty, self.u[i][s].Not())
+                self.model.AddImplication(empty, self.f[i][s].Not())
             chosen.append(empty)
         self.model.AddBoolOr(chosen)
         self.breaks.append((first, last))
 
-    def _is(self, index, value):
-        return self.f[index] if value else self.f[index].Not()
-
-    def _demand(self):
-        """Metal1 nodes that each column needs at the least."""
-        model = self.model
-        fingers = self.fingers
-        terms = {}
-        for index, finger in enumerate(fingers):
-            for column in range(0, self.columns, 2):
-                slot_left = column // 2
-                starts = model.NewBoolVar("")
-                model.Add(self.x[index] == slot_left).OnlyEnforceIf(starts)
-                model.Add(self.x[index] != slot_left).OnlyEnforceIf(starts.Not())
-                ends = model.NewBoolVar("")
-                model.Add(self.x[index] == slot_left - 1).OnlyEnforceIf(ends)
-                model.Add(self.x[index] != slot_left - 1).OnlyEnforceIf(ends.Not())
-                for net, left_value in ((finger.left, 0), (finger.right, 1)):
-                    # terminal 'net' sits on the left end when flip == left_value
-                    for place, flip in ((starts, left_value), (ends, 1 - left_value)):
-                        term = model.NewBoolVar("")
-                        model.AddBoolAnd([place, self._is(index, flip)]).OnlyEnforceIf(term)
-                        model.AddBoolOr([place.Not(), self._is(index, 1 - flip), term])
-                        terms.setdefault((net, finger.kind, column), []).append(term)
-        at = {}
-        for key, found in terms.items():
-            at[key] = model.NewBoolVar("")
-            model.AddMaxEquality(at[key], found)
-
-        self.demand = []
-        count = self.contacts
-        for column in range(self.columns):
-            needs = []
-            for net in self.nets:
-                rows = [(kind, at[(net, kind, column)]) for kind in ("n", "p")
-                        if (net, kind, column) in at]
-                contacts = sum(count[kind] * flag for kind, flag in rows) if rows else 0
-                if net in SUPPLIES:
-                    if rows:
-                        needs.append(contacts)
-                    continue
-                after = model.NewBoolVar("")
-                model.Add(self.low[net] <= column).OnlyEnforceIf(after)
-                model.Add(self.low[net] > column).OnlyEnforceIf(after.Not())
-                before = model.NewBoolVar("")
-                model.Add(self.high[net] >= column).OnlyEnforceIf(before)
-                model.Add(self.high[net] < column).OnlyEnforceIf(before.Not())
-                inside = model.NewBoolVar("")
-                present = [after, before]
-                # a stack net in one shared diffusion has no contact and no wire
-                if net in self.stack_nets:
-                    apart = model.NewBoolVar("")
-                    model.Add(self.high[net] > self.low[net]).OnlyEnforceIf(apart)
-                    model.Add(self.high[net] == self.low[net]).OnlyEnforceIf(apart.Not())
-                    present.append(apart)
-                    contacted = model.NewIntVar(0, 4, "")
-                    model.Add(contacted == contacts).OnlyEnforceIf(apart)
-                    model.Add(contacted == 0).OnlyEnforceIf(apart.Not())
-                    contacts = contacted
-                model.AddBoolAnd(present).OnlyEnforceIf(inside)
-                model.AddBoolOr([p.Not() for p in present] + [inside])
-                need = model.NewIntVar(0, 4, "")
-                if rows:
-                    held = model.NewIntVar(0, 4, "")
-                    model.Add(held == contacts)
-                    model.AddMaxEquality(need, [inside, held])
-                else:
-                    model.Add(need == inside)
-                needs.append(need)
-            total = sum(needs)
-            model.Add(total <= self.tracks)
-            self.demand.append(total)
-
-        # nets that pass over a column where another net joins its two rows
-        crossings = []
-        signals = [n for n in self.nets if n not in SUPPLIES]
-        for column in range(2, self.columns - 2, 2):
-            joins = {}
-            for net in signals:
-                if (net, "n", column) in at and (net, "p", column) in at:
-                    both = model.NewBoolVar("")
-                    model.Add(both >= at[(net, "n", column)] + at[(net, "p", column)] - 1)
-                    joins[net] = both
-            if not joins:
-                continue
-            for net in signals:
-                others = [b for m, b in joins.items() if m != net]
-                if not others:
-                    continue
-                left = model.NewBoolVar("")
-                model.Add(self.low[net] < column).OnlyEnforceIf(left)
-                model.Add(self.low[net] >= column).OnlyEnforceIf(left.Not())
-                right = model.NewBoolVar("")
-                model.Add(self.high[net] > column).OnlyEnforceIf(right)
-                model.Add(self.high[net] <= column).OnlyEnforceIf(right.Not())
-                joined = model.NewBoolVar("")
-                model.AddMaxEquality(joined, others)
-                cross = model.NewBoolVar("")
-                model.Add(cross >= left + right + joined - 2)
-                crossings.append(cross)
-        self.crossings = sum(crossings) if crossings else 0
-
-        # a signal diffusion with no diffusion of its own net across the gap
-        unmatched = []
-        for column in range(0, self.columns, 2):
-            for net in signals:
-                pair = [at.get((net, kind, column)) for kind in ("n", "p")]
-                for mine, theirs in ((pair[0], pair[1]), (pair[1], pair[0])):
-                    if mine is None:
-                        continue
-                    lonely = model.NewBoolVar("")
-                    if theirs is None:
-                        model.Add(lonely >= mine)
-                    else:
-                        model.Add(lonely >= mine - theirs)
-                    unmatched.append(lonely)
-        self.unmatched = sum(unmatched) if unmatched else 0
-
-        # devices without a partner of the other row on their gate column
-        alone = []
-        for d in range(len(fingers)):
-            other = "p" if fingers[d].kind == "n" else "n"
-            partners = []
-            for e in self.rows[other]:
-                if fingers[e].gate == fingers[d].gate:
-                    same = model.NewBoolVar("")
-                    model.Add(self.x[d] == self.x[e]).OnlyEnforceIf(same)
-                    model.Add(self.x[d] != self.x[e]).OnlyEnforceIf(same.Not())
-                    partners.append(same)
-            single = model.NewBoolVar("")
-            model.AddBoolOr(partners + [single])
-            alone.append(single)
-        self.alone = sum(alone)
-
-    def solve(self, name, objective=None):
+    # ---- solving -------------------------------------------------------------
+    def solve(self, name, objective):
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = SEED
         solver.parameters.max_deterministic_time = DETERMINISTIC_LIMIT
-        if objective is not None:
-            self.model.Minimize(objective)
-        else:
-            self.model.ClearObjective()
+        self.model.Minimize(objective)
         status = solver.Solve(self.model)
         if status not in ACCEPTED:
             raise PlacementError(f"cell {self.cell}: placement stage '{name}' ended "
                                  f"{STATUS_NAMES.get(status, status)}")
-        if objective is not None:
-            value = int(round(solver.ObjectiveValue()))
-            bound = int(round(solver.BestObjectiveBound()))
-        else:
-            value = bound = 0
-        stage = Stage(name, ACCEPTED[status], value, bound, round(solver.deterministic_time, 4))
+        stage = Stage(name, ACCEPTED[status], int(round(solver.ObjectiveValue())),
+                      int(round(solver.BestObjectiveBound())), round(solver.deterministic_time, 4))
         return solver, stage
 
-    def hint(self, solver):
+    def hint(self, slots, flips):
         self.model.ClearHints()
-        for var in self.x + self.f:
-            self.model.AddHint(var, solver.Value(var))
+        for i in range(len(self.fingers)):
+            for s in range(self.capacity):
+                here = slots.get(i) == s
+                self.model.AddHint(self.u[i][s], here and not flips.get(i))
+                self.model.AddHint(self.f[i][s], here and bool(flips.get(i)))
+
+    def read(self, solver):
+        slots = {i: solver.Value(self.x[i]) for i in range(len(self.fingers))}
+        flips = {i: solver.Value(self.flip[i]) for i in range(len(self.fingers))}
+        return slots, flips
 
 
 def least_contacts(grid, fingers):
     """Contact nodes that a contacted diffusion takes at the least, by row."""
-    counts = {"n": [1], "p": [1]}
+    counts = {}
     for finger in fingers:
         tracks = grid.n_contacts(finger.width) if finger.kind == "n" else \
             grid.p_contacts(finger.width)
-        counts[finger.kind].append(len(tracks))
-    return {kind: min(values[1:]) if len(values) > 1 else 1
-            for kind, values in counts.items()}
+        counts.setdefault(finger.kind, []).append(len(tracks))
+    return {kind: min(counts.get(kind, [1])) for kind in ROWS}
 
 
-def place(cell, fingers, grid, ports, tracks=None, breaks=(), max_sites=None, gaps=()):
+# ----------------------------------------------------------------------------
+# stages
+# ----------------------------------------------------------------------------
+
+def place(cell, fingers, grid, ports, tracks=None, max_sites=None, gaps=()):
     """gaps: slot ranges that must each hold one empty slot, one more slot apiece."""
+    slots_hint, flips_hint, upper = first_placement(fingers)
+    stages = []
+
+    # width first, in a model no wider than the first placement or the sites allow
     if max_sites is not None:
         length = max(f.length for f in fingers)
         room = max_sites * grid.site - 2 * grid.margin
-        max_slots = room // (2 * grid.tight_pitch(length))
-        if max_slots < 1:
+        capacity = room // (2 * grid.tight_pitch(length))
+        if capacity < 1:
             raise PlacementError(f"cell {cell}: no slot fits in {max_sites} sites")
     else:
-        max_slots = None
-    problem = PlacerProblem(cell, fingers, grid, ports, tracks, breaks, max_slots)
-    stages = []
-
-    # width first
-    solver, stage = problem.solve("width", problem.width)
+        capacity = upper
+    problem = PlacerProblem(cell, fingers, grid, ports, capacity, tracks)
+    problem.hint(slots_hint, flips_hint)
+    try:
+        solver, stage = problem.solve("width", problem.width)
+    except PlacementError:
+        # the first placement can break the column demand; the widest legal
+        # placement leaves an empty slot after every finger
+        widest = 2 * len(fingers)
+        if max_sites is not None or capacity >= widest:
+            raise
+        problem = PlacerProblem(cell, fingers, grid, ports, widest, tracks)
+        solver, stage = problem.solve("width", problem.width)
     stages.append(stage)
-    slots = solver.Value(problem.width) + len(gaps)
-    if slots > problem.capacity:
-        raise PlacementError(f"cell {cell}: {slots} slots exceed the model's {problem.capacity}")
-    problem.model.Add(problem.width == slots)
+    slots_hint, flips_hint = problem.read(solver)
+
+    # then the summed span of the nets in a model of exactly that width, with
+    # a crossing of a joined column counted as a long detour
+    slots = stage.objective + len(gaps)
+    problem = PlacerProblem(cell, fingers, grid, ports, slots, tracks)
     for first, last in gaps:
         problem.empty_in(first, min(last, slots - 1))
-    problem.hint(solver)
-
-    # then the summed span of the nets, with a crossing of a joined column
-    # counted as a long detour
-    cost = problem.span + CROSSING_WEIGHT * problem.columns * (problem.crossings + problem.alone)
-    cost = cost + problem.columns * problem.unmatched
+    problem.hint(slots_hint, flips_hint)
+    columns = problem.columns
+    cost = problem.span + CROSSING_WEIGHT * columns * (problem.crossings + problem.alone) + \
+        columns * problem.unmatched
     solver, stage = problem.solve("span", cost)
     stages.append(stage)
     problem.model.Add(cost <= stage.objective)
-    problem.hint(solver)
+    slots_hint, flips_hint = problem.read(solver)
 
-    # tie-break: each device as far left and unflipped as it can go, in order
-    dtime = 0.0
-    for index, finger in enumerate(fingers):
-        code = 2 * problem.x[index] + problem.f[index]
-        solver, stage = problem.solve(f"order {finger.name}", code)
-        if stage.status != "OPTIMAL":
-            raise PlacementError(f"cell {cell}: tie-break of {finger.name} ended {stage.status}")
+    # tie-break: each finger as far left and unflipped as it can go, in order,
+    # a block of fingers a solve with weights that keep the order lexicographic
+    base = 2 * slots
+    for first in range(0, len(fingers), TIE_BLOCK):
+        block = list(range(first, min(first + TIE_BLOCK, len(fingers))))
+        code = sum(base ** (block[-1] - i) * (2 * problem.x[i] + problem.flip[i]) for i in block)
+        problem.hint(slots_hint, flips_hint)
+        names = fingers[block[0]].name + ("" if len(block) == 1 else f"..{fingers[block[-1]].name}")
+        solver, stage = problem.solve(f"order {names}", code)
+        stages.append(stage)
         problem.model.Add(code == stage.objective)
-        problem.hint(solver)
-        dtime += stage.dtime
-    stages.append(Stage("order", "OPTIMAL", len(fingers), len(fingers), round(dtime, 4)))
+        slots_hint, flips_hint = problem.read(solver)
 
     devices = [PlacedDevice(f.name, f.kind, f.gate, f.left, f.right, f.width, f.length,
-                            solver.Value(problem.x[i]), solver.Value(problem.f[i]))
-               for i, f in enumerate(fingers)]
-    demand = [solver.Value(problem.demand[c]) for c in range(2 * slots + 1)]
+                            slots_hint[i], flips_hint[i]) for i, f in enumerate(fingers)]
+    demand = [int(solver.Value(problem.demand[c])) for c in range(problem.columns)]
     return Placement(cell, slots, devices, stages, list(problem.breaks), demand, problem.tracks)

@@ -83,16 +83,17 @@ class Unroutable(RoutingError):
 
 
 def route(problem, rlimit=RLIMIT, improve=IMPROVE_STEPS):
-    model = Model(problem)
-    solver = z3.SolverFor("QF_FD")
+    """Route in a z3 context of its own, so that nothing built before counts."""
+    model = Model(problem, z3.Context())
+    solver = z3.SolverFor("QF_FD", ctx=model.ctx)
     solver.set("random_seed", SEED)
     solver.set("rlimit", rlimit)
     for constraint in model.constraints:
         solver.add(constraint)
     assumptions = list(model.trackers)
+    spent = []
 
-    result = solver.check(*assumptions)
-    used = rlimit_count(solver)
+    result = checked(solver, spent, *assumptions)
     if result == z3.unknown:
         raise RoutingError(f"cell {problem.cell}: routing undecided within rlimit {rlimit} "
                            f"({solver.reason_unknown()})")
@@ -112,9 +113,8 @@ def route(problem, rlimit=RLIMIT, improve=IMPROVE_STEPS):
         if checks > improve:
             raise RoutingError(f"cell {problem.cell}: the fewest Metal2 trunks were not "
                                f"proved within {improve} checks")
-        result = bounded(solver, assumptions, z3.PbLe(model.upper_terms, len(best[5]) - 1))
+        result = bounded(solver, spent, assumptions, z3.PbLe(model.upper_terms, len(best[5]) - 1))
         checks += 1
-        used = max(used, rlimit_count(solver))
         if result is None:
             break
         if result is False:
@@ -123,9 +123,8 @@ def route(problem, rlimit=RLIMIT, improve=IMPROVE_STEPS):
         best = model.read(result)
     trunks = z3.PbLe(model.upper_terms, len(best[5]))
     while checks <= improve:
-        result = bounded(solver, assumptions, trunks, model.bound_length(best_length(best) - 1))
+        result = bounded(solver, spent, assumptions, trunks, model.bound_length(best_length(best) - 1))
         checks += 1
-        used = max(used, rlimit_count(solver))
         if result is None:
             optimal = True
             break
@@ -134,15 +133,23 @@ def route(problem, rlimit=RLIMIT, improve=IMPROVE_STEPS):
         best = model.read(result)
     node, shape, loose, pads, pins, metal2 = best
     return Routing(problem.cell, problem.columns, problem.tracks, problem.nets, node, shape,
-                   loose, pads, pins, metal2, len(node), rlimit, used, checks, optimal)
+                   loose, pads, pins, metal2, len(node), rlimit, max(spent), checks, optimal)
 
 
-def bounded(solver, assumptions, *bounds):
+def checked(solver, spent, *assumptions):
+    """One check; the resource count it took goes to spent."""
+    before = rlimit_count(solver, required=False)
+    result = solver.check(*assumptions)
+    spent.append(rlimit_count(solver) - before)
+    return result
+
+
+def bounded(solver, spent, assumptions, *bounds):
     """Model under extra bounds; None when unsat, False when undecided."""
     solver.push()
     for bound in bounds:
         solver.add(bound)
-    result = solver.check(*assumptions)
+    result = checked(solver, spent, *assumptions)
     model = solver.model() if result == z3.sat else None
     solver.pop()
     if result == z3.unsat:
@@ -156,11 +163,14 @@ def best_length(solution):
     return len(solution[0])
 
 
-def rlimit_count(solver):
+def rlimit_count(solver, required=True):
+    """z3's resource count so far; a solver that never checked has none."""
     statistics = solver.statistics()
     for key in statistics.keys():
         if key == "rlimit count":
             return int(statistics.get_key_value(key))
+    if required:
+        raise RoutingError("z3 reports no 'rlimit count' statistic after a check")
     return 0
 
 
@@ -170,8 +180,9 @@ class Model:
     strap straight to their rails. The trunk and stubs connect a net by
     construction, so the constraints below are about shapes and spacing."""
 
-    def __init__(self, problem):
+    def __init__(self, problem, ctx=None):
         self.problem = problem
+        self.ctx = ctx or z3.Context()
         self.constraints = []
         self.trackers = []
         self.tracker_names = {}
@@ -181,7 +192,7 @@ class Model:
         key = (kind, column)
         if key not in self.tracker_names:
             name = f"{kind}@{column}" if column is not None else kind
-            self.tracker_names[key] = z3.Bool(name)
+            self.tracker_names[key] = z3.Bool(name, self.ctx)
             self.trackers.append(self.tracker_names[key])
         return self.tracker_names[key]
 
@@ -206,11 +217,11 @@ class Model:
         C, T = p.columns, p.tracks
         cells = [(c, t) for c in range(C) for t in range(T)]
         self.cells = cells
-        wide = {v: z3.Bool(f"w_{v[0]}_{v[1]}") for v in cells}
-        tall = {v: z3.Bool(f"t_{v[0]}_{v[1]}") for v in cells}
+        wide = {v: z3.Bool(f"w_{v[0]}_{v[1]}", self.ctx) for v in cells}
+        tall = {v: z3.Bool(f"t_{v[0]}_{v[1]}", self.ctx) for v in cells}
         via_terms = {v: [] for v in cells}
-        loose = [z3.Bool(f"loose_{c}") for c in range(C - 1)]
-        wider = [z3.Bool(f"wider_{c}") for c in range(C - 1)]
+        loose = [z3.Bool(f"loose_{c}", self.ctx) for c in range(C - 1)]
+        wider = [z3.Bool(f"wider_{c}", self.ctx) for c in range(C - 1)]
         for c in range(C - 1):
             self.constraints.append(z3.Implies(wider[c], loose[c]))
         self.wide, self.tall, self.loose, self.wider = wide, tall, loose, wider
@@ -229,7 +240,7 @@ class Model:
                 options = {}
                 c = terminal.column
                 for t in terminal.tracks:
-                    options[c, t] = z3.Bool(f"pad_{number}_{c}_{t}")
+                    options[c, t] = z3.Bool(f"pad_{number}_{c}_{t}", self.ctx)
                     contact[c, t].append(options[c, t])
                 terminal.key = number
                 self.pads[number] = options
@@ -241,8 +252,8 @@ class Model:
                         raise RoutingError(f"cell {p.cell}: two nets share the contact node "
                                            f"({c}, {t})")
                     fixed[c, t] = terminal.net
-                    contact[c, t].append(z3.BoolVal(True))
-        self.contact = {v: (z3.Or(*contact[v]) if contact[v] else z3.BoolVal(False)) for v in cells}
+                    contact[c, t].append(z3.BoolVal(True, self.ctx))
+        self.contact = {v: (z3.Or(*contact[v]) if contact[v] else z3.BoolVal(False, self.ctx)) for v in cells}
 
         # trunks and stubs of the signal nets; a trunk may run in Metal2
         # above the Metal1 of other nets, with a via at the end of each stub
@@ -256,9 +267,9 @@ class Model:
             if net in SUPPLIES:
                 self._supply(net, terminals, cover)
                 continue
-            trunk = [z3.Bool(f"trunk_{net}_{k}") for k in range(T)]
+            trunk = [z3.Bool(f"trunk_{net}_{k}", self.ctx) for k in range(T)]
             self.trunk[net] = trunk
-            upper = z3.Bool(f"metal2_{net}")
+            upper = z3.Bool(f"metal2_{net}", self.ctx)
             self.upper[net] = upper
             if not p.metal2:
                 self.constraints.append(z3.Not(upper))
@@ -276,7 +287,7 @@ class Model:
                 self._via(net, terminal, trunk, upper, via_terms)
 
         # pins: two stacked wide nodes of each port net, on its own metal
-        base = {key: (z3.Or(*terms) if terms else z3.BoolVal(False)) for key, terms in cover.items()}
+        base = {key: (z3.Or(*terms) if terms else z3.BoolVal(False, self.ctx)) for key, terms in cover.items()}
         self.pin_choice = {}
         for net in p.ports:
             if net in SUPPLIES:
@@ -285,7 +296,7 @@ class Model:
             for c in sorted({terminal.column for terminal in by_net[net]}):
                 for t in range(T - 1):
                     u, v = (c, t), (c, t + 1)
-                    choice = z3.Bool(f"pin_{net}_{c}_{t}")
+                    choice = z3.Bool(f"pin_{net}_{c}_{t}", self.ctx)
                     self.pin_choice[net, c, t] = choice
                     self.add("pin", c, z3.Implies(choice, z3.And(
                         z3.Or(base[u, net], base[v, net]), wide[u], wide[v])))
@@ -302,13 +313,13 @@ class Model:
             for n in nets:
                 terms = cover[v, n]
                 if not terms:
-                    x[v, n] = z3.BoolVal(False)
+                    x[v, n] = z3.BoolVal(False, self.ctx)
                     continue
-                x[v, n] = z3.Bool(f"x_{v[0]}_{v[1]}_{n}")
+                x[v, n] = z3.Bool(f"x_{v[0]}_{v[1]}_{n}", self.ctx)
                 self.constraints.append(x[v, n] == z3.Or(*terms))
                 holders.append(x[v, n])
-            occupied[v] = z3.Bool(f"o_{v[0]}_{v[1]}")
-            self.constraints.append(occupied[v] == (z3.Or(*holders) if holders else z3.BoolVal(False)))
+            occupied[v] = z3.Bool(f"o_{v[0]}_{v[1]}", self.ctx)
+            self.constraints.append(occupied[v] == (z3.Or(*holders) if holders else z3.BoolVal(False, self.ctx)))
             if len(holders) > 1:
                 self.add("overlap", v[0], z3.AtMost(*holders, 1))
             if v in p.blocked:
@@ -323,8 +334,8 @@ class Model:
         # via landings at the stub ends of Metal2 trunks
         via = {}
         for v in cells:
-            via[v] = z3.Bool(f"v_{v[0]}_{v[1]}")
-            self.constraints.append(via[v] == (z3.Or(*via_terms[v]) if via_terms[v] else z3.BoolVal(False)))
+            via[v] = z3.Bool(f"v_{v[0]}_{v[1]}", self.ctx)
+            self.constraints.append(via[v] == (z3.Or(*via_terms[v]) if via_terms[v] else z3.BoolVal(False, self.ctx)))
             self.constraints.append(z3.Not(z3.And(via[v], z3.Or(wide[v], tall[v]))))
         self.via = via
         self._metal2()
@@ -451,7 +462,7 @@ class Model:
                 self.constraints.append(z3.Implies(loose[c], wider[c]))
         room = p.budget - sum(p.tight)
         if room < 0:
-            self.add("width", None, z3.BoolVal(False))
+            self.add("width", None, z3.BoolVal(False, self.ctx))
         elif extra:
             self.add("width", None, z3.PbLe(extra, room))
 
@@ -507,7 +518,7 @@ class Model:
             low, high = min(terminal.tracks), max(terminal.tracks)
             span = range(0, high + 1) if net == "VSS" else range(low, T)
             for t in span:
-                cover[(c, t), net].append(z3.BoolVal(True))
+                cover[(c, t), net].append(z3.BoolVal(True, self.ctx))
 
     def _stub(self, net, terminal, trunk, cover):
         T = self.problem.tracks
@@ -520,7 +531,7 @@ class Model:
             return
         low, high = min(terminal.tracks), max(terminal.tracks)
         for t in range(low, high + 1):
-            cover[(c, t), net].append(z3.BoolVal(True))
+            cover[(c, t), net].append(z3.BoolVal(True, self.ctx))
         for k in range(T):
             for t in range(min(low, k), max(high, k) + 1):
                 if not low <= t <= high:

@@ -146,9 +146,10 @@ def measure(kit):
         put(f"{pin.lower()}_rail_center", round((top + bottom) / 2, 4), source, count, total)
 
     # input pin track: the horizontal line that crosses the most input pins
+    grid = kit.rule("grid")
     crossings = collections.Counter()
     for _, y0, _, y1 in pin_rects:
-        for step in range(int(round(y0 / 0.005)), int(round(y1 / 0.005)) + 1):
+        for step in range(int(round(y0 / grid)), int(round(y1 / grid)) + 1):
             crossings[step] += 1
     if not crossings:
         raise KitError(f"{cell_lef_file.name}: no input pins found")
@@ -156,10 +157,10 @@ def measure(kit):
     steps = sorted(s for s, n in crossings.items() if n == best)
     half = [s for s, n in crossings.items() if n * 2 >= len(pin_rects)]
     source = f"{cell_lef_file.name} input pins, largest rectangle of each"
-    put("pin_track_y", round(steps[len(steps) // 2] * 0.005, 3), source, best, len(pin_rects))
-    put("pin_band_bottom", round(min(half) * 0.005, 3), source + ", crossed by half of them",
+    put("pin_track_y", round(steps[len(steps) // 2] * grid, 3), source, best, len(pin_rects))
+    put("pin_band_bottom", round(min(half) * grid, 3), source + ", crossed by half of them",
         len(pin_rects), len(pin_rects))
-    put("pin_band_top", round(max(half) * 0.005, 3), source + ", crossed by half of them",
+    put("pin_band_top", round(max(half) * grid, 3), source + ", crossed by half of them",
         len(pin_rects), len(pin_rects))
 
     # routing layers
@@ -183,7 +184,10 @@ def measure(kit):
 
     # drawn layers of the kit's cells
     layout = db.Layout()
-    layout.read(str(gds_file))
+    try:
+        layout.read(str(gds_file))
+    except RuntimeError as error:
+        raise KitError(f"{gds_file}: the kit's cell GDS cannot be read ({error})") from None
     dbu = layout.dbu
 
     def layer_index(name):
@@ -199,6 +203,11 @@ def measure(kit):
 
     nwell = Tally()
     psd = Tally()
+    fingers = {"n": collections.defaultdict(set), "p": collections.defaultdict(set)}
+    outer = {"n": collections.defaultdict(set), "p": collections.defaultdict(set)}
+    stacks = {"n": collections.defaultdict(set), "p": collections.defaultdict(set)}
+    rails_dbu = (int(round(record["vss_rail_top"][0] / dbu)),
+                 int(round(record["vdd_rail_bottom"][0] / dbu)))
     ties = Tally()
     tie_contacts = Tally()
     boundary_count = 0
@@ -241,13 +250,31 @@ def measure(kit):
             tie_contacts.add((contacts[0][0], contacts[0][1], pitch))
 
         # clearance of inner shapes to the cell's sides
-        inner_band = db.Region(db.Box(box.left - 1000, 300, box.right + 1000, box.top - 300))
+        inner_band = db.Region(db.Box(box.left - width, rails_dbu[0], box.right + width,
+                                      rails_dbu[1]))
         for layer_name, tally in edge.items():
             shapes = region(layer_name) & inner_band
             if shapes.is_empty():
                 continue
             b = shapes.bbox()
             tally.add(min(b.left - box.left, box.right - b.right))
+
+        # transistor channels, their rows and the contact stacks beside them
+        channels = (activ & region("GatPoly.drawing")).merged()
+        implant = region("pSD.drawing")
+        diffusion = activ - region("GatPoly.drawing")
+        contacts_inside = region("Cont.drawing") & inner_band & diffusion
+        for channel in channels.each():
+            b = channel.bbox()
+            kind = "n" if (implant & db.Region(b)).is_empty() else "p"
+            fingers[kind][b.height()].add(name)
+            outer[kind][b.bottom if kind == "n" else b.top].add(name)
+            beside = contacts_inside.interacting(
+                diffusion.interacting(db.Region(b.enlarged(1, 0))))
+            centres = [c.bbox().center().y for c in beside.each()
+                       if b.bottom <= c.bbox().center().y <= b.top]
+            if centres:
+                stacks[kind][min(centres) if kind == "n" else max(centres)].add(name)
 
     (nw_left, nw_bottom, nw_right, nw_top), count, total = nwell.mode("NWell")
     source = f"{gds_file.name} NWell.drawing"
@@ -282,6 +309,29 @@ def measure(kit):
     source = f"{gds_file.name} Cont.drawing under the rails"
     put("tie_contact_offset", um(first + size / 2, dbu), source + ", first centre", count, total)
     put("tie_contact_pitch", um(pitch, dbu), source, count, total)
+
+    # device rows: finger widths and the outer edges the kit draws, with the
+    # outermost contact of the stacks beside them
+    for kind, device in (("n", "nmos"), ("p", "pmos")):
+        source = f"{gds_file.name} Activ.drawing under GatPoly.drawing, {device} channels"
+        if not fingers[kind]:
+            raise KitError(f"{gds_file.name}: no {device} channel found in the kit's cells")
+        least, greatest = min(fingers[kind]), max(fingers[kind])
+        put(f"{device}_finger_least", um(least, dbu), source + ", least width",
+            len(fingers[kind][least]), seen)
+        put(f"{device}_finger_greatest", um(greatest, dbu), source + ", greatest width",
+            len(fingers[kind][greatest]), seen)
+        outermost = min(outer[kind]) if kind == "n" else max(outer[kind])
+        put(f"{device}_row_edge", um(outermost, dbu),
+            source + (", lowest bottom" if kind == "n" else ", highest top"),
+            len(outer[kind][outermost]), seen)
+        count, value = max((len(cells), -position if kind == "n" else position)
+                           for position, cells in stacks[kind].items())
+        value = -value if kind == "n" else value
+        put(f"{device}_contact_stack_edge", um(value, dbu),
+            f"{gds_file.name} Cont.drawing on {device} diffusions, "
+            f"{'lowest' if kind == 'n' else 'highest'} centre beside a channel, most common",
+            count, seen)
 
     put("boundary_layer", "prBoundary.boundary", f"{gds_file.name}", boundary_count, seen)
     for layer_name, tally in edge.items():

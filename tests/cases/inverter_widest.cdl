@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* inverter_widest.cdl
+* Inverter of the widest fingers the kit draws
+* ----------------------------------------------------------------------------
+.SUBCKT inverter_widest A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=770n l=130n ng=1
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n ng=1
+.ENDS
