@@ -36,13 +36,13 @@ class Kit:
             raise KitError(f"kit '{name}' is not supported; the library is drawn "
                            f"for {', '.join(KIT_NAMES)} only")
         self.name = name
-        root = pdk_root or os.environ.get("PDK_ROOT")
-        if not root:
-            raise KitError("PDK_ROOT is not set")
-        self.root = Path(root) / name
+        pdk_root = pdk_root or environment("PDK_ROOT", "the folder that holds the kit")
+        flow_home = flow_home or environment("FLOW_HOME",
+                                             "the flow folder of OpenROAD-flow-scripts")
+        self.root = Path(pdk_root) / name
         if not self.root.is_dir():
             raise KitError(f"kit folder {self.root} is missing")
-        self.flow_home = Path(flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+        self.flow_home = Path(flow_home)
         self._layers = None
         self._rules = None
 
@@ -82,6 +82,14 @@ class Kit:
             raise KitError(f"rule {name} is not in the kit's rule table")
         return rules[name]
 
+    def manufacturing_grid(self):
+        """The grid in nm that every drawn coordinate and finger width sits on."""
+        grid = round(self.rule("grid") * 1000, 6)
+        if grid <= 0 or grid != int(grid):
+            raise KitError(f"rule grid of the kit's rule table is {self.rule('grid')} um, "
+                           "not a whole number of nm")
+        return int(grid)
+
     def deck_rule(self, name):
         """A rule value that only the deck's own message states."""
         text = self.path("rule_deck").read_text()
@@ -89,6 +97,13 @@ class Kit:
         if not match:
             raise KitError(f"rule {name} is not in the kit's rule deck")
         return float(match.group(1))
+
+
+def environment(variable, meaning):
+    value = os.environ.get(variable)
+    if not value:
+        raise KitError(f"{variable} is not set; it must name {meaning}")
+    return value
 
 
 def read_layer_map(file):
@@ -104,8 +119,11 @@ def read_layer_map(file):
 
 def read_rule_table(file):
     try:
-        table = json.loads(Path(file).read_text())["drc_rules"]
-    except (ValueError, KeyError) as error:
-        raise KitError(f"rule table {file} cannot be read: {error}") from None
+        document = json.loads(Path(file).read_text())
+    except ValueError as error:
+        raise KitError(f"rule table {file} is not JSON: {error}") from None
+    table = document.get("drc_rules") if isinstance(document, dict) else None
+    if not isinstance(table, dict):
+        raise KitError(f"rule table {file} has no \"drc_rules\" object")
     return {key: float(value) for key, value in table.items()
             if isinstance(value, (int, float))}
