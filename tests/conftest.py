@@ -36,7 +36,7 @@ def models(kit):
 @pytest.fixture
 def schematic(models):
     def read(cell, folder=CASES):
-        return read_cdl(Path(folder) / f"{cell}.cdl", cell, models)
+        return read_cdl(Path(folder) / f"{cell}.cdl", cell, models, Kit().manufacturing_grid())
     return read
 
 

@@ -61,7 +61,7 @@ def _build_cell(cell, kit, paths, log):
     started = time.process_time()
     grid = load_grid(kit)
     models = kit_models(kit.path("cell_cdl").read_text())
-    schematic = read_cdl(paths.schematic, cell, models)
+    schematic = read_cdl(paths.schematic, cell, models, kit.manufacturing_grid())
     fingers = schematic.fingers()
     check_sizes(cell, fingers, grid)
     ports = schematic.ports

@@ -86,64 +86,86 @@ def logical_lines(text):
     return lines
 
 
-def read_cdl(path, cell, models):
-    """Read one subcircuit; models maps a kit device name to 'n' or 'p'."""
+def read_cdl(path, cell, models, manufacturing_grid):
+    """Read one subcircuit; models maps a kit device name to 'n' or 'p'.
+
+    manufacturing_grid is the kit's grid in nm, which every finger width must
+    be a multiple of.
+    """
     path = Path(path)
     if not path.is_file():
         raise SchematicError(f"cell {cell}: schematic {path} is missing")
     where = f"cell {cell}, {path}"
     schematic = None
     pininfo = None
-    ended = False
+    current = None
     for number, line in logical_lines(path.read_text()):
         stripped = line.strip()
         if not stripped:
             continue
         upper = stripped.upper()
+        inside = current == cell
+
+        # pin directions of the wanted subcircuit only
         if upper.startswith("*.PININFO"):
-            if schematic is None:
-                raise SchematicError(f"{where} line {number}: .PININFO outside the subcircuit")
-            pininfo = {}
-            for item in stripped.split()[1:]:
-                if ":" not in item:
-                    raise SchematicError(f"{where} line {number}: cannot read '{item}' in .PININFO")
-                name, direction = item.rsplit(":", 1)
-                if direction.upper() not in DIRECTIONS:
-                    raise SchematicError(f"{where} line {number}: unknown direction '{direction}'")
-                pininfo[name] = DIRECTIONS[direction.upper()]
+            if current is None:
+                raise SchematicError(f"{where} line {number}: *.PININFO outside a subcircuit")
+            if not inside:
+                continue
+            if pininfo is not None:
+                raise SchematicError(f"{where} line {number}: second *.PININFO in "
+                                     f"subcircuit {cell}")
+            pininfo = read_pininfo(stripped, f"{where} line {number}")
             continue
         if stripped.startswith("*"):
             continue
+
         words = stripped.split()
         if upper.startswith(".SUBCKT"):
             if len(words) < 2:
                 raise SchematicError(f"{where} line {number}: .SUBCKT without a name")
-            if words[1] == cell:
+            if current is not None:
+                raise SchematicError(f"{where} line {number}: subcircuit {words[1]} starts "
+                                     f"before the .ENDS of {current}")
+            current = words[1]
+            if current == cell:
                 if schematic is not None:
                     raise SchematicError(f"{where} line {number}: subcircuit {cell} defined twice")
                 schematic = Schematic(cell, str(path), words[2:], {})
-                ended = False
             continue
         if upper.startswith(".ENDS"):
-            if schematic is not None and not ended:
-                ended = True
+            current = None
             continue
-        if schematic is None or ended:
+        if not inside:
             continue
         if upper.startswith("M"):
-            schematic.devices.append(read_device(words, models, f"{where} line {number}"))
+            schematic.devices.append(read_device(words, models, manufacturing_grid,
+                                                 f"{where} line {number}"))
             continue
         raise SchematicError(f"{where} line {number}: cannot read '{stripped[:40]}'")
 
     if schematic is None:
         raise SchematicError(f"{where}: no subcircuit {cell}")
-    if not ended:
+    if current == cell:
         raise SchematicError(f"{where}: subcircuit {cell} has no .ENDS")
     check_ports(schematic, pininfo, where)
+    check_gates(schematic, where)
     return schematic
 
 
-def read_device(words, models, where):
+def read_pininfo(line, where):
+    directions = {}
+    for item in line.split()[1:]:
+        if ":" not in item:
+            raise SchematicError(f"{where}: cannot read '{item}' in *.PININFO")
+        name, direction = item.rsplit(":", 1)
+        if direction.upper() not in DIRECTIONS:
+            raise SchematicError(f"{where}: unknown direction '{direction}'")
+        directions[name] = DIRECTIONS[direction.upper()]
+    return directions
+
+
+def read_device(words, models, manufacturing_grid, where):
     params = {}
     positional = []
     for word in words[1:]:
@@ -166,12 +188,16 @@ def read_device(words, models, where):
                              "give fingers with ng= instead")
     width = int(round(parse_value(params["w"], where) * 1e9))
     length = int(round(parse_value(params["l"], where) * 1e9))
-    fingers = int(parse_value(params.get("ng", "1"), where))
+    fingers = parse_value(params.get("ng", "1"), where)
+    if fingers != int(fingers):
+        raise SchematicError(f"{where}: device {words[0]} has ng={params['ng']}; "
+                             "the finger count must be a whole number")
+    fingers = int(fingers)
     if fingers < 1 or width <= 0 or length <= 0:
         raise SchematicError(f"{where}: device {words[0]} has a size that is not positive")
-    if width % (5 * fingers):
+    if width % (manufacturing_grid * fingers):
         raise SchematicError(f"{where}: device {words[0]} finger width {width / fingers} nm "
-                             "is off the 5 nm grid")
+                             f"is off the {manufacturing_grid} nm grid")
     expected_bulk = "VSS" if kind == "n" else "VDD"
     if bulk != expected_bulk:
         raise SchematicError(f"{where}: device {words[0]} has its bulk on {bulk}, "
@@ -200,6 +226,16 @@ def check_ports(schematic, pininfo, where):
     if not schematic.devices:
         raise SchematicError(f"{where}: subcircuit {schematic.cell} has no devices")
     schematic.directions = dict(pininfo)
+
+
+def check_gates(schematic, where):
+    """Refuse an internal net that reaches gates only, so nothing drives it."""
+    driven = {net for device in schematic.devices for net in (device.drain, device.source)}
+    for device in schematic.devices:
+        net = device.gate
+        if net not in driven and net not in schematic.ports:
+            raise SchematicError(f"{where}: net {net} reaches only gates and no port "
+                                 f"(first at device {device.name}), so its gates float")
 
 
 def stack_nets(devices, ports):
