@@ -185,7 +185,7 @@ the generator, not a requirement.
      - high
      - The device rows are derived from pSD.i and pSD.j as well; the grid
        lost its ninth track and the pMOS finger limit fell to 1.09 um.
-     - ``tests/test_template.py::test_grid_against_a_hand_calculation``;
+     - ``tests/test_template.py::test_grid_matches_the_rule_sums``;
        ``signoff run`` check ``drc``.
    * - P2
      - At the contacted gate pitch (0.255 um from gate to contact) two nets'

@@ -46,19 +46,19 @@ def test_garbled_lef_fails():
         template.lef_layer("LAYER Metal2\nEND Metal2\n", "Metal1", "garbled.lef")
 
 
-def test_record_matches_the_inverter_read_by_hand(kit):
-    # sg13g2_inv_2 in sg13g2_stdcell.lef: VDD rail RECT 0 3.56 1.92 4,
+def test_record_matches_the_lef_and_gds_of_sg13g2_inv_2(kit):
+    # sg13g2_inv_2 in the kit's LEF: VDD rail RECT 0 3.56 1.92 4,
     # VSS rail RECT 0 -0.22 1.92 0.22, SITE CoreSite 0.48 BY 3.78
     assert TEMPLATE["vdd_rail_bottom"][0] == 3.56
     assert TEMPLATE["vdd_rail_width"][0] == 0.44
     assert TEMPLATE["vss_rail_center"][0] == 0.0
     assert TEMPLATE["site_width"][0] == 0.48 and TEMPLATE["row_height"][0] == 3.78
-    # its GDS: NWell (-240,1750;2160,4170), pSD (-70,1760;1990,3600)
+    # sg13g2_inv_2 in the kit's GDS: NWell (-240,1750;2160,4170), pSD (-70,1760;1990,3600)
     assert TEMPLATE["nwell_bottom"][0] == 1.75 and TEMPLATE["nwell_overhang"][0] == 0.24
     assert TEMPLATE["psd_pmos_top"][0] == 3.6 and TEMPLATE["psd_overhang"][0] == 0.07
 
 
-def test_grid_against_a_hand_calculation(grid):
+def test_grid_matches_the_rule_sums(grid):
     # nMOS active sits pSD.j = 0.30 above the tie's pSD edge at 0.18, its first
     # contact Cnt.c + Cnt.a/2 = 0.15 above that; tracks follow at M1.a + M1.b
     assert grid.n_activ_bottom == 480
