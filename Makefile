@@ -10,9 +10,21 @@ BUILD       := build
 CELLS       := detclkdrv_2
 KIT         := ihp-sg13g2
 
-export PDK_ROOT  ?= /opt/pdk
-export FLOW_HOME ?= /opt/orfs/flow
-export PYTHONPATH := $(CURDIR)
+# A fixed hash seed keeps set and dict order, and so every solver model built
+# from them, the same from run to run.
+export PYTHONPATH     := $(CURDIR)
+export PYTHONHASHSEED := 0
+
+# kit and flow locations come from the environment only
+KIT_GOALS := all template cells cases case check test signoff
+ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds the $(KIT) kit)
+endif
+ifndef FLOW_HOME
+$(error FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts)
+endif
+endif
 
 CASES       := nand2 tgate_pair clocked_inverter inverter inverter_pair inverter_quad
 
@@ -20,10 +32,11 @@ CASES       := nand2 tgate_pair clocked_inverter inverter inverter_pair inverter
 
 all: template cells
 
-# virtual environment with the pinned packages of pyproject.toml
-$(VENV)/ready: pyproject.toml
+# virtual environment with the pinned packages of pyproject.toml, and what
+# they pull in at the versions of requirements.lock
+$(VENV)/ready: pyproject.toml requirements.lock
 	$(PYTHON_HOST) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -c requirements.lock \
 	    $$($(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 	touch $@
 
