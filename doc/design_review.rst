@@ -213,3 +213,232 @@ the generator, not a requirement.
      - medium
      - The pad of a strapped group goes on its first column.
      - ``tests/test_checker.py::test_clean_builds_have_no_findings[tgate_pair]``.
+
+3. Second review
+================
+
+A second reading of the plan against the specification found five more cases
+(updownflops design review, section 5). The first changes the sense of the
+latch node, so x holds the complement of D and the reset of detffrq_1 forces
+x high. None of the cases is covered yet, and each has a rule row of its own
+in ``signoff/pending``.
+
+The cases, their fixes and their covers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - D settles at 1 long before the edge, driven at ss by a weak kit gate
+       whose resistance adds to that of the two pass devices. The write time
+       constant doubles and x is still 0 when the window closes, while STA
+       shows setup slack and the Liberty re-simulation passes with its ideal
+       ramp.
+     - high
+     - Every slice drives its pass branches from its own input inverter on
+       D, and the window is sized with that inverter in place. Q is driven
+       from x through one inverter.
+     - Later part: the window bench and LVS of detffq_1 (pending rows
+       ``rule:input_inverter`` and ``cell:detffq_1``).
+   * - R2
+     - detffeq_1 captures a 1 at a rising edge, a large legal load keeps Q
+       low for 1.2 ns against a half period of 1 ns, and DE falls after its
+       hold time. At the falling edge the multiplexer writes the old 0 back
+       into x. The path is inside the cell, so no Liberty check sees it.
+     - high
+     - The multiplexer reads the stored bit from an internal node buffered
+       from x, never from the Q pin. The least time between CLK edges after
+       a capture with DE low is characterised at the largest Q load.
+     - Later part: detffeq_1 (pending rows
+       ``rule:enable_from_internal_node`` and ``cell:detffeq_1``).
+   * - R3
+     - Q rises through 50 % and clock-to-Q is recorded, then D falls late in
+       the window and pulls x near its trip point, so Q dips and recovers.
+       Value and first crossing are unchanged, hold is placed at the
+       metastable limit and the case just inside hold passes too. Where Q
+       must not change there is no clock-to-Q to compare.
+     - high
+     - Clock-to-Q is taken at the last 50 % crossing, after which Q must stay
+       beyond the 20 % or 80 % level. Where Q must not change it never
+       leaves those levels.
+     - Later part: the characteriser of detffq_1, with a test of a dip that
+       must fail (pending row ``rule:hold_criterion``).
+   * - R4
+     - The driver chain takes 300 ps at ss and a distorted clock gives a
+       200 ps high pulse. The delayed phase has not risen when CLK falls, the
+       falling window does not open in order and the bit of that edge is
+       lost. With D from a multicycle path no half-cycle check shows it, and
+       STA reports nothing.
+     - high
+     - Every sequential cell carries minimum CLK high and low widths,
+       characterised with correct capture on both edges of the pulse, as
+       min_pulse_width in Liberty and as $width in the Verilog model.
+     - Later part: the characteriser, for detffq_1 and every later
+       sequential cell (pending row ``rule:min_pulse_width``).
+   * - R5
+     - A slice whose D charges x through pass devices takes that energy from
+       the D source (7.2 fJ for a 0 to 1 capture on 5 fF at 1.2 V, plus the
+       keeper current). A bench that reads VDD alone misses it, while the
+       D pin of the kit cell drives gates only.
+     - medium
+     - D and CLK of both designs are driven by identical kit gates whose
+       supply energy is counted with the cell's, and each energy row states
+       the boundary. The input inverter of R1 also moves the write current
+       onto the cell's own supply.
+     - Later part: the energy study (pending rows ``rule:energy_boundary``
+       and ``study:energy:1_3_5_10_16``).
+
+4. Review of the changed plan
+=============================
+
+The changes of section 3 and the new routing model (a Metal1 and poly graph,
+Metal2 as a last resort and a checker with its own readers) were read again,
+and five faults were found (updownflops design review, section 6).
+
+The faults, their fixes and their covers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With a stage delay d after a rising edge, the nMOS pair of the rising
+       branch conducts from 2d to 3d and the pMOS pair from d to 4d. A
+       capture of D = 1 writes x to 0, which only the nMOS pair passes
+       fully, so it has one stage (about 15 ps at ss) against about 55 ps to
+       overwrite x. An overlap taken per pass gate reads two stages and
+       passes.
+     - high
+     - A window is defined for each edge and written value as the time both
+       devices of the passing polarity conduct. All four cases are benched
+       and captured in a transient at every bench corner, and stage 3 is
+       sized for the short window.
+     - Later part: the window bench of detffq_1, with rows for each edge and
+       value (pending row ``spec:window``).
+   * - C2
+     - With Metal2 allowed in the first check, the length search prefers a
+       Via1 and Metal2 hop to a longer poly route. A cell that Metal1 and
+       poly can route then carries Metal2 and needs an obstruction where the
+       block router reaches its pins.
+     - medium
+     - The first check uses Metal1 and poly alone. Metal2 is allowed only
+       when every placement attempt is unsat, and its use is minimised
+       before the wiring length.
+     - ``tests/test_router.py::test_metal2_only_where_metal1_has_no_solution``
+       shows Metal2 taken only by the net that Metal1 cannot route, and the
+       build makes every Metal1 attempt before it allows Metal2. Later part:
+       the poly graph and a case that must route without Metal2 come with the
+       router for latches (pending row ``generator:router_latches``).
+   * - C3
+     - z3 breaks ties by the order in which expressions were created, and a
+       CP-SAT model built by iterating a Python set changes from run to run.
+       detffq_1 built after detclkdrv_2 in one process can then differ from
+       detffq_1 built alone in a fault copy, so ``[[rebuilt]]`` fails, or
+       one rlimit gives unknown in one build order only.
+     - high
+     - One z3 context per cell, models built in sorted order, a fixed
+       PYTHONHASHSEED (exported as 0 by the Makefile) and the rlimit recorded
+       as a difference per check. A test builds a cell alone and after
+       another cell and compares the records byte for byte.
+     - Generator repair: see below
+   * - C4
+     - The cut patch changes the schematic of detffq_1 and the fault's build
+       remakes everything. The characterisation then finds no passing setup
+       point on the falling edge and stops, and ``signoff`` counts the crash
+       as no catch. A cut clock gate floats and can stop ngspice as well.
+     - high
+     - The cut is a diffusion connection between the falling branch and x,
+       and the fault's build redraws and re-extracts the cell only, keeping
+       the clean Liberty and Verilog.
+     - ``tests/test_cdl.py::test_floating_gate_fails`` shows that a schematic
+       with a floating gate net is refused when read. Later part: the timing
+       of detffq_1 and its ``[[fault]]`` entry (pending row
+       ``fault:cut_falling_clock_node``).
+   * - C5
+     - With one tracking literal per constraint kind, the core of an unsat
+       detffq_1 names only connect, overlap and spacing, so the placer cannot
+       put a break where the conflict is and can only widen the cell at its
+       edge.
+     - high
+     - Tracking literals per kind and column, with core minimisation, so the
+       core names the kinds and a column span. The dropped-constraint fault
+       reads its kinds from the same literals.
+     - Later part: the router for latches, with a test that an unsat case
+       names a span inside the cell (pending row
+       ``generator:router_latches``).
+
+5. Review of the clock-driver change
+====================================
+
+A schematic trial showed that the window needs a restored delay stage in
+place of stage 3 of the driver, and the plan took it. A reading of that
+change found four faults (updownflops design review, section 7). Note that
+``cells/detclkdrv_2.cdl`` is still the plain chain of four inverters.
+
+The faults, their fixes and their covers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CLKD_N now comes from CLK_N through a delay inverter and a restoring
+       inverter, five stages in all, while the specification and the letter
+       name four inverters. No document or pending row states the departure,
+       and the four-inverter driver that wrote nothing is described in prose
+       only.
+     - medium
+     - Every datasheet, the energy report and a row of ``signoff/pending``
+       state the departure. The four-inverter driver stays in the window
+       bench as a case with a listed miss.
+     - Later part: the delay stage and the window bench of detffq_1 (pending
+       rows ``cell:detffq_1`` and ``spec:window``).
+   * - D2
+     - Both short windows run from the CLK_P edge to the CLKD_N edge, which
+       now come from separate branches. With 16 slices at ss, CLK_P arrives
+       about 240 ps late while CLKD_N does not move, against a least margin
+       of 65 ps measured on one slice.
+     - high
+     - Stage 2 and the restoring stage are sized as a matched pair for the
+       rated slice count. All four cases are benched for 1, 2 and 4 slices
+       and for detclkdrv_2 at the max_capacitance of its phase outputs, at
+       every bench corner.
+     - Later part: mdetffq4_1 and the energy study (pending rows
+       ``cell:mdetffq4_1`` and ``study:energy:1_3_5_10_16``).
+   * - D3
+     - A row with samples and no corners runs at the typical corner alone,
+       so the mismatch samples miss fs_cold, where the least margin is, and
+       sf_hot. The slow delay stage turns a threshold spread of about 15 mV
+       into a timing spread.
+     - medium
+     - The mismatch rows name fs_cold, sf_hot and ss, each with its sample
+       count, and every sample must hold.
+     - Later part: the mismatch row of the detffq_1 window bench (pending
+       row ``spec:window``).
+   * - D4
+     - The flow reads the typical Liberty and the routed check is DRC and
+       LVS. A direct Q to D path is buffered for 190 to 300 ps of hold at
+       tt, while hold grows three to five times at ss and the kit's delay
+       gate slows 1.56 times, so the hold slack at ss is negative and
+       nothing computes it.
+     - high
+     - The project runs its own OpenSTA on the routed database with the ss
+       Liberty and bounds setup and hold slack at zero. A miss becomes a
+       pending row.
+     - Later part: the routed central block (pending row ``block:central``).
