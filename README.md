@@ -15,8 +15,9 @@ that reads the drawn layout back.
 ## 1. Commands
 
 Two commands do all the work on a fresh machine. Both create a virtual
-environment in `.venv/` with the pinned packages of `pyproject.toml` on first
-use.
+environment in `.venv/` on first use, with the pinned packages of
+`pyproject.toml` and every package they pull in at the versions of
+`requirements.lock`, which pip takes as a constraints file.
 
 | Command      | What it does |
 |--------------|--------------|
@@ -41,6 +42,10 @@ The project needs these tools on the machine:
 | Python 3.11 | the generator, with ortools, z3-solver, klayout and pytest from PyPI |
 | the IHP SG13G2 kit under `PDK_ROOT` | cell LEF and GDS, layer map, DRC rule table, device models |
 | OpenROAD-flow-scripts under `FLOW_HOME` | the ihp-sg13g2 platform's track definitions |
+
+PDK_ROOT and FLOW_HOME must be set in the environment. Neither has a default,
+so `make`, `make check` and `.ci/run` stop with an error that names the
+variable when it is missing.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is listed in
