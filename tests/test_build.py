@@ -5,10 +5,12 @@
 
 import os
 import shutil
+import subprocess
+import sys
 
 import pytest
 
-from conftest import CASES, run_build
+from conftest import CASES, ROOT, run_build
 
 
 def outputs(build, cell):
@@ -16,15 +18,36 @@ def outputs(build, cell):
             build / "gds" / f"{cell}.gds", build / "lef" / f"{cell}.lef"]
 
 
-def test_two_builds_are_byte_equal(tmp_path):
-    first, second = tmp_path / "first", tmp_path / "second"
-    for build in (first, second):
-        result = run_build("detclkdrv_2", "--build", str(build))
+BUILD_AFTER_ANOTHER = """
+import sys
+from updownflops.build import build_cell
+from updownflops.kit import Kit
+kit = Kit("ihp-sg13g2")
+build_cell("inverter_quad", kit, build=sys.argv[1], schematic="tests/cases/inverter_quad.cdl")
+build_cell("detclkdrv_2", kit, build=sys.argv[1])
+"""
+
+
+@pytest.fixture(scope="module")
+def builds(tmp_path_factory):
+    """detclkdrv_2 built alone twice, and once after another cell in one process."""
+    root = tmp_path_factory.mktemp("repeat")
+    for name in ("first", "second"):
+        result = run_build("detclkdrv_2", "--build", str(root / name))
         assert result.returncode == 0, result.stderr
-    for one, other in zip(outputs(first, "detclkdrv_2"), outputs(second, "detclkdrv_2")):
-        if one.suffix == ".gds":
-            continue
-        assert one.read_bytes() == other.read_bytes(), one.name
+    result = subprocess.run([sys.executable, "-c", BUILD_AFTER_ANOTHER, str(root / "after")],
+                            cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return root
+
+
+@pytest.mark.parametrize("other", ["second", "after"])
+def test_builds_are_byte_equal(builds, other):
+    # records, layout and abstract, whether built again or after another cell
+    for one, two in zip(outputs(builds / "first", "detclkdrv_2"),
+                        outputs(builds / other, "detclkdrv_2")):
+        assert one.read_bytes() == two.read_bytes(), one.name
 
 
 @pytest.mark.parametrize("cell, message", [
@@ -48,7 +71,7 @@ def test_bad_schematic_fails_cleanly(tmp_path, cell, message):
 
 def test_missing_kit_file_fails_cleanly(tmp_path):
     # a kit folder with every file but the layer map
-    source = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    source = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
     kit = tmp_path / "pdk" / "ihp-sg13g2"
     for folder in ("libs.ref", "libs.tech"):
         (kit / folder).mkdir(parents=True)
@@ -80,3 +103,22 @@ def test_transmission_gate_mux_routes(tmp_path):
     result = run_build("tgate_mux", "--build", str(tmp_path),
                        "--schematic", str(CASES / "tgate_mux.cdl"))
     assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("cell", ["inverter_narrow", "inverter_widest", "inverter_pair_step",
+                                  "inverter_ng3", "inverter_ng4", "inverter_ng16"])
+def test_kit_widths_and_fingers_build(tmp_path, cell):
+    # the narrowest and widest fingers of the kit's row, an Activ step between
+    # 640 and 740 nm nMOS, and devices of 3, 4 and 16 fingers
+    result = run_build(cell, "--build", str(tmp_path), "--schematic", str(CASES / f"{cell}.cdl"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert all(path.exists() for path in outputs(tmp_path, cell))
+
+
+@pytest.mark.parametrize("cell, width", [("pmos_below_range", 415), ("pmos_above_range", 1125)])
+def test_width_outside_the_kit_is_refused(tmp_path, cell, width):
+    result = run_build(cell, "--build", str(tmp_path), "--schematic", str(CASES / f"{cell}.cdl"))
+    assert result.returncode != 0
+    assert f"cell {cell}: finger MP1 is {width} nm wide" in result.stderr
+    assert "420 to 1120 nm" in result.stderr
+    assert not any(path.exists() for path in outputs(tmp_path, cell))

@@ -59,26 +59,69 @@ def test_record_matches_the_lef_and_gds_of_sg13g2_inv_2(kit):
 
 
 def test_grid_matches_the_rule_sums(grid):
-    # nMOS active sits pSD.j = 0.30 above the tie's pSD edge at 0.18, its first
-    # contact Cnt.c + Cnt.a/2 = 0.15 above that; tracks follow at M1.a + M1.b
+    # nMOS active sits pSD.j = 0.30 above the tie's pSD edge at 0.18, and the
+    # pMOS active stops pSD.i = 0.30 below the pSD edge at 3.60
     assert grid.n_activ_bottom == 480
-    assert grid.tracks[:2] == [630, 970]
-    assert grid.track_pitch == 340
-    # the pMOS active stops pSD.i = 0.30 below the pSD edge at 3.60
     assert grid.p_activ_top == 3300
-    # gate to contact centre: Gat.a/2 + Cnt.f + Cnt.a/2 = 0.065 + 0.11 + 0.08
+    # the narrowest kit pMOS finger (0.42 um, 2.88 to 3.30) holds a contact
+    # centred 0.15 um (Cnt.c + Cnt.a/2) inside it only at 3.03 or higher, and
+    # 3.03 is 0.65 + 7 pitches of M1.a + M1.b
+    assert grid.track_pitch == 340
+    assert grid.tracks == [650 + 340 * k for k in range(8)]
+    # pads 0.22 um (Cnt.a/2 + Cnt.e) clear of the narrowest fingers' Activ,
+    # 0.48 to 0.90 and 2.88 to 3.30
+    assert grid.gate_tracks == [2, 3, 4, 5]
+    # gate to contact centre: Gat.a/2 + Cnt.f + Cnt.a/2 = 0.065 + 0.11 + 0.08;
+    # gate to a wider neighbour's Activ step: Gat.a/2 + Gat.d + 0.15
     assert grid.tight_pitch(130) == 255
-    assert grid.gate_tracks == [3, 4]
+    assert grid.step_pitch(130) == 285
+    assert grid.width_limits("n") == (420, 770) and grid.width_limits("p") == (420, 1120)
 
 
-def test_gate_tracks_follow_the_well(kit):
-    # the best pair moves up a track when the well and the pMOS implant do
-    shifted = copy.deepcopy(TEMPLATE)
-    for name in ("nwell_bottom", "psd_pmos_bottom"):
-        value = shifted[name]
-        shifted[name] = (round(value[0] + 0.34, 3),) + value[1:]
-    assert build_grid(TEMPLATE, kit).gate_tracks == [3, 4]
-    assert build_grid(shifted, kit).gate_tracks == [4, 5]
+def shifted(name, value):
+    changed = copy.deepcopy(TEMPLATE)
+    changed[name] = (value,) + changed[name][1:]
+    return changed
+
+
+@pytest.mark.parametrize("least, first", [(0.42, 650), (0.425, 645), (0.44, 630)])
+def test_track_offset_follows_the_narrowest_pmos(kit, least, first):
+    # one grid step wider lets the contact track sit one step lower, down to
+    # the nMOS contact at 0.63
+    assert build_grid(shifted("pmos_finger_least", least), kit).tracks[0] == first
+
+
+def test_widest_finger_must_fit_the_row(kit):
+    # a pMOS row reaches from 3.30 down to 2.06, NW.c above the well edge
+    build_grid(shifted("pmos_finger_greatest", 1.24), kit)
+    with pytest.raises(KitError, match="widest pMOS finger"):
+        build_grid(shifted("pmos_finger_greatest", 1.245), kit)
+
+
+def test_pad_tracks_clear_the_activ_around_them(grid):
+    # a 0.72 um nMOS (top 1.20) and a 1.08 um pMOS (bottom 2.22) leave only
+    # track 3 at 1.67; a pMOS bottom one step higher frees track 4 at 2.01
+    assert grid.pad_tracks([1200], [2220], [], []) == [3]
+    assert grid.pad_tracks([1200], [2225], [], []) == [3]
+    assert grid.pad_tracks([1200], [2230], [], []) == [3, 4]
+    # a strap needs Gat.a/2 + Gat.d = 0.135 um only
+    assert grid.pad_tracks([], [], [1535], [2145]) == [3, 4]
+    assert grid.pad_tracks([], [], [1540], [2145]) == [4]
+
+
+def test_garbled_kit_gds_names_the_file(kit, tmp_path):
+    root = tmp_path / "ihp-sg13g2"
+    cells = root / "libs.ref" / "sg13g2_stdcell"
+    for folder in ("lef", "cdl"):
+        (cells / folder).parent.mkdir(parents=True, exist_ok=True)
+        (cells / folder).symlink_to(kit.root / "libs.ref" / "sg13g2_stdcell" / folder)
+    (root / "libs.tech").symlink_to(kit.root / "libs.tech")
+    gds = cells / "gds" / "sg13g2_stdcell.gds"
+    gds.parent.mkdir()
+    gds.write_bytes(b"this is no GDS stream\n")
+    garbled = Kit("ihp-sg13g2", pdk_root=tmp_path, flow_home=kit.flow_home)
+    with pytest.raises(KitError, match=f"{gds}: the kit's cell GDS cannot be read"):
+        template.measure(garbled)
 
 
 def test_missing_template_entry_fails(kit):

@@ -222,7 +222,7 @@ def read_records(cell, placement_path, routing_path):
 
 def read_schematic(kit, cell, path):
     try:
-        return read_cdl(path, cell, kit_models(kit.path("cell_cdl").read_text()))
+        return read_cdl(path, cell, kit_models(kit.path("cell_cdl").read_text()), kit.manufacturing_grid())
     except GeneratorError as error:
         raise CheckerError(f"cell {cell}: schematic {path} cannot be read ({error})") from None
 

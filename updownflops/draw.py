@@ -20,21 +20,27 @@ LAYERS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing",
 class Canvas:
     def __init__(self, kit, cell):
         self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        self.layout.dbu = kit.database_unit()
+        self.scale = 1e-3 / self.layout.dbu       # nm to database units
         self.cell = self.layout.create_cell(cell)
         self.index = {}
         for name in LAYERS:
             number, datatype = kit.layer(name)
             self.index[name] = self.layout.layer(number, datatype)
 
+    def units(self, value):
+        return int(round(value * self.scale))
+
     def box(self, layer, left, bottom, right, top):
-        self.cell.shapes(self.index[layer]).insert(db.Box(int(left), int(bottom), int(right), int(top)))
+        self.cell.shapes(self.index[layer]).insert(
+            db.Box(*(self.units(v) for v in (left, bottom, right, top))))
 
     def centred(self, layer, x, y, width, height):
         self.box(layer, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
 
     def text(self, layer, name, x, y):
-        self.cell.shapes(self.index[layer]).insert(db.Text(name, db.Trans(int(x), int(y))))
+        self.cell.shapes(self.index[layer]).insert(db.Text(name, db.Trans(self.units(x),
+                                                                          self.units(y))))
 
     def merge(self):
         for name, index in self.index.items():

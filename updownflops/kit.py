@@ -20,6 +20,7 @@ KIT_FILES = {
     "cell_gds":   "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
     "cell_cdl":   "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl",
     "layer_map":  "libs.tech/klayout/tech/sg13g2.lyp",
+    "technology": "libs.tech/klayout/tech/sg13g2.lyt",
     "rule_table": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
     "rule_deck":  "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc",
 }
@@ -89,6 +90,13 @@ class Kit:
             raise KitError(f"rule grid of the kit's rule table is {self.rule('grid')} um, "
                            "not a whole number of nm")
         return int(grid)
+
+    def database_unit(self):
+        """The database unit of the kit's KLayout technology, in um."""
+        match = re.search(r"<dbu>\s*([\d.eE+-]+)\s*</dbu>", self.path("technology").read_text())
+        if not match or float(match.group(1)) <= 0:
+            raise KitError(f"{self.path('technology')} gives no database unit")
+        return float(match.group(1))
 
     def deck_rule(self, name):
         """A rule value that only the deck's own message states."""

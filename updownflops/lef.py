@@ -24,8 +24,8 @@ def rectangles(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
-def um(value):
-    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+def um(value, dbu):
+    text = f"{value * dbu:.3f}".rstrip("0").rstrip(".")
     return text if text not in ("-0", "") else "0"
 
 
@@ -35,6 +35,7 @@ def write_lef(kit, gds_path, cell, ports, directions, site_name, out_path):
         raise GeneratorError(f"cell {cell}: layout {gds_path} is missing")
     layout = db.Layout()
     layout.read(str(gds_path))
+    dbu = layout.dbu
     top = layout.cell(cell)
     if top is None:
         raise GeneratorError(f"cell {cell}: {gds_path} has no cell {cell}")
@@ -90,7 +91,7 @@ def write_lef(kit, gds_path, cell, ports, directions, site_name, out_path):
              "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell} 0 0 ;",
-             f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
+             f"  SIZE {um(boundary.width(), dbu)} BY {um(boundary.height(), dbu)} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {site_name} ;"]
     for port in ports:
@@ -102,7 +103,8 @@ def write_lef(kit, gds_path, cell, ports, directions, site_name, out_path):
         lines.append("    PORT")
         lines.append("      LAYER Metal1 ;")
         for box in rectangles(pins[port]):
-            lines.append(f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
+            lines.append(f"        RECT {um(box.left, dbu)} {um(box.bottom, dbu)} {um(box.right, dbu)} "
+                         f"{um(box.top, dbu)} ;")
         lines.append("    END")
         lines.append(f"  END {port}")
     if not obstruction.is_empty() or not upper.is_empty():
@@ -112,7 +114,8 @@ def write_lef(kit, gds_path, cell, ports, directions, site_name, out_path):
                 continue
             lines.append(f"    LAYER {name} ;")
             for box in rectangles(region):
-                lines.append(f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
+                lines.append(f"      RECT {um(box.left, dbu)} {um(box.bottom, dbu)} {um(box.right, dbu)} "
+                         f"{um(box.top, dbu)} ;")
         lines.append("  END")
     lines.append(f"END {cell}")
     header = ["# " + "-" * 76,

@@ -26,9 +26,7 @@ environment in `.venv/` on first use, with the pinned packages of
 
 Each cell build ends with the independent checker (`updownflops/checker.py`),
 which reads the drawn layout back and re-verifies every constraint kind that
-placement and routing were given; a finding fails the build. `make case
-CASE=nand2` builds and checks one of the netlists in `tests/cases/`, which are
-no library cells.
+placement and routing were given; a finding fails the build.
 
 `.ci/run` installs what it uses and calls `make check`.
 
@@ -57,8 +55,7 @@ The build writes the layout to `build/gds/`, the placement and routing
 records to `build/cells/CELL/` and the LEF abstract to `build/lef/`. The
 committed LEF in `lef/` and the template record in
 `updownflops/kit_template.py` are compared with the built ones by the
-sign-off; `make accept` copies the built ones over them after a change has
-been reviewed.
+sign-off, and a change to them is committed from `build/` after review.
 
 | Path | Contents |
 |------|----------|
