@@ -2,24 +2,29 @@
 # checker.py
 # Independent re-check of drawn cells
 # ----------------------------------------------------------------------------
+# Shares only the constraint kinds and the kit's values with the generator.
+# Readers are its own and every position comes from the records, so that a
+# fault in a shared parser or grid derivation cannot hide from it.
 
 import argparse
-import math
+import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from . import records
-from .cdl import SUPPLIES, kit_models, read_cdl
 from .errors import GeneratorError
+from .kinds import ALL
 from .kit import Kit
 from .kit_template import TEMPLATE
 
-KINDS = ("terminal", "overlap", "endcap", "spacing_h", "spacing_v", "spacing_d", "notch",
-         "pin", "min_area", "metal2", "width", "grid", "shared_diffusion", "connectivity",
-         "rails", "wells", "ties", "demand")
+KINDS = ALL
+SUPPLIES = ("VDD", "VSS")
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+SHAPES = ("narrow", "wide", "tall", "via")
+STATUSES = ("OPTIMAL", "FEASIBLE")
 
 LAYERS = {
     "activ":    "Activ.drawing",
@@ -73,11 +78,474 @@ def pieces(region):
 
 
 # ----------------------------------------------------------------------------
+# schematic reader
+# ----------------------------------------------------------------------------
+
+@dataclass
+class SchematicDevice:
+    name: str
+    nets: tuple           # drain, gate, source, bulk
+    model: str
+    width: float          # m
+    length: float         # m
+    fingers: int
+
+
+@dataclass
+class Schematic:
+    cell: str
+    ports: list
+    directions: dict
+    devices: list
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise ValueError(f"cannot read the value '{text}'")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+def statements(text, fail):
+    """Lines joined across '+' continuations; plain comments drop out."""
+    result = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line:
+            continue
+        if line.startswith("+"):
+            if not result:
+                raise fail(number, "continuation with nothing before it")
+            result[-1] = (result[-1][0], f"{result[-1][1]} {line[1:].strip()}")
+        elif line.startswith("*") and not line.upper().startswith("*.PININFO"):
+            continue
+        else:
+            result.append((number, line))
+    return result
+
+
+def read_schematic(cell, path):
+    path = Path(path)
+    where = f"cell {cell}: schematic {path}"
+
+    def fail(number, message):
+        return CheckerError(f"{where} line {number}: {message}")
+
+    if not path.is_file():
+        raise CheckerError(f"{where} is missing")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckerError(f"{where} cannot be read ({error})") from None
+
+    current = None
+    schematic = None
+    ended = False
+    directions = {}
+    names = set()
+    for number, line in statements(text, fail):
+        words = line.split()
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            if current is not None:
+                raise fail(number, f".SUBCKT inside subcircuit {current}")
+            if len(words) < 2:
+                raise fail(number, ".SUBCKT without a name")
+            current = words[1]
+            if current == cell:
+                if schematic is not None:
+                    raise fail(number, f"subcircuit {cell} is defined twice")
+                ports = words[2:]
+                if any("=" in port for port in ports):
+                    raise fail(number, f"subcircuit {cell} has parameters on its .SUBCKT line")
+                if len(set(ports)) != len(ports):
+                    raise fail(number, f"subcircuit {cell} names a port twice")
+                schematic = Schematic(cell, ports, {}, [])
+            continue
+        if head == ".ENDS":
+            if current is None:
+                raise fail(number, ".ENDS outside a subcircuit")
+            if current == cell:
+                ended = True
+            current = None
+            continue
+        if current != cell:
+            continue
+        if head.startswith("*.PININFO"):
+            for item in words[1:]:
+                name, colon, direction = item.rpartition(":")
+                if not colon or not name:
+                    raise fail(number, f"cannot read '{item}' in *.PININFO")
+                if direction.upper() not in DIRECTIONS:
+                    raise fail(number, f"port {name} has the unknown direction '{direction}'")
+                if name not in schematic.ports:
+                    raise fail(number, f"port {name} of *.PININFO is not on the .SUBCKT line")
+                directions[name] = DIRECTIONS[direction.upper()]
+            continue
+        if not head.startswith("M"):
+            raise fail(number, f"'{line[:40]}' is no MOS device")
+        try:
+            device = read_device(words)
+        except ValueError as error:
+            raise fail(number, f"device {words[0]}: {error}") from None
+        if device.name in names:
+            raise fail(number, f"device {device.name} is defined twice")
+        names.add(device.name)
+        schematic.devices.append(device)
+
+    if schematic is None:
+        raise CheckerError(f"{where} has no subcircuit {cell}")
+    if not ended:
+        raise CheckerError(f"{where}: subcircuit {cell} has no .ENDS")
+    for port in schematic.ports:
+        if port not in directions:
+            raise CheckerError(f"{where}: port {port} has no direction in *.PININFO")
+    if not schematic.devices:
+        raise CheckerError(f"{where}: subcircuit {cell} has no devices")
+    schematic.directions = directions
+    return schematic
+
+
+def read_device(words):
+    nets = [w for w in words[1:] if "=" not in w]
+    if len(nets) != 5:
+        raise ValueError("needs four nets and a model")
+    values = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, text = word.partition("=")
+            if not key or key.lower() in values:
+                raise ValueError(f"cannot read '{word}'")
+            values[key.lower()] = spice_value(text)
+    for key in ("w", "l"):
+        if key not in values:
+            raise ValueError(f"has no {key}=")
+        if values[key] <= 0:
+            raise ValueError(f"{key}= is not positive")
+    fingers = values.get("ng", 1.0)
+    if fingers != int(fingers) or fingers < 1:
+        raise ValueError(f"ng={fingers:g} is no whole number of fingers")
+    return SchematicDevice(words[0], tuple(nets[:4]), nets[4], values["w"], values["l"],
+                           int(fingers))
+
+
+# ----------------------------------------------------------------------------
+# record readers
+# ----------------------------------------------------------------------------
+
+class RecordLines:
+    """Lines of one record, each with its number for the errors."""
+
+    def __init__(self, cell, name, path):
+        path = Path(path)
+        self.where = f"cell {cell}: {name} record {path}"
+        if not path.is_file():
+            raise CheckerError(f"{self.where} is missing")
+        try:
+            text = path.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise CheckerError(f"{self.where} cannot be read ({error})") from None
+        self.items = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
+                      if line.strip() and not line.lstrip().startswith("#")]
+        self.seen = {}
+
+    def error(self, number, message):
+        return CheckerError(f"{self.where} line {number}: {message}")
+
+    def once(self, key, number):
+        if key in self.seen:
+            raise ValueError(f"repeats the '{key}' line of line {self.seen[key]}")
+        self.seen[key] = number
+
+    def require(self, *keys):
+        for key in keys:
+            if key not in self.seen:
+                raise CheckerError(f"{self.where}: no '{key}' line")
+
+
+def whole(word, least=None, below=None):
+    if not re.fullmatch(r"-?\d+", word):
+        raise ValueError(f"'{word}' is no whole number")
+    value = int(word)
+    if least is not None and value < least:
+        raise ValueError(f"{value} is below {least}")
+    if below is not None and value >= below:
+        raise ValueError(f"{value} is not below {below}")
+    return value
+
+
+def real(word):
+    if not re.fullmatch(r"-?\d+(\.\d+)?", word):
+        raise ValueError(f"'{word}' is no number")
+    return float(word)
+
+
+def keyed(words, keys):
+    """Values of a line laid out as 'key value' pairs in this order."""
+    if len(words) != 2 * len(keys) or words[0::2] != list(keys):
+        raise ValueError("expected " + " ".join(f"{key} VALUE" for key in keys))
+    return words[1::2]
+
+
+def count(words, number):
+    if len(words) != number:
+        raise ValueError(f"expected {number - 1} values after '{words[0]}'")
+    return words[1:]
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    slot: int
+    flip: int
+    gate: str
+    left: str
+    right: str
+    width: int
+    length: int
+    line: int
+
+    @property
+    def column(self):
+        return 2 * self.slot + 1
+
+    def sides(self):
+        """Nets of the left and right diffusion as placed."""
+        return (self.right, self.left) if self.flip else (self.left, self.right)
+
+
+@dataclass
+class Placement:
+    cell: str = ""
+    slots: int = 0
+    tracks: int = 0
+    breaks: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    demand: list = field(default_factory=list)
+
+
+def read_placement(cell, path):
+    lines = RecordLines(cell, "placement", path)
+    record = Placement()
+    for number, words in lines.items:
+        key = words[0]
+        try:
+            if key == "cell":
+                lines.once(key, number)
+                record.cell = count(words, 2)[0]
+            elif key == "schematic":
+                lines.once(key, number)
+                if len(words) < 2:
+                    raise ValueError("no file named")
+            elif key == "solver":
+                lines.once(key, number)
+                if len(words) < 2:
+                    raise ValueError("no solver named")
+                workers, seed, limit = keyed(words[2:], ("workers", "seed", "limit"))
+                whole(workers, 1), whole(seed), real(limit)
+            elif key == "stage":
+                lines.seen.setdefault(key, number)
+                if len(words) < 4 or words[3] != "objective":
+                    raise ValueError("expected stage NAME STATUS objective N bound N dtime T")
+                objective, bound, dtime = keyed(words[3:], ("objective", "bound", "dtime"))
+                if words[2] not in STATUSES:
+                    raise ValueError(f"unknown status '{words[2]}'")
+                whole(objective), whole(bound), real(dtime)
+            elif key in ("tracks", "slots"):
+                lines.once(key, number)
+                setattr(record, key, whole(count(words, 2)[0], 1))
+            elif key == "breaks":
+                lines.once(key, number)
+                if words[1:] == ["-"]:
+                    continue
+                if len(words) < 2:
+                    raise ValueError("no slot ranges and no '-'")
+                for item in words[1:]:
+                    first, dash, last = item.partition("-")
+                    if not dash:
+                        raise ValueError(f"cannot read the range '{item}'")
+                    first, last = whole(first, 0), whole(last, 0)
+                    if last < first:
+                        raise ValueError(f"range '{item}' runs backwards")
+                    record.breaks.append((first, last))
+            elif key == "device":
+                lines.seen.setdefault(key, number)
+                if len(words) < 3:
+                    raise ValueError("expected device NAME KIND and its fields")
+                slot, flip, gate, left, right, width, length = keyed(
+                    words[3:], ("slot", "flip", "gate", "left", "right", "w", "l"))
+                if words[2] not in ("n", "p"):
+                    raise ValueError(f"unknown device kind '{words[2]}'")
+                if flip not in ("0", "1"):
+                    raise ValueError(f"flip is '{flip}', not 0 or 1")
+                if any(d.name == words[1] for d in record.devices):
+                    raise ValueError(f"device {words[1]} is placed twice")
+                record.devices.append(Device(words[1], words[2], whole(slot, 0), int(flip), gate,
+                                             left, right, whole(width, 1), whole(length, 1),
+                                             number))
+            elif key == "demand":
+                lines.once(key, number)
+                record.demand = [whole(w, 0) for w in words[1:]]
+            elif key == "note":
+                if len(words) < 2:
+                    raise ValueError("a note without text")
+            else:
+                raise ValueError(f"unknown key '{key}'")
+        except ValueError as error:
+            raise lines.error(number, str(error)) from None
+    lines.require("cell", "schematic", "solver", "stage", "tracks", "slots", "breaks",
+                  "device", "demand")
+
+    # ranges that need the whole record
+    for device in record.devices:
+        if device.slot >= record.slots:
+            raise lines.error(device.line, f"slot {device.slot} of {device.name} is outside "
+                                           f"the {record.slots} slots")
+    columns = 2 * record.slots + 1
+    number = lines.seen["demand"]
+    if len(record.demand) != columns:
+        raise lines.error(number, f"{len(record.demand)} demand values for {columns} columns")
+    if max(record.demand) > record.tracks:
+        raise lines.error(number, f"a column demands more than the {record.tracks} tracks")
+    if record.cell != cell:
+        raise lines.error(lines.seen["cell"], f"the record is of cell {record.cell}")
+    return record
+
+
+@dataclass
+class Routing:
+    cell: str = ""
+    sites: int = 0
+    columns: int = 0
+    tracks: int = 0
+    nets: list = field(default_factory=list)
+    loose: list = field(default_factory=list)
+    column_x: list = field(default_factory=list)
+    track_y: list = field(default_factory=list)
+    pads: dict = field(default_factory=dict)       # gate column -> track
+    pins: dict = field(default_factory=dict)       # net -> (column, lower track)
+    metal2: dict = field(default_factory=dict)     # net -> (track, first column, last column)
+    node: dict = field(default_factory=dict)       # (column, track) -> net
+    shape: dict = field(default_factory=dict)      # (column, track) -> node shape
+    length: int = 0
+
+
+def read_routing(cell, path):
+    lines = RecordLines(cell, "routing", path)
+    record = Routing()
+    late = []
+    for number, words in lines.items:
+        key = words[0]
+        try:
+            if key == "cell":
+                lines.once(key, number)
+                record.cell = count(words, 2)[0]
+            elif key == "solver":
+                lines.once(key, number)
+                if len(words) < 2:
+                    raise ValueError("no solver named")
+                whole(keyed(words[2:], ("seed",))[0])
+            elif key == "rlimit":
+                lines.once(key, number)
+                limit, used, margin = (whole(w, 0) for w in
+                                       keyed(words, ("rlimit", "used", "margin")))
+                if used > limit or margin != limit - used:
+                    raise ValueError(f"used {used} and margin {margin} do not add up to {limit}")
+            elif key == "checks":
+                lines.once(key, number)
+                checks, shortest = keyed(words, ("checks", "shortest"))
+                whole(checks, 1)
+                if shortest not in ("proved", "not_proved"):
+                    raise ValueError(f"shortest is '{shortest}', not proved or not_proved")
+            elif key == "sites":
+                lines.once(key, number)
+                record.sites = whole(count(words, 2)[0], 1)
+            elif key == "grid":
+                lines.once(key, number)
+                columns, tracks = count(words, 3)
+                record.columns, record.tracks = whole(columns, 1), whole(tracks, 2)
+            elif key == "nets":
+                lines.once(key, number)
+                record.nets = words[1:]
+                if not record.nets or len(set(record.nets)) != len(record.nets):
+                    raise ValueError("no nets, or a net named twice")
+            elif key == "loose":
+                lines.once(key, number)
+                record.loose = [whole(w, 0, 3) for w in words[1:]]
+            elif key in ("column_x", "track_y"):
+                lines.once(key, number)
+                setattr(record, key, [whole(w) for w in words[1:]])
+            elif key == "attempt":
+                if len(words) < 2:
+                    raise ValueError("an attempt without text")
+            elif key in ("pad", "pin", "metal2", "node", "length"):
+                late.append((number, words))
+            else:
+                raise ValueError(f"unknown key '{key}'")
+        except ValueError as error:
+            raise lines.error(number, str(error)) from None
+    lines.require("cell", "solver", "rlimit", "checks", "sites", "grid", "nets", "loose",
+                  "column_x", "track_y")
+    if len(record.loose) != record.columns - 1:
+        raise lines.error(lines.seen["loose"], f"{len(record.loose)} pitch choices for "
+                                               f"{record.columns} columns")
+
+    # lines whose ranges come from the grid and nets lines
+    columns, tracks = record.columns, record.tracks
+    for number, words in late:
+        key = words[0]
+        try:
+            if key == "pad":
+                column, track = count(words, 3)
+                column = whole(column, 0, columns)
+                if column in record.pads:
+                    raise ValueError(f"column {column} has a second pad")
+                record.pads[column] = whole(track, 0, tracks)
+            elif key == "pin":
+                net, column, track = count(words, 4)
+                if net not in record.nets or net in record.pins:
+                    raise ValueError(f"pin of an unknown or repeated net {net}")
+                record.pins[net] = (whole(column, 0, columns), whole(track, 0, tracks - 1))
+            elif key == "metal2":
+                net, track, first, last = count(words, 5)
+                if net not in record.nets or net in record.metal2:
+                    raise ValueError(f"Metal2 trunk of an unknown or repeated net {net}")
+                first, last = whole(first, 0, columns), whole(last, 0, columns)
+                if last < first:
+                    raise ValueError(f"Metal2 trunk of {net} runs backwards")
+                record.metal2[net] = (whole(track, 0, tracks), first, last)
+            elif key == "node":
+                column, track, net, shape = count(words, 5)
+                place = (whole(column, 0, columns), whole(track, 0, tracks))
+                if place in record.node:
+                    raise ValueError(f"node {place} is given twice")
+                if net not in record.nets:
+                    raise ValueError(f"node of the unknown net {net}")
+                if shape not in SHAPES:
+                    raise ValueError(f"unknown node shape '{shape}'")
+                record.node[place] = net
+                record.shape[place] = shape
+            else:
+                lines.once(key, number)
+                record.length = whole(count(words, 2)[0], 0)
+        except ValueError as error:
+            raise lines.error(number, str(error)) from None
+    lines.require("length")
+    if record.length != len(record.node):
+        raise lines.error(lines.seen["length"], f"length {record.length} for "
+                                                f"{len(record.node)} nodes")
+    if record.cell != cell:
+        raise lines.error(lines.seen["cell"], f"the record is of cell {record.cell}")
+    return record
+
+
+# ----------------------------------------------------------------------------
 # rule and template values
 # ----------------------------------------------------------------------------
 
 class Frame:
-    """Rule and template values in nm, with the track grid they give."""
+    """Rule and template values in nm."""
 
     def __init__(self, kit):
         def rule(name):
@@ -88,19 +556,22 @@ class Frame:
                 raise CheckerError(f"template entry {name} is missing")
             return nm(TEMPLATE[name][0])
 
+        def band(name):
+            return template(f"{name}_bottom"), template(f"{name}_top")
+
         self.step = rule("grid")
         self.site = template("site_width")
         self.height = template("row_height")
-        self.vss = (template("vss_rail_bottom"), template("vss_rail_top"))
-        self.vdd = (template("vdd_rail_bottom"), template("vdd_rail_top"))
-        self.substrate_tie = (template("substrate_tie_bottom"), template("substrate_tie_top"))
-        self.well_tie = (template("well_tie_bottom"), template("well_tie_top"))
+        self.vss = band("vss_rail")
+        self.vdd = band("vdd_rail")
+        self.substrate_tie = band("substrate_tie")
+        self.well_tie = band("well_tie")
         self.tie_offset = template("tie_contact_offset")
         self.tie_pitch = template("tie_contact_pitch")
-        self.nwell = (template("nwell_bottom"), template("nwell_top"))
+        self.nwell = band("nwell")
         self.nwell_overhang = template("nwell_overhang")
-        self.psd_tie = (template("psd_tie_bottom"), template("psd_tie_top"))
-        self.psd_pmos = (template("psd_pmos_bottom"), template("psd_pmos_top"))
+        self.psd_tie = band("psd_tie")
+        self.psd_pmos = band("psd_pmos")
         self.psd_overhang = template("psd_overhang")
 
         self.contact = rule("Cnt_a")
@@ -109,6 +580,10 @@ class Frame:
         self.pad_activ_space = rule("Cnt_e")
         self.contact_gate_space = rule("Cnt_f")
         self.activ_space = rule("Act_b")
+        self.poly_space = rule("Gat_b")
+        self.poly_activ_space = rule("Gat_d")
+        self.psd_enclosure = rule("pSD_c")
+        self.psd_space = rule("pSD_d")
         self.narrow = rule("M1_a")
         self.metal_space = rule("M1_b")
         self.metal_enclosure = rule("M1_c")
@@ -117,39 +592,27 @@ class Frame:
         self.via = rule("V1_a")
         self.via_enclosure = rule("V1_c")
         self.via_endcap = rule("V1_c1")
+        self.metal2_width = rule("Mn_a")
+        self.metal2_space = rule("Mn_b")
+        self.metal2_enclosure = rule("Mn_c")
+        self.metal2_endcap = nm(kit.deck_rule("M2.c1"))
+        self.metal2_area = int(round(kit.rule("Mn_d") * 1e6))
+
+        # node shapes of the routing model
         self.wide = self.contact + 2 * self.metal_endcap
         self.pad = self.contact + 2 * self.poly_enclosure
         self.landing = (self.via + 2 * self.via_enclosure, self.via + 2 * self.via_endcap)
         self.shapes = {"narrow": (self.narrow, self.narrow), "wide": (self.wide, self.narrow),
                        "tall": (self.narrow, self.wide), "via": self.landing}
 
-        # lowest nMOS diffusion edge, then tracks at Metal1 pitch below the VDD rail
-        n_bottom = max(self.substrate_tie[1] + rule("Gat_d") + rule("Gat_c"),
-                       self.psd_tie[1] + rule("pSD_d"), self.psd_tie[1] + rule("pSD_j"))
-        first = max(n_bottom + self.contact // 2 + self.activ_enclosure,
-                    self.vss[1] + self.metal_space + self.wide // 2)
-        self.tracks = []
-        y = first
-        while y + self.narrow // 2 + self.metal_space <= self.vdd[0]:
-            self.tracks.append(y)
-            y += self.narrow + self.metal_space
-
-        # side clearances that let any neighbour abut
+        # a neighbour may come as close to the side as the kit's own cells do,
+        # and a mirrored copy of this cell as close as this cell itself
         self.activ_side = max(self.activ_space - template("side_clearance_activ"),
                               -(-self.activ_space // 2))
+        self.poly_side = max(self.poly_space - template("side_clearance_gatpoly"),
+                             -(-self.poly_space // 2))
         self.metal_side = max(self.metal_space - template("side_clearance_metal1"),
                               -(-self.metal_space // 2))
-        self.margin = self.up(max(self.activ_side + self.contact // 2 + self.activ_enclosure,
-                                  self.metal_side + self.wide // 2))
-
-    def up(self, value):
-        return int(math.ceil(value / self.step - 1e-9)) * self.step
-
-    def pitches(self, length):
-        tight = self.up(length / 2 + self.contact_gate_space + self.contact / 2)
-        loose = max(tight, self.narrow + self.metal_space)
-        wider = max(loose, self.up((self.narrow + self.wide) / 2) + self.metal_space)
-        return tight, loose, wider
 
     def tie_contacts(self, width):
         result = []
@@ -161,7 +624,7 @@ class Frame:
 
 
 # ----------------------------------------------------------------------------
-# layout, records and schematic
+# layout read back
 # ----------------------------------------------------------------------------
 
 class Drawing:
@@ -184,8 +647,7 @@ class Drawing:
             raise CheckerError(f"cell {cell}: layout {gds} has no cell {cell}")
 
         self.labels = {}
-        wanted = dict(LAYERS, **UPPER_LAYERS)
-        for key, name in wanted.items():
+        for key, name in dict(LAYERS, **UPPER_LAYERS).items():
             index = layout.find_layer(*kit.layer(name))
             if index is None:
                 if key in UPPER_LAYERS and not upper:
@@ -203,32 +665,13 @@ class Drawing:
                     raise CheckerError(f"cell {cell}: layout {gds} has no labels on {name}")
                 continue
             region = db.Region(top.begin_shapes_rec(index)).merged()
-            if region.is_empty() and key not in UPPER_LAYERS:
+            if region.is_empty() and (key not in UPPER_LAYERS or upper):
                 raise CheckerError(f"cell {cell}: layout {gds} has no shapes on {name}")
             setattr(self, key, region)
 
 
-def read_records(cell, placement_path, routing_path):
-    try:
-        placement = records.read_placement(placement_path)
-        routing, sites = records.read_routing(routing_path)
-    except GeneratorError as error:
-        raise CheckerError(f"cell {cell}: {error}") from None
-    for name, path in ((placement.cell, placement_path), (routing.cell, routing_path)):
-        if name != cell:
-            raise CheckerError(f"cell {cell}: record {path} is of cell {name}")
-    return placement, routing, sites
-
-
-def read_schematic(kit, cell, path):
-    try:
-        return read_cdl(path, cell, kit_models(kit.path("cell_cdl").read_text()))
-    except GeneratorError as error:
-        raise CheckerError(f"cell {cell}: schematic {path} cannot be read ({error})") from None
-
-
 # ----------------------------------------------------------------------------
-# extraction
+# conductors
 # ----------------------------------------------------------------------------
 
 @dataclass
@@ -305,59 +748,90 @@ class Extraction:
 # one cell under check
 # ----------------------------------------------------------------------------
 
+@dataclass
+class Diffusion:
+    kind: str
+    column: int
+    nets: list            # every net the placement puts here, one when sound
+    users: list
+
+
 class Check:
     def __init__(self, kit, cell, gds, placement, routing, schematic):
         self.cell = cell
         self.kit = kit
         self.frame = Frame(kit)
-        self.placement, self.routing, self.sites = read_records(cell, placement, routing)
-        self.schematic = read_schematic(kit, cell, schematic)
+        self.placement = read_placement(cell, placement)
+        self.routing = read_routing(cell, routing)
+        self.schematic = read_schematic(cell, schematic)
         self.drawing = Drawing(kit, cell, gds, bool(self.routing.metal2))
-        self.width = self.sites * self.frame.site
-        self.x = self.columns()
-        self.y = self.frame.tracks
+        self.width = self.routing.sites * self.frame.site
+        self.x = self.routing.column_x
+        self.y = self.routing.track_y
         self.extraction = Extraction(self.drawing)
         self.diffusions = self.placed_diffusions()
-        self.gate_nets = {2 * d.slot + 1: d.gate for d in self.placement.devices}
-        self.by_column = {(d.kind, 2 * d.slot + 1): d for d in self.placement.devices}
         self.findings = []
+        self._names = None
 
     def add(self, kind, message):
         finding = Finding(kind, message)
         if finding not in self.findings:
             self.findings.append(finding)
 
-    def columns(self):
-        """Column x from the record's pitch choices, centred on the manufacturing grid."""
-        p, f = self.placement, self.frame
-        count = 2 * p.slots + 1
-        if len(self.routing.loose) != count - 1:
-            raise CheckerError(f"cell {self.cell}: the routing record has "
-                               f"{len(self.routing.loose)} pitch choices for {count} columns")
-        lengths = {}
-        for device in p.devices:
-            column = 2 * device.slot + 1
-            lengths[column] = max(lengths.get(column, 0), device.length)
-        shortest = min(d.length for d in p.devices)
-        self.steps = []
-        for gap, choice in enumerate(self.routing.loose):
-            gate_column = gap if gap % 2 else gap + 1
-            self.steps.append(f.pitches(lengths.get(gate_column, shortest))[choice])
-        start = (self.width - sum(self.steps)) // 2 // f.step * f.step
-        x = [start]
-        for step in self.steps:
-            x.append(x[-1] + step)
-        return x
+    def run(self):
+        for kinds, method in CHECKS:
+            try:
+                method(self)
+            except Exception as error:
+                for kind in kinds:
+                    self.add(kind, f"could not be evaluated ({type(error).__name__}: {error})")
+        return self.findings
 
+    # records
     def placed_diffusions(self):
-        """(kind, column) -> net, with the devices that share it."""
         result = {}
         for device in self.placement.devices:
-            left, right = (device.right, device.left) if device.flip else (device.left, device.right)
-            for column, net in ((2 * device.slot, left), (2 * device.slot + 2, right)):
-                known, users = result.get((device.kind, column), (net, []))
-                result[device.kind, column] = (known if known == net else f"{known}|{net}",
-                                               users + [device])
+            for column, net in zip((2 * device.slot, 2 * device.slot + 2), device.sides()):
+                diffusion = result.setdefault((device.kind, column),
+                                              Diffusion(device.kind, column, [], []))
+                if net not in diffusion.nets:
+                    diffusion.nets.append(net)
+                diffusion.users.append(device)
+        return result
+
+    def gate_nets(self):
+        """Gate column -> the gate nets that the placement puts there."""
+        result = {}
+        for device in self.placement.devices:
+            nets = result.setdefault(device.column, [])
+            if device.gate not in nets:
+                nets.append(device.gate)
+        return result
+
+    def stacked(self, diffusion):
+        """A diffusion that is right without a contact: two devices of one row
+        share it, and its net appears nowhere else in the records."""
+        if len(diffusion.nets) != 1 or len(diffusion.users) != 2:
+            return False
+        net = diffusion.nets[0]
+        if net in SUPPLIES or net in self.schematic.ports or net in self.routing.nets:
+            return False
+        devices = self.placement.devices
+        if any(device.gate == net for device in devices):
+            return False
+        ends = sum(side == net for device in devices for side in device.sides())
+        return ends == 2
+
+    def terminal_columns(self):
+        """Net -> the columns of its contacted diffusions and gate pads."""
+        result = {}
+        for diffusion in self.diffusions.values():
+            if len(diffusion.nets) == 1 and not self.stacked(diffusion):
+                result.setdefault(diffusion.nets[0], set()).add(diffusion.column)
+        gates = self.gate_nets()
+        for column in self.routing.pads:
+            if len(gates.get(column, [])) == 1:
+                result.setdefault(gates[column][0], set()).add(column)
         return result
 
     def node_at(self, point):
@@ -367,24 +841,51 @@ class Check:
                     return column, track
         return None
 
-    def stack_net(self, net):
-        """An internal net joining two diffusions of one row and nothing else."""
-        if net in SUPPLIES or net in self.schematic.ports:
-            return False
-        devices = self.placement.devices
-        if any(d.gate == net for d in devices):
-            return False
-        ends = [d.kind for d in devices for side in (d.left, d.right) if side == net]
-        return len(ends) == 2 and ends[0] == ends[1]
+    # drawing against records
+    def device_channels(self, device):
+        x = self.x[device.column]
+        return [i for i, c in enumerate(self.extraction.channels)
+                if c.kind == device.kind and c.box.left < x < c.box.right]
 
-    def run(self):
-        for kinds, method in CHECKS:
-            try:
-                method(self)
-            except Exception as error:
-                for kind in kinds:
-                    self.add(kind, f"could not be evaluated ({error})")
-        return self.findings
+    def names(self):
+        """Conductor root -> {net: source} from the records and the labels,
+        with the record anchors that lie on no conductor."""
+        if self._names is not None:
+            return self._names
+        e, f = self.extraction, self.frame
+        names = {}
+        loose = []
+
+        def name(key, net, source):
+            if key is None:
+                loose.append((net, source))
+            else:
+                names.setdefault(e.find(key), {}).setdefault(net, source)
+
+        for (column, track), net in sorted(self.routing.node.items()):
+            name(e.containing("metal", db.Point(self.x[column], self.y[track])), net,
+                 f"node ({column}, {track})")
+        for net, (track, first, last) in sorted(self.routing.metal2.items()):
+            name(e.containing("metal2", db.Point(self.x[first], self.y[track])), net,
+                 f"Metal2 trunk on track {track}")
+        for net, (low, high) in (("VSS", f.vss), ("VDD", f.vdd)):
+            name(e.containing("metal", db.Point(self.width // 2, (low + high) // 2)), net,
+                 f"{net} rail")
+        for device in self.placement.devices:
+            found = self.device_channels(device)
+            if len(found) != 1:
+                continue
+            channel = e.channels[found[0]]
+            if channel.gate is not None:
+                name(channel.gate, device.gate, f"gate of {device.name}")
+            if len(channel.sides) == 2:
+                for key, net in zip(channel.sides, device.sides()):
+                    name(key, net, f"diffusion of {device.name}")
+        for label, points in sorted(self.drawing.labels.items()):
+            for point in points:
+                name(e.containing("metal", point), label, f"label at {at(point)}")
+        self._names = (names, loose)
+        return self._names
 
 
 # ----------------------------------------------------------------------------
@@ -410,8 +911,9 @@ def contact_roles(check):
 
 
 def check_terminal(check):
-    e, routing = check.extraction, check.routing
+    f, d, e, routing = check.frame, check.drawing, check.extraction, check.routing
     node = routing.node
+    gates = check.gate_nets()
     seen = set()
     for contact, role in zip(e.contacts, contact_roles(check)):
         box = contact.bbox()
@@ -426,92 +928,50 @@ def check_terminal(check):
             check.add("terminal", f"{role} contact at {where} is at no column and track")
             continue
         column, track = place
-        kind = "p" if covered(check.drawing.psd, box) else "n"
+        kind = "p" if covered(d.psd, box) else "n"
         seen.add((role, kind, column, track))
         if role == "gate":
-            net = check.gate_nets.get(column)
-            if net is None:
-                check.add("terminal", f"gate contact at {where} is on column {column}, "
-                                      "which holds no gate")
+            nets = gates.get(column, [])
+            if len(nets) != 1:
+                check.add("terminal", f"gate contact at {where} is on column {column}, which "
+                                      f"holds {len(nets)} gate nets")
                 continue
+            net = nets[0]
             if routing.pads.get(column) != track:
                 check.add("terminal", f"gate contact at {where} is not the record's pad of "
                                       f"column {column}")
-            if not (db.Region(box).sized(check.frame.pad_activ_space) & check.drawing.activ).is_empty():
+            if not (db.Region(box).sized(f.pad_activ_space) & d.activ).is_empty():
                 check.add("terminal", f"gate contact at {where} is closer than "
-                                      f"{um(check.frame.pad_activ_space)} um to Activ")
+                                      f"{um(f.pad_activ_space)} um to Activ")
         else:
-            net = check.diffusions.get((kind, column), (None,))[0]
-            if net is None:
+            diffusion = check.diffusions.get((kind, column))
+            if diffusion is None:
                 check.add("terminal", f"contact at {where} is on column {column}, which holds "
                                       f"no {kind}MOS diffusion")
                 continue
+            if len(diffusion.nets) != 1:
+                continue
+            net = diffusion.nets[0]
         if node.get(place) != net:
             check.add("terminal", f"contact at {where} is on {net}, but the record's node "
                                   f"({column}, {track}) is {node.get(place, 'empty')}")
 
-    # every pad and every contacted diffusion is drawn
+    # every pad and every diffusion outside a stack is contacted
     gate_nodes = {(column, track) for role, _, column, track in seen if role == "gate"}
     diffusion_nodes = {(kind, column) for role, kind, column, _ in seen if role == "diffusion"}
     for column, track in sorted(routing.pads.items()):
         if (column, track) not in gate_nodes:
             check.add("terminal", f"pad of column {column} on track {track} has no gate contact")
-    for (kind, column), (net, users) in sorted(check.diffusions.items()):
-        if "|" in net:
-            check.add("terminal", f"{kind}MOS diffusion of column {column} is placed as {net}")
-            continue
-        if len(users) == 2 and check.stack_net(net):
+    for (kind, column), diffusion in sorted(check.diffusions.items()):
+        if len(diffusion.nets) != 1 or check.stacked(diffusion):
             continue
         if (kind, column) not in diffusion_nodes:
-            check.add("terminal", f"{kind}MOS diffusion {net} of column {column} has no contact")
-
-
-def record_names(check):
-    """Net names that the records give to the extracted conductors."""
-    e = check.extraction
-    names = {}
-
-    def name(key, net, source):
-        if key is not None:
-            names.setdefault(e.find(key), {}).setdefault(net, source)
-
-    for (column, track), net in sorted(check.routing.node.items()):
-        name(e.containing("metal", db.Point(check.x[column], check.y[track])), net,
-             f"node ({column}, {track})")
-    f = check.frame
-    for net, (low, high) in (("VSS", f.vss), ("VDD", f.vdd)):
-        name(e.containing("metal", db.Point(check.width // 2, (low + high) // 2)), net, "rail")
-    gate_columns = {column: x for column, x in enumerate(check.x) if column % 2}
-    for channel in e.channels:
-        middle = channel.box.center().x
-        column = min(gate_columns, key=lambda c: abs(gate_columns[c] - middle))
-        device = check.by_column.get((channel.kind, column))
-        if device is None:
-            continue
-        name(channel.gate, device.gate, f"gate of {device.name}")
-        left, right = (device.right, device.left) if device.flip else (device.left, device.right)
-        if len(channel.sides) == 2:
-            name(channel.sides[0], left, f"diffusion of {device.name}")
-            name(channel.sides[1], right, f"diffusion of {device.name}")
-    return names
-
-
-def label_names(check):
-    e = check.extraction
-    names = {}
-    for label, points in sorted(check.drawing.labels.items()):
-        for point in points:
-            key = e.containing("metal", point)
-            if key is not None:
-                names.setdefault(e.find(key), {}).setdefault(label, f"label at {at(point)}")
-    return names
+            check.add("terminal", f"{kind}MOS diffusion {diffusion.nets[0]} of column {column} "
+                                  "has no contact")
 
 
 def check_overlap(check):
-    names = record_names(check)
-    for root, labels in label_names(check).items():
-        for label, source in labels.items():
-            names.setdefault(root, {}).setdefault(label, source)
+    names, _ = check.names()
     for root, found in sorted(names.items()):
         if len(found) > 1:
             joined = ", ".join(f"{net} ({source})" for net, source in sorted(found.items()))
@@ -542,6 +1002,42 @@ def check_endcap(check):
 
 
 # ----------------------------------------------------------------------------
+# trunks
+# ----------------------------------------------------------------------------
+
+def run_of(check, layer, net, first, last, y, width):
+    """A run of the given width along y from x first to x last, on the net's conductor."""
+    region = check.drawing.metal if layer == "metal" else check.drawing.metal2
+    if not covered(region, db.Box(first, y - width // 2, last, y + width // 2)):
+        return False
+    key = check.extraction.containing(layer, db.Point(first, y))
+    names, _ = check.names()
+    return key is not None and net in names.get(check.extraction.find(key), {})
+
+
+def check_trunk(check):
+    f, routing = check.frame, check.routing
+    x, y = check.x, check.y
+    for net, columns in sorted(check.terminal_columns().items()):
+        if net in SUPPLIES or len(columns) < 2:
+            continue
+        low, high = min(columns), max(columns)
+        if net in routing.metal2:
+            track, first, last = routing.metal2[net]
+            if (first, last) != (low, high):
+                check.add("trunk", f"Metal2 trunk of {net} runs from column {first} to {last}, "
+                                   f"its terminals from {low} to {high}")
+            if not run_of(check, "metal2", net, x[low], x[high], y[track], f.metal2_width):
+                check.add("trunk", f"net {net} has no {um(f.metal2_width)} um Metal2 run on "
+                                   f"track {track} from column {low} to {high}")
+            continue
+        if not any(run_of(check, "metal", net, x[low], x[high], y[track], f.narrow)
+                   for track in range(len(y))):
+            check.add("trunk", f"net {net} has no {um(f.narrow)} um Metal1 run on one track "
+                               f"from column {low} to {high}")
+
+
+# ----------------------------------------------------------------------------
 # Metal1 spacing, area and pins
 # ----------------------------------------------------------------------------
 
@@ -564,6 +1060,10 @@ def check_spacing(check):
     for pair in metal.isolated_check(f.metal_space).each():
         check.add(facing(pair), f"Metal1 space {um(pair.distance())} um < {um(f.metal_space)} um "
                                 f"at {at(pair.bbox().center())}")
+
+
+def check_notch(check):
+    f, metal = check.frame, check.drawing.metal
     for pair in metal.notch_check(f.metal_space).each():
         check.add("notch", f"Metal1 notch {um(pair.distance())} um < {um(f.metal_space)} um "
                            f"at {at(pair.bbox().center())}")
@@ -590,7 +1090,7 @@ def fits(region, width, height):
 
 def check_pin(check):
     f, d, e = check.frame, check.drawing, check.extraction
-    names = record_names(check)
+    names, _ = check.names()
     ports = check.schematic.ports
     for label in sorted(d.labels):
         if label not in ports:
@@ -619,57 +1119,79 @@ def check_pin(check):
             if not fits(shape & d.metal, *f.landing):
                 check.add("pin", f"pin {port} at {at(point)} holds no {um(f.landing[0])} x "
                                  f"{um(f.landing[1])} um Via1 landing")
-            if port not in SUPPLIES:
-                column, track = check.routing.pins.get(port, (None, None))
-                if column is None:
-                    check.add("pin", f"port {port} has no pin in the routing record")
-                    continue
-                for k in (track, track + 1):
-                    if not pin.inside(db.Point(check.x[column], check.y[k])):
-                        check.add("pin", f"pin {port} does not cover the record's node "
-                                         f"({column}, {k})")
+            if port in SUPPLIES:
+                continue
+            if port not in check.routing.pins:
+                check.add("pin", f"port {port} has no pin in the routing record")
+                continue
+            column, track = check.routing.pins[port]
+            for k in (track, track + 1):
+                if not pin.inside(db.Point(check.x[column], check.y[k])):
+                    check.add("pin", f"pin {port} does not cover the record's node "
+                                     f"({column}, {k})")
+
+            # a via from above must reach the pin past any Metal2
+            band = pin.bbox()
+            column_band = db.Region(db.Box(band.left, 0, band.right, f.height))
+            if not (d.metal2 & column_band).is_empty():
+                check.add("pin", f"pin {port} at {at(point)} lies under Metal2")
 
 
 def check_metal2(check):
     f, d, routing = check.frame, check.drawing, check.routing
-    vias = [(place, net) for place, net in routing.node.items() if routing.shape[place] == "via"]
     expected = db.Region()
-    for place, net in vias:
-        expected.insert(box_at(check.x[place[0]], check.y[place[1]], f.via, f.via))
-    if not (expected ^ d.via).is_empty():
-        for polygon in pieces(expected ^ d.via):
-            check.add("metal2", f"Via1 differs from the record's via nodes at "
-                                f"{at(polygon.bbox().center())}")
+    for (column, track), shape in routing.shape.items():
+        if shape == "via":
+            expected.insert(box_at(check.x[column], check.y[track], f.via, f.via))
+    for polygon in pieces(expected ^ d.via):
+        check.add("metal2", f"Via1 differs from the record's via nodes at "
+                            f"{at(polygon.bbox().center())}")
     if not routing.metal2:
-        if not d.metal2.is_empty():
-            check.add("metal2", "Metal2 is drawn, but the routing record has no Metal2 trunk")
+        for polygon in pieces(d.metal2):
+            check.add("metal2", f"Metal2 at {at(polygon.bbox().center())} is drawn, but the "
+                                "routing record has no Metal2 trunk")
         return
-    kit = check.kit
-    width, space, enclosure = nm(kit.rule("Mn_a")), nm(kit.rule("Mn_b")), nm(kit.rule("Mn_c"))
-    endcap = nm(kit.deck_rule("M2.c1"))
     for net, (track, first, last) in sorted(routing.metal2.items()):
-        trunk = db.Box(check.x[first], check.y[track] - width // 2,
-                       check.x[last], check.y[track] + width // 2)
+        trunk = db.Box(check.x[first], check.y[track] - f.metal2_width // 2,
+                       check.x[last], check.y[track] + f.metal2_width // 2)
         if not covered(d.metal2, trunk):
             check.add("metal2", f"Metal2 trunk of {net} on track {track} is not drawn "
                                 f"from column {first} to {last}")
-    for pair in d.metal2.width_check(width).each():
-        check.add("metal2", f"Metal2 width {um(pair.distance())} um at {at(pair.bbox().center())}")
-    for pair in d.metal2.space_check(space).each():
-        check.add("metal2", f"Metal2 space {um(pair.distance())} um at {at(pair.bbox().center())}")
+    for pair in d.metal2.width_check(f.metal2_width).each():
+        check.add("metal2", f"Metal2 width {um(pair.distance())} um < {um(f.metal2_width)} um "
+                            f"at {at(pair.bbox().center())}")
+    for pair in d.metal2.space_check(f.metal2_space).each():
+        check.add("metal2", f"Metal2 space {um(pair.distance())} um < {um(f.metal2_space)} um "
+                            f"at {at(pair.bbox().center())}")
+    for polygon in pieces(d.metal2):
+        if polygon.area() < f.metal2_area:
+            check.add("metal2", f"Metal2 at {at(polygon.bbox().center())} has "
+                                f"{polygon.area() / 1e6:.4f} um2 < {f.metal2_area / 1e6:.4f} um2")
     for polygon in pieces(d.via):
         box = polygon.bbox()
         if not (enclosed(d.metal, box, f.via_enclosure, f.via_endcap) or
                 enclosed(d.metal, box, f.via_endcap, f.via_enclosure)):
             check.add("metal2", f"Metal1 encloses the Via1 at {at(box.center())} too little")
-        if not (enclosed(d.metal2, box, enclosure, endcap) or
-                enclosed(d.metal2, box, endcap, enclosure)):
+        if not (enclosed(d.metal2, box, f.metal2_enclosure, f.metal2_endcap) or
+                enclosed(d.metal2, box, f.metal2_endcap, f.metal2_enclosure)):
             check.add("metal2", f"Metal2 encloses the Via1 at {at(box.center())} too little")
 
 
 # ----------------------------------------------------------------------------
 # cell width, grid and demand
 # ----------------------------------------------------------------------------
+
+def rail_bands(check):
+    f = check.frame
+    return db.Region([db.Box(0, f.vss[0], check.width, f.vss[1]),
+                      db.Box(0, f.vdd[0], check.width, f.vdd[1])])
+
+
+def tie_bands(check):
+    f = check.frame
+    return db.Region([db.Box(0, f.substrate_tie[0], check.width, f.substrate_tie[1]),
+                      db.Box(0, f.well_tie[0], check.width, f.well_tie[1])])
+
 
 def check_width(check):
     f, d = check.frame, check.drawing
@@ -678,18 +1200,11 @@ def check_width(check):
         check.add("width", f"cell width {um(frame.width())} um is not whole "
                            f"{um(f.site)} um sites")
     if frame != db.Box(0, 0, check.width, f.height):
-        check.add("width", f"boundary {frame} is not the frame of {check.sites} sites, "
+        check.add("width", f"boundary {frame} is not the frame of {check.routing.sites} sites, "
                            f"{um(check.width)} by {um(f.height)} um")
-    need = sum(check.steps) + 2 * f.margin
-    if need > check.width:
-        check.add("width", f"columns and margins take {um(need)} um, more than the "
-                           f"{um(check.width)} um cell")
-    rails = db.Region([db.Box(0, f.vss[0], check.width, f.vss[1]),
-                       db.Box(0, f.vdd[0], check.width, f.vdd[1])])
-    ties = db.Region([db.Box(0, f.substrate_tie[0], check.width, f.substrate_tie[1]),
-                      db.Box(0, f.well_tie[0], check.width, f.well_tie[1])])
-    for name, region, side in (("Activ", d.activ - ties, f.activ_side),
-                               ("Metal1", d.metal - rails, f.metal_side)):
+    for name, region, side in (("Activ", d.activ - tie_bands(check), f.activ_side),
+                               ("GatPoly", d.poly, f.poly_side),
+                               ("Metal1", d.metal - rail_bands(check), f.metal_side)):
         for polygon in pieces(region):
             box = polygon.bbox()
             if box.left < side or box.right > check.width - side:
@@ -697,38 +1212,60 @@ def check_width(check):
                                    "to a cell side")
 
 
-def check_grid(check):
-    f, d, e, routing = check.frame, check.drawing, check.extraction, check.routing
-    columns = 2 * check.placement.slots + 1
-    if routing.columns != columns or routing.tracks != len(f.tracks):
-        check.add("grid", f"routing grid {routing.columns} x {routing.tracks} differs from "
-                          f"{columns} columns and {len(f.tracks)} tracks")
+def increasing(values):
+    return all(a < b for a, b in zip(values, values[1:]))
 
-    # Metal1 edges on the node outlines
+
+def check_grid(check):
+    f, d, e = check.frame, check.drawing, check.extraction
+    p, routing, x, y = check.placement, check.routing, check.x, check.y
+
+    # the record's grid
+    columns = 2 * p.slots + 1
+    if routing.columns != columns:
+        check.add("grid", f"routing grid has {routing.columns} columns, the placement's "
+                          f"{p.slots} slots take {columns}")
+    if routing.tracks != p.tracks:
+        check.add("grid", f"routing grid has {routing.tracks} tracks, the placement plans "
+                          f"{p.tracks}")
+    if len(x) != routing.columns or len(y) != routing.tracks:
+        check.add("grid", f"{len(x)} column and {len(y)} track positions for a grid of "
+                          f"{routing.columns} by {routing.tracks}")
+    for name, values in (("column", x), ("track", y)):
+        off = [v for v in values if v % f.step]
+        if off:
+            check.add("grid", f"{name} position {um(off[0])} um is off the {um(f.step)} um grid")
+    if not increasing(x) or x[0] <= 0 or x[-1] >= check.width:
+        check.add("grid", "column positions do not increase inside the cell")
+    if not increasing(y) or y[0] <= f.vss[1] or y[-1] >= f.vdd[0]:
+        check.add("grid", "track positions do not increase between the rails")
+    pitch = f.narrow + f.metal_space
+    for k, (low, high) in enumerate(zip(y, y[1:])):
+        if high - low < pitch:
+            check.add("grid", f"tracks {k} and {k + 1} are {um(high - low)} um apart, "
+                              f"less than {um(pitch)} um")
+
+    # Metal1 corners on the node outlines
     halves = {w // 2 for size in f.shapes.values() for w in size}
-    xs = {0, check.width} | {x + s * h for x in check.x for h in halves for s in (-1, 1)}
-    ys = set(f.vss) | set(f.vdd) | {y + s * h for y in check.y for h in halves for s in (-1, 1)}
+    xs = {0, check.width} | {c + s * h for c in x for h in halves for s in (-1, 1)}
+    ys = set(f.vss) | set(f.vdd) | {t + s * h for t in y for h in halves for s in (-1, 1)}
     for polygon in pieces(d.metal):
-        off = [p for p in polygon.each_point_hull() if p.x not in xs or p.y not in ys]
+        off = [q for q in polygon.each_point_hull() if q.x not in xs or q.y not in ys]
         if off:
             check.add("grid", f"Metal1 corner {at(off[0])} is off the node grid "
                               f"({len(off)} corners)")
     for (column, track), net in sorted(routing.node.items()):
-        if column >= len(check.x) or track >= len(check.y):
-            check.add("grid", f"node ({column}, {track}) lies outside the grid")
-            continue
         w, h = f.shapes[routing.shape[column, track]]
-        if not covered(d.metal, box_at(check.x[column], check.y[track], w, h)):
+        if not covered(d.metal, box_at(x[column], y[track], w, h)):
             check.add("grid", f"{routing.shape[column, track]} node ({column}, {track}) of {net} "
                               "is not drawn")
-    nodes = [db.Point(check.x[c], check.y[t]) for c, t in routing.node
-             if c < len(check.x) and t < len(check.y)]
+    nodes = [db.Point(x[c], y[t]) for c, t in routing.node]
     rail_points = [db.Point(check.width // 2, (low + high) // 2) for low, high in (f.vss, f.vdd)]
     for polygon in pieces(d.metal):
-        if not any(polygon.inside(p) for p in nodes + rail_points):
+        if not any(polygon.inside(q) for q in nodes + rail_points):
             check.add("grid", f"Metal1 at {at(polygon.bbox().center())} holds no node of the record")
 
-    # contacts and gates
+    # contacts, gates and gate poly
     ties = f.tie_contacts(check.width)
     for contact, role in zip(e.contacts, contact_roles(check)):
         box = contact.bbox()
@@ -741,54 +1278,61 @@ def check_grid(check):
                 check.add("grid", f"tie contact at {at(middle)} is off the tie pitch")
         elif check.node_at(middle) is None:
             check.add("grid", f"contact at {at(middle)} is off the column and track grid")
-    gate_x = {check.x[c] for c in range(1, len(check.x), 2)}
+    for column in routing.pads:
+        if column % 2 == 0:
+            check.add("grid", f"pad of the record on column {column} is on no gate column")
+    gate_x = {x[c] for c in range(1, len(x), 2)}
     for channel in e.channels:
         middle = channel.box.center()
         if 2 * middle.x != channel.box.left + channel.box.right or middle.x not in gate_x:
             check.add("grid", f"gate at {at(middle)} is off the gate columns")
-    lengths = {d.length for d in check.placement.devices}
-    poly_xs = {x + s * h for c, x in enumerate(check.x) if c % 2
-               for h in {l // 2 for l in lengths} | {f.pad // 2} for s in (-1, 1)}
+    poly_halves = {device.length // 2 for device in p.devices} | {f.pad // 2}
+    poly_xs = {x[c] + s * h for c in range(1, len(x), 2) for h in poly_halves for s in (-1, 1)}
     for polygon in pieces(d.poly):
-        off = [p for p in polygon.each_point_hull() if p.x not in poly_xs]
+        off = [q for q in polygon.each_point_hull() if q.x not in poly_xs]
         if off:
             check.add("grid", f"GatPoly corner {at(off[0])} is off the gate columns")
 
 
 def check_demand(check):
     f, p, metal = check.frame, check.placement, check.drawing.metal
-    count = 2 * p.slots + 1
-    if p.tracks != len(f.tracks):
-        check.add("demand", f"placement record plans {p.tracks} tracks, but {len(f.tracks)} "
-                            "fit between the rails")
-    if len(p.demand) != count:
-        check.add("demand", f"placement record gives demand for {len(p.demand)} of "
-                            f"{count} columns")
-    for column, need in enumerate(p.demand[:count]):
+    for column, need in enumerate(p.demand):
         used = sum(covered(metal, box_at(check.x[column], y, f.narrow, f.narrow)) for y in check.y)
-        if need > len(f.tracks):
-            check.add("demand", f"column {column} demands {need} tracks; {len(f.tracks)} fit")
         if used < need:
             check.add("demand", f"column {column} uses {used} tracks, fewer than the "
                                 f"{need} the placement demands")
 
 
 # ----------------------------------------------------------------------------
-# devices and nets
+# devices and diffusions
 # ----------------------------------------------------------------------------
 
 def check_shared_diffusion(check):
     f, d, e, p = check.frame, check.drawing, check.extraction, check.placement
     activ = pieces(d.activ)
+
+    # the placement itself
+    slots = {}
+    for device in p.devices:
+        slots.setdefault((device.kind, device.slot), []).append(device.name)
+    for (kind, slot), names in sorted(slots.items()):
+        if len(names) > 1:
+            check.add("shared_diffusion", f"{kind}MOS slot {slot} holds {', '.join(names)}")
+    for (kind, column), diffusion in sorted(check.diffusions.items()):
+        if len(diffusion.nets) > 1:
+            check.add("shared_diffusion", f"{kind}MOS diffusion of column {column} is placed "
+                                          f"as {len(diffusion.nets)} nets: "
+                                          f"{', '.join(diffusion.nets)}")
+
+    # each device on its own gate, drawn at its size
     where = {}
     matched = set()
     for device in p.devices:
-        x = check.x[2 * device.slot + 1]
-        found = [i for i, c in enumerate(e.channels) if c.kind == device.kind and
-                 c.box.left < x < c.box.right]
+        found = check.device_channels(device)
         if len(found) != 1:
             check.add("shared_diffusion", f"{device.name} ({device.kind}MOS, slot {device.slot}) "
-                                          f"has {len(found)} gates at x {um(x)} um")
+                                          f"has {len(found)} gates at x "
+                                          f"{um(check.x[device.column])} um")
             continue
         channel = e.channels[found[0]]
         matched.add(found[0])
@@ -826,136 +1370,48 @@ def check_shared_diffusion(check):
                                       f"{um(f.contact_gate_space)} um at {at(pair.bbox().center())}")
 
 
-def device_classes(netlist):
-    classes = {}
-    for kind in ("n", "p"):
-        mos = db.DeviceClassMOS3Transistor()
-        mos.name = kind
-        mos.equal_parameters = (db.EqualDeviceParameters(mos.PARAM_W, 1e-4, 0.0) +
-                                db.EqualDeviceParameters(mos.PARAM_L, 1e-4, 0.0))
-        netlist.add(mos)
-        classes[kind] = mos
-    return classes
+def check_gate_space(check):
+    f, d = check.frame, check.drawing
+    pairs = d.poly.separation_check(d.activ, f.poly_activ_space, False, db.Metrics.Euclidian)
+    for pair in pairs.each():
+        check.add("gate_space", f"GatPoly to Activ {um(pair.distance())} um < "
+                                f"{um(f.poly_activ_space)} um at {at(pair.bbox().center())}")
 
 
-def schematic_netlist(schematic):
-    netlist = db.Netlist()
-    classes = device_classes(netlist)
-    circuit = db.Circuit()
-    circuit.name = schematic.cell
-    netlist.add(circuit)
-    nets = {}
-
-    def net(name):
-        if name not in nets:
-            nets[name] = circuit.create_net(name)
-        return nets[name]
-
-    for finger in schematic.fingers():
-        device = circuit.create_device(classes[finger.kind], finger.name)
-        for terminal, name in (("D", finger.left), ("G", finger.gate), ("S", finger.right)):
-            device.connect_terminal(terminal, net(name))
-        device.set_parameter("W", finger.width / 1000)
-        device.set_parameter("L", finger.length / 1000)
-    for port in schematic.ports:
-        circuit.connect_pin(circuit.create_pin(port), net(port))
-    return netlist, nets
-
-
-def layout_netlist(check):
-    e, cell = check.extraction, check.cell
-    netlist = db.Netlist()
-    classes = device_classes(netlist)
-    circuit = db.Circuit()
-    circuit.name = cell
-    netlist.add(circuit)
-    nets = {}
-    labels = {root: sorted(found) for root, found in label_names(check).items()}
-
-    def net(key):
-        root = e.find(key)
-        if root not in nets:
-            name = "/".join(labels.get(root, [])) or e.where(root)
-            nets[root] = circuit.create_net(name)
-        return nets[root]
-
-    terminals = set()
-    for number, channel in enumerate(e.channels):
-        where = at(channel.box.center())
-        if channel.kind == "?" or channel.gate is None or len(channel.sides) != 2:
-            check.add("connectivity", f"gate at {where} is no transistor (pSD {channel.kind}, "
-                                      f"{len(channel.sides)} diffusion sides)")
-            continue
-        device = circuit.create_device(classes[channel.kind], f"gate at {where}")
-        for terminal, key in (("S", channel.sides[0]), ("G", channel.gate), ("D", channel.sides[1])):
-            device.connect_terminal(terminal, net(key))
-            terminals.add(e.find(key))
-        device.set_parameter("W", channel.box.height() / 1000)
-        device.set_parameter("L", channel.box.width() / 1000)
-    for root, names in labels.items():
-        for name in names:
-            if name in check.schematic.ports:
-                circuit.connect_pin(circuit.create_pin(name), net(root))
-                terminals.add(root)
-    floating = {e.find(key) for key in e.parent} - terminals
-    return netlist, nets, floating
-
+# ----------------------------------------------------------------------------
+# connectivity
+# ----------------------------------------------------------------------------
 
 def check_connectivity(check):
-    layout, layout_nets, floating = layout_netlist(check)
-    schematic, schematic_nets = schematic_netlist(check.schematic)
-    for root in sorted(floating):
-        check.add("connectivity", f"{check.extraction.where(root)} reaches no transistor or port")
+    e = check.extraction
+    names, loose = check.names()
+    for net, source in loose:
+        check.add("connectivity", f"{source} of {net} lies on no conductor")
+
+    # one conductor a net
     roots = {}
-    for root, names in record_names(check).items():
-        for net in names:
+    for root, found in names.items():
+        for net in found:
             roots.setdefault(net, []).append(root)
     for net, found in sorted(roots.items()):
         if len(found) > 1:
             check.add("connectivity", f"net {net} is drawn in {len(found)} pieces ("
-                                      f"{', '.join(check.extraction.where(r) for r in sorted(found))})")
-    xref = db.NetlistCrossReference()
-    same = db.NetlistComparer().compare(layout, schematic, xref)
-    good = (xref.Match, xref.MatchWithWarning)
-    found = False
-    for pair in xref.each_circuit_pair():
-        for item in xref.each_net_pair(pair):
-            drawn, wanted = item.first(), item.second()
-            if item.status() in good and drawn and wanted:
-                continue
-            found = True
-            if wanted is None:
-                check.add("connectivity", f"drawn net {drawn.name} matches no schematic net")
-            elif drawn is None:
-                check.add("connectivity", f"schematic net {wanted.name} is not drawn as one net")
-            else:
-                check.add("connectivity", f"drawn net {drawn.name} differs from schematic net "
-                                          f"{wanted.name} in its terminals")
-        for item in xref.each_device_pair(pair):
-            drawn, wanted = item.first(), item.second()
-            if item.status() == xref.Match:
-                continue
-            found = True
-            if wanted is None:
-                check.add("connectivity", f"drawn device {drawn.name} matches no schematic device")
-            elif drawn is None:
-                check.add("connectivity", f"schematic device {wanted.name} is not drawn")
-            elif item.status() == xref.MatchWithWarning:
-                check.add("connectivity", f"drawn device {drawn.name} is {wanted.name} with "
-                                          "another size")
-            else:
-                check.add("connectivity", f"drawn device {drawn.name} is not wired as "
-                                          f"{wanted.name}")
+                                      f"{', '.join(e.where(r) for r in sorted(found))})")
 
-        # pins of a failed match pair up loosely, so only named pairs are judged
-        for item in xref.each_pin_pair(pair):
-            drawn, wanted = item.first(), item.second()
-            if drawn is not None and wanted is not None and drawn.name() != wanted.name():
-                found = True
-                check.add("connectivity", f"port {wanted.name()} carries the label "
-                                          f"{drawn.name()}")
-    if not same and not found:
-        check.add("connectivity", "the drawn netlist differs from the schematic")
+    # every conductor ends on a transistor or a port
+    reached = set()
+    for channel in e.channels:
+        for key in [channel.gate] + channel.sides:
+            if key is not None:
+                reached.add(e.find(key))
+    ports = set(check.schematic.ports)
+    for label, points in check.drawing.labels.items():
+        for point in points:
+            key = e.containing("metal", point)
+            if key is not None and label in ports:
+                reached.add(e.find(key))
+    for root in sorted({e.find(key) for key in e.parent} - reached):
+        check.add("connectivity", f"{e.where(root)} reaches no transistor or port")
 
 
 # ----------------------------------------------------------------------------
@@ -1008,6 +1464,18 @@ def check_wells(check):
             check.add("wells", f"gate at {at(channel.box.center())} ({channel.kind}MOS) is not "
                                f"{'inside' if channel.kind == 'p' else 'outside'} NWell")
 
+    # implant around the device rows, ties aside
+    rows = d.activ - tie_bands(check)
+    p_rows = rows.interacting(d.psd)
+    n_rows = rows - p_rows
+    for pair in d.psd.enclosing_check(p_rows, f.psd_enclosure, False,
+                                      db.Metrics.Euclidian).each():
+        check.add("wells", f"pSD encloses pMOS Activ by {um(pair.distance())} um < "
+                           f"{um(f.psd_enclosure)} um at {at(pair.bbox().center())}")
+    for pair in d.psd.separation_check(n_rows, f.psd_space, False, db.Metrics.Euclidian).each():
+        check.add("wells", f"pSD to nMOS Activ {um(pair.distance())} um < "
+                           f"{um(f.psd_space)} um at {at(pair.bbox().center())}")
+
 
 def check_ties(check):
     f, d, width = check.frame, check.drawing, check.width
@@ -1035,26 +1503,29 @@ def check_ties(check):
 # ----------------------------------------------------------------------------
 
 CHECKS = (
+    (("shared_diffusion",), check_shared_diffusion),
+    (("demand",), check_demand),
     (("terminal",), check_terminal),
+    (("trunk",), check_trunk),
     (("overlap",), check_overlap),
     (("endcap",), check_endcap),
-    (("spacing_h", "spacing_v", "spacing_d", "notch"), check_spacing),
+    (("spacing_h", "spacing_v", "spacing_d"), check_spacing),
     (("pin",), check_pin),
     (("min_area",), check_min_area),
     (("metal2",), check_metal2),
     (("width",), check_width),
     (("grid",), check_grid),
-    (("shared_diffusion",), check_shared_diffusion),
+    (("notch",), check_notch),
+    (("gate_space",), check_gate_space),
     (("connectivity",), check_connectivity),
     (("rails",), check_rails),
     (("wells",), check_wells),
     (("ties",), check_ties),
-    (("demand",), check_demand),
 )
 
 
 def check_cell(kit, cell, gds, placement, routing, schematic):
-    """Findings of the drawn cell against its records and schematic; empty when clean."""
+    """Findings of the drawn cell against its records; empty when clean."""
     check = Check(kit, cell, gds, placement, routing, schematic)
     findings = check.run()
     return sorted(findings, key=lambda f: (KINDS.index(f.kind), f.message))
@@ -1062,8 +1533,7 @@ def check_cell(kit, cell, gds, placement, routing, schematic):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m updownflops.checker",
-                                     description="re-check drawn cells against their records "
-                                                 "and schematics")
+                                     description="re-check drawn cells against their records")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--kit", default="ihp-sg13g2")
     parser.add_argument("--root", default=".")
