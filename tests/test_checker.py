@@ -3,6 +3,8 @@
 # Checker limits on edited copies of built cells
 # ----------------------------------------------------------------------------
 
+import ast
+import math
 import os
 import shutil
 import subprocess
@@ -12,33 +14,37 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT, run_build
-from updownflops import checker, router
-from updownflops.checker import Check, CheckerError, check_cell
+from updownflops import checker, kinds, router
+from updownflops.checker import Check, CheckerError, check_cell, read_schematic
+from updownflops.kit import Kit
 
-STEP = 5              # manufacturing grid, nm
+STEP = checker.nm(Kit().rule("grid"))
 CELLS = {
-    "detclkdrv_2":      None,
-    "inverter":         CASES / "inverter.cdl",
-    "inverter_pair":    CASES / "inverter_pair.cdl",
-    "nand2":            CASES / "nand2.cdl",
-    "tgate_pair":       CASES / "tgate_pair.cdl",
-    "clocked_inverter": CASES / "clocked_inverter.cdl",
-    "inverter_quad":    CASES / "inverter_quad.cdl",
+    "detclkdrv_2":       None,
+    "inverter":          CASES / "inverter.cdl",
+    "inverter_pair":     CASES / "inverter_pair.cdl",
+    "inverter_pair_bar": CASES / "inverter_pair_bar.cdl",
+    "nand2":             CASES / "nand2.cdl",
+    "tgate_pair":        CASES / "tgate_pair.cdl",
+    "clocked_inverter":  CASES / "clocked_inverter.cdl",
+    "inverter_quad":     CASES / "inverter_quad.cdl",
 }
+LIFTED = "inverter_pair_metal2"
 
 
 class Built:
     """Paths of one built cell, and its clean drawing read back."""
 
-    def __init__(self, kit, build, cell, schematic):
+    def __init__(self, kit, cell, gds, placement, routing, schematic):
         self.kit = kit
         self.cell = cell
-        self.gds = build / "gds" / f"{cell}.gds"
-        self.placement = build / "cells" / cell / "placement.txt"
-        self.routing = build / "cells" / cell / "routing.txt"
-        self.schematic = schematic or ROOT / "cells" / f"{cell}.cdl"
-        self.geometry = Check(kit, cell, self.gds, self.placement, self.routing, self.schematic)
+        self.gds = gds
+        self.placement = placement
+        self.routing = routing
+        self.schematic = schematic
+        self.geometry = Check(kit, cell, gds, placement, routing, schematic)
         self.drawing = self.geometry.drawing
+        self.frame = self.geometry.frame
 
     def findings(self, gds=None, placement=None, routing=None, schematic=None):
         return check_cell(self.kit, self.cell, gds or self.gds, placement or self.placement,
@@ -52,12 +58,57 @@ class Built:
         assert len(found) == 1, (layer, point)
         return found[0]
 
+    def node(self, column, track):
+        return db.Point(self.geometry.x[column], self.geometry.y[track])
+
     def label(self, name):
         return self.drawing.labels[name][0]
 
     def contacts(self, role):
         roles = checker.contact_roles(self.geometry)
         return [c.bbox() for c, r in zip(self.geometry.extraction.contacts, roles) if r == role]
+
+
+def built_cell(kit, build, cell, schematic):
+    return Built(kit, cell, build / "gds" / f"{cell}.gds",
+                 build / "cells" / cell / "placement.txt", build / "cells" / cell / "routing.txt",
+                 schematic or ROOT / "cells" / f"{cell}.cdl")
+
+
+# inverter_pair with its inner net M lifted into a Metal2 trunk on track 3; the
+# pad of M moves to track 4 so that the via beside it keeps the Metal1 area,
+# and column 2 demands one Metal1 track less
+LIFT_PLACEMENT = (("demand 4 2 5 1 4\n", "demand 4 2 4 1 4\n"),)
+LIFT = (
+    ("pad 3 3\n",           "pad 3 4\n"),
+    ("node 0 3 M narrow\n", "node 0 3 M via\n"),
+    ("node 1 3 M narrow\n", ""),
+    ("node 2 3 M narrow\n", ""),
+    ("node 3 3 M tall\n",   "node 3 3 M via\nnode 3 4 M tall\n"),
+    ("length 25\n",         "metal2 M 3 0 3\nlength 24\n"),
+)
+
+
+def lifted_cell(kit, build, source):
+    from updownflops import cdl, draw, geometry, records
+
+    folder = build / "cells" / LIFTED
+    folder.mkdir(parents=True)
+    for record, changes in (("routing", LIFT), ("placement", LIFT_PLACEMENT)):
+        text = getattr(source, record).read_text()
+        for old, new in changes:
+            assert old in text, f"the inverter_pair {record} has changed: no '{old.strip()}'"
+            text = text.replace(old, new)
+        text = text.replace(f"cell {source.cell}\n", f"cell {LIFTED}\n")
+        (folder / f"{record}.txt").write_text(text)
+    schematic = build / f"{LIFTED}.cdl"
+    schematic.write_text(source.schematic.read_text().replace(source.cell, LIFTED))
+
+    ports = cdl.read_cdl(schematic, LIFTED, cdl.kit_models(kit.path("cell_cdl").read_text())).ports
+    routing, sites = records.read_routing(folder / "routing.txt")
+    draw.draw(kit, geometry.load_grid(kit), records.read_placement(folder / "placement.txt"),
+              routing, sites, ports, build / "gds" / f"{LIFTED}.gds")
+    return built_cell(kit, build, LIFTED, schematic)
 
 
 @pytest.fixture(scope="session")
@@ -68,25 +119,35 @@ def built(kit, tmp_path_factory):
         extra = ["--schematic", str(schematic)] if schematic else []
         result = run_build(cell, "--build", str(build), *extra)
         assert result.returncode == 0, result.stderr
-        cells[cell] = Built(kit, build, cell, schematic)
+        cells[cell] = built_cell(kit, build, cell, schematic)
+    cells[LIFTED] = lifted_cell(kit, build, cells["inverter_pair"])
     return cells
 
 
-def edited(cell, path, changes):
-    """Copy of the cell's layout; changes maps a layer name to a Region edit."""
-    layout = db.Layout()
-    layout.read(str(cell.gds))
-    top = layout.cell(cell.cell)
-    for name, change in changes:
-        index = layout.find_layer(*cell.kit.layer(name))
-        if index is None:
-            index = layout.layer(*cell.kit.layer(name))
-        shapes = top.shapes(index)
-        region = change(db.Region(shapes).merged())
-        shapes.clear()
-        shapes.insert(region)
-    layout.write(str(path))
-    return path
+def edited(cell, folder, name, changes):
+    """Paths of a copy of the cell; each change edits a layer or a record."""
+    paths = {}
+    layers = [(layer, change) for layer, change in changes if layer not in ("placement", "routing")]
+    for record, change in changes:
+        if record in ("placement", "routing"):
+            path = folder / f"{name}_{record}.txt"
+            path.write_text(change(getattr(cell, record).read_text()))
+            paths[record] = path
+    if layers:
+        layout = db.Layout()
+        layout.read(str(cell.gds))
+        top = layout.cell(cell.cell)
+        for layer, change in layers:
+            index = layout.find_layer(*cell.kit.layer(layer))
+            if index is None:
+                index = layout.layer(*cell.kit.layer(layer))
+            shapes = top.shapes(index)
+            region = change(db.Region(shapes).merged())
+            shapes.clear()
+            shapes.insert(region)
+        paths["gds"] = folder / f"{name}.gds"
+        layout.write(str(paths["gds"]))
+    return paths
 
 
 def add(*boxes):
@@ -111,22 +172,61 @@ def replace(polygon, box):
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_clean_builds_have_no_findings(built, cell):
-    # tgate_pair straps the gates of its series pairs in poly
+    # tgate_pair straps the gates of its series pairs in poly, and the inner
+    # net of inverter_pair_bar is named N|1
     assert built[cell].findings() == []
 
 
-def test_kinds_cover_the_router():
-    assert set(router.KINDS) - {"trunk"} <= set(checker.KINDS)
-    checked = [kind for kinds, _ in checker.CHECKS for kind in kinds]
+def test_bar_net_reaches_the_records(built):
+    cell = built["inverter_pair_bar"]
+    assert "N|1" in cell.routing.read_text().split()
+    assert "N|1" in cell.placement.read_text().split()
+
+
+def test_lifted_trunk_is_clean_but_for_the_pin_under_it(built):
+    # the router never lifts a net over a pin column; this copy does, to give
+    # the Metal2 checks a trunk
+    findings = built[LIFTED].findings()
+    assert [(f.kind, f.message.split(" at ")[0]) for f in findings] == [("pin", "pin A")]
+    assert findings[0].message.endswith("lies under Metal2")
+
+
+def test_kinds_are_the_generator_kinds():
+    assert checker.KINDS == kinds.ALL
+    assert set(router.KINDS) | set(kinds.PLACER) <= set(checker.KINDS)
+    checked = [kind for names, _ in checker.CHECKS for kind in names]
     assert sorted(checked) == sorted(checker.KINDS)
+
+
+def test_checker_imports_nothing_of_the_generator():
+    allowed = {"updownflops.kinds", "updownflops.kit", "updownflops.kit_template",
+               "updownflops.errors", "klayout.db"}
+    tree = ast.parse((ROOT / "updownflops" / "checker.py").read_text())
+    imported = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            imported |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom):
+            base = "updownflops." * (node.level > 0) + (node.module or "")
+            if node.module is None:
+                imported |= {f"updownflops.{alias.name}" for alias in node.names}
+            else:
+                imported.add(base)
+    foreign = {name for name in imported
+               if name not in allowed and name.split(".")[0] not in sys.stdlib_module_names}
+    assert not foreign, foreign
 
 
 # ----------------------------------------------------------------------------
 # each kind one grid step past its limit
 # ----------------------------------------------------------------------------
-# Each case edits the clean inverter by a distance 'step'. With step 0 the
-# edit sits at the rule's limit and the kind must pass, with one grid step
-# it must fail. Other kinds may fail on either copy.
+# Each case edits a clean cell by a distance 'step'. With step 0 the edit
+# sits at the rule's limit and the kind must pass, with one grid step it
+# must fail. Other kinds may fail on either copy.
+
+def on_grid(value):
+    return int(math.ceil(value / STEP)) * STEP
+
 
 def off_grid_contact(c, step):
     contact = c.contacts("gate")[0]
@@ -134,20 +234,19 @@ def off_grid_contact(c, step):
 
 
 def pad_near_activ(c, step):
-    # 0.14 um from the gate contact to the nMOS Activ
     contact = c.contacts("gate")[0]
     activ = c.polygon("activ", db.Point(contact.center().x, c.geometry.y[0])).bbox()
     return [("Activ.drawing", add(db.Box(activ.left, activ.top, activ.right,
-                                         contact.bottom - 140 + step)))]
+                                         contact.bottom - c.frame.pad_activ_space + step)))]
 
 
 def shorted(c, step):
-    # a bar from A's Metal1 toward Y's, 5 nm short of it at the limit
+    # a bar from A's Metal1 toward Y's, one grid step short of it at the limit
     a = c.polygon("metal", c.label("A")).bbox()
     y = c.polygon("metal", c.label("Y"))
-    facing = (db.Region(y) & db.Region(db.Box(-10_000, a.bottom, a.left, a.bottom + 160))).bbox()
-    return [("Metal1.drawing", add(db.Box(facing.right + STEP - step, a.bottom, a.left,
-                                          a.bottom + 160)))]
+    high = a.bottom + c.frame.narrow
+    facing = (db.Region(y) & db.Region(db.Box(-10_000, a.bottom, a.left, high))).bbox()
+    return [("Metal1.drawing", add(db.Box(facing.right + STEP - step, a.bottom, a.left, high)))]
 
 
 def top_contact(c):
@@ -155,92 +254,108 @@ def top_contact(c):
 
 
 def endcap_on_x(c, step):
-    # Metal1 flush with the contact in y, 0.05 um beyond it in x
+    # Metal1 flush with the contact in y, one end cap beyond it in x
     contact = top_contact(c)
+    endcap = c.frame.metal_endcap
     metal = c.polygon("metal", contact.center()).bbox()
     return [("Metal1.drawing", cut(db.Box(metal.left, contact.top, metal.right, metal.top))),
-            ("Metal1.drawing", add(db.Box(contact.left - 50 + step, contact.bottom,
-                                          contact.right + 50, contact.top)))]
+            ("Metal1.drawing", add(db.Box(contact.left - endcap + step, contact.bottom,
+                                          contact.right + endcap, contact.top)))]
 
 
 def endcap_on_y(c, step):
     contact = top_contact(c)
+    endcap = c.frame.metal_endcap
     metal = c.polygon("metal", contact.center()).bbox()
-    return [("Metal1.drawing", cut(db.Box(metal.left, contact.top + 50 - step, metal.right,
+    return [("Metal1.drawing", cut(db.Box(metal.left, contact.top + endcap - step, metal.right,
                                           metal.top),
                                    db.Box(metal.left, contact.bottom, contact.left, contact.top),
                                    db.Box(contact.right, contact.bottom, metal.right, contact.top)))]
 
 
 def poly_enclosure(c, step):
-    # 0.07 um of pad beyond the gate contact
     contact = c.contacts("gate")[0]
-    return [("GatPoly.drawing", cut(db.Box(contact.right + 70 - step, contact.bottom - 500,
-                                           contact.right + 500, contact.top + 500)))]
+    edge = contact.right + c.frame.poly_enclosure - step
+    return [("GatPoly.drawing", cut(db.Box(edge, contact.bottom - 500, contact.right + 500,
+                                           contact.top + 500)))]
 
 
 def activ_enclosure(c, step):
     contact = min(c.contacts("diffusion"), key=lambda b: (b.bottom, b.left))
     activ = c.polygon("activ", contact.center()).bbox()
     return [("Activ.drawing", cut(db.Box(activ.left, activ.bottom, activ.right,
-                                         contact.bottom - 70 + step)))]
+                                         contact.bottom - c.frame.activ_enclosure + step)))]
 
 
 def space_h(c, step):
-    # A's Metal1 moved to 0.18 um beside Y's
+    # A's Metal1 moved to the Metal1 space beside Y's
     a = c.polygon("metal", c.label("A"))
     y = c.polygon("metal", c.label("Y"))
     box = a.bbox()
     facing = (db.Region(y) & db.Region(db.Box(-10_000, box.bottom, box.left, box.top))).bbox()
-    return [("Metal1.drawing", move(a, facing.right + 180 - step - box.left, 0))]
+    return [("Metal1.drawing", move(a, facing.right + c.frame.metal_space - step - box.left, 0))]
 
 
 def space_v(c, step):
+    f = c.frame
     a = c.polygon("metal", c.label("A")).bbox()
     x = a.center().x
-    bottom = a.top + 180 - step
-    return [("Metal1.drawing", add(db.Box(x - 80, bottom, x + 80, bottom + 160)))]
+    bottom = a.top + f.metal_space - step
+    return [("Metal1.drawing", add(db.Box(x - f.narrow // 2, bottom, x + f.narrow // 2,
+                                          bottom + f.narrow)))]
 
 
 def space_d(c, step):
-    # corner to corner 0.125 by 0.13 um apart, 0.1803 um; one step less is 0.1769 um
+    # corner to corner, the least x offset on the grid that keeps the space
+    f = c.frame
+    dy = on_grid(f.metal_space * 0.7)
+    dx = on_grid(math.sqrt(f.metal_space ** 2 - dy ** 2))
     a = c.polygon("metal", c.label("A")).bbox()
-    left, top = a.right + 125 - step, a.bottom - 130
-    return [("Metal1.drawing", add(db.Box(left, top - 160, left + 160, top)))]
+    left, top = a.right + dx - step, a.bottom - dy
+    return [("Metal1.drawing", add(db.Box(left, top - f.narrow, left + f.narrow, top)))]
 
 
 def notch(c, step):
-    # a finger joined to A's Metal1 at the top, 0.18 um off its side
+    # a finger joined to A's Metal1 at the top, the Metal1 space off its side
+    f = c.frame
     a = c.polygon("metal", c.label("A")).bbox()
-    finger = a.right + 180 - step
-    return [("Metal1.drawing", add(db.Box(finger, a.bottom, finger + 160, a.top),
-                                   db.Box(a.right, a.top - 160, finger, a.top)))]
+    finger = a.right + f.metal_space - step
+    return [("Metal1.drawing", add(db.Box(finger, a.bottom, finger + f.narrow, a.top),
+                                   db.Box(a.right, a.top - f.narrow, finger, a.top)))]
 
 
-def pin_size(width, height):
-    # the VSS pin cut down to a Via1 landing of 0.21 x 0.29 um
+def pin_size(turned):
+    # the VSS pin cut down to a Via1 landing, shortened by the step
     def case(c, step):
+        width, height = c.frame.landing[::-1] if turned else c.frame.landing
         label = c.label("VSS")
         pin = c.polygon("pin", label)
         box = db.Box(label.x - width // 2, label.y - height // 2, label.x + width // 2,
                      label.y + height // 2 - step)
         return [("Metal1.pin", replace(pin, box))]
+    case.__name__ = f"pin_size_{'turned' if turned else 'upright'}"
     return case
 
 
 def area(c, step):
-    # 0.18 x 0.50 um is exactly 0.09 um2
+    # a rectangle of exactly the Metal1 area, both sides on the grid
+    f = c.frame
+    width = next(w for w in range(f.narrow, f.metal_area, STEP)
+                 if f.metal_area % w == 0 and (f.metal_area // w) % STEP == 0)
     a = c.polygon("metal", c.label("A"))
     box = a.bbox()
-    return [("Metal1.drawing", replace(a, db.Box(box.left, box.bottom, box.left + 180,
-                                                 box.bottom + 500 - step)))]
+    return [("Metal1.drawing", replace(a, db.Box(box.left, box.bottom, box.left + width,
+                                                 box.bottom + f.metal_area // width - step)))]
 
 
 def narrow(c, step):
+    # long enough to keep the Metal1 area at the least width
+    f = c.frame
     a = c.polygon("metal", c.label("A"))
     box = a.bbox()
-    return [("Metal1.drawing", replace(a, db.Box(box.left, box.bottom, box.left + 160 - step,
-                                                 box.bottom + 600)))]
+    return [("Metal1.drawing", replace(a, db.Box(box.left, box.bottom,
+                                                 box.left + f.narrow - step,
+                                                 box.bottom + on_grid(f.metal_area / f.narrow))))]
 
 
 def boundary(c, step):
@@ -250,10 +365,18 @@ def boundary(c, step):
 
 
 def activ_side(c, step):
-    # 0.105 um from the cell side: half of Act.b, more than Act.b less the kit's 0.11 um
     contact = min(c.contacts("diffusion"), key=lambda b: (b.bottom, b.left))
     activ = c.polygon("activ", contact.center()).bbox()
-    return [("Activ.drawing", add(db.Box(105 - step, activ.bottom, activ.left, activ.top)))]
+    return [("Activ.drawing", add(db.Box(c.frame.activ_side - step, activ.bottom, activ.left,
+                                         activ.top)))]
+
+
+def poly_side(c, step):
+    # a poly stub between the rows, the side clearance off the left side
+    f = c.frame
+    y = (c.geometry.y[3] + c.geometry.y[4]) // 2
+    left = f.poly_side - step
+    return [("GatPoly.drawing", add(db.Box(left, y - f.pad // 2, left + f.pad, y + f.pad // 2)))]
 
 
 def off_grid_metal(c, step):
@@ -267,10 +390,18 @@ def gate_length(c, step):
 
 
 def contact_to_gate(c, step):
-    # a poly stub below the Activ, 0.11 um under a diffusion contact
+    # a poly stub below the Activ, the contact-to-gate space under a contact
     contact = min(c.contacts("diffusion"), key=lambda b: (b.bottom, b.left))
-    top = contact.bottom - 110 + step
+    top = contact.bottom - c.frame.contact_gate_space + step
     return [("GatPoly.drawing", add(db.Box(contact.left, top - 100, contact.right, top)))]
+
+
+def poly_to_activ(c, step):
+    # an Activ stub below the nMOS diffusion, beside the gate's end cap
+    channel = min((ch.box for ch in c.geometry.extraction.channels), key=lambda b: b.bottom)
+    edge = channel.left - c.frame.poly_activ_space + step
+    return [("Activ.drawing", add(db.Box(edge - 200, channel.bottom - 100, edge,
+                                         channel.bottom)))]
 
 
 def open_net(c, step):
@@ -280,9 +411,51 @@ def open_net(c, step):
     return [("Metal1.drawing", cut(db.Box(y.left, middle, y.right, middle + step)))]
 
 
+def trunk_notch(c, step):
+    # a bite out of the top of M's trunk between columns 1 and 2
+    left, right = c.node(1, 3), c.node(2, 3)
+    middle, top = (left.x + right.x) // 2, left.y + c.frame.narrow // 2
+    return [("Metal1.drawing", cut(db.Box(middle - 20, top - step, middle + 20, top)))]
+
+
+def metal2_trunk_notch(c, step):
+    f = c.frame
+    left, right = c.node(1, 3), c.node(2, 3)
+    middle, top = (left.x + right.x) // 2, left.y + f.metal2_width // 2
+    return [("Metal2.drawing", cut(db.Box(middle - 100, top - step, middle + 100, top)))]
+
+
+def metal2_endcap(c, step):
+    # Metal2 cut back to the end cap beyond the first via, then one step more
+    f = c.frame
+    via = c.node(0, 3)
+    end = via.x - f.via // 2 - f.metal2_endcap + step
+    return [("Metal2.drawing", cut(db.Box(end - 500, via.y - 500, end, via.y + 500)))]
+
+
+def demand(c, step):
+    # the pin column of A demands one track more than the pin and pad
+    f = c.frame
+    column, track = c.geometry.routing.pins["A"]
+    used = sum(checker.covered(c.drawing.metal, checker.box_at(
+        c.geometry.x[column], y, f.narrow, f.narrow)) for y in c.geometry.y)
+
+    def record(text):
+        line = next(line for line in text.splitlines() if line.startswith("demand "))
+        values = line.split()
+        values[1 + column] = str(used)
+        return text.replace(line, " ".join(values))
+
+    x, y = c.geometry.x[column], c.geometry.y[track + 1]
+    half = f.narrow // 2
+    return [("placement", record),
+            ("Metal1.drawing", cut(db.Box(x - f.wide, y + half - step, x + f.wide, y + half)))]
+
+
 def rail(c, step):
     width = c.drawing.boundary.bbox().width()
-    return [("Metal1.drawing", add(db.Box(0, 220, width, 220 + step)))]
+    top = c.frame.vss[1]
+    return [("Metal1.drawing", add(db.Box(0, top, width, top + step)))]
 
 
 def well(c, step):
@@ -293,92 +466,106 @@ def well(c, step):
 
 def tie(c, step):
     width = c.drawing.boundary.bbox().width()
-    return [("Activ.drawing", cut(db.Box(0, 150 - step, width, 150)))]
+    top = c.frame.substrate_tie[1]
+    return [("Activ.drawing", cut(db.Box(0, top - step, width, top)))]
+
+
+def stray_metal2(c, step):
+    return [("Metal2.drawing", add(db.Box(0, 1000, 400, 1000 + step)))]
 
 
 CASES_BY_KIND = [
-    ("terminal",         off_grid_contact),
-    ("terminal",         pad_near_activ),
-    ("overlap",          shorted),
-    ("endcap",           endcap_on_x),
-    ("endcap",           endcap_on_y),
-    ("endcap",           poly_enclosure),
-    ("endcap",           activ_enclosure),
-    ("spacing_h",        space_h),
-    ("spacing_v",        space_v),
-    ("spacing_d",        space_d),
-    ("notch",            notch),
-    ("pin",              pin_size(210, 290)),
-    ("pin",              pin_size(290, 210)),
-    ("min_area",         area),
-    ("min_area",         narrow),
-    ("width",            boundary),
-    ("width",            activ_side),
-    ("grid",             off_grid_metal),
-    ("shared_diffusion", gate_length),
-    ("shared_diffusion", contact_to_gate),
-    ("connectivity",     open_net),
-    ("rails",            rail),
-    ("wells",            well),
-    ("ties",             tie),
+    ("shared_diffusion", "inverter",      gate_length),
+    ("shared_diffusion", "inverter",      contact_to_gate),
+    ("demand",           "inverter",      demand),
+    ("terminal",         "inverter",      off_grid_contact),
+    ("terminal",         "inverter",      pad_near_activ),
+    ("trunk",            "inverter_pair", trunk_notch),
+    ("trunk",            LIFTED,          metal2_trunk_notch),
+    ("overlap",          "inverter",      shorted),
+    ("endcap",           "inverter",      endcap_on_x),
+    ("endcap",           "inverter",      endcap_on_y),
+    ("endcap",           "inverter",      poly_enclosure),
+    ("endcap",           "inverter",      activ_enclosure),
+    ("spacing_h",        "inverter",      space_h),
+    ("spacing_v",        "inverter",      space_v),
+    ("spacing_d",        "inverter",      space_d),
+    ("pin",              "inverter",      pin_size(False)),
+    ("pin",              "inverter",      pin_size(True)),
+    ("min_area",         "inverter",      area),
+    ("min_area",         "inverter",      narrow),
+    ("metal2",           LIFTED,          metal2_endcap),
+    ("metal2",           "inverter",      stray_metal2),
+    ("width",            "inverter",      boundary),
+    ("width",            "inverter",      activ_side),
+    ("width",            "inverter",      poly_side),
+    ("grid",             "inverter",      off_grid_metal),
+    ("notch",            "inverter",      notch),
+    ("gate_space",       "inverter",      poly_to_activ),
+    ("connectivity",     "inverter",      open_net),
+    ("rails",            "inverter",      rail),
+    ("wells",            "inverter",      well),
+    ("ties",             "inverter",      tie),
 ]
 
 
-@pytest.mark.parametrize("kind, case", CASES_BY_KIND,
-                         ids=[f"{kind}-{case.__name__}" for kind, case in CASES_BY_KIND])
-def test_kind_fails_one_step_past_its_limit(built, tmp_path, kind, case):
-    cell = built["inverter"]
-    limit = cell.kinds(gds=edited(cell, tmp_path / "limit.gds", case(cell, 0)))
-    broken = cell.kinds(gds=edited(cell, tmp_path / "broken.gds", case(cell, STEP)))
+@pytest.mark.parametrize("kind, cell, case", CASES_BY_KIND,
+                         ids=[f"{kind}-{case.__name__}" for kind, _, case in CASES_BY_KIND])
+def test_kind_fails_one_step_past_its_limit(built, tmp_path, kind, cell, case):
+    cell = built[cell]
+    limit = cell.kinds(**edited(cell, tmp_path, "limit", case(cell, 0)))
+    broken = cell.kinds(**edited(cell, tmp_path, "broken", case(cell, STEP)))
     assert kind not in limit
     assert kind in broken
 
 
+def test_every_kind_has_a_limit_case():
+    assert set(kinds.ALL) - {kind for kind, _, _ in CASES_BY_KIND} == set()
+
+
 def test_diffusion_break_keeps_activ_space(built, tmp_path):
-    # detclkdrv_2 has an empty slot; Activ of its neighbours is 0.21 um apart
+    # detclkdrv_2 has an empty slot; Activ of its neighbours is Act.b apart
     cell = built["detclkdrv_2"]
+    f = cell.frame
     rows = sorted((p.bbox() for p in cell.drawing.activ.each()
-                   if 300 < p.bbox().bottom < 1000), key=lambda b: b.left)
-    assert rows[1].left - rows[0].right == 210
+                   if f.substrate_tie[1] < p.bbox().bottom < f.nwell[0]), key=lambda b: b.left)
+    assert rows[1].left - rows[0].right == f.activ_space
     left = rows[0]
     for step, failing in ((0, False), (STEP, True)):
-        gds = edited(cell, tmp_path / f"break{step}.gds",
-                     [("Activ.drawing", add(db.Box(left.right, left.bottom, left.right + step,
-                                                   left.top)))])
-        assert ("shared_diffusion" in cell.kinds(gds=gds)) == failing
+        paths = edited(cell, tmp_path, f"break{step}",
+                       [("Activ.drawing", add(db.Box(left.right, left.bottom, left.right + step,
+                                                     left.top)))])
+        assert ("shared_diffusion" in cell.kinds(**paths)) == failing
 
 
 def test_neighbours_share_activ_and_a_gap_breaks_it(built, tmp_path):
     cell = built["detclkdrv_2"]
+    f = cell.frame
     x = cell.geometry.x
     slots = {d.slot for d in cell.geometry.placement.devices if d.kind == "n"}
     pair = min(s for s in slots if s + 1 in slots)
     gap = min(s for s in range(1, max(slots)) if s not in slots and {s - 1, s + 1} <= slots)
     shared = x[2 * pair + 2]
     row = next(p.bbox() for p in cell.drawing.activ.each()
-               if p.bbox().left < shared < p.bbox().right and 300 < p.bbox().bottom < 1000)
+               if p.bbox().left < shared < p.bbox().right
+               and f.substrate_tie[1] < p.bbox().bottom < f.nwell[0])
     split = [("Activ.drawing", cut(db.Box(shared - 100, row.bottom, shared + 100, row.top)))]
     bridge = [("Activ.drawing", add(db.Box(x[2 * gap], row.bottom, x[2 * gap + 2], row.top)))]
-    messages = [f.message for f in cell.findings(gds=edited(cell, tmp_path / "split.gds", split))]
+    messages = [f.message for f in cell.findings(**edited(cell, tmp_path, "split", split))]
     assert f"nMOS slots {pair} and {pair + 1} are not on one Activ" in messages
-    messages = [f.message for f in cell.findings(gds=edited(cell, tmp_path / "bridge.gds", bridge))]
+    messages = [f.message for f in cell.findings(**edited(cell, tmp_path, "bridge", bridge))]
     assert f"nMOS slot {gap} is empty but its Activ is not broken" in messages
 
 
-def test_demand_is_met_by_the_drawn_tracks(built, tmp_path):
-    # column 1 of the inverter uses two tracks; the record is set to demand two
-    cell = built["inverter"]
-    text = cell.placement.read_text()
-    demand = next(line for line in text.splitlines() if line.startswith("demand "))
-    values = demand.split()[1:]
-    values[1] = "2"
-    placement = tmp_path / "placement.txt"
-    placement.write_text(text.replace(demand, "demand " + " ".join(values)))
-    x, y = cell.geometry.x[1], cell.geometry.y[cell.geometry.routing.pins["A"][1] + 1]
-    for step, failing in ((0, False), (STEP, True)):
-        gds = edited(cell, tmp_path / f"demand{step}.gds",
-                     [("Metal1.drawing", cut(db.Box(x - 130, y + 80 - step, x + 130, y + 80)))])
-        assert ("demand" in cell.kinds(gds=gds, placement=placement)) == failing
+def test_stacked_diffusion_needs_a_private_net(built, tmp_path):
+    # MID of nand2 is right without a contact only while nothing else names it
+    cell = built["nand2"]
+    assert cell.findings() == []
+    routing = edited(cell, tmp_path, "mid", [("routing", lambda text: text.replace(
+        "\nnets ", "\nnets MID "))])
+    messages = [f.message for f in cell.findings(**routing)]
+    assert any(m.startswith("nMOS diffusion MID of column") and m.endswith("has no contact")
+               for m in messages), messages
 
 
 def test_swapped_labels_fail_connectivity(built, tmp_path):
@@ -392,21 +579,14 @@ def test_swapped_labels_fail_connectivity(built, tmp_path):
         shape.text = text
     layout.write(str(tmp_path / "swapped.gds"))
     kinds = cell.kinds(gds=tmp_path / "swapped.gds")
-    assert {"connectivity", "pin"} <= kinds
-
-
-def test_stray_metal2_fails(built, tmp_path):
-    cell = built["inverter"]
-    box = db.Box(0, 1000, 400, 1200)
-    assert "metal2" in cell.kinds(gds=edited(cell, tmp_path / "m2.gds",
-                                             [("Metal2.drawing", add(box))]))
+    assert {"connectivity", "overlap", "pin"} <= kinds
 
 
 def test_check_that_cannot_run_is_a_finding(built, monkeypatch):
     def broken(check):
         raise ValueError("no value")
-    table = tuple((kinds, broken if kinds == ("wells",) else method)
-                  for kinds, method in checker.CHECKS)
+    table = tuple((names, broken if names == ("wells",) else method)
+                  for names, method in checker.CHECKS)
     monkeypatch.setattr(checker, "CHECKS", table)
     findings = built["inverter"].findings()
     assert [f.kind for f in findings] == ["wells"]
@@ -434,19 +614,119 @@ def test_missing_layer_is_an_error(built, tmp_path):
         cell.findings(gds=tmp_path / "nopin.gds")
 
 
-@pytest.mark.parametrize("record", ["placement", "routing"])
-def test_garbled_record_is_an_error(built, tmp_path, record):
+def test_missing_metal2_of_a_trunk_is_an_error(built, tmp_path):
+    cell = built[LIFTED]
+    layout = db.Layout()
+    layout.read(str(cell.gds))
+    layout.delete_layer(layout.find_layer(*cell.kit.layer("Metal2.drawing")))
+    layout.write(str(tmp_path / "nom2.gds"))
+    with pytest.raises(CheckerError, match=f"cell {LIFTED}: layout .*nom2.gds has no Metal2"):
+        cell.findings(gds=tmp_path / "nom2.gds")
+
+
+GARBLED_RECORDS = [
+    ("placement", "unknown key", lambda t: t.replace("\ncell ", "\nnonsense 1 2\ncell "),
+     "line 2: unknown key 'nonsense'"),
+    ("placement", "unreadable", lambda t: t.replace(" flip 0 ", " flip x ", 1),
+     "line [0-9]+: flip is 'x'"),
+    ("placement", "missing key", lambda t: t.replace("\nslots ", "\n# slots "), "no 'slots' line"),
+    ("placement", "out of range", lambda t: t.replace(" slot 0 ", " slot 7 ", 1),
+     "line [0-9]+: slot 7 of MN1 is outside the 1 slots"),
+    ("placement", "fractional", lambda t: t.replace(" w 720 ", " w 720.5 ", 1),
+     "line [0-9]+: '720.5' is no whole number"),
+    ("routing", "unknown key", lambda t: t.replace("\ncell ", "\nnonsense 1 2\ncell "),
+     "line 2: unknown key 'nonsense'"),
+    ("routing", "unreadable", lambda t: t.replace("\nnode 0 0 ", "\nnode zero 0 "),
+     "line [0-9]+: 'zero' is no whole number"),
+    ("routing", "missing key", lambda t: t.replace("\ntrack_y ", "\n# track_y "),
+     "no 'track_y' line"),
+    ("routing", "out of range", lambda t: t.replace("\npad 1 ", "\npad 9 "),
+     "line [0-9]+: 9 is not below 3"),
+    ("routing", "wrong shape", lambda t: t.replace(" Y wide\n", " Y round\n", 1),
+     "line [0-9]+: unknown node shape 'round'"),
+]
+
+
+@pytest.mark.parametrize("record, name, change, message", GARBLED_RECORDS,
+                         ids=[f"{record}-{name}" for record, name, _, _ in GARBLED_RECORDS])
+def test_garbled_record_is_an_error(built, tmp_path, record, name, change, message):
     cell = built["inverter"]
     path = tmp_path / f"{record}.txt"
-    path.write_text(getattr(cell, record).read_text().replace("\ncell ", "\nnonsense 1 2\ncell "))
-    with pytest.raises(CheckerError, match=f"cell inverter: {record} record {path} line"):
+    path.write_text(change(getattr(cell, record).read_text()))
+    with pytest.raises(CheckerError, match=f"^cell inverter: {record} record {path}:? {message}"):
         cell.findings(**{record: path})
 
 
 def test_unreadable_schematic_is_an_error(built):
     schematic = CASES / "inverter_garbled.cdl"
-    with pytest.raises(CheckerError, match=f"cell inverter: schematic {schematic}.*no device"):
+    with pytest.raises(CheckerError, match=f"cell inverter: schematic {schematic} line 9: "
+                                           "'this line is no device' is no MOS device"):
         built["inverter"].findings(schematic=schematic)
+
+
+def test_fractional_fingers_are_an_error_of_the_own_reader(built):
+    # the generator's reader cuts ng=2.5 down to two fingers
+    schematic = CASES / "inverter_fractional.cdl"
+    with pytest.raises(CheckerError, match=f"cell inverter: schematic {schematic} line 7: "
+                                           "device MN1: ng=2.5 is no whole number of fingers"):
+        built["inverter"].findings(schematic=schematic)
+
+
+# ----------------------------------------------------------------------------
+# schematic reader
+# ----------------------------------------------------------------------------
+
+HEADER = ".SUBCKT cell A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+NMOS = "MN1 Y A VSS VSS sg13_lv_nmos w=720n l=130n ng=1\n"
+
+
+def test_schematic_reader_takes_its_own_subcircuit(tmp_path):
+    path = tmp_path / "cell.cdl"
+    path.write_text(".SUBCKT other B Z VDD VSS\n*.PININFO B:I Z:O VDD:B VSS:B Q:I\n"
+                    "MN1 Z B VSS VSS sg13_lv_nmos w=1u l=1u\n.ENDS\n"
+                    "* the cell\n.subckt cell A Y\n+ VDD VSS\n*.PININFO A:I Y:O\n"
+                    "*.PININFO VDD:B VSS:B\n"
+                    "MN1 Y A VSS VSS sg13_lv_nmos\n* a comment between\n+ w=0.72u L=130N ng=2\n"
+                    "MP1 Y A VDD VDD sg13_lv_pmos w=1.08e-6 l=0.00013m\n.ENDS cell\n")
+    schematic = read_schematic("cell", path)
+    assert schematic.ports == ["A", "Y", "VDD", "VSS"]
+    assert schematic.directions == {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    assert [(d.name, d.fingers) for d in schematic.devices] == [("MN1", 2), ("MP1", 1)]
+    assert schematic.devices[0].width == pytest.approx(0.72e-6)
+    assert schematic.devices[1].length == pytest.approx(130e-9)
+
+
+BAD_SCHEMATICS = [
+    ("fractional fingers", HEADER + "MN1 Y A VSS VSS nmos w=1.5u l=130n ng=2.5\n.ENDS\n",
+     "line 3: device MN1: ng=2.5 is no whole number of fingers"),
+    ("no width", HEADER + "MN1 Y A VSS VSS nmos l=130n\n.ENDS\n", "line 3: device MN1: has no w="),
+    ("no length", HEADER + "MN1 Y A VSS VSS nmos w=1u\n.ENDS\n", "line 3: device MN1: has no l="),
+    ("unreadable value", HEADER + "MN1 Y A VSS VSS nmos w=1x l=130n\n.ENDS\n",
+     "line 3: device MN1: cannot read the value '1x'"),
+    ("no device", HEADER + "R1 Y A 1k\n.ENDS\n", "line 3: 'R1 Y A 1k' is no MOS device"),
+    ("short device", HEADER + "MN1 Y A VSS w=1u l=1u\n.ENDS\n",
+     "line 3: device MN1: needs four nets and a model"),
+    ("no ends", HEADER + NMOS, "subcircuit cell has no .ENDS"),
+    ("foreign port", HEADER.replace("VSS:B", "VSS:B Q:O") + NMOS + ".ENDS\n",
+     "line 2: port Q of \\*.PININFO is not on the .SUBCKT line"),
+    ("no direction", HEADER.replace(" Y:O", "") + NMOS + ".ENDS\n",
+     "port Y has no direction in \\*.PININFO"),
+    ("unknown direction", HEADER.replace("Y:O", "Y:X") + NMOS + ".ENDS\n",
+     "line 2: port Y has the unknown direction 'X'"),
+    ("leaking pininfo", ".SUBCKT other Y\n*.PININFO Y:O\n.ENDS\n.SUBCKT cell Y\n"
+     "MN1 Y Y Y Y nmos w=1u l=1u\n.ENDS\n", "port Y has no direction in \\*.PININFO"),
+    ("no subcircuit", ".SUBCKT other Y\n.ENDS\n", "has no subcircuit cell"),
+    ("lone continuation", "+ w=1u\n" + HEADER, "line 1: continuation with nothing before it"),
+]
+
+
+@pytest.mark.parametrize("text, message", [(t, m) for _, t, m in BAD_SCHEMATICS],
+                         ids=[name for name, _, _ in BAD_SCHEMATICS])
+def test_bad_schematic_is_an_error(tmp_path, text, message):
+    path = tmp_path / "cell.cdl"
+    path.write_text(text)
+    with pytest.raises(CheckerError, match=f"^cell cell: schematic {path}:? {message}"):
+        read_schematic("cell", path)
 
 
 # ----------------------------------------------------------------------------
@@ -469,7 +749,8 @@ def test_command_line(built, tmp_path):
     # a broken copy of the build, then one without its layout
     copy = tmp_path / "build"
     shutil.copytree(build, copy)
-    edited(cell, copy / "gds" / "inverter.gds", off_grid_metal(cell, STEP))
+    broken = edited(cell, tmp_path, "broken", off_grid_metal(cell, STEP))["gds"]
+    shutil.copy(broken, copy / "gds" / "inverter.gds")
     result = run_checker("inverter", "--build", str(copy), "--schematic", str(cell.schematic))
     assert result.returncode != 0
     assert "checker: inverter: grid: Metal1 corner" in result.stdout
