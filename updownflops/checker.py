@@ -639,9 +639,11 @@ class Drawing:
             layout.read(str(gds))
         except RuntimeError as error:
             raise CheckerError(f"cell {cell}: layout {gds} cannot be read ({error})") from None
-        if abs(layout.dbu - 0.001) > 1e-9:
+        # records and rules are compared in nm, so one database unit must be 1 nm
+        if abs(layout.dbu - kit.database_unit()) > 1e-12 or abs(layout.dbu * 1000 - 1) > 1e-9:
             raise CheckerError(f"cell {cell}: layout {gds} has a database unit of "
-                               f"{layout.dbu} um, not 0.001")
+                               f"{layout.dbu} um; the kit's is {kit.database_unit()} um and the "
+                               "records are in nm")
         top = layout.cell(cell)
         if top is None:
             raise CheckerError(f"cell {cell}: layout {gds} has no cell {cell}")
