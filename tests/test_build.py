@@ -82,6 +82,7 @@ def test_missing_kit_file_fails_cleanly(tmp_path):
     for name in ("sg13g2_tech_default.json", "sg13g2_maximal.drc"):
         shutil.copy(os.path.join(source, "libs.tech", "klayout", "tech", "drc", "rule_decks",
                                  name), drc)
+    shutil.copy(os.path.join(source, "libs.tech", "klayout", "tech", "sg13g2.lyt"), drc.parent.parent)
     build = tmp_path / "build"
     result = run_build("detclkdrv_2", "--build", str(build), env={"PDK_ROOT": str(tmp_path / "pdk")})
     assert result.returncode != 0

@@ -98,8 +98,6 @@ def test_vertical_bar_is_an_ordinary_net_character(read):
     assert stack_nets(fingers, schematic.ports) == set()
 
 
-@pytest.mark.xfail(strict=True, reason="the independent checker reads | in a net name as two "
-                                       "nets placed on one diffusion")
 def test_net_with_vertical_bar_builds(tmp_path):
     result = run_build("pipe_nets", "--schematic", str(CASES / "pipe_nets.cdl"),
                        "--build", str(tmp_path))

@@ -28,6 +28,7 @@ CELLS = {
     "tgate_pair":        CASES / "tgate_pair.cdl",
     "clocked_inverter":  CASES / "clocked_inverter.cdl",
     "inverter_quad":     CASES / "inverter_quad.cdl",
+    "inverter_pair_step": CASES / "inverter_pair_step.cdl",
 }
 LIFTED = "inverter_pair_metal2"
 
@@ -75,17 +76,18 @@ def built_cell(kit, build, cell, schematic):
                  schematic or ROOT / "cells" / f"{cell}.cdl")
 
 
-# inverter_pair with its inner net M lifted into a Metal2 trunk on track 3; the
-# pad of M moves to track 4 so that the via beside it keeps the Metal1 area,
-# and column 2 demands one Metal1 track less
+# inverter_pair with its inner net M lifted into a Metal2 trunk on track 4,
+# with vias at its ends on column 0 and above the pad of column 3; column 2
+# then demands one Metal1 track less, and column 4 moves 40 nm right so that
+# the via landing keeps M1.b from the output's Metal1
 LIFT_PLACEMENT = (("demand 4 2 5 1 4\n", "demand 4 2 4 1 4\n"),)
 LIFT = (
-    ("pad 3 3\n",           "pad 3 4\n"),
-    ("node 0 3 M narrow\n", "node 0 3 M via\n"),
-    ("node 1 3 M narrow\n", ""),
-    ("node 2 3 M narrow\n", ""),
-    ("node 3 3 M tall\n",   "node 3 3 M via\nnode 3 4 M tall\n"),
-    ("length 25\n",         "metal2 M 3 0 3\nlength 24\n"),
+    ("column_x 295 685 940 1280 1620\n", "column_x 295 685 940 1280 1660\n"),
+    ("node 0 4 M narrow\n", "node 0 4 M via\n"),
+    ("node 1 4 M narrow\n", ""),
+    ("node 2 4 M narrow\n", ""),
+    ("node 3 4 M narrow\n", "node 3 4 M via\n"),
+    ("length 26\n",         "metal2 M 4 0 3\nlength 24\n"),
 )
 
 
@@ -104,7 +106,8 @@ def lifted_cell(kit, build, source):
     schematic = build / f"{LIFTED}.cdl"
     schematic.write_text(source.schematic.read_text().replace(source.cell, LIFTED))
 
-    ports = cdl.read_cdl(schematic, LIFTED, cdl.kit_models(kit.path("cell_cdl").read_text())).ports
+    ports = cdl.read_cdl(schematic, LIFTED, cdl.kit_models(kit.path("cell_cdl").read_text()),
+                         kit.manufacturing_grid()).ports
     routing, sites = records.read_routing(folder / "routing.txt")
     draw.draw(kit, geometry.load_grid(kit), records.read_placement(folder / "placement.txt"),
               routing, sites, ports, build / "gds" / f"{LIFTED}.gds")
@@ -404,6 +407,18 @@ def poly_to_activ(c, step):
                                          channel.bottom)))]
 
 
+def activ_step(c, step):
+    # the 740 nm nMOS reaches past the shared diffusion above the 640 nm one;
+    # the step of its Activ keeps Gat.d from the narrower gate's poly
+    channels = sorted((ch.box for ch in c.geometry.extraction.channels if ch.kind == "n"),
+                      key=lambda b: b.height())
+    narrow, wide = channels[0], channels[-1]
+    above = c.drawing.activ & db.Region(db.Box(narrow.right, narrow.top, wide.left, wide.top))
+    edge = above.bbox().left
+    assert edge - narrow.right == c.frame.poly_activ_space
+    return [("Activ.drawing", add(db.Box(edge - step, narrow.top, edge, wide.top)))]
+
+
 def open_net(c, step):
     # a cut across Y's Metal1 between two tracks
     y = c.polygon("metal", c.label("Y")).bbox()
@@ -411,16 +426,23 @@ def open_net(c, step):
     return [("Metal1.drawing", cut(db.Box(y.left, middle, y.right, middle + step)))]
 
 
+def trunk_track(c, net, column):
+    return next(t for (k, t), n in sorted(c.geometry.routing.node.items())
+                if k == column and n == net)
+
+
 def trunk_notch(c, step):
     # a bite out of the top of M's trunk between columns 1 and 2
-    left, right = c.node(1, 3), c.node(2, 3)
+    track = trunk_track(c, "M", 1)
+    left, right = c.node(1, track), c.node(2, track)
     middle, top = (left.x + right.x) // 2, left.y + c.frame.narrow // 2
     return [("Metal1.drawing", cut(db.Box(middle - 20, top - step, middle + 20, top)))]
 
 
 def metal2_trunk_notch(c, step):
     f = c.frame
-    left, right = c.node(1, 3), c.node(2, 3)
+    track = c.geometry.routing.metal2["M"][0]
+    left, right = c.node(1, track), c.node(2, track)
     middle, top = (left.x + right.x) // 2, left.y + f.metal2_width // 2
     return [("Metal2.drawing", cut(db.Box(middle - 100, top - step, middle + 100, top)))]
 
@@ -428,7 +450,7 @@ def metal2_trunk_notch(c, step):
 def metal2_endcap(c, step):
     # Metal2 cut back to the end cap beyond the first via, then one step more
     f = c.frame
-    via = c.node(0, 3)
+    via = c.node(0, c.geometry.routing.metal2["M"][0])
     end = via.x - f.via // 2 - f.metal2_endcap + step
     return [("Metal2.drawing", cut(db.Box(end - 500, via.y - 500, end, via.y + 500)))]
 
@@ -502,6 +524,7 @@ CASES_BY_KIND = [
     ("grid",             "inverter",      off_grid_metal),
     ("notch",            "inverter",      notch),
     ("gate_space",       "inverter",      poly_to_activ),
+    ("gate_space",       "inverter_pair_step", activ_step),
     ("connectivity",     "inverter",      open_net),
     ("rails",            "inverter",      rail),
     ("wells",            "inverter",      well),
