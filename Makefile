@@ -16,7 +16,7 @@ export PYTHONPATH     := $(CURDIR)
 export PYTHONHASHSEED := 0
 
 # kit and flow locations come from the environment only
-KIT_GOALS := all template cells cases case check test signoff
+KIT_GOALS := all template cells cases case check test signoff signoff-cases
 ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds the $(KIT) kit)
@@ -26,9 +26,9 @@ $(error FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scri
 endif
 endif
 
-CASES       := nand2 tgate_pair clocked_inverter inverter inverter_pair inverter_quad
+CASES       := $(shell $(PYTHON_HOST) -c 'import tomllib; print(" ".join(tomllib.load(open("signoff/cases.toml", "rb"))["library"]["cells"]))')
 
-.PHONY: all template cells cases case check test signoff pending accept clean
+.PHONY: all template cells cases case check test signoff signoff-cases pending accept clean
 
 all: template cells
 
@@ -57,13 +57,16 @@ case: $(VENV)/ready
 	$(PYTHON) -m updownflops.build $(CASE) --schematic tests/cases/$(CASE).cdl --build $(BUILD)/cases
 
 # ---- tests and sign-off ----------------------------------------------------
-check: all test signoff pending
+check: all cases test signoff signoff-cases pending
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run signoff/updownflops.toml
+
+signoff-cases:
+	signoff run signoff/cases.toml --only drc,lvs,lef
 
 pending:
 	@echo "---- signoff/pending ----"
