@@ -73,16 +73,20 @@ row in ``signoff/pending``.
        bound in the placement record; INFEASIBLE, MODEL_INVALID and UNKNOWN
        fail with the cell's name.
      - ``tests/test_placer.py::test_one_site_too_narrow_is_infeasible``
-       (INFEASIBLE fails with the cell's name); the placement record of
-       every build carries status, objective and bound of each stage.
+       (INFEASIBLE fails with the cell's name);
+       ``tests/test_placer.py::test_latch_and_chain_place`` (a 12-device
+       latch and a 40-device chain, whose width and span stages end
+       FEASIBLE at the limit); the placement record of every build carries
+       status, objective and bound of each stage.
    * - L6
      - An unpinned ortools or z3 counts work differently or returns the
        other of two mirrored optima, so pins move and rebuilt fails.
      - medium
-     - ortools and z3-solver are pinned exactly in ``pyproject.toml``; the
-       placement ends with a lexicographic tie-break on device order.
-     - ``tests/test_build.py::test_two_builds_are_byte_equal`` (placement and
-       routing records and LEF); the ``rebuilt`` check of ``signoff run``; the
+     - ortools and z3-solver are pinned exactly in ``pyproject.toml``, and
+       every package they pull in by ``requirements.lock``; the placement
+       ends with a lexicographic tie-break on device order.
+     - ``tests/test_build.py::test_builds_are_byte_equal`` (placement and
+       routing records, GDS and LEF); the ``rebuilt`` check of ``signoff run``; the
        independent checker re-reads every build, so a view that moved with a
        solver release is judged again on its polygons.
    * - L7
@@ -152,7 +156,8 @@ row in ``signoff/pending``.
      - Width is proved first, then the span is minimised with the width
        fixed; FEASIBLE at the limit is accepted as in L5; large cells carry
        named stages.
-     - The three placement stages of every build record; named stages come
+     - The width, span and order stages of every placement record, and
+       ``tests/test_placer.py::test_latch_and_chain_place``; named stages come
        with the larger cells (pending rows ``cell:detffeq_1``,
        ``cell:detsaff_1``, ``cell:cgdetsaff_1``, ``cell:sffq4_1``).
    * - B5
@@ -166,8 +171,10 @@ row in ``signoff/pending``.
 2. Faults found while building
 ==============================
 
-The faults below were met while the first cell was generated. Each changed
-the generator, not a requirement.
+The faults below were met while the first cells were generated, or found
+later when the generator was tried on latches, multi-finger devices and
+the kit's device widths (P5 to P11). Each changed the generator, not a
+requirement.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +220,87 @@ the generator, not a requirement.
      - medium
      - The pad of a strapped group goes on its first column.
      - ``tests/test_checker.py::test_clean_builds_have_no_findings[tgate_pair]``.
+   * - P5
+     - The per-device tie-break of the placer demanded OPTIMAL, so a 12-device
+       transmission-gate latch, a 40-device inverter chain and every
+       placement retry after an unsat routing stopped with "tie-break ended
+       FEASIBLE". The 40-device model also spent its whole limit without a
+       placement of the optimum width.
+     - high
+     - Every stage accepts OPTIMAL or FEASIBLE at its deterministic limit.
+       The model places fingers on slots by Boolean literals with one net a
+       diffusion column, starts from a legal first placement that bounds its
+       width, and orders the fingers by a lexicographic tie-break of six
+       fingers a solve.
+     - ``tests/test_placer.py::test_latch_and_chain_place``,
+       ``tests/test_placer.py::test_first_placement_of_the_chain``.
+   * - P6
+     - A device of three fingers (``w=2.16u ng=3``) failed the checker with
+       "column 2 uses 5 tracks, fewer than the 6 the placement demands": the
+       placer counted a gate terminal at each strapped finger's left
+       neighbour, while the router draws one pad and a strap.
+     - medium
+     - A strapped gate column reaches its net at the first column of its
+       group, in the placer as in the router.
+     - ``tests/test_placer.py::test_strapped_fingers_count_one_pad``;
+       ``tests/test_build.py::test_kit_widths_and_fingers_build`` with 3, 4
+       and 16 fingers; kit DRC and LVS of the cases in
+       ``signoff/cases.toml``.
+   * - P7
+     - The track grid took pMOS fingers of 440 to 1090 nm only, while the
+       kit's own cells draw 420 nm and 1.12 um fingers in the same row.
+     - medium
+     - The template records the least and greatest finger width of each row
+       in the kit's cells. The tracks take the lowest offset at which the
+       narrowest fingers hold a contact, and each gate group takes only the
+       pad tracks that clear the Activ around it. A width outside the kit's
+       range is refused with the device named.
+     - ``tests/test_template.py::test_grid_matches_the_rule_sums``,
+       ``test_track_offset_follows_the_narrowest_pmos``,
+       ``test_pad_tracks_clear_the_activ_around_them``;
+       ``tests/test_build.py::test_kit_widths_and_fingers_build`` (420 nm and
+       1.12 um) and ``test_width_outside_the_kit_is_refused`` (415 nm and
+       1.125 um).
+   * - P8
+     - Where devices of different widths share a diffusion, the Activ step
+       of the wider one was drawn 40 nm from the narrower gate's poly,
+       against Gat.d = 0.07 um, and only the kit's DRC saw it.
+     - high
+     - The pitch from such a diffusion to the narrower gate is at least
+       Gat.a/2 + Gat.d + Cnt.a/2 + Cnt.c, and the checker holds the kind
+       ``gate_space``.
+     - The inverter_pair_step case (640 and 740 nm nMOS) in
+       ``signoff/cases.toml``; ``tests/test_checker.py`` case
+       ``gate_space-activ_step`` one grid step past the rule.
+   * - P9
+     - The checker read the schematic and the records with the generator's
+       own readers and re-derived its grid, so ``w=1.5u ng=2.5`` was cut to
+       two fingers in both and the cell passed.
+     - high
+     - The checker has its own readers, takes the grid from the routing
+       record and shares only the constraint kinds and the kit's rule
+       values; the device and net comparison with the schematic was dropped,
+       since that is LVS.
+     - ``tests/test_checker.py::test_checker_imports_nothing_of_the_generator``,
+       ``test_fractional_fingers_are_an_error_of_the_own_reader``,
+       ``test_every_kind_has_a_limit_case``.
+   * - P10
+     - A second subcircuit's ``*.PININFO`` overwrote the first one's, a net
+       named with ``|`` gave a false checker finding, and a net that drives
+       only gates was built.
+     - medium
+     - The reader keeps the pin table of its own subcircuit, no name is
+       joined with a separator, and a gate-only net that is no port is
+       refused with its name.
+     - ``tests/test_cdl.py`` and the cases pipe_nets and
+       inverter_pair_bar.
+   * - P11
+     - The recorded rlimit was z3's count for the whole process, so the same
+       cell routed twice recorded 24769 and then 49445.
+     - medium
+     - One z3 context a routed cell, and the rlimit of each check taken as
+       the difference of the count across it.
+     - ``tests/test_build.py::test_builds_are_byte_equal[after]``.
 
 3. Second review
 ================
@@ -351,7 +439,10 @@ The faults, their fixes and their covers are listed below.
        PYTHONHASHSEED (exported as 0 by the Makefile) and the rlimit recorded
        as a difference per check. A test builds a cell alone and after
        another cell and compares the records byte for byte.
-     - Generator repair: see below
+     - ``tests/test_build.py::test_builds_are_byte_equal[after]`` builds
+       detclkdrv_2 after inverter_quad in one process and compares its
+       placement and routing records, GDS and LEF with those of a build
+       alone; the routing record carries the rlimit of its largest check.
    * - C4
      - The cut patch changes the schematic of detffq_1 and the fault's build
        remakes everything. The characterisation then finds no passing setup
