@@ -292,8 +292,8 @@ requirement.
      - The reader keeps the pin table of its own subcircuit, no name is
        joined with a separator, and a gate-only net that is no port is
        refused with its name.
-     - ``tests/test_cdl.py`` and the cases pipe_nets and
-       inverter_pair_bar.
+     - ``tests/test_cdl.py``, and the case pipe_nets, whose ports and inner
+       net carry a bar, clean in the checker and in the kit's DRC and LVS.
    * - P11
      - The recorded rlimit was z3's count for the whole process, so the same
        cell routed twice recorded 24769 and then 49445.

@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from conftest import CASES, run_build
+from conftest import CASES
 from updownflops.cdl import read_cdl, stack_nets
 from updownflops.errors import SchematicError
 
@@ -96,12 +96,6 @@ def test_vertical_bar_is_an_ordinary_net_character(read):
     fingers = schematic.fingers()
     assert [finger.gate for finger in fingers] == ["A|0", "A|0", "mid|a", "mid|a"]
     assert stack_nets(fingers, schematic.ports) == set()
-
-
-def test_net_with_vertical_bar_builds(tmp_path):
-    result = run_build("pipe_nets", "--schematic", str(CASES / "pipe_nets.cdl"),
-                       "--build", str(tmp_path))
-    assert result.returncode == 0, result.stderr
 
 
 def test_error_names_a_net_with_a_vertical_bar(read, tmp_path, kit, models):

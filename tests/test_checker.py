@@ -23,7 +23,7 @@ CELLS = {
     "detclkdrv_2":       None,
     "inverter":          CASES / "inverter.cdl",
     "inverter_pair":     CASES / "inverter_pair.cdl",
-    "inverter_pair_bar": CASES / "inverter_pair_bar.cdl",
+    "pipe_nets":         CASES / "pipe_nets.cdl",
     "nand2":             CASES / "nand2.cdl",
     "tgate_pair":        CASES / "tgate_pair.cdl",
     "clocked_inverter":  CASES / "clocked_inverter.cdl",
@@ -175,15 +175,15 @@ def replace(polygon, box):
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_clean_builds_have_no_findings(built, cell):
-    # tgate_pair straps the gates of its series pairs in poly, and the inner
-    # net of inverter_pair_bar is named N|1
+    # tgate_pair straps the gates of its series pairs in poly, and the nets
+    # of pipe_nets are named with a bar
     assert built[cell].findings() == []
 
 
 def test_bar_net_reaches_the_records(built):
-    cell = built["inverter_pair_bar"]
-    assert "N|1" in cell.routing.read_text().split()
-    assert "N|1" in cell.placement.read_text().split()
+    cell = built["pipe_nets"]
+    assert "mid|a" in cell.routing.read_text().split()
+    assert "mid|a" in cell.placement.read_text().split()
 
 
 def test_lifted_trunk_is_clean_but_for_the_pin_under_it(built):

@@ -153,7 +153,7 @@ def build_grid(template, kit):
         return nm(kit.rule(name))
 
     grid = Grid(
-        step=r("grid"),
+        step=kit.manufacturing_grid(),
         site=nm(t("site_width")),
         height=nm(t("row_height")),
         rail_width=nm(t("vss_rail_width")),
@@ -214,7 +214,8 @@ def build_grid(template, kit):
                           g.psd_pmos[0] + r("pSD_i"))
     for kind, (least, greatest) in g.fingers.items():
         bottom, top = g.activ_edges(kind, greatest)
-        if top > g.n_activ_limit if kind == "n" else bottom < g.p_activ_limit:
+        fits = top <= g.n_activ_limit if kind == "n" else bottom >= g.p_activ_limit
+        if not fits:
             raise KitError(f"the kit's widest {kind}MOS finger ({greatest} nm) does not fit "
                            "the device row between the ties and the wells")
 

@@ -103,8 +103,8 @@ def write_lef(kit, gds_path, cell, ports, directions, site_name, out_path):
         lines.append("    PORT")
         lines.append("      LAYER Metal1 ;")
         for box in rectangles(pins[port]):
-            lines.append(f"        RECT {um(box.left, dbu)} {um(box.bottom, dbu)} {um(box.right, dbu)} "
-                         f"{um(box.top, dbu)} ;")
+            corners = " ".join(um(v, dbu) for v in (box.left, box.bottom, box.right, box.top))
+            lines.append(f"        RECT {corners} ;")
         lines.append("    END")
         lines.append(f"  END {port}")
     if not obstruction.is_empty() or not upper.is_empty():
@@ -114,8 +114,8 @@ def write_lef(kit, gds_path, cell, ports, directions, site_name, out_path):
                 continue
             lines.append(f"    LAYER {name} ;")
             for box in rectangles(region):
-                lines.append(f"      RECT {um(box.left, dbu)} {um(box.bottom, dbu)} {um(box.right, dbu)} "
-                         f"{um(box.top, dbu)} ;")
+                corners = " ".join(um(v, dbu) for v in (box.left, box.bottom, box.right, box.top))
+                lines.append(f"      RECT {corners} ;")
         lines.append("  END")
     lines.append(f"END {cell}")
     header = ["# " + "-" * 76,

@@ -140,14 +140,14 @@ class PlacerProblem:
     gate net, so an n and a p finger on one slot share their gate.
     """
 
-    def __init__(self, cell, fingers, grid, ports, capacity, tracks=None, contacts=None):
+    def __init__(self, cell, fingers, grid, ports, capacity, tracks=None):
         self.cell = cell
         self.fingers = fingers
         self.ports = set(ports)
         self.tracks = len(grid.tracks) if tracks is None else tracks
         self.capacity = capacity
         self.columns = 2 * capacity + 1
-        self.contacts = contacts or least_contacts(grid, fingers)
+        self.contacts = least_contacts(grid, fingers)
         self.rows = {kind: [i for i, f in enumerate(fingers) if f.kind == kind] for kind in ROWS}
         for finger in fingers:
             if finger.kind not in ROWS:

@@ -325,6 +325,8 @@ def measure(kit):
         put(f"{device}_row_edge", um(outermost, dbu),
             source + (", lowest bottom" if kind == "n" else ", highest top"),
             len(outer[kind][outermost]), seen)
+        if not stacks[kind]:
+            raise KitError(f"{gds_file.name}: no contact found beside a {device} channel")
         count, value = max((len(cells), -position if kind == "n" else position)
                            for position, cells in stacks[kind].items())
         value = -value if kind == "n" else value
