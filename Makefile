@@ -16,7 +16,8 @@ export PYTHONPATH     := $(CURDIR)
 export PYTHONHASHSEED := 0
 
 # kit and flow locations come from the environment only
-KIT_GOALS := all template cells cases case check test signoff signoff-cases
+KIT_GOALS := all template cells extract characterise views liberty verilog between cases case \
+             check test signoff signoff-cases
 ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds the $(KIT) kit)
@@ -28,9 +29,10 @@ endif
 
 CASES       := $(shell $(PYTHON_HOST) -c 'import tomllib; print(" ".join(tomllib.load(open("signoff/cases.toml", "rb"))["library"]["cells"]))')
 
-.PHONY: all template cells cases case check test signoff signoff-cases pending accept clean
+.PHONY: all template cells extract characterise views liberty verilog between cases case check \
+        test signoff signoff-cases pending accept clean
 
-all: template cells
+all: template cells extract characterise views
 
 # virtual environment with the pinned packages of pyproject.toml, and what
 # they pull in at the versions of requirements.lock
@@ -48,6 +50,27 @@ template: $(VENV)/ready
 cells: $(VENV)/ready
 	$(PYTHON) -m updownflops.build --kit $(KIT) --build $(BUILD) $(CELLS)
 
+# ---- extraction: the netlist that the sign-off simulates -------------------
+extract:
+	signoff extract signoff/updownflops.toml $(CELLS)
+
+# ---- characterisation: one ngspice session a cell and corner, one a core ---
+characterise: $(VENV)/ready
+	$(PYTHON) -m updownflops.char.driver --config signoff/updownflops.toml --build $(BUILD) $(CELLS)
+
+# ---- views from the raw results --------------------------------------------
+views: liberty verilog
+
+liberty: $(VENV)/ready
+	$(PYTHON) -m updownflops.char.liberty --config signoff/updownflops.toml --build $(BUILD) $(CELLS)
+
+verilog: liberty
+	$(PYTHON) -m updownflops.char.verilog --config signoff/updownflops.toml --build $(BUILD) $(CELLS)
+
+# tables against ngspice at the centre of every grid square
+between: $(VENV)/ready
+	$(PYTHON) -m updownflops.char.between --config signoff/updownflops.toml --build $(BUILD) $(CELLS)
+
 # ---- generator cases of tests/cases, drawn and checked ---------------------
 cases: $(VENV)/ready
 	$(foreach case,$(CASES),$(PYTHON) -m updownflops.build $(case) \
@@ -57,7 +80,7 @@ case: $(VENV)/ready
 	$(PYTHON) -m updownflops.build $(CASE) --schematic tests/cases/$(CASE).cdl --build $(BUILD)/cases
 
 # ---- tests and sign-off ----------------------------------------------------
-check: all cases test signoff signoff-cases pending
+check: all cases test between signoff signoff-cases pending
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q
@@ -76,6 +99,8 @@ pending:
 accept:
 	cp $(BUILD)/template/kit_template.py updownflops/kit_template.py
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
 
 clean:
 	rm -rf $(BUILD)

@@ -26,3 +26,7 @@ class RoutingError(GeneratorError):
 
 class RecordError(GeneratorError):
     pass
+
+
+class CharacterisationError(GeneratorError):
+    pass

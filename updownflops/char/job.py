@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# job.py
+# Characterisation jobs: cells, arcs, grids and corners
+# ----------------------------------------------------------------------------
+
+import tomllib
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from ..errors import CharacterisationError
+
+
+# ---- thresholds, as in the kit's Liberty -----------------------------------
+DELAY_THRESHOLD = 0.5
+SLEW_LOWER      = 0.2
+SLEW_UPPER      = 0.8
+
+# ---- table grids -----------------------------------------------------------
+# Input slews (20 to 80 %) in ns and output loads in pF. The slew index is the
+# kit's; the loads add points at the light end, where the driver's phases
+# work, so that a point between two grid points interpolates within 5 %.
+SLEW_INDEX       = (0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOAD_INDEX       = (0.001, 0.006, 0.012, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+CONSTRAINT_INDEX = (0.0186, 0.51636, 1.263, 2.5074)
+
+# ---- arc kinds -------------------------------------------------------------
+DELAY_KINDS      = ("combinational", "rising_edge", "falling_edge")
+CONSTRAINT_KINDS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling",
+                    "min_pulse_width")
+KINDS            = DELAY_KINDS + CONSTRAINT_KINDS
+
+# ---- transient ---------------------------------------------------------------
+# An edge window holds the whole input ramp and then the output's settling,
+# which grows with the load. The outputs must reach their rail within SETTLED
+# of the supply by the window's end, or the point fails.
+SETTLE_BASE     = 1.0e-9
+SETTLE_PER_LOAD = 40.0e-9 / 1.0e-12
+SETTLED         = 0.01
+LEAD            = 0.2e-9
+
+
+@dataclass(frozen=True)
+class Arc:
+    kind: str
+    related: str
+    pin: str
+    sense: str = ""
+    when: str = ""
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise CharacterisationError(f"arc {self.related} -> {self.pin}: unknown kind "
+                                        f"'{self.kind}'; the kinds are {', '.join(KINDS)}")
+        if self.kind in DELAY_KINDS and self.sense not in ("positive_unate", "negative_unate",
+                                                           "non_unate"):
+            raise CharacterisationError(f"arc {self.related} -> {self.pin}: a delay arc "
+                                        f"needs a timing sense")
+
+    def grid(self):
+        """The index axes of this arc's tables."""
+        if self.kind in DELAY_KINDS:
+            return SLEW_INDEX, LOAD_INDEX
+        return CONSTRAINT_INDEX, CONSTRAINT_INDEX
+
+
+@dataclass(frozen=True)
+class CellJob:
+    name: str
+    inputs: tuple
+    outputs: dict
+    arcs: tuple
+    states: tuple
+    clock: str = ""
+    notes: dict = field(default_factory=dict)
+
+    def delay_arcs(self):
+        return [arc for arc in self.arcs if arc.kind in DELAY_KINDS]
+
+    def constraint_arcs(self):
+        return [arc for arc in self.arcs if arc.kind in CONSTRAINT_KINDS]
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    def library_name(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        temp = f"{self.temp:g}".replace("-", "m")
+        return f"updownflops_{self.name}_{volts}V_{temp}C"
+
+
+@dataclass(frozen=True)
+class Point:
+    """One transient: an input slew and an output load, at a grid point or between."""
+    index: int
+    slew: float
+    load: float
+    on_grid: bool
+    position: tuple
+
+
+def corners(config):
+    """The corners with Liberty in a sign-off configuration, in its order."""
+    path = Path(config)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no such configuration")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterisationError(f"{path}: not TOML: {error}") from None
+    found = []
+    for entry in table.get("corner", []):
+        if not entry.get("lib"):
+            continue
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                float(entry["temp"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharacterisationError(f"{path}: corner {entry.get('name', '?')} lacks "
+                                        f"name, process, vdd or temp ({error})") from None
+    if not found:
+        raise CharacterisationError(f"{path}: no corner with Liberty")
+    return found
+
+
+def points(job):
+    """Every grid point of the delay tables, then the centre of every grid square."""
+    slews, loads = SLEW_INDEX, LOAD_INDEX
+    found = []
+    for (i, slew), (j, load) in product(enumerate(slews), enumerate(loads)):
+        found.append(Point(len(found), slew, load, True, (i, j)))
+    for i, j in product(range(len(slews) - 1), range(len(loads) - 1)):
+        slew = (slews[i] + slews[i + 1]) / 2
+        load = (loads[j] + loads[j + 1]) / 2
+        found.append(Point(len(found), slew, load, False, (i + 0.5, j + 0.5)))
+    return found
+
+
+def check_point(slew, load):
+    """Refuse a point outside the grid, where a table would extrapolate."""
+    if not (SLEW_INDEX[0] <= slew <= SLEW_INDEX[-1]):
+        raise CharacterisationError(f"input slew {slew * 1e3:g} ps lies outside the grid "
+                                    f"({SLEW_INDEX[0] * 1e3:g} to {SLEW_INDEX[-1] * 1e3:g} ps)")
+    if not (LOAD_INDEX[0] <= load <= LOAD_INDEX[-1]):
+        raise CharacterisationError(f"output load {load * 1e3:g} fF lies outside the grid "
+                                    f"({LOAD_INDEX[0] * 1e3:g} to {LOAD_INDEX[-1] * 1e3:g} fF)")
+
+
+def ramp(slew):
+    """Full duration in s of a straight ramp whose 20 to 80 % time is slew ns."""
+    return slew * 1e-9 / (SLEW_UPPER - SLEW_LOWER)
+
+
+def window(slew, load):
+    """Length in s of one edge window at a point."""
+    return ramp(slew) + SETTLE_BASE + SETTLE_PER_LOAD * load * 1e-12
+
+
+def timing(slew, load):
+    """Start of each edge window, window length, stop time and time step, all in s."""
+    length = window(slew, load)
+    starts = {"r": LEAD, "f": LEAD + length}
+    step = min(ramp(slew) / 20, length / 200)
+    return starts, length, LEAD + 2 * length + step, step

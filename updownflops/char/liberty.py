@@ -1,0 +1,416 @@
+# ----------------------------------------------------------------------------
+# liberty.py
+# Liberty writer from raw results, and a Liberty reader
+# ----------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import CharacterisationError
+from ..textio import write_atomic
+from .cells import cell_job
+from .deck import WINDOWS, output_edge
+from .job import (CONSTRAINT_INDEX, DELAY_THRESHOLD, LOAD_INDEX, SLEW_INDEX, SLEW_LOWER,
+                  SLEW_UPPER, corners)
+from .results import read_results
+
+
+DELAY_TEMPLATE      = "delay_template"
+POWER_TEMPLATE      = "energy_template"
+CONSTRAINT_TEMPLATE = "constraint_template"
+PULSE_TEMPLATE      = "pulse_template"
+
+
+# ---- figures from raw results ------------------------------------------------
+
+def worst(values):
+    """The largest of figures taken in different side states or edges."""
+    values = list(values)
+    if not values:
+        raise CharacterisationError("no figure to take the worst of")
+    return max(values)
+
+
+def grid_table(results, name, scale=1.0):
+    """Values of one measure at every grid point, rows by slew and columns by load."""
+    slews, loads = results["grid"]["slew"], results["grid"]["load"]
+    table = [[None] * len(loads) for _ in slews]
+    for point in results["points"]:
+        if not point["on_grid"]:
+            continue
+        i, j = (int(position) for position in point["position"])
+        if name not in point["measures"]:
+            raise CharacterisationError(f"{results['cell']} {results['corner']['name']}: point "
+                                        f"{point['index']} has no {name}")
+        table[i][j] = point["measures"][name] * scale
+    if any(value is None for row in table for value in row):
+        raise CharacterisationError(f"{results['cell']} {results['corner']['name']}: the grid "
+                                    f"of {name} is incomplete")
+    return table
+
+
+def internal_energy(results, job, window_name):
+    """Energy in pJ that the cell draws in one edge window, less leakage and load charge.
+
+    The loads of outputs that rise in the window are charged from VDD, and
+    their C V^2 goes to the load's own switching power, so it is taken off.
+    """
+    vdd = results["corner"]["vdd"]
+    leakage = sum(results["leakage"].values()) / len(results["leakage"])
+    rising = sum(1 for arc in job.delay_arcs() if output_edge(arc, window_name) == "rise")
+    slews, loads = results["grid"]["slew"], results["grid"]["load"]
+    table = [[None] * len(loads) for _ in slews]
+    for point in results["points"]:
+        if not point["on_grid"]:
+            continue
+        i, j = (int(position) for position in point["position"])
+        supply = -point["measures"][f"q_vdd_{window_name}"] * vdd
+        load = point["load"] * 1e-12
+        energy = supply - leakage * point["window"] - rising * load * vdd * vdd
+        table[i][j] = energy * 1e12
+    return table
+
+
+def pin_capacitance(results, job):
+    """Rise and fall input capacitance in pF over the grid, as charge over swing."""
+    vdd = results["corner"]["vdd"]
+    figures = {}
+    for window_name, sign in (("r", -1.0), ("f", 1.0)):
+        values = [sign * point["measures"][f"q_in_{window_name}"] / vdd * 1e12
+                  for point in results["points"] if point["on_grid"]]
+        figures[window_name] = (sum(values) / len(values), min(values), max(values))
+    return figures
+
+
+# ---- writer ------------------------------------------------------------------
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _index(values):
+    return '"' + ", ".join(_number(value) for value in values) + '"'
+
+
+def _table(name, template, table, indent, index_1=SLEW_INDEX, index_2=LOAD_INDEX):
+    pad = " " * indent
+    rows = [f'{pad}    "' + ", ".join(_number(value) for value in row) + '"' for row in table]
+    return [f"{pad}{name} ({template}) {{",
+            f"{pad}  index_1 ({_index(index_1)});",
+            f"{pad}  index_2 ({_index(index_2)});",
+            f"{pad}  values ( \\",
+            *[row + (", \\" if number < len(rows) - 1 else " \\") for number, row in enumerate(rows)],
+            f"{pad}  );",
+            f"{pad}}}"]
+
+
+def lef_area(lef_path, cell):
+    """Area in um2 of the cell's LEF SIZE, which the LEF writer takes from the layout."""
+    path = Path(lef_path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no LEF of {cell}; build the cell first")
+    text = path.read_text()
+    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text,
+                      re.M | re.S)
+    size = macro and re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise CharacterisationError(f"{path}: no SIZE of macro {cell}")
+    return float(size.group(1)) * float(size.group(2))
+
+
+def header(corner):
+    name = corner.library_name()
+    lines = ["/* ----------------------------------------------------------------------------",
+             f"   {name}.lib",
+             "   Generated by updownflops.char.liberty from ngspice results",
+             "   ---------------------------------------------------------------------------- */",
+             "",
+             f"library ({name}) {{",
+             "  delay_model : table_lookup;",
+             "  capacitive_load_unit (1,pf);",
+             '  current_unit : "1uA";',
+             '  leakage_power_unit : "1pW";',
+             '  pulling_resistance_unit : "1kohm";',
+             '  time_unit : "1ns";',
+             '  voltage_unit : "1V";',
+             f"  input_threshold_pct_fall : {DELAY_THRESHOLD * 100:g};",
+             f"  input_threshold_pct_rise : {DELAY_THRESHOLD * 100:g};",
+             f"  output_threshold_pct_fall : {DELAY_THRESHOLD * 100:g};",
+             f"  output_threshold_pct_rise : {DELAY_THRESHOLD * 100:g};",
+             f"  slew_lower_threshold_pct_fall : {SLEW_LOWER * 100:g};",
+             f"  slew_lower_threshold_pct_rise : {SLEW_LOWER * 100:g};",
+             f"  slew_upper_threshold_pct_fall : {SLEW_UPPER * 100:g};",
+             f"  slew_upper_threshold_pct_rise : {SLEW_UPPER * 100:g};",
+             "  slew_derate_from_library : 1;",
+             "  nom_process : 1;",
+             f"  nom_temperature : {corner.temp:g};",
+             f"  nom_voltage : {corner.vdd:g};",
+             f"  operating_conditions ({name}) {{",
+             "    process : 1;",
+             f"    temperature : {corner.temp:g};",
+             f"    voltage : {corner.vdd:g};",
+             "  }",
+             f"  default_operating_conditions : {name};",
+             f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+             "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;",
+             f"    index_1 ({_index(SLEW_INDEX)});",
+             f"    index_2 ({_index(LOAD_INDEX)});",
+             "  }",
+             f"  power_lut_template ({POWER_TEMPLATE}) {{",
+             "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;",
+             f"    index_1 ({_index(SLEW_INDEX)});",
+             f"    index_2 ({_index(LOAD_INDEX)});",
+             "  }",
+             f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+             "    variable_1 : constrained_pin_transition;",
+             "    variable_2 : related_pin_transition;",
+             f"    index_1 ({_index(CONSTRAINT_INDEX)});",
+             f"    index_2 ({_index(CONSTRAINT_INDEX)});",
+             "  }",
+             f"  lu_table_template ({PULSE_TEMPLATE}) {{",
+             "    variable_1 : constrained_pin_transition;",
+             f"    index_1 ({_index(CONSTRAINT_INDEX)});",
+             "  }"]
+    return lines
+
+
+def cell_lines(job, results, area):
+    """The cell group of one combinational cell at one corner."""
+    if job.constraint_arcs():
+        raise CharacterisationError(f"{job.name}: the writer has no constraint tables yet")
+    corner = results["corner"]["name"]
+    if results["cell"] != job.name:
+        raise CharacterisationError(f"raw results of {results['cell']} given for {job.name}")
+    if results["grid"]["slew"] != list(SLEW_INDEX) or results["grid"]["load"] != list(LOAD_INDEX):
+        raise CharacterisationError(f"{job.name} {corner}: raw results were taken on another grid")
+
+    leakage = {state: value * 1e12 for state, value in results["leakage"].items()}
+    if sorted(leakage) != sorted(job.states):
+        raise CharacterisationError(f"{job.name} {corner}: leakage states "
+                                    f"{', '.join(sorted(leakage))} differ from the job's")
+    lines = [f"  cell ({job.name}) {{",
+             f"    area : {area:.4f};",
+             f"    cell_leakage_power : {_number(sum(leakage.values()) / len(leakage))};"]
+    for state in job.states:
+        lines += ["    leakage_power () {",
+                  f"      value : {_number(leakage[state])};",
+                  f'      when : "{state}";',
+                  "    }"]
+
+    # inputs
+    capacitance = pin_capacitance(results, job)
+    rise, fall = capacitance["r"], capacitance["f"]
+    for pin in job.inputs:
+        lines += [f"    pin ({pin}) {{",
+                  "      direction : input;",
+                  f"      capacitance : {_number(worst((rise[0], fall[0])))};",
+                  f"      rise_capacitance : {_number(rise[0])};",
+                  f"      rise_capacitance_range ({_number(rise[1])}, {_number(rise[2])});",
+                  f"      fall_capacitance : {_number(fall[0])};",
+                  f"      fall_capacitance_range ({_number(fall[1])}, {_number(fall[2])});",
+                  f"      max_transition : {_number(SLEW_INDEX[-1])};",
+                  "    }"]
+
+    # outputs, with the cell's internal energy shared equally among them
+    energy = {window_name: internal_energy(results, job, window_name) for window_name in WINDOWS}
+    share = 1.0 / len(job.outputs)
+    for pin, function in job.outputs.items():
+        arcs = [arc for arc in job.delay_arcs() if arc.pin == pin]
+        lines += [f"    pin ({pin}) {{",
+                  "      direction : output;",
+                  f'      function : "{function}";',
+                  f"      max_capacitance : {_number(LOAD_INDEX[-1])};"]
+        for arc in arcs:
+            edges = {output_edge(arc, window_name): window_name for window_name in WINDOWS}
+            tables = {edge: (grid_table(results, f"d_{pin.lower()}_{edge}", 1e9),
+                             grid_table(results, f"s_{pin.lower()}_{edge}", 1e9))
+                      for edge in ("rise", "fall")}
+            lines += ["      timing () {",
+                      f'        related_pin : "{arc.related}";',
+                      f"        timing_sense : {arc.sense};",
+                      f"        timing_type : {arc.kind};"]
+            lines += _table("cell_rise", DELAY_TEMPLATE, tables["rise"][0], 8)
+            lines += _table("rise_transition", DELAY_TEMPLATE, tables["rise"][1], 8)
+            lines += _table("cell_fall", DELAY_TEMPLATE, tables["fall"][0], 8)
+            lines += _table("fall_transition", DELAY_TEMPLATE, tables["fall"][1], 8)
+            lines += ["      }",
+                      "      internal_power () {",
+                      f'        related_pin : "{arc.related}";']
+            for edge in ("rise", "fall"):
+                shared = [[value * share for value in row] for row in energy[edges[edge]]]
+                lines += _table(f"{edge}_power", POWER_TEMPLATE, shared, 8)
+            lines += ["      }"]
+        lines += ["    }"]
+    lines += ["  }"]
+    return lines
+
+
+def write_library(path, corner, entries):
+    """Write one whole library; entries are (job, raw results, area) of each cell."""
+    lines = header(corner)
+    for job, results, area in entries:
+        taken = results["corner"]
+        if (taken["name"], taken["process"], taken["vdd"], taken["temp"]) != \
+                (corner.name, corner.process, corner.vdd, corner.temp):
+            raise CharacterisationError(f"{job.name}: raw results of corner {taken['name']} "
+                                        f"({taken['process']}, {taken['vdd']} V, "
+                                        f"{taken['temp']} C) given for corner {corner.name} "
+                                        f"({corner.process}, {corner.vdd} V, {corner.temp} C)")
+        lines += cell_lines(job, results, area)
+    lines += ["}"]
+    text = "\n".join(lines) + "\n"
+    read_liberty(text, str(path))
+    write_atomic(path, text)
+
+
+# ---- reader --------------------------------------------------------------------
+
+@dataclass
+class Group:
+    kind: str
+    name: str
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def child(self, kind, name=None):
+        found = [group for group in self.children(kind) if name is None or group.name == name]
+        if len(found) != 1:
+            raise CharacterisationError(f"{self.kind} {self.name}: {len(found)} groups "
+                                        f"{kind} {name or ''}".rstrip())
+        return found[0]
+
+
+TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+
+
+def _tokens(text, where):
+    position = 0
+    for match in TOKEN.finditer(text):
+        if match.start() != position:
+            raise CharacterisationError(f"{where}: unreadable text at offset {position}")
+        position = match.end()
+        token = match.group(0)
+        if token.isspace() or token.startswith("/*") or token == "\\\n":
+            continue
+        yield token
+    if position != len(text):
+        raise CharacterisationError(f"{where}: unreadable text at offset {position}")
+
+
+def read_liberty(text, where="Liberty"):
+    """The library group of a Liberty text; a syntax fault is an error."""
+    tokens = list(_tokens(text, where))
+    position = 0
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(tokens):
+            raise CharacterisationError(f"{where}: the text ends inside a group")
+        token = tokens[position]
+        if expected is not None and token != expected:
+            raise CharacterisationError(f"{where}: '{expected}' expected, '{token}' found")
+        position += 1
+        return token
+
+    def group_body(group):
+        while True:
+            if position >= len(tokens):
+                raise CharacterisationError(f"{where}: the text ends inside group {group.name}")
+            if tokens[position] == "}":
+                return group
+            name = take()
+            if tokens[position] == ":":
+                take(":")
+                value = take()
+                take(";")
+                group.attributes[name] = value.strip('"')
+                continue
+            take("(")
+            arguments = []
+            while tokens[position] != ")":
+                token = take()
+                if token != ",":
+                    arguments.append(token.strip('"'))
+            take(")")
+            if position < len(tokens) and tokens[position] == "{":
+                take("{")
+                child = Group(name, ",".join(arguments))
+                group_body(child)
+                take("}")
+                group.groups.append(child)
+            else:
+                take(";")
+                group.attributes[name] = arguments
+
+    if take() != "library":
+        raise CharacterisationError(f"{where}: no library group")
+    take("(")
+    name = take()
+    take(")")
+    take("{")
+    library = group_body(Group("library", name))
+    take("}")
+    if position != len(tokens):
+        raise CharacterisationError(f"{where}: text after the library group")
+    return library
+
+
+def table_values(group):
+    """The rows of a table group as floats, checked against its indices."""
+    try:
+        index_1 = [float(value) for value in ",".join(group.attributes["index_1"]).split(",")]
+        index_2 = [float(value) for value in ",".join(group.attributes["index_2"]).split(",")]
+        rows = [[float(value) for value in row.split(",")] for row in group.attributes["values"]]
+    except (KeyError, ValueError) as error:
+        raise CharacterisationError(f"table {group.kind}: unreadable ({error})") from None
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise CharacterisationError(f"table {group.kind}: {len(rows)} rows do not fit its "
+                                    f"indices of {len(index_1)} by {len(index_2)}")
+    return index_1, index_2, rows
+
+
+# ---- command -------------------------------------------------------------------
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Liberty of the library from raw results")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--config", default="signoff/updownflops.toml")
+    parser.add_argument("--build", default="build")
+    options = parser.parse_args(arguments)
+    build = Path(options.build)
+    written = []
+    try:
+        libraries = []
+        for corner in corners(options.config):
+            path = build / "lib" / f"{corner.library_name()}.lib"
+            written.append(path)
+            path.unlink(missing_ok=True)
+            entries = []
+            for cell in options.cells:
+                job = cell_job(cell)
+                results = read_results(build / "char" / cell / corner.name / "results.json")
+                entries.append((job, results, lef_area(build / "lef" / f"{cell}.lef", cell)))
+            libraries.append((path, corner, entries))
+
+        # no library is written unless every corner's results read
+        for path, corner, entries in libraries:
+            write_library(path, corner, entries)
+            print(f"liberty: wrote {path}")
+    except CharacterisationError as error:
+        for path in written:
+            path.unlink(missing_ok=True)
+        print(f"liberty: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

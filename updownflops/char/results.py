@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------------
+# results.py
+# Reads an ngspice session's log into raw results
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import re
+from pathlib import Path
+
+from ..errors import CharacterisationError
+from .deck import WINDOWS, leakage_names, output_edge, waveform_name
+from .job import (DELAY_THRESHOLD, LOAD_INDEX, SETTLED, SLEW_INDEX, SLEW_LOWER, SLEW_UPPER,
+                  timing, window)
+from .measure import MeasureError, crossing, integral, read_waveforms, value_at
+
+
+FORMAT = "updownflops-char-1"
+
+# any of these in a session's output voids it
+FAILURES = re.compile(r"error|timestep too small|aborted|singular matrix|no convergence|"
+                      r"failed|fatal|could not|unknown", re.I)
+
+LEAKAGE = re.compile(r"^leak (\d+) (\w+) ?(.*)$")
+MARKER  = re.compile(r"^point (\d+) (begin|end)$")
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CharacterisationError(f"{where}: '{text}' is no number") from None
+    if not math.isfinite(value):
+        raise CharacterisationError(f"{where}: {text} is not finite")
+    return value
+
+
+def parse_log(text, job, corner, sweep, log_name="run.log"):
+    """Leakage figures and the points that ended, or an error naming the first fault."""
+    current = None
+    leakage = {}
+    ended = set()
+    indices = {point.index for point in sweep}
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"{log_name} line {number}"
+        line = line.strip()
+        if FAILURES.search(line):
+            point = f"point {current}" if current is not None else "the session"
+            raise CharacterisationError(f"{where} ({point}): ngspice says '{line}'")
+        if marker := MARKER.match(line):
+            index = int(marker.group(1))
+            if index not in indices:
+                raise CharacterisationError(f"{where}: point {index} is not in the sweep")
+            if marker.group(2) == "begin":
+                current = index
+            elif index != current:
+                raise CharacterisationError(f"{where}: point {index} ends inside point "
+                                            f"{current}")
+            else:
+                ended.add(index)
+                current = None
+        elif leak := LEAKAGE.match(line):
+            leakage[leak.group(2)] = _number(leak.group(3).strip(), where)
+        elif line.startswith(("leak", "point")):
+            raise CharacterisationError(f"{where}: unparsed line '{line}'")
+
+    for point in sweep:
+        if point.index not in ended:
+            raise CharacterisationError(f"{log_name}: point {point.index} never ended; the "
+                                        f"session stopped early")
+    missing = [name for name in leakage_names(job) if name not in leakage]
+    if missing:
+        raise CharacterisationError(f"{log_name}: no leakage figure {', '.join(missing)}")
+    return leakage
+
+
+def measure_point(path, job, corner, point):
+    """Every figure of one point from its waveform file."""
+    columns = read_waveforms(path)
+    input_pin = job.delay_arcs()[0].related.lower()
+    needed = [f"v({pin.lower()})" for pin in (*job.inputs, *job.outputs)]
+    needed += ["i(vvdd)", f"i(v{input_pin})"]
+    absent = [name for name in needed if name not in columns]
+    if absent:
+        raise CharacterisationError(f"{path}: no column {', '.join(absent)}")
+    time = columns["time"]
+    starts, length, _, step = timing(point.slew, point.load)
+    vdd = corner.vdd
+    low, middle, high = SLEW_LOWER * vdd, DELAY_THRESHOLD * vdd, SLEW_UPPER * vdd
+
+    figures = {}
+    for window_name in WINDOWS:
+        start = starts[window_name]
+        end = start + length
+        edge_in = "rise" if window_name == "r" else "fall"
+        for arc in job.delay_arcs():
+            pin, edge = arc.pin.lower(), output_edge(arc, window_name)
+            trace = columns[f"v({pin})"]
+            first, second = (low, high) if edge == "rise" else (high, low)
+            try:
+                launch = crossing(time, columns[f"v({input_pin})"], middle, edge_in, start, end)
+                figures[f"d_{pin}_{edge}"] = crossing(time, trace, middle, edge, start, end) - launch
+                figures[f"s_{pin}_{edge}"] = (crossing(time, trace, second, edge, start, end)
+                                              - crossing(time, trace, first, edge, start, end))
+                figures[f"e_{pin}_{window_name}"] = value_at(time, trace, end - step)
+            except MeasureError as error:
+                raise CharacterisationError(f"{path}: point {point.index} (slew "
+                                            f"{point.slew * 1e3:g} ps, load "
+                                            f"{point.load * 1e3:g} fF), {arc.pin} {edge}: "
+                                            f"{error}") from None
+        figures[f"q_vdd_{window_name}"] = integral(time, columns["i(vvdd)"], start, end)
+        figures[f"q_in_{window_name}"] = integral(time, columns[f"i(v{input_pin})"], start, end)
+    return figures
+
+
+def collect(folder, job, corner, sweep, log_name="run.log"):
+    """Raw results of a finished session: its log and every point's waveforms."""
+    folder = Path(folder)
+    log = folder / log_name
+    if not log.is_file():
+        raise CharacterisationError(f"{log}: no session log")
+    leakage = parse_log(log.read_text(errors="replace"), job, corner, sweep, str(log))
+    measures = {point.index: measure_point(folder / waveform_name(point), job, corner, point)
+                for point in sweep}
+    _check_settled(job, corner, sweep, measures, str(log))
+    return {"format": FORMAT,
+            "cell": job.name,
+            "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                       "temp": corner.temp},
+            "grid": {"slew": list(SLEW_INDEX), "load": list(LOAD_INDEX)},
+            "leakage": {state: leakage[f"p_leak_{index}"]
+                        for index, state in enumerate(job.states)},
+            "points": [{"index": point.index, "slew": point.slew, "load": point.load,
+                        "on_grid": point.on_grid, "position": list(point.position),
+                        "window": window(point.slew, point.load),
+                        "measures": measures[point.index]} for point in sweep]}
+
+
+def _check_settled(job, corner, sweep, measures, log_name):
+    """Each output must end its window at the rail that its edge drives it to."""
+    for point in sweep:
+        for window_name in WINDOWS:
+            for arc in job.delay_arcs():
+                rail = corner.vdd if output_edge(arc, window_name) == "rise" else 0.0
+                level = measures[point.index][f"e_{arc.pin.lower()}_{window_name}"]
+                if abs(level - rail) > SETTLED * corner.vdd:
+                    raise CharacterisationError(
+                        f"{log_name}: point {point.index} (slew {point.slew * 1e3:g} ps, load "
+                        f"{point.load * 1e3:g} fF): {arc.pin} ends its window at {level:.4g} V, "
+                        f"not within {SETTLED:.0%} of {rail:g} V")
+
+
+def write_results(path, results):
+    Path(path).write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+
+
+def read_results(path):
+    """Raw results of one cell at one corner; anything malformed is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no raw results; run the characterisation first")
+    try:
+        results = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacterisationError(f"{path}: garbled raw results ({error})") from None
+    if not isinstance(results, dict) or results.get("format") != FORMAT:
+        raise CharacterisationError(f"{path}: not raw results of format {FORMAT}")
+    try:
+        for point in results["points"]:
+            for key in ("index", "slew", "load", "on_grid", "position", "window", "measures"):
+                point[key]
+            for name, value in point["measures"].items():
+                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise CharacterisationError(f"{path}: point {point['index']}: {name} is "
+                                                f"{value!r}")
+        for key in ("cell", "corner", "grid", "leakage"):
+            results[key]
+        for name in ("name", "process", "vdd", "temp"):
+            results["corner"][name]
+    except (KeyError, TypeError) as error:
+        raise CharacterisationError(f"{path}: garbled raw results (no {error})") from None
+    return results
