@@ -119,8 +119,11 @@ row in ``signoff/pending``.
        each file with itself.
      - high
      - Every view is written under ``build/``; ``[[rebuilt]]`` pairs the
-       built LEF and template record with the committed ones.
-     - ``signoff run`` check ``rebuilt`` on ``lef/detclkdrv_2.lef`` and
+       built LEF, Liberty, Verilog and template record with the committed
+       ones. Raw results stay in ``build/char/`` and the Liberty writer is
+       its own make target.
+     - ``signoff run`` check ``rebuilt`` on ``lef/detclkdrv_2.lef``,
+       ``lib/*.lib``, ``verilog/detclkdrv_2.v`` and
        ``updownflops/kit_template.py``.
    * - O4, B1
      - Per-edge setup and hold by bisection on full grids need about 50,000
@@ -128,8 +131,10 @@ row in ``signoff/pending``.
      - high
      - A run table with measured seconds per transient; searches start from
        the neighbour's result; one transient serves every bit and both edges.
-     - Later part: the characteriser (pending rows of ``updownflops:liberty``
-       and ``updownflops:arcs``).
+     - The run table and projection of the Characterisation datasheet, from the
+       measured detclkdrv_2 sessions. The searches themselves come with the
+       arcs of detffq_1 (pending row ``char:constraint_searches``), and the
+       projection for two cores is pending (``budget:characterisation``).
    * - O5, B4
      - Routing is unsat in the congested columns, and a site added at the
        edge leaves those columns as they were.
@@ -147,8 +152,11 @@ row in ``signoff/pending``.
        memory.
      - medium
      - Only measured vectors are saved and each plot is destroyed once
-       measured; a test holds the resident size flat over 200 points.
-     - Later part: the characteriser.
+       measured; a test holds the resident size flat over 200 points. In a
+       trial deck ngspice's own ``meas`` commands grew the session at every
+       point, so each point's vectors are written out and measured in Python.
+     - ``tests/test_char.py::test_two_hundred_points_leave_the_resident_size_flat``,
+       which also runs the deck with its plots kept and sees the growth.
    * - B3
      - OPTIMAL on width and span together does not close for cells of 35 or
        more devices.

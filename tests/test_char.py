@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from updownflops.char import between, liberty, verilog
+from updownflops.char import between, driver, liberty, verilog
 from updownflops.char.cells import cell_job
 from updownflops.char.deck import deck, pdk_root, spice_init
 from updownflops.char.driver import run_session
@@ -120,6 +120,19 @@ def test_a_failed_measure_fails_and_names_it(tmp_path):
     with pytest.raises(CharacterisationError, match="CLKD_P rise: no rise"):
         session(tmp_path, CASES / "char_stuck_output.spice", one_point())
     assert not (tmp_path / "run" / "results.json").exists()
+
+
+def test_a_failed_session_leaves_nothing_for_the_liberty_writer(tmp_path, capsys):
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    shutil.copy(CASES / "char_unknown_model.spice", build / "extracted" / "detclkdrv_2.spice")
+    (build / "lef").mkdir()
+    shutil.copy(ROOT / "lef" / "detclkdrv_2.lef", build / "lef")
+    arguments = ["detclkdrv_2", "--config", str(CONFIG), "--build", str(build)]
+    assert driver.main(arguments + ["--jobs", "2"]) == 1
+    assert "FAILED detclkdrv_2 tt" in capsys.readouterr().err
+    assert liberty.main(arguments) == 1
+    assert not (build / "lib").exists() or list((build / "lib").iterdir()) == []
 
 
 def test_an_output_short_of_its_rail_fails(tmp_path):

@@ -2,8 +2,8 @@
 * char_slow_output.spice
 * Driver netlist whose CLKD_P settles too slowly
 * ----------------------------------------------------------------------------
-* A 4 kohm resistor in series with CLKD_P and 100 fF after it (0.4 ns) keep the pin
-* short of its rail at the end of a 1 ns edge window, after its 80 % crossing.
+* 4 kohm in series with CLKD_P and 100 fF after it (0.4 ns) let the pin pass
+* its 80 % level but keep it short of its rail at the end of a 1 ns window.
 
 .subckt detclkdrv_2 CLK CLK_N CLK_P CLKD_N CLKD_P VDD VSS
 XN1 CLK_N CLK VSS VSS sg13_lv_nmos w=0.72u l=0.13u

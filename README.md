@@ -10,7 +10,9 @@ flip-flops for IHP SG13G2 at 1.2 V. Its cells are drawn in the 3.78 um row of
 sg13g2_stdcell and abut the kit's cells. Every cell is generated from a CDL
 schematic by the package in `updownflops/`: a transistor placer (OR-Tools
 CP-SAT), a Metal1 router (z3), a drawing step (klayout.db) and a LEF writer
-that reads the drawn layout back.
+that reads the drawn layout back. The characteriser in `updownflops/char/`
+simulates the netlist that `signoff extract` writes in ngspice and writes
+the Liberty and Verilog views from the results.
 
 ## 1. Commands
 
@@ -21,8 +23,8 @@ environment in `.venv/` on first use, with the pinned packages of
 
 | Command      | What it does |
 |--------------|--------------|
-| `make`       | measures the cell template from the kit and builds every cell into `build/` |
-| `make check` | builds, runs the tests, runs `signoff run signoff/updownflops.toml` whole and prints `signoff/pending` |
+| `make`       | measures the cell template from the kit, builds every cell, extracts and characterises it, and writes its Liberty and Verilog into `build/` |
+| `make check` | builds, runs the tests, compares the Liberty tables with ngspice between grid points, runs `signoff run signoff/updownflops.toml` whole and prints `signoff/pending` |
 
 Each cell build ends with the independent checker (`updownflops/checker.py`),
 which reads the drawn layout back and re-verifies every constraint kind that
@@ -37,8 +39,9 @@ The project needs these tools on the machine:
 | Tool | Use |
 |------|-----|
 | `signoff` | the sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, models and rebuilt views |
+| ngspice 45 | characterisation, with the kit's compiled device models |
 | Python 3.11 | the generator, with ortools, z3-solver, klayout and pytest from PyPI |
-| the IHP SG13G2 kit under `PDK_ROOT` | cell LEF and GDS, layer map, DRC rule table, device models |
+| the IHP SG13G2 kit under `PDK_ROOT` | cell LEF and GDS, layer map, DRC rule table, device models and corner libraries |
 | OpenROAD-flow-scripts under `FLOW_HOME` | the ihp-sg13g2 platform's track definitions |
 
 PDK_ROOT and FLOW_HOME must be set in the environment. Neither has a default,
@@ -52,16 +55,21 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in
 ## 3. Layout
 
 The build writes the layout to `build/gds/`, the placement and routing
-records to `build/cells/CELL/` and the LEF abstract to `build/lef/`. The
-committed LEF in `lef/` and the template record in
-`updownflops/kit_template.py` are compared with the built ones by the
-sign-off, and a change to them is committed from `build/` after review.
+records to `build/cells/CELL/`, the LEF abstract to `build/lef/`, the
+extracted netlist to `build/extracted/`, one run folder a cell and corner
+with its deck, log and raw results to `build/char/CELL/CORNER/`, the
+Liberty to `build/lib/` and the Verilog models to `build/verilog/`. The
+committed LEF, Liberty and Verilog in `lef/`, `lib/` and `verilog/` and the
+template record in `updownflops/kit_template.py` are compared with the
+built ones by the sign-off, and a change to them is committed from `build/`
+after review (`make accept`).
 
 | Path | Contents |
 |------|----------|
 | `updownflops/` | template measurement, placer, router, drawing, independent checker, LEF writer |
+| `updownflops/char/` | characterisation driver, waveform measures, Liberty and Verilog writers |
 | `cells/` | CDL schematics |
-| `lef/`, `verilog/` | committed views |
+| `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | sign-off configuration and the pending list |
-| `doc/` | design review |
+| `doc/` | design review, characterisation |
 | `tests/` | pytest tests, `tests/cases/` written here, `tests/faults/` planted faults |
