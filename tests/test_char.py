@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import json
-import math
 import re
 import shutil
 import subprocess
@@ -16,7 +15,7 @@ import pytest
 from conftest import CASES, ROOT
 from updownflops.char import between, driver, liberty, verilog
 from updownflops.char.cells import cell_job
-from updownflops.char.deck import deck, pdk_root, spice_init
+from updownflops.char.deck import deck, model_lines, pdk_root, spice_init
 from updownflops.char.driver import run_session
 from updownflops.char.job import (LOAD_INDEX, SLEW_INDEX, Corner, Point, check_point, corners,
                                   points)
@@ -385,7 +384,6 @@ def test_energy_per_cycle_against_a_free_running_clock(tmp_path):
             tables += rows[index_1.index(slew)][index_2.index(load)] * 1e-12
 
     period, ramp = 8e-9, slew * 1e-9 / 0.6
-    from updownflops.char.deck import model_lines
     text = "\n".join([
         "* detclkdrv_2 on a free-running clock",
         *model_lines(pdk_root(), TT), ".temp 25",

@@ -69,18 +69,6 @@ def output_edge(arc, window_name):
     return "rise" if rises else "fall"
 
 
-def measure_names(job):
-    """Every figure that each point must give, by window."""
-    names = []
-    for window_name in WINDOWS:
-        for arc in job.delay_arcs():
-            edge = output_edge(arc, window_name)
-            pin = arc.pin.lower()
-            names += [f"d_{pin}_{edge}", f"s_{pin}_{edge}", f"e_{pin}_{window_name}"]
-        names += [f"q_vdd_{window_name}", f"q_in_{window_name}"]
-    return names
-
-
 def waveform_name(point):
     return f"wave_{point.index:04d}.txt"
 

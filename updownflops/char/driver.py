@@ -8,6 +8,7 @@ import os
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -73,12 +74,19 @@ def main(arguments=None):
         print(f"char: {error}", file=sys.stderr)
         return 1
 
+    # one whole line at a time from parallel jobs
+    lock = threading.Lock()
+
+    def say(text):
+        with lock:
+            print(text, flush=True)
+
     def one(item):
         job, corner = item
         netlist = Path(options.build) / "extracted" / f"{job.name}.spice"
         folder = run_folder(options.build, job.name, corner.name)
         try:
-            run_session(folder, job, corner, netlist, root, say=lambda text: print(text, flush=True))
+            run_session(folder, job, corner, netlist, root, say=say)
             return None
         except CharacterisationError as error:
             return f"{job.name} {corner.name}: {error}"

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
@@ -72,7 +72,6 @@ class CellJob:
     arcs: tuple
     states: tuple
     clock: str = ""
-    notes: dict = field(default_factory=dict)
 
     def delay_arcs(self):
         return [arc for arc in self.arcs if arc.kind in DELAY_KINDS]

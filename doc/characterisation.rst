@@ -1,0 +1,299 @@
+.. ---------------------------------------------------------------------------
+.. characterisation.rst
+.. Characterisation method, grids, accuracy and run budget
+.. ---------------------------------------------------------------------------
+
+================
+Characterisation
+================
+
+1. Method
+=========
+
+Every cell is characterised on the netlist that ``signoff extract`` writes
+(``build/extracted/CELL.spice``), with the kit's corner libraries loaded as
+the sign-off loads them: the ``mos_CORNER`` sections of the MOSlv and MOShv
+libraries, typical resistors, capacitors and HBTs, and the diode section of
+the corner. The corners are the ``[[corner]]`` entries of
+``signoff/updownflops.toml`` that carry Liberty.
+
+One ngspice session runs all points of one cell at one corner from a
+``.control`` script, in its own run folder ``build/char/CELL/CORNER/`` and on
+one thread. The driver runs the sessions of all cells and corners as parallel
+jobs, one job a core, and prints a line as each job starts and ends. A
+session saves only the input, output and supply vectors, writes them to a
+file after each transient and destroys the plot. The driver then takes every
+figure from these files in Python and deletes them. ngspice's own ``meas``
+commands are not used because they grew the session at every point in a
+trial deck.
+
+Each point is one transient with a straight input ramp up and then down.
+Each edge has its own window, which holds the whole ramp and then 1 ns plus
+40 ns/pF of output load for settling. Every output must end its window
+within 1 % of the rail it is driven to, and the point fails otherwise. The
+thresholds are the kit's, as the table below gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - delay
+     - input 50 % crossing to output 50 % crossing, in the edge's window
+   * - slew
+     - output 20 % to 80 % crossing; an input slew of S ns is a ramp of
+       S/0.6 ns from rail to rail
+   * - internal energy
+     - supply charge in the window times VDD, less leakage times the window
+       length and less C·VDD² of each output load charged in the window
+   * - pin capacitance
+     - charge that the input source delivers in the window over VDD
+   * - leakage
+     - power of all sources at the operating point of each input state
+
+All four outputs of detclkdrv_2 carry the same load at a point, as the
+slices of a multi-bit cell load the four phases alike. The cell's internal
+energy in an edge window is shared equally among the four output arcs, so a
+power analysis that sums the arcs counts it once. The rise and fall
+capacitances are the means over the grid, and ``capacitance`` is the larger
+of the two.
+
+The driver fails, and no raw results are written, on any ngspice error or
+non-converged point, a waveform file that is missing or garbled, a crossing
+that is not found in its window, or an output that does not settle. The
+Liberty writer reads the raw results of every cell and corner first and
+writes no library when any of them is missing or garbled.
+
+2. Grids
+========
+
+The delay, slew and energy tables share one grid. The kit's input slews are
+used with one point added at 50 ps. The kit's loads are used with points
+added at 6 fF and 12 fF, where the phases of a few latch slices lie. Without
+these three points the centre of the grid squares at the light loads and
+at the fastest slews interpolated up to twice the bar of 5 % or 2 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Index
+     - Values
+   * - input slew (ns)
+     - 0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+   * - output load (pF)
+     - 0.001, 0.006, 0.012, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3
+   * - constrained and related slew of setup, hold and pulse width (ns)
+     - 0.0186, 0.51636, 1.263, 2.5074
+
+Each session also simulates the centre of every grid square, 56 points
+beside the 72 grid points. ``make check`` compares every delay and slew
+table, interpolated bilinearly as a timer reads it, with ngspice at these
+centres (``updownflops/char/between.py``). The bar is the specification's
+5 % or 2 ps. The largest errors in the run of section 5 are given in the
+table below as a share of the bar.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 24 24
+
+   * - Corner
+     - Worst table and point
+     - Table, ngspice
+     - Share of the bar
+   * - tt
+     - CLKD_N rise_transition, slew 1885 ps, load 3.5 fF
+     - 43.15 ps, 41.14 ps
+     - 0.98
+   * - ss
+     - CLKD_P fall_transition, slew 952 ps, load 3.5 fF
+     - 27.94 ps, 26.40 ps
+     - 0.77
+
+3. Accuracy
+===========
+
+``signoff run`` re-simulates the delay and slew tables at grid points, the
+pin capacitance, leakage and the energy of every arc, and passes all 48 items
+of detclkdrv_2 at tt and ss. The figures below are checked once more by the
+project's own tests in ``tests/test_char.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Figure
+     - Second source
+     - Second source value
+     - Liberty value
+   * - CLK capacitance, tt
+     - gate area of the first stage (0.72/0.13 nMOS, 1.08/0.13 pMOS) times
+       the oxide capacitance of the kit's model cards
+     - 3.90 fF
+     - 3.27 fF
+   * - energy per CLK cycle, tt, slew 18.6 ps, 23.4 fF on each phase
+     - a free-running clock of 8 ns, supply energy of one cycle less
+       leakage and the four loads' C·VDD²
+     - 40.58 fJ
+     - 40.61 fJ
+
+The oxide figure leaves out depletion over the swing, which lowers the
+capacitance, and overlap, Miller and wiring, which raise it, so the test
+holds the measured value within 30 % of it. The energy test holds the two
+within 10 %. The delays and slews taken from the waveform files were
+compared, in a trial run, with ngspice's ``meas`` on the same transients and
+agreed within 0.001 %.
+
+4. detclkdrv_2 against the kit's cells
+======================================
+
+The driver is compared below with the kit's inverters at tt, input slew
+96.6 ps and 12 fF on every output, with the kit's values interpolated from
+``sg13g2_stdcell_typ_1p20V_25C``. The kit's inverters carry only their own
+load, while CLK_N and CLKD_N of the driver also drive the next stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Cell and arc
+     - Rise delay (ps)
+     - Fall delay (ps)
+     - Width (sites)
+   * - detclkdrv_2, CLK to CLK_N
+     - 92.7
+     - 84.8
+     - 11
+   * - detclkdrv_2, CLK to CLK_P
+     - 169.7
+     - 179.7
+     -
+   * - detclkdrv_2, CLK to CLKD_N
+     - 243.6
+     - 236.5
+     -
+   * - detclkdrv_2, CLK to CLKD_P
+     - 283.5
+     - 289.7
+     -
+   * - sg13g2_inv_1, A to Y
+     - 82.8
+     - 78.1
+     - 3
+   * - sg13g2_inv_2, A to Y
+     - 56.0
+     - 54.2
+     - 4
+
+The same four stages drawn as kit cells (two sg13g2_inv_1 and two
+sg13g2_inv_2) take 14 sites. At this point detclkdrv_2 draws 39.7 fJ of
+internal energy per CLK cycle, which includes the gates of its inner stages.
+The four kit inverters give 17.1 fJ of internal energy, and the gates of the
+three inner nets (2.87, 5.67 and 5.67 fF) add 20.5 fJ, 37.6 fJ in all. Its
+leakage is 337 pW in both CLK states.
+
+5. Run table and budget
+=======================
+
+The run table below is the log of ``.ci/run`` on a clean clone of commit
+f82870f, on a machine with 8 cores. A transient simulates both edges of one
+point. The two sessions ran side by side, and the whole ``.ci/run``,
+including the install of the virtual environment, took 271 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 16 18 18 16
+
+   * - Cell
+     - Corner
+     - Transients
+     - Session (s)
+     - Per transient (s)
+     - Cores used
+   * - detclkdrv_2
+     - tt
+     - 128
+     - 19.1
+     - 0.149
+     - 1
+   * - detclkdrv_2
+     - ss
+     - 128
+     - 18.6
+     - 0.145
+     - 1
+
+The projection below for the ten cells assumes device counts from the plan's
+circuits, not yet drawn, and a time per transient that grows with the device
+count from the measured 0.15 s for the 12 devices of detclkdrv_2. A
+sequential cell's delay point carries both CLK edges and both data values,
+twice the events of the driver's, and its setup, hold and pulse-width
+searches take 360 transients (four constraints on the 4x4 grid and two pulse
+widths on its 4 points, five bracketing steps each, every search started
+from its neighbour's result).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 42
+
+   * - Cell
+     - Devices
+     - Core-s per corner
+     - Basis
+   * - detclkdrv_2
+     - 12
+     - 19
+     - measured
+   * - detffq_1, detffq_2
+     - 26, 28
+     - 197, 212
+     - projected
+   * - detffrq_1, detffeq_1
+     - 32, 36
+     - 243, 273
+     - projected
+   * - mdetffq2_1, mdetffq4_1
+     - 40, 72
+     - 303, 546
+     - projected
+   * - detsaff_1, cgdetsaff_1
+     - 30, 36
+     - 227, 273
+     - projected
+   * - sffq4_1
+     - 96
+     - 728
+     - projected
+
+The whole library then takes about 3,020 core-seconds a corner. The table
+below turns that into wall time against the 60 minutes of CI. On 8 cores
+the longest job, sffq4_1 at one corner, is the floor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corners
+     - 2 cores (min)
+     - 8 cores (min)
+   * - tt and ss
+     - 50
+     - 12.6
+   * - tt, ss and ff
+     - 76
+     - 18.9
+
+On the 2-core machine of the project's kind the characterisation alone would
+take most or all of the CI time, so the budget is on the pending list
+(``budget:characterisation``). The grids, the search steps and the share of
+transients per point are the parts to cut.
+
+6. Not characterised yet
+========================
+
+The job descriptions carry clocked arcs (rising_edge, falling_edge, setup and
+hold per edge and min_pulse_width) and the constraint grid above, but the
+driver has no deck for setup, hold and pulse-width searches yet. It refuses
+a cell with such arcs rather than write a partial library. These come with
+the arcs of detffq_1 (pending row ``char:constraint_searches``).
