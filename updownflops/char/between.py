@@ -3,7 +3,6 @@
 # Liberty tables against ngspice between grid points
 # ----------------------------------------------------------------------------
 
-import argparse
 import sys
 from bisect import bisect_right
 from dataclasses import dataclass
@@ -11,7 +10,7 @@ from pathlib import Path
 
 from ..errors import CharacterisationError
 from .cells import cell_job
-from .job import corners
+from .job import command_line, corners
 from .liberty import read_liberty, table_values
 from .results import read_results
 
@@ -88,11 +87,7 @@ def worst(comparisons):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="tables against ngspice between grid points")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--config", default="signoff/updownflops.toml")
-    parser.add_argument("--build", default="build")
-    options = parser.parse_args(arguments)
+    options = command_line("tables against ngspice between grid points").parse_args(arguments)
     build = Path(options.build)
     failed = False
     try:

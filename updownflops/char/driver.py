@@ -3,7 +3,6 @@
 # Runs the characterisation sessions, one job a core
 # ----------------------------------------------------------------------------
 
-import argparse
 import os
 import shutil
 import subprocess
@@ -16,7 +15,7 @@ from pathlib import Path
 from ..errors import CharacterisationError
 from .cells import cell_job
 from .deck import pdk_root, write_run_folder
-from .job import corners
+from .job import command_line, corners
 from .deck import waveform_name
 from .results import collect, write_results
 
@@ -59,10 +58,7 @@ def run_session(folder, job, corner, netlist, root, sweep=None, say=print):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="ngspice characterisation of library cells")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--config", default="signoff/updownflops.toml")
-    parser.add_argument("--build", default="build")
+    parser = command_line("ngspice characterisation of library cells")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     options = parser.parse_args(arguments)
 

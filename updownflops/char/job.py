@@ -3,6 +3,7 @@
 # Characterisation jobs: cells, arcs, grids and corners
 # ----------------------------------------------------------------------------
 
+import argparse
 import tomllib
 from dataclasses import dataclass
 from itertools import product
@@ -101,6 +102,15 @@ class Point:
     load: float
     on_grid: bool
     position: tuple
+
+
+def command_line(description):
+    """Arguments that every characterisation step takes."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--config", default="signoff/updownflops.toml")
+    parser.add_argument("--build", default="build")
+    return parser
 
 
 def corners(config):

@@ -3,7 +3,6 @@
 # Liberty writer from raw results, and a Liberty reader
 # ----------------------------------------------------------------------------
 
-import argparse
 import re
 import sys
 from dataclasses import dataclass, field
@@ -14,7 +13,7 @@ from ..textio import write_atomic
 from .cells import cell_job
 from .deck import WINDOWS, output_edge
 from .job import (CONSTRAINT_INDEX, DELAY_THRESHOLD, LOAD_INDEX, SLEW_INDEX, SLEW_LOWER,
-                  SLEW_UPPER, corners)
+                  SLEW_UPPER, command_line, corners)
 from .results import read_results
 
 
@@ -34,22 +33,28 @@ def worst(values):
     return max(values)
 
 
-def grid_table(results, name, scale=1.0):
-    """Values of one measure at every grid point, rows by slew and columns by load."""
+def grid_of(results, figure):
+    """A figure of every grid point, rows by slew and columns by load."""
     slews, loads = results["grid"]["slew"], results["grid"]["load"]
     table = [[None] * len(loads) for _ in slews]
     for point in results["points"]:
-        if not point["on_grid"]:
-            continue
-        i, j = (int(position) for position in point["position"])
+        if point["on_grid"]:
+            i, j = (int(position) for position in point["position"])
+            table[i][j] = figure(point)
+    if any(value is None for row in table for value in row):
+        raise CharacterisationError(f"{results['cell']} {results['corner']['name']}: the grid "
+                                    f"is incomplete")
+    return table
+
+
+def grid_table(results, name, scale=1.0):
+    """Values of one measure at every grid point."""
+    def figure(point):
         if name not in point["measures"]:
             raise CharacterisationError(f"{results['cell']} {results['corner']['name']}: point "
                                         f"{point['index']} has no {name}")
-        table[i][j] = point["measures"][name] * scale
-    if any(value is None for row in table for value in row):
-        raise CharacterisationError(f"{results['cell']} {results['corner']['name']}: the grid "
-                                    f"of {name} is incomplete")
-    return table
+        return point["measures"][name] * scale
+    return grid_of(results, figure)
 
 
 def internal_energy(results, job, window_name):
@@ -61,17 +66,12 @@ def internal_energy(results, job, window_name):
     vdd = results["corner"]["vdd"]
     leakage = sum(results["leakage"].values()) / len(results["leakage"])
     rising = sum(1 for arc in job.delay_arcs() if output_edge(arc, window_name) == "rise")
-    slews, loads = results["grid"]["slew"], results["grid"]["load"]
-    table = [[None] * len(loads) for _ in slews]
-    for point in results["points"]:
-        if not point["on_grid"]:
-            continue
-        i, j = (int(position) for position in point["position"])
+
+    def figure(point):
         supply = -point["measures"][f"q_vdd_{window_name}"] * vdd
         load = point["load"] * 1e-12
-        energy = supply - leakage * point["window"] - rising * load * vdd * vdd
-        table[i][j] = energy * 1e12
-    return table
+        return (supply - leakage * point["window"] - rising * load * vdd * vdd) * 1e12
+    return grid_of(results, figure)
 
 
 def pin_capacitance(results, job):
@@ -380,11 +380,7 @@ def table_values(group):
 # ---- command -------------------------------------------------------------------
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Liberty of the library from raw results")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--config", default="signoff/updownflops.toml")
-    parser.add_argument("--build", default="build")
-    options = parser.parse_args(arguments)
+    options = command_line("Liberty of the library from raw results").parse_args(arguments)
     build = Path(options.build)
     written = []
     try:

@@ -3,14 +3,13 @@
 # Verilog models with delays from the typical Liberty
 # ----------------------------------------------------------------------------
 
-import argparse
 import sys
 from pathlib import Path
 
 from ..errors import CharacterisationError
 from ..textio import write_atomic
 from .cells import cell_job
-from .job import corners
+from .job import command_line, corners
 from .liberty import read_liberty, table_values
 
 
@@ -84,10 +83,7 @@ def module(job, library):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Verilog models from the typical Liberty")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--config", default="signoff/updownflops.toml")
-    parser.add_argument("--build", default="build")
+    parser = command_line("Verilog models from the typical Liberty")
     parser.add_argument("--corner", default="tt")
     options = parser.parse_args(arguments)
     try:
