@@ -117,7 +117,8 @@ table below as a share of the bar.
 ``signoff run`` re-simulates the delay and slew tables at grid points, the
 pin capacitance, leakage and the energy of every arc, and passes all 48 items
 of detclkdrv_2 at tt and ss. The figures below are checked once more by the
-project's own tests in ``tests/test_char.py``.
+project's own tests in ``tests/test_char.py``; the values are those of the
+tests' run on the build of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -132,16 +133,22 @@ project's own tests in ``tests/test_char.py``.
        the oxide capacitance of the kit's model cards
      - 3.90 fF
      - 3.27 fF
-   * - energy per CLK cycle, tt, slew 18.6 ps, 23.4 fF on each phase
-     - a free-running clock of 8 ns, supply energy of one cycle less
-       leakage and the four loads' C·VDD²
-     - 40.58 fJ
-     - 40.61 fJ
+   * - energy of a rising CLK edge, tt, slew 18.6 ps, 23.4 fF on each
+       phase
+     - a free-running clock of 8 ns, supply energy of the half cycle less
+       leakage and the C·VDD² of the two rising phases' loads
+     - 17.94 fJ
+     - 17.94 fJ
+   * - energy of a falling CLK edge, same point
+     - the other half cycle
+     - 22.64 fJ
+     - 22.67 fJ
 
 The oxide figure leaves out depletion over the swing, which lowers the
 capacitance, and overlap, Miller and wiring, which raise it, so the test
-holds the measured value within 30 % of it. The energy test holds the two
-within 10 %. The delays and slews taken from the waveform files were
+holds the measured value within 30 % of it. The energy test holds each edge
+within 10 %, and the two edges differ by more than 20 %, so tables with the
+edges swapped would fail it. The delays and slews taken from the waveform files were
 compared, in a trial run, with ngspice's ``meas`` on the same transients and
 agreed within 0.001 %.
 

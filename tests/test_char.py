@@ -372,30 +372,35 @@ def test_input_capacitance_against_gate_area_times_oxide_capacitance(kit):
     assert 0.7 * hand < measured < 1.3 * hand, f"hand {hand:.3e} F, measured {measured:.3e} F"
 
 
-def test_energy_per_cycle_against_a_free_running_clock(tmp_path):
-    """Sum of the four pins' rise and fall energy against a clocked second simulation."""
+def test_energy_per_clk_edge_against_a_free_running_clock(tmp_path):
+    """The four pins' energy of each CLK edge against a clocked second simulation."""
     slew, load = SLEW_INDEX[0], LOAD_INDEX[3]
     cell = _typical()
-    tables = 0.0
-    for pin in DRIVER.outputs:
-        power = cell.child("pin", pin).child("internal_power")
-        for kind in ("rise_power", "fall_power"):
-            index_1, index_2, rows = liberty.table_values(power.child(kind))
-            tables += rows[index_1.index(slew)][index_2.index(load)] * 1e-12
+    tables = {"rise": 0.0, "fall": 0.0}
+    for arc in DRIVER.delay_arcs():
+        power = cell.child("pin", arc.pin).child("internal_power")
+        for clock_edge in tables:
+            # a negative-unate phase falls when CLK rises
+            edge = clock_edge if arc.sense == "positive_unate" else \
+                {"rise": "fall", "fall": "rise"}[clock_edge]
+            index_1, index_2, rows = liberty.table_values(power.child(f"{edge}_power"))
+            tables[clock_edge] += rows[index_1.index(slew)][index_2.index(load)] * 1e-12
 
-    period, ramp = 8e-9, slew * 1e-9 / 0.6
+    period, ramp, start = 8e-9, slew * 1e-9 / 0.6, 1e-9
+    rising, falling, end = start + period, start + 1.5 * period, start + 2 * period
     text = "\n".join([
         "* detclkdrv_2 on a free-running clock",
         *model_lines(pdk_root(), TT), ".temp 25",
         f".include {built(EXTRACTED)}",
         "xdut clk clk_n clk_p clkd_n clkd_p vdd vss detclkdrv_2",
         "vvdd vdd 0 1.2", "vvss vss 0 0",
-        f"vclk clk 0 pulse(0 1.2 1n {ramp} {ramp} {period / 2 - ramp} {period})",
+        f"vclk clk 0 pulse(0 1.2 {start} {ramp} {ramp} {period / 2 - ramp} {period})",
         *[f"c{pin.lower()} {pin.lower()} 0 {load}p" for pin in DRIVER.outputs],
         ".control", "save i(vvdd)",
-        f"tran 5p {1e-9 + 3 * period} 0 5p",
-        f"meas tran charge integ i(vvdd) from={1e-9 + period} to={1e-9 + 2 * period}",
-        'echo "charge $&charge"', "op",
+        f"tran 5p {start + 3 * period} 0 5p",
+        f"meas tran rise integ i(vvdd) from={rising} to={falling}",
+        f"meas tran fall integ i(vvdd) from={falling} to={end}",
+        'echo "rise $&rise"', 'echo "fall $&fall"', "op",
         'echo "idle $&i(vvdd)"', "quit", ".endc", ".end"])
     folder = tmp_path / "clocked"
     folder.mkdir()
@@ -404,14 +409,18 @@ def test_energy_per_cycle_against_a_free_running_clock(tmp_path):
     output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                             text=True, env={"PATH": "/usr/bin:/usr/local/bin:/bin",
                                             "SPICE_USERINIT_DIR": str(folder)}).stdout
-    charge = float(re.search(r"^charge (\S+)", output, re.M).group(1))
-    idle = float(re.search(r"^idle (\S+)", output, re.M).group(1))
+    idle = -float(re.search(r"^idle (\S+)", output, re.M).group(1)) * 1.2
 
-    # each output rises once a cycle, and its load's C V^2 is its own
-    supply = -charge * 1.2 - (-idle * 1.2) * period
-    internal = supply - 4 * load * 1e-12 * 1.2 ** 2
-    assert tables == pytest.approx(internal, rel=0.1), \
-        f"tables {tables * 1e15:.2f} fJ, clocked run {internal * 1e15:.2f} fJ"
+    # two phases rise on each CLK edge, and their loads' C V^2 is their own
+    for clock_edge in tables:
+        charge = float(re.search(rf"^{clock_edge} (\S+)", output, re.M).group(1))
+        internal = -charge * 1.2 - idle * period / 2 - 2 * load * 1e-12 * 1.2 ** 2
+        assert tables[clock_edge] == pytest.approx(internal, rel=0.1), \
+            f"CLK {clock_edge}: tables {tables[clock_edge] * 1e15:.2f} fJ, clocked run " \
+            f"{internal * 1e15:.2f} fJ"
+
+    # the two edges differ by more than the tolerance, so a swap would show
+    assert abs(tables["rise"] - tables["fall"]) > 0.2 * tables["fall"]
 
 
 # ---- between grid points -------------------------------------------------------
