@@ -29,6 +29,9 @@ endif
 
 CASES       := $(shell $(PYTHON_HOST) -c 'import tomllib; print(" ".join(tomllib.load(open("signoff/cases.toml", "rb"))["library"]["cells"]))')
 
+# the stages of a build run in the order given, never side by side
+.NOTPARALLEL:
+
 .PHONY: all template cells extract characterise views liberty verilog between cases case check \
         test signoff signoff-cases pending accept clean
 

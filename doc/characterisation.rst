@@ -29,9 +29,12 @@ trial deck.
 
 Each point is one transient with a straight input ramp up and then down.
 Each edge has its own window, which holds the whole ramp and then 1 ns plus
-40 ns/pF of output load for settling. Every output must end its window
-within 1 % of the rail it is driven to, and the point fails otherwise. The
-thresholds are the kit's, as the table below gives them.
+40 ns/pF of output load for settling. The largest time step is 1/500 of a
+window. In a trial sweep at 1/200, the 20 ps output edges that follow a
+slow input were resolved to a few picoseconds, which put centres of the grid
+over 5 %. Every output must end its window within 1 % of the rail it is
+driven to, and the point fails otherwise. The thresholds are the kit's, as
+the table below gives them.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +48,9 @@ thresholds are the kit's, as the table below gives them.
      - output 20 % to 80 % crossing; an input slew of S ns is a ramp of
        S/0.6 ns from rail to rail
    * - internal energy
-     - supply charge in the window times VDD, less leakage times the window
-       length and less C·VDD² of each output load charged in the window
+     - VDD's charge in the window times VDD, less VDD's leakage (mean of the
+       input states) times the window length and less C·VDD² of each output
+       load charged in the window
    * - pin capacitance
      - charge that the input source delivers in the window over VDD
    * - leakage
@@ -61,18 +65,23 @@ of the two.
 
 The driver fails, and no raw results are written, on any ngspice error or
 non-converged point, a waveform file that is missing or garbled, a crossing
-that is not found in its window, or an output that does not settle. The
-Liberty writer reads the raw results of every cell and corner first and
-writes no library when any of them is missing or garbled.
+that is not found in its window, a slew that is not positive, or an output
+that does not settle. The raw results record a digest of the netlist they
+were taken on. The Liberty writer reads the raw results of every cell and
+corner first, refuses results taken on another netlist than the one in
+``build/extracted/``, and writes no library when any of them is missing or
+garbled.
 
 2. Grids
 ========
 
 The delay, slew and energy tables share one grid. The kit's input slews are
 used with one point added at 50 ps. The kit's loads are used with points
-added at 6 fF and 12 fF, where the phases of a few latch slices lie. Without
-these three points the centre of the grid squares at the light loads and
-at the fastest slews interpolated up to twice the bar of 5 % or 2 ps.
+added at 6 fF and 12 fF, where the phases of a few latch slices lie. In a
+trial sweep on the kit's grid alone, centres of the grid squares at the
+light loads and at the fastest slews were up to twice the bar of 5 % or
+2 ps. A further load point at 3 fF was tried and left out, because at the
+time step then used it made the light-load transitions worse.
 
 .. list-table::
    :header-rows: 1
@@ -92,24 +101,27 @@ beside the 72 grid points. ``make check`` compares every delay and slew
 table, interpolated bilinearly as a timer reads it, with ngspice at these
 centres (``updownflops/char/between.py``). The bar is the specification's
 5 % or 2 ps. The largest errors in the run of section 5 are given in the
-table below as a share of the bar.
+table below. Every centre is also within 5 % without the 2 ps floor.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 40 24 24
+   :widths: 10 38 22 15 15
 
    * - Corner
      - Worst table and point
      - Table, ngspice
      - Share of the bar
+     - Largest error
    * - tt
-     - CLKD_N rise_transition, slew 1885 ps, load 3.5 fF
-     - 43.15 ps, 41.14 ps
-     - 0.98
+     - CLK_N cell_rise, slew 1885 ps, load 3.5 fF
+     - 216.62 ps, 223.86 ps
+     - 0.65
+     - 4.1 %
    * - ss
-     - CLKD_P fall_transition, slew 952 ps, load 3.5 fF
-     - 27.94 ps, 26.40 ps
-     - 0.77
+     - CLK_N fall_transition, slew 73.3 ps, load 3.5 fF
+     - 43.37 ps, 41.96 ps
+     - 0.67
+     - 3.4 %
 
 3. Accuracy
 ===========
@@ -143,14 +155,30 @@ tests' run on the build of section 5.
      - the other half cycle
      - 22.64 fJ
      - 22.67 fJ
+   * - energy of a rising and a falling CLK edge, ss, slew 1263 ps, 180 fF
+     - the same on a clock of 24 ns
+     - 15.23 fJ, 18.85 fJ
+     - 15.23 fJ, 18.85 fJ
+   * - leakage, tt, CLK low and high
+     - operating point of the test's own deck, power of all sources
+     - 336.6 pW, 336.6 pW
+     - 336.6 pW, 336.6 pW
+   * - delay and slew of the four phases, both edges, tt, slew 329.4 ps,
+       12 fF
+     - ngspice's ``meas`` on a transient of the test's own deck, with its own
+       ramp, thresholds and timing senses
+     - 16 figures
+     - all within 0.5 %
 
 The oxide figure leaves out depletion over the swing, which lowers the
 capacitance, and overlap, Miller and wiring, which raise it, so the test
 holds the measured value within 30 % of it. The energy test holds each edge
-within 10 %, and the two edges differ by more than 20 %, so tables with the
-edges swapped would fail it. The delays and slews taken from the waveform files were
-compared, in a trial run, with ngspice's ``meas`` on the same transients and
-agreed within 0.001 %.
+within 10 %. At the tt point the two edges differ by more than 20 %, so
+tables with the edges swapped fail it. Leakage is held within 2 % and the
+delays and slews within 2 %, each with no absolute floor. The last test
+also checks the timing sense of every arc against the levels of the
+phases with CLK high. Leakage over a window is 0.03 fJ at most, so
+no test can see whether it is taken off.
 
 4. detclkdrv_2 against the kit's cells
 ======================================

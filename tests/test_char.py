@@ -7,6 +7,7 @@ import json
 import re
 import shutil
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -110,6 +111,8 @@ def test_every_session_runs_on_one_thread():
 # ---- session failures ----------------------------------------------------------
 
 def test_an_ngspice_error_fails_and_leaves_no_results(tmp_path):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "results.json").write_text("{}\n")
     with pytest.raises(CharacterisationError, match="ngspice"):
         session(tmp_path, CASES / "char_unknown_model.spice", one_point())
     assert not (tmp_path / "run" / "results.json").exists()
@@ -139,18 +142,21 @@ def test_an_output_short_of_its_rail_fails(tmp_path):
         session(tmp_path, CASES / "char_slow_output.spice", one_point())
 
 
-LEAK_LINES = "leak 0 p_leak_0 3e-10\nleak 1 p_leak_1 3e-10\n"
+LEAK_LINES = ("leak 0 p_leak_0 3e-10\nleak 0 p_vdd_0 2.9e-10\n"
+              "leak 1 p_leak_1 3e-10\nleak 1 p_vdd_1 2.9e-10\n")
 
 
 def test_a_clean_log_parses():
     text = LEAK_LINES + "point 0 begin\npoint 0 end\n"
-    assert parse_log(text, DRIVER, TT, one_point()) == {"p_leak_0": 3e-10, "p_leak_1": 3e-10}
+    assert parse_log(text, DRIVER, TT, one_point()) == {"p_leak_0": 3e-10, "p_vdd_0": 2.9e-10,
+                                                        "p_leak_1": 3e-10, "p_vdd_1": 2.9e-10}
 
 
 @pytest.mark.parametrize("text, message", [
     (LEAK_LINES + "point 0 begin\n", "never ended"),
-    ("leak 0 p_leak_0 3e-10\npoint 0 begin\npoint 0 end\n", "no leakage"),
-    (LEAK_LINES.replace("3e-10\nleak 1", "abc\nleak 1") + "point 0 begin\npoint 0 end\n",
+    (LEAK_LINES.replace("leak 1 p_vdd_1 2.9e-10\n", "") + "point 0 begin\npoint 0 end\n",
+     "no leakage"),
+    (LEAK_LINES.replace("p_leak_1 3e-10", "p_leak_1 abc") + "point 0 begin\npoint 0 end\n",
      "no number"),
     (LEAK_LINES + "point 0 begin\npoint 1 end\n", "not in the sweep"),
     (LEAK_LINES + "point 0 begin\ndoAnalyses: TRAN:  Timestep too small\npoint 0 end\n",
@@ -208,35 +214,41 @@ def test_a_missing_waveform_fails(tmp_path):
 
 # ---- memory of a long session ------------------------------------------------
 
-def _program_sizes(text):
-    return [float(size) for size in
-            re.findall(r"Current ngspice program size =\s+([\d.]+) MB", text)]
-
-
-def _run_with_sizes(folder, text):
+def _resident_sizes(folder, text):
+    """Resident size in MB of one session early in its run and at its end."""
     folder.mkdir()
     (folder / ".spiceinit").write_text(spice_init(pdk_root()))
     (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, env={"PATH": "/usr/bin:/usr/local/bin:/bin",
-                                            "SPICE_USERINIT_DIR": str(folder)})
-    sizes = _program_sizes(result.stdout)
-    assert len(sizes) == 2, result.stdout[-2000:]
-    return sizes
+    samples = []
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT,
+                                   env={"PATH": "/usr/bin:/usr/local/bin:/bin",
+                                        "SPICE_USERINIT_DIR": str(folder)})
+        while process.poll() is None:
+            try:
+                status = Path(f"/proc/{process.pid}/status").read_text()
+            except FileNotFoundError:
+                break
+            if match := re.search(r"^VmRSS:\s+(\d+) kB", status, re.M):
+                samples.append(int(match.group(1)) / 1024)
+            time.sleep(0.02)
+    assert process.wait() == 0 and len(samples) > 50, f"{len(samples)} samples"
+    count = len(samples)
+    return max(samples[count // 5:count // 4]), max(samples[-count // 10:])
 
 
 def test_two_hundred_points_leave_the_resident_size_flat(tmp_path):
     text, _ = deck(DRIVER, TT, built(EXTRACTED), pdk_root(), one_point(count=200))
-    text = text.replace('echo "point 20 end"', 'echo "point 20 end"\nrusage space')
-    text = text.replace("quit\n", "rusage space\nquit\n")
 
     # the same deck with its plots kept shows that growth would be seen
     kept = text.replace("destroy all\n", "")
     with ThreadPoolExecutor(2) as pool:
-        flat, grown = pool.map(_run_with_sizes, (tmp_path / "flat", tmp_path / "kept"),
+        flat, grown = pool.map(_resident_sizes, (tmp_path / "flat", tmp_path / "kept"),
                                (text, kept))
-    assert flat[1] - flat[0] < 1.0, f"program size grew from {flat[0]} to {flat[1]} MB"
-    assert grown[1] - grown[0] > 5.0, f"kept plots grew only from {grown[0]} to {grown[1]} MB"
+    assert flat[1] - flat[0] < 1.0, f"resident size grew from {flat[0]:.1f} to {flat[1]:.1f} MB"
+    assert grown[1] - grown[0] > 5.0, \
+        f"kept plots grew only from {grown[0]:.1f} to {grown[1]:.1f} MB"
 
 
 # ---- Liberty -----------------------------------------------------------------
@@ -273,11 +285,19 @@ def _write_inputs(tmp_path, garble=None):
         folder = build / "char" / "detclkdrv_2" / corner
         folder.mkdir(parents=True)
         shutil.copy(built(BUILT / "char" / "detclkdrv_2" / corner / "results.json"), folder)
-    (build / "lef").mkdir()
-    shutil.copy(ROOT / "lef" / "detclkdrv_2.lef", build / "lef")
+    for folder, source in (("lef", ROOT / "lef" / "detclkdrv_2.lef"), ("extracted", EXTRACTED)):
+        (build / folder).mkdir()
+        shutil.copy(built(source), build / folder)
     if garble:
         garble(build)
     return build
+
+
+def _edit_results(build, corner, change):
+    path = build / "char" / "detclkdrv_2" / corner / "results.json"
+    raw = json.loads(path.read_text())
+    change(raw)
+    path.write_text(json.dumps(raw))
 
 
 def _liberty(build):
@@ -296,7 +316,13 @@ def test_the_writer_writes_both_corners(tmp_path):
     lambda build: (build / "char/detclkdrv_2/ss/results.json").write_text("[]"),
     lambda build: (build / "char/detclkdrv_2/ss/results.json").unlink(),
     lambda build: (build / "lef/detclkdrv_2.lef").write_text("MACRO detclkdrv_2\nEND detclkdrv_2\n"),
-], ids=["truncated", "not_results", "missing", "lef_without_size"])
+    lambda build: shutil.copy(CASES / "char_stuck_output.spice",
+                              build / "extracted/detclkdrv_2.spice"),
+    lambda build: _edit_results(build, "ss", lambda raw: raw["leakage"].update(CLK="3e-10")),
+    lambda build: _edit_results(build, "ss", lambda raw: raw["leakage"].update(CLK=-3e-10)),
+    lambda build: _edit_results(build, "ss", lambda raw: raw["points"][0].update(position=[1, 0])),
+], ids=["truncated", "not_results", "missing", "lef_without_size", "other_netlist",
+        "leakage_text", "leakage_negative", "point_misplaced"])
 def test_a_garbled_or_missing_input_writes_no_liberty(tmp_path, garble):
     build = _write_inputs(tmp_path, garble)
     (build / "lib").mkdir()
@@ -342,9 +368,56 @@ def test_the_reader_takes_the_kits_liberty(kit):
 
 # ---- figures against a hand calculation and a second simulation -------------
 
-def _typical():
-    path = built(BUILT / "lib" / "updownflops_tt_1p20V_25C.lib")
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    """Liberty and Verilog written now by the writers under test, from the raw results."""
+    build = tmp_path_factory.mktemp("fresh") / "build"
+    for corner in ("tt", "ss"):
+        folder = build / "char" / "detclkdrv_2" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(built(BUILT / "char" / "detclkdrv_2" / corner / "results.json"), folder)
+    for folder, name in (("extracted", "detclkdrv_2.spice"), ("lef", "detclkdrv_2.lef")):
+        (build / folder).mkdir()
+        shutil.copy(built(BUILT / folder / name), build / folder)
+    arguments = ["detclkdrv_2", "--config", str(CONFIG), "--build", str(build)]
+    assert liberty.main(arguments) == 0
+    assert verilog.main(arguments) == 0
+    return build
+
+
+@pytest.fixture(scope="module")
+def typical(fresh):
+    path = fresh / "lib" / "updownflops_tt_1p20V_25C.lib"
     return liberty.read_liberty(path.read_text(), str(path)).child("cell", "detclkdrv_2")
+
+
+@pytest.fixture(scope="module")
+def slow(fresh):
+    path = fresh / "lib" / "updownflops_ss_1p08V_125C.lib"
+    return liberty.read_liberty(path.read_text(), str(path)).child("cell", "detclkdrv_2")
+
+
+def _table_at(group, slew, load):
+    index_1, index_2, rows = liberty.table_values(group)
+    return rows[index_1.index(slew)][index_2.index(load)]
+
+
+def _run_deck(folder, lines):
+    """Run a test's own deck and return its output."""
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(spice_init(pdk_root()))
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, env={"PATH": "/usr/bin:/usr/local/bin:/bin",
+                                            "SPICE_USERINIT_DIR": str(folder)})
+    assert "error" not in (result.stdout + result.stderr).lower(), result.stdout[-2000:]
+    return result.stdout
+
+
+def _figure(output, name):
+    match = re.search(rf"^{name} (\S+)$", output, re.M)
+    assert match, f"the deck printed no {name}"
+    return float(match.group(1))
 
 
 def _oxide_capacitance_per_area(kit, device):
@@ -361,21 +434,29 @@ def _oxide_capacitance_per_area(kit, device):
     return permittivity * 8.854e-12 / (thickness * factor)
 
 
-def test_input_capacitance_against_gate_area_times_oxide_capacitance(kit):
+def test_input_capacitance_against_gate_area_times_oxide_capacitance(kit, typical):
     # CLK drives the first stage only: 0.72/0.13 nMOS and 1.08/0.13 pMOS
     area_n, area_p = 0.72e-6 * 0.13e-6, 1.08e-6 * 0.13e-6
     hand = (area_n * _oxide_capacitance_per_area(kit, "sg13g2_lv_nmos")
             + area_p * _oxide_capacitance_per_area(kit, "sg13g2_lv_pmos"))
-    measured = float(_typical().child("pin", "CLK").attributes["capacitance"]) * 1e-12
+    measured = float(typical.child("pin", "CLK").attributes["capacitance"]) * 1e-12
 
     # depletion over the swing lowers it, overlap, Miller and wiring raise it
     assert 0.7 * hand < measured < 1.3 * hand, f"hand {hand:.3e} F, measured {measured:.3e} F"
 
 
-def test_energy_per_clk_edge_against_a_free_running_clock(tmp_path):
+@pytest.mark.parametrize("corner, slew, load, period, apart", [
+    # here the two edges differ by more than the tolerance, so a swap would show
+    ("tt", SLEW_INDEX[0], LOAD_INDEX[3], 8e-9, 0.2),
+    # a slow edge into a heavy load at the slow corner
+    ("ss", SLEW_INDEX[6], LOAD_INDEX[7], 24e-9, 0.0),
+])
+def test_energy_per_clk_edge_against_a_free_running_clock(tmp_path, request, corner, slew,
+                                                          load, period, apart):
     """The four pins' energy of each CLK edge against a clocked second simulation."""
-    slew, load = SLEW_INDEX[0], LOAD_INDEX[3]
-    cell = _typical()
+    cell = request.getfixturevalue({"tt": "typical", "ss": "slow"}[corner])
+    where = {"tt": TT, "ss": Corner("ss", "ss", 1.08, 125.0)}[corner]
+    vdd = where.vdd
     tables = {"rise": 0.0, "fall": 0.0}
     for arc in DRIVER.delay_arcs():
         power = cell.child("pin", arc.pin).child("internal_power")
@@ -383,18 +464,17 @@ def test_energy_per_clk_edge_against_a_free_running_clock(tmp_path):
             # a negative-unate phase falls when CLK rises
             edge = clock_edge if arc.sense == "positive_unate" else \
                 {"rise": "fall", "fall": "rise"}[clock_edge]
-            index_1, index_2, rows = liberty.table_values(power.child(f"{edge}_power"))
-            tables[clock_edge] += rows[index_1.index(slew)][index_2.index(load)] * 1e-12
+            tables[clock_edge] += _table_at(power.child(f"{edge}_power"), slew, load) * 1e3
 
-    period, ramp, start = 8e-9, slew * 1e-9 / 0.6, 1e-9
+    ramp, start = slew * 1e-9 / 0.6, 1e-9
     rising, falling, end = start + period, start + 1.5 * period, start + 2 * period
-    text = "\n".join([
+    output = _run_deck(tmp_path / "clocked", [
         "* detclkdrv_2 on a free-running clock",
-        *model_lines(pdk_root(), TT), ".temp 25",
+        *model_lines(pdk_root(), where), f".temp {where.temp:g}",
         f".include {built(EXTRACTED)}",
         "xdut clk clk_n clk_p clkd_n clkd_p vdd vss detclkdrv_2",
-        "vvdd vdd 0 1.2", "vvss vss 0 0",
-        f"vclk clk 0 pulse(0 1.2 {start} {ramp} {ramp} {period / 2 - ramp} {period})",
+        f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
+        f"vclk clk 0 pulse(0 {vdd} {start} {ramp} {ramp} {period / 2 - ramp} {period})",
         *[f"c{pin.lower()} {pin.lower()} 0 {load}p" for pin in DRIVER.outputs],
         ".control", "save i(vvdd)",
         f"tran 5p {start + 3 * period} 0 5p",
@@ -402,25 +482,118 @@ def test_energy_per_clk_edge_against_a_free_running_clock(tmp_path):
         f"meas tran fall integ i(vvdd) from={falling} to={end}",
         'echo "rise $&rise"', 'echo "fall $&fall"', "op",
         'echo "idle $&i(vvdd)"', "quit", ".endc", ".end"])
-    folder = tmp_path / "clocked"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(spice_init(pdk_root()))
-    (folder / "deck.sp").write_text(text + "\n")
-    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, env={"PATH": "/usr/bin:/usr/local/bin:/bin",
-                                            "SPICE_USERINIT_DIR": str(folder)}).stdout
-    idle = -float(re.search(r"^idle (\S+)", output, re.M).group(1)) * 1.2
+    idle = -_figure(output, "idle") * vdd
 
-    # two phases rise on each CLK edge, and their loads' C V^2 is their own
+    # two phases rise on each CLK edge, and their loads' C V^2 is their own (fJ)
     for clock_edge in tables:
-        charge = float(re.search(rf"^{clock_edge} (\S+)", output, re.M).group(1))
-        internal = -charge * 1.2 - idle * period / 2 - 2 * load * 1e-12 * 1.2 ** 2
-        assert tables[clock_edge] == pytest.approx(internal, rel=0.1), \
-            f"CLK {clock_edge}: tables {tables[clock_edge] * 1e15:.2f} fJ, clocked run " \
-            f"{internal * 1e15:.2f} fJ"
+        supply = -_figure(output, clock_edge) * vdd
+        internal = (supply - idle * period / 2 - 2 * load * 1e-12 * vdd ** 2) * 1e15
+        assert tables[clock_edge] == pytest.approx(internal, rel=0.1, abs=0), \
+            f"CLK {clock_edge}: tables {tables[clock_edge]:.2f} fJ, clocked run {internal:.2f} fJ"
 
-    # the two edges differ by more than the tolerance, so a swap would show
-    assert abs(tables["rise"] - tables["fall"]) > 0.2 * tables["fall"]
+    assert abs(tables["rise"] - tables["fall"]) >= apart * tables["fall"]
+
+
+def test_leakage_against_a_second_operating_point(tmp_path, typical):
+    """Leakage of each CLK state against an operating point of the test's own deck."""
+    lines = ["* detclkdrv_2 at rest", *model_lines(pdk_root(), TT), ".temp 25",
+             f".include {built(EXTRACTED)}",
+             "xdut clk clk_n clk_p clkd_n clkd_p vdd vss detclkdrv_2",
+             "vvdd vdd 0 1.2", "vvss vss 0 0", "vclk clk 0 dc 0", ".control"]
+    for state, level in (("low", 0.0), ("high", 1.2)):
+        lines += [f"alter vclk dc = {level}", "op",
+                  f"let {state} = -i(vvdd) * 1.2 - i(vclk) * {level}",
+                  f'echo "{state} ${"&"}{state}"']
+    output = _run_deck(tmp_path / "rest", lines + ["quit", ".endc", ".end"])
+
+    states = {group.attributes["when"]: float(group.attributes["value"])
+              for group in typical.children("leakage_power")}
+    assert states["!CLK"] == pytest.approx(_figure(output, "low") * 1e12, rel=0.02, abs=0)
+    assert states["CLK"] == pytest.approx(_figure(output, "high") * 1e12, rel=0.02, abs=0)
+    assert float(typical.attributes["cell_leakage_power"]) == \
+        pytest.approx(sum(states.values()) / 2, rel=1e-4, abs=0)
+
+
+def test_delays_and_slews_against_ngspice_meas(tmp_path, typical):
+    """One grid point of every delay and slew table against ngspice's own measures.
+
+    The test's decks have their own ramp, thresholds and timing senses, so a wrong
+    ramp length, threshold, crossing direction or sense in the driver or the writer
+    shows here.
+    """
+    circuit = [*model_lines(pdk_root(), TT), ".temp 25", f".include {built(EXTRACTED)}",
+               "xdut clk clk_n clk_p clkd_n clkd_p vdd vss detclkdrv_2",
+               "vvdd vdd 0 1.2", "vvss vss 0 0"]
+    nodes = [pin.lower() for pin in DRIVER.outputs]
+
+    # sense from the levels with CLK high
+    output = _run_deck(tmp_path / "levels", [
+        "* detclkdrv_2 with CLK high", *circuit, "vclk clk 0 dc 1.2", ".control", "op",
+        *[f'echo "{node} $&v({node})"' for node in nodes], "quit", ".endc", ".end"])
+    follows = {node: _figure(output, node) > 0.6 for node in nodes}
+
+    slew, load = SLEW_INDEX[3], LOAD_INDEX[2]
+    ramp, rising, falling = slew * 1e-9 / 0.6, 1e-9, 6e-9
+    lines = ["* detclkdrv_2 at one grid point", *circuit,
+             f"vclk clk 0 pwl(0 0 {rising} 0 {rising + ramp} 1.2 {falling} 1.2 "
+             f"{falling + ramp} 0)",
+             *[f"c{node} {node} 0 {load}p" for node in nodes],
+             ".control", "tran 0.1p 11n 0 0.5p"]
+    edges = {}
+    for node in nodes:
+        for clock, start in (("rise", rising), ("fall", falling)):
+            out = clock if follows[node] else {"rise": "fall", "fall": "rise"}[clock]
+            low, high = (0.24, 0.96) if out == "rise" else (0.96, 0.24)
+            edges[node, out] = (clock, start)
+            lines += [f"meas tran d_{node}_{out} trig v(clk) val=0.6 {clock}=1 td={start} "
+                      f"targ v({node}) val=0.6 {out}=1 td={start}",
+                      f"meas tran s_{node}_{out} trig v({node}) val={low} {out}=1 td={start} "
+                      f"targ v({node}) val={high} {out}=1 td={start}",
+                      f'echo "d_{node}_{out} $&d_{node}_{out}"',
+                      f'echo "s_{node}_{out} $&s_{node}_{out}"']
+    output = _run_deck(tmp_path / "meas", lines + ["quit", ".endc", ".end"])
+
+    for pin, node in zip(DRIVER.outputs, nodes):
+        timing = typical.child("pin", pin).child("timing")
+        sense = "positive_unate" if follows[node] else "negative_unate"
+        assert timing.attributes["timing_sense"] == sense, pin
+        for out in ("rise", "fall"):
+            delay = _figure(output, f"d_{node}_{out}") * 1e9
+            transition = _figure(output, f"s_{node}_{out}") * 1e9
+            assert _table_at(timing.child(f"cell_{out}"), slew, load) == \
+                pytest.approx(delay, rel=0.02, abs=0), f"{pin} cell_{out}"
+            assert _table_at(timing.child(f"{out}_transition"), slew, load) == \
+                pytest.approx(transition, rel=0.02, abs=0), f"{pin} {out}_transition"
+
+
+def test_header_units_thresholds_and_templates_follow_the_kit(kit, typical, fresh):
+    path = kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    reference = liberty.read_liberty(path.read_text(), str(path))
+    own = liberty.read_liberty((fresh / "lib" / "updownflops_tt_1p20V_25C.lib").read_text())
+    for name in ("delay_model", "time_unit", "voltage_unit", "current_unit",
+                 "leakage_power_unit", "capacitive_load_unit", "input_threshold_pct_rise",
+                 "input_threshold_pct_fall", "output_threshold_pct_rise",
+                 "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                 "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+                 "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
+        assert own.attributes[name] == reference.attributes[name], name
+    kits = {"lu_table_template": reference.child("lu_table_template", "TIMING_DELAY_7x7ds1"),
+            "power_lut_template": reference.child("power_lut_template", "POWER_7x7ds1")}
+    for kind, template in kits.items():
+        (ours,) = own.children(kind)[:1]
+        for variable in ("variable_1", "variable_2"):
+            assert ours.attributes[variable] == template.attributes[variable], kind
+    assert float(own.attributes["nom_voltage"]) == 1.2
+    assert float(own.attributes["nom_temperature"]) == 25
+
+
+def test_area_is_the_lef_size():
+    text = (ROOT / "lef" / "detclkdrv_2.lef").read_text()
+    width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", text).groups())
+    for corner in ("tt_1p20V_25C", "ss_1p08V_125C"):
+        library = liberty.read_liberty((ROOT / "lib" / f"updownflops_{corner}.lib").read_text())
+        area = float(library.child("cell", "detclkdrv_2").attributes["area"])
+        assert area == pytest.approx(width * height, abs=1e-4)
 
 
 # ---- between grid points -------------------------------------------------------
@@ -454,8 +627,8 @@ def test_interpolation_is_bilinear_and_refuses_points_outside():
         between.interpolate([0, 1], [0, 1], rows, 1.001, 0.5)
 
 
-def test_the_built_tables_hold_between_points():
-    path = built(BUILT / "lib" / "updownflops_tt_1p20V_25C.lib")
+def test_the_built_tables_hold_between_points(fresh):
+    path = fresh / "lib" / "updownflops_tt_1p20V_25C.lib"
     library = liberty.read_liberty(path.read_text())
     raw = read_results(built(BUILT / "char" / "detclkdrv_2" / "tt" / "results.json"))
     comparisons = between.compare(library, raw, DRIVER)
@@ -465,19 +638,19 @@ def test_the_built_tables_hold_between_points():
 
 # ---- Verilog -------------------------------------------------------------------
 
-def test_specify_delays_are_the_typical_tables_at_the_stated_point():
-    cell = _typical()
-    text = built(BUILT / "verilog" / "detclkdrv_2.v").read_text()
+def test_specify_delays_are_the_typical_tables_at_the_stated_point(typical, fresh):
+    text = (fresh / "verilog" / "detclkdrv_2.v").read_text()
+    assert f"slew {verilog.SPECIFY_SLEW * 1e3:g} ps" in text
     for pin in DRIVER.outputs:
-        timing = cell.child("pin", pin).child("timing")
-        rise, fall = verilog.specify_delay(timing)
+        timing = typical.child("pin", pin).child("timing")
         match = re.search(rf"\(CLK => {pin}\)\s*= \(([\d.]+), ([\d.]+)\);", text)
-        assert (float(match.group(1)), float(match.group(2))) == (rise, fall)
-        _, _, rows = liberty.table_values(timing.child("cell_rise"))
-        assert min(map(min, rows)) <= rise <= max(map(max, rows))
+        assert match, pin
+        for value, kind in zip(match.groups(), ("cell_rise", "cell_fall")):
+            table = _table_at(timing.child(kind), verilog.SPECIFY_SLEW, verilog.SPECIFY_LOAD)
+            assert float(value) == pytest.approx(table, abs=5e-5), f"{pin} {kind}"
 
 
-def test_a_specify_point_off_the_grid_is_refused():
-    timing = _typical().child("pin", "CLK_N").child("timing")
+def test_a_specify_point_off_the_grid_is_refused(typical):
+    timing = typical.child("pin", "CLK_N").child("timing")
     with pytest.raises(CharacterisationError, match="no grid point"):
         verilog.specify_delay(timing, slew=0.1, load=verilog.SPECIFY_LOAD)

@@ -97,14 +97,18 @@ def main(arguments=None):
                 raise CharacterisationError(f"{path}: no Liberty to compare")
             library = read_liberty(path.read_text(), str(path))
             for cell in options.cells:
-                results = read_results(build / "char" / cell / corner.name / "results.json")
+                results = read_results(build / "char" / cell / corner.name / "results.json",
+                                       build / "extracted" / f"{cell}.spice")
                 comparisons = compare(library, results, cell_job(cell))
                 over = [item for item in comparisons if item.share() > 1]
                 top = worst(comparisons)
+                relative = max(abs(item.table_value - item.simulated) / abs(item.simulated)
+                               for item in comparisons)
                 print(f"between: {cell} {corner.name}: {len(comparisons)} figures, {len(over)} "
                       f"over 5 % or 2 ps; worst {top.table} at slew {top.slew * 1e3:g} ps, load "
                       f"{top.load * 1e3:g} fF: table {top.table_value * 1e3:.2f} ps, ngspice "
-                      f"{top.simulated * 1e3:.2f} ps ({top.share():.2f} of the bar)")
+                      f"{top.simulated * 1e3:.2f} ps ({top.share():.2f} of the bar); largest "
+                      f"error {relative:.1%}")
                 for item in over:
                     print(f"between: FAILED {cell} {corner.name} {item.table} at slew "
                           f"{item.slew * 1e3:g} ps, load {item.load * 1e3:g} fF: table "

@@ -24,8 +24,9 @@ def model_lines(pdk_root, corner):
     if not folder.is_dir():
         raise CharacterisationError(f"model folder {folder} is missing")
     process = corner.process
-    sections = (("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", "res_typ"),
-                ("CAP", "cap_typ"), ("HBT", "hbt_typ"),
+    sections = (("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"),
+                ("RES", f"res_{corner.res}"), ("CAP", f"cap_{corner.cap}"),
+                ("HBT", f"hbt_{corner.hbt}"),
                 ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}"))
     lines = []
     for name, section in sections:
@@ -74,7 +75,8 @@ def waveform_name(point):
 
 
 def leakage_names(job):
-    return [f"p_leak_{index}" for index in range(len(job.states))]
+    """Power of all sources, and of VDD alone, in each input state."""
+    return [f"{kind}_{index}" for index in range(len(job.states)) for kind in ("p_leak", "p_vdd")]
 
 
 def _state_levels(job, state, vdd):
@@ -143,7 +145,9 @@ def deck(job, corner, netlist, pdk_root, sweep=None):
         lines += [f"alter @{source}[pwl] = {_pwl([(0, level), (1, level)])}",
                   "op",
                   f"let p_leak_{index} = -(i(vvdd) * {vdd:g} + i({source}) * {level:g})",
+                  f"let p_vdd_{index} = -i(vvdd) * {vdd:g}",
                   f'echo "leak {index} p_leak_{index} $&p_leak_{index}"',
+                  f'echo "leak {index} p_vdd_{index} $&p_vdd_{index}"',
                   "destroy all"]
 
     for point in sweep:

@@ -43,10 +43,14 @@ def run_session(folder, job, corner, netlist, root, sweep=None, say=print):
         process = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment,
                                  stdout=log, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
-    if process.returncode != 0:
-        raise CharacterisationError(f"{folder / 'run.log'}: ngspice exited with "
-                                    f"{process.returncode}")
-    raw = collect(folder, job, corner, sweep)
+    try:
+        if process.returncode != 0:
+            raise CharacterisationError(f"{folder / 'run.log'}: ngspice exited with "
+                                        f"{process.returncode}")
+        raw = collect(folder, job, corner, sweep, netlist)
+    except CharacterisationError:
+        say(f"char: {job.name} {corner.name} failed, {len(sweep)} points, {seconds:.1f} s")
+        raise
     raw["seconds"] = round(seconds, 2)
     write_results(results, raw)
 

@@ -87,6 +87,9 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
 
     def library_name(self):
         volts = f"{self.vdd:.2f}".replace(".", "p")
@@ -128,7 +131,8 @@ def corners(config):
             continue
         try:
             found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                float(entry["temp"])))
+                                float(entry["temp"]), entry.get("res", "typ"),
+                                entry.get("cap", "typ"), entry.get("hbt", "typ")))
         except (KeyError, TypeError, ValueError) as error:
             raise CharacterisationError(f"{path}: corner {entry.get('name', '?')} lacks "
                                         f"name, process, vdd or temp ({error})") from None
@@ -174,5 +178,5 @@ def timing(slew, load):
     """Start of each edge window, window length, stop time and time step, all in s."""
     length = window(slew, load)
     starts = {"r": LEAD, "f": LEAD + length}
-    step = min(ramp(slew) / 20, length / 200)
+    step = min(ramp(slew) / 20, length / 500)
     return starts, length, LEAD + 2 * length + step, step

@@ -62,9 +62,10 @@ def internal_energy(results, job, window_name):
 
     The loads of outputs that rise in the window are charged from VDD, and
     their C V^2 goes to the load's own switching power, so it is taken off.
+    Leakage is taken as VDD's own, the mean of the input states.
     """
     vdd = results["corner"]["vdd"]
-    leakage = sum(results["leakage"].values()) / len(results["leakage"])
+    leakage = sum(results["supply_leakage"].values()) / len(results["supply_leakage"])
     rising = sum(1 for arc in job.delay_arcs() if output_edge(arc, window_name) == "rise")
 
     def figure(point):
@@ -230,6 +231,10 @@ def cell_lines(job, results, area):
             tables = {edge: (grid_table(results, f"d_{pin.lower()}_{edge}", 1e9),
                              grid_table(results, f"s_{pin.lower()}_{edge}", 1e9))
                       for edge in ("rise", "fall")}
+            for edge, (_, slews) in tables.items():
+                if min(map(min, slews)) <= 0:
+                    raise CharacterisationError(f"{job.name} {corner}: {pin} {edge}_transition "
+                                                f"holds a slew that is not positive")
             lines += ["      timing () {",
                       f'        related_pin : "{arc.related}";',
                       f"        timing_sense : {arc.sense};",
@@ -392,7 +397,8 @@ def main(arguments=None):
             entries = []
             for cell in options.cells:
                 job = cell_job(cell)
-                results = read_results(build / "char" / cell / corner.name / "results.json")
+                results = read_results(build / "char" / cell / corner.name / "results.json",
+                                       build / "extracted" / f"{cell}.spice")
                 entries.append((job, results, lef_area(build / "lef" / f"{cell}.lef", cell)))
             libraries.append((path, corner, entries))
 

@@ -3,6 +3,7 @@
 # Reads an ngspice session's log into raw results
 # ----------------------------------------------------------------------------
 
+import hashlib
 import json
 import math
 import re
@@ -100,8 +101,11 @@ def measure_point(path, job, corner, point):
             try:
                 launch = crossing(time, columns[f"v({input_pin})"], middle, edge_in, start, end)
                 figures[f"d_{pin}_{edge}"] = crossing(time, trace, middle, edge, start, end) - launch
-                figures[f"s_{pin}_{edge}"] = (crossing(time, trace, second, edge, start, end)
-                                              - crossing(time, trace, first, edge, start, end))
+                slew = (crossing(time, trace, second, edge, start, end)
+                        - crossing(time, trace, first, edge, start, end))
+                if slew <= 0:
+                    raise MeasureError(f"the {edge} passes {second:g} V before {first:g} V")
+                figures[f"s_{pin}_{edge}"] = slew
                 figures[f"e_{pin}_{window_name}"] = value_at(time, trace, end - step)
             except MeasureError as error:
                 raise CharacterisationError(f"{path}: point {point.index} (slew "
@@ -113,7 +117,7 @@ def measure_point(path, job, corner, point):
     return figures
 
 
-def collect(folder, job, corner, sweep, log_name="run.log"):
+def collect(folder, job, corner, sweep, netlist, log_name="run.log"):
     """Raw results of a finished session: its log and every point's waveforms."""
     folder = Path(folder)
     log = folder / log_name
@@ -125,11 +129,14 @@ def collect(folder, job, corner, sweep, log_name="run.log"):
     _check_settled(job, corner, sweep, measures, str(log))
     return {"format": FORMAT,
             "cell": job.name,
+            "netlist": netlist_digest(netlist),
             "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
                        "temp": corner.temp},
             "grid": {"slew": list(SLEW_INDEX), "load": list(LOAD_INDEX)},
             "leakage": {state: leakage[f"p_leak_{index}"]
                         for index, state in enumerate(job.states)},
+            "supply_leakage": {state: leakage[f"p_vdd_{index}"]
+                               for index, state in enumerate(job.states)},
             "points": [{"index": point.index, "slew": point.slew, "load": point.load,
                         "on_grid": point.on_grid, "position": list(point.position),
                         "window": window(point.slew, point.load),
@@ -154,8 +161,23 @@ def write_results(path, results):
     Path(path).write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
 
 
-def read_results(path):
-    """Raw results of one cell at one corner; anything malformed is an error."""
+def netlist_digest(netlist):
+    """Fingerprint of the netlist that a session simulated."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no extracted netlist")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_results(path, netlist=None):
+    """Raw results of one cell at one corner; anything malformed is an error.
+
+    With a netlist, the results must have been taken on exactly that netlist.
+    """
     path = Path(path)
     if not path.is_file():
         raise CharacterisationError(f"{path}: no raw results; run the characterisation first")
@@ -166,17 +188,34 @@ def read_results(path):
     if not isinstance(results, dict) or results.get("format") != FORMAT:
         raise CharacterisationError(f"{path}: not raw results of format {FORMAT}")
     try:
+        slews, loads = results["grid"]["slew"], results["grid"]["load"]
+        taken = set()
         for point in results["points"]:
             for key in ("index", "slew", "load", "on_grid", "position", "window", "measures"):
                 point[key]
             for name, value in point["measures"].items():
-                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                if not _finite(value):
                     raise CharacterisationError(f"{path}: point {point['index']}: {name} is "
                                                 f"{value!r}")
-        for key in ("cell", "corner", "grid", "leakage"):
-            results[key]
+            if point["on_grid"]:
+                i, j = point["position"]
+                if (not isinstance(i, int) or not isinstance(j, int) or (i, j) in taken
+                        or slews[i] != point["slew"] or loads[j] != point["load"]):
+                    raise CharacterisationError(f"{path}: point {point['index']} sits at "
+                                                f"{point['position']!r}, which does not fit "
+                                                f"its slew and load or is taken twice")
+                taken.add((i, j))
+        for key in ("leakage", "supply_leakage"):
+            for state, value in results[key].items():
+                if not _finite(value) or value <= 0:
+                    raise CharacterisationError(f"{path}: {key} of state {state} is {value!r}, "
+                                                f"not a positive number")
+        results["cell"]
         for name in ("name", "process", "vdd", "temp"):
             results["corner"][name]
-    except (KeyError, TypeError) as error:
+    except (AttributeError, KeyError, TypeError, IndexError, ValueError) as error:
         raise CharacterisationError(f"{path}: garbled raw results (no {error})") from None
+    if netlist is not None and results.get("netlist") != netlist_digest(netlist):
+        raise CharacterisationError(f"{path}: taken on another netlist than {netlist}; "
+                                    f"characterise again")
     return results

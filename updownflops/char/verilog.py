@@ -87,6 +87,9 @@ def main(arguments=None):
     parser.add_argument("--corner", default="tt")
     options = parser.parse_args(arguments)
     try:
+        outputs = [Path(options.build) / "verilog" / f"{cell}.v" for cell in options.cells]
+        for out in outputs:
+            out.unlink(missing_ok=True)
         found = [corner for corner in corners(options.config) if corner.name == options.corner]
         if not found:
             raise CharacterisationError(f"{options.config}: no corner {options.corner}")
@@ -94,8 +97,7 @@ def main(arguments=None):
         if not path.is_file():
             raise CharacterisationError(f"{path}: no typical Liberty; write it first")
         library = read_liberty(path.read_text(), str(path))
-        for cell in options.cells:
-            out = Path(options.build) / "verilog" / f"{cell}.v"
+        for cell, out in zip(options.cells, outputs):
             write_atomic(out, module(cell_job(cell), library))
             print(f"verilog: wrote {out}")
     except CharacterisationError as error:
