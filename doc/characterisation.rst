@@ -130,7 +130,7 @@ table below. Every centre is also within 5 % without the 2 ps floor.
 pin capacitance, leakage and the energy of every arc, and passes all 48 items
 of detclkdrv_2 at tt and ss. The figures below are checked once more by the
 project's own tests in ``tests/test_char.py``; the values are those of the
-tests' run on the build of section 5.
+tests on the build of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -232,9 +232,9 @@ leakage is 337 pW in both CLK states.
 =======================
 
 The run table below is the log of ``.ci/run`` on a clean clone of commit
-f82870f, on a machine with 8 cores. A transient simulates both edges of one
+5deb2d1, on a machine with 8 cores. A transient simulates both edges of one
 point. The two sessions ran side by side, and the whole ``.ci/run``,
-including the install of the virtual environment, took 271 s.
+including the install of the virtual environment, took 305 s.
 
 .. list-table::
    :header-rows: 1
@@ -249,19 +249,19 @@ including the install of the virtual environment, took 271 s.
    * - detclkdrv_2
      - tt
      - 128
-     - 19.1
-     - 0.149
+     - 29.5
+     - 0.230
      - 1
    * - detclkdrv_2
      - ss
      - 128
-     - 18.6
-     - 0.145
+     - 26.9
+     - 0.210
      - 1
 
 The projection below for the ten cells assumes device counts from the plan's
 circuits, not yet drawn, and a time per transient that grows with the device
-count from the measured 0.15 s for the 12 devices of detclkdrv_2. A
+count from the measured 0.22 s for the 12 devices of detclkdrv_2. A
 sequential cell's delay point carries both CLK edges and both data values,
 twice the events of the driver's, and its setup, hold and pulse-width
 searches take 360 transients (four constraints on the 4x4 grid and two pulse
@@ -278,32 +278,33 @@ from its neighbour's result).
      - Basis
    * - detclkdrv_2
      - 12
-     - 19
+     - 28
      - measured
    * - detffq_1, detffq_2
      - 26, 28
-     - 197, 212
+     - 294, 317
      - projected
    * - detffrq_1, detffeq_1
      - 32, 36
-     - 243, 273
+     - 362, 407
      - projected
    * - mdetffq2_1, mdetffq4_1
      - 40, 72
-     - 303, 546
+     - 452, 814
      - projected
    * - detsaff_1, cgdetsaff_1
      - 30, 36
-     - 227, 273
+     - 339, 407
      - projected
    * - sffq4_1
      - 96
-     - 728
+     - 1,086
      - projected
 
-The whole library then takes about 3,020 core-seconds a corner. The table
+The whole library then takes about 4,500 core-seconds a corner. The table
 below turns that into wall time against the 60 minutes of CI. On 8 cores
-the longest job, sffq4_1 at one corner, is the floor.
+the total shared over eight jobs sets the wall time, and the longest single
+job (sffq4_1 at one corner, 18 minutes) only just fits under it.
 
 .. list-table::
    :header-rows: 1
@@ -313,16 +314,16 @@ the longest job, sffq4_1 at one corner, is the floor.
      - 2 cores (min)
      - 8 cores (min)
    * - tt and ss
-     - 50
-     - 12.6
+     - 75
+     - 18.8
    * - tt, ss and ff
-     - 76
-     - 18.9
+     - 113
+     - 28.2
 
 On the 2-core machine of the project's kind the characterisation alone would
-take most or all of the CI time, so the budget is on the pending list
-(``budget:characterisation``). The grids, the search steps and the share of
-transients per point are the parts to cut.
+take longer than the whole CI, so the budget is on the pending list
+(``budget:characterisation``). The grids, the search steps, the time step
+and the share of transients per point are the parts to cut.
 
 6. Not characterised yet
 ========================
@@ -332,3 +333,30 @@ hold per edge and min_pulse_width) and the constraint grid above, but the
 driver has no deck for setup, hold and pulse-width searches yet. It refuses
 a cell with such arcs rather than write a partial library. These come with
 the arcs of detffq_1 (pending row ``char:constraint_searches``).
+
+7. Known limits
+===============
+
+The limits below are known and stated rather than mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Limit
+     - Effect
+   * - detclkdrv_2 has one input, so Liberty gives leakage in two states
+     - The cell has no third state; ``cell_leakage_power`` is their mean.
+   * - internal energy is shared equally among the four output arcs
+     - exact when the four phases carry equal loads, as they were
+       characterised; with unequal loads a power analysis sums four
+       tables read at different loads
+   * - ``capacitance`` is the larger of the rise and fall means
+     - the kit's cells give the mean of the two; the two differ by under
+       0.1 % here
+   * - the tests of the Liberty and Verilog writers read the raw results
+       of the last ``make characterise``
+     - the views under test are written afresh by the writers in the test
+       run, but a change to the driver is seen by them only after a new
+       characterisation, as ``make check`` runs it
+
