@@ -148,7 +148,7 @@ LEAK_LINES = ("leak 0 p_leak_0 3e-10\nleak 0 p_vdd_0 2.9e-10\n"
 
 def test_a_clean_log_parses():
     text = LEAK_LINES + "point 0 begin\npoint 0 end\n"
-    assert parse_log(text, DRIVER, TT, one_point()) == {"p_leak_0": 3e-10, "p_vdd_0": 2.9e-10,
+    assert parse_log(text, DRIVER, one_point()) == {"p_leak_0": 3e-10, "p_vdd_0": 2.9e-10,
                                                         "p_leak_1": 3e-10, "p_vdd_1": 2.9e-10}
 
 
@@ -166,7 +166,7 @@ def test_a_clean_log_parses():
 ])
 def test_a_log_with_a_fault_fails(text, message):
     with pytest.raises(CharacterisationError, match=message):
-        parse_log(text, DRIVER, TT, one_point())
+        parse_log(text, DRIVER, one_point())
 
 
 # ---- measures on waveforms ---------------------------------------------------

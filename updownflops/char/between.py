@@ -10,7 +10,7 @@ from pathlib import Path
 
 from ..errors import CharacterisationError
 from .cells import cell_job
-from .job import command_line, corners
+from .job import command_line, corners, library_path, netlist_path, results_path
 from .liberty import read_liberty, table_values
 from .results import read_results
 
@@ -92,13 +92,13 @@ def main(arguments=None):
     failed = False
     try:
         for corner in corners(options.config):
-            path = build / "lib" / f"{corner.library_name()}.lib"
+            path = library_path(build, corner)
             if not path.is_file():
                 raise CharacterisationError(f"{path}: no Liberty to compare")
             library = read_liberty(path.read_text(), str(path))
             for cell in options.cells:
-                results = read_results(build / "char" / cell / corner.name / "results.json",
-                                       build / "extracted" / f"{cell}.spice")
+                results = read_results(results_path(build, cell, corner),
+                                       netlist_path(build, cell))
                 comparisons = compare(library, results, cell_job(cell))
                 over = [item for item in comparisons if item.share() > 1]
                 top = worst(comparisons)

@@ -26,7 +26,7 @@ def _single_latch():
             Arc("hold_falling", "CLK", "D"),
             Arc("min_pulse_width", "CLK", "CLK"))
     return CellJob("detffq_1", inputs=("CLK", "D"), outputs={"Q": "IQ"}, arcs=arcs,
-                   states=("!CLK&!D&!Q", "!CLK&D&Q", "CLK&D&!Q"), clock="CLK")
+                   states=("!CLK&!D&!Q", "!CLK&D&Q", "CLK&D&!Q"))
 
 
 JOBS = {job.name: job for job in (_driver(), _single_latch())}

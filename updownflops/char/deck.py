@@ -3,11 +3,11 @@
 # ngspice decks that sweep one cell at one corner
 # ----------------------------------------------------------------------------
 
-import os
 import re
 from pathlib import Path
 
 from ..errors import CharacterisationError
+from ..kit import environment
 from .job import check_point, points, ramp, timing
 
 
@@ -177,8 +177,4 @@ def write_run_folder(folder, job, corner, netlist, pdk_root, sweep=None):
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacterisationError("PDK_ROOT is not set; it must name the folder that "
-                                    "holds the ihp-sg13g2 kit")
-    return root
+    return environment("PDK_ROOT", "the folder that holds the ihp-sg13g2 kit")

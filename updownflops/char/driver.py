@@ -12,16 +12,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..errors import CharacterisationError
+from ..errors import CharacterisationError, GeneratorError
 from .cells import cell_job
-from .deck import pdk_root, write_run_folder
-from .job import command_line, corners
-from .deck import waveform_name
+from .deck import pdk_root, waveform_name, write_run_folder
+from .job import command_line, corners, netlist_path, run_folder
 from .results import collect, write_results
-
-
-def run_folder(build, cell, corner):
-    return Path(build) / "char" / cell / corner
 
 
 def run_session(folder, job, corner, netlist, root, sweep=None, say=print):
@@ -70,7 +65,7 @@ def main(arguments=None):
         root = pdk_root()
         work = [(cell_job(cell), corner) for cell in options.cells
                 for corner in corners(options.config)]
-    except CharacterisationError as error:
+    except GeneratorError as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
 
@@ -83,10 +78,9 @@ def main(arguments=None):
 
     def one(item):
         job, corner = item
-        netlist = Path(options.build) / "extracted" / f"{job.name}.spice"
-        folder = run_folder(options.build, job.name, corner.name)
         try:
-            run_session(folder, job, corner, netlist, root, say=say)
+            run_session(run_folder(options.build, job.name, corner), job, corner,
+                        netlist_path(options.build, job.name), root, say=say)
             return None
         except CharacterisationError as error:
             return f"{job.name} {corner.name}: {error}"

@@ -47,7 +47,6 @@ class Arc:
     related: str
     pin: str
     sense: str = ""
-    when: str = ""
 
     def __post_init__(self):
         if self.kind not in KINDS:
@@ -58,12 +57,6 @@ class Arc:
             raise CharacterisationError(f"arc {self.related} -> {self.pin}: a delay arc "
                                         f"needs a timing sense")
 
-    def grid(self):
-        """The index axes of this arc's tables."""
-        if self.kind in DELAY_KINDS:
-            return SLEW_INDEX, LOAD_INDEX
-        return CONSTRAINT_INDEX, CONSTRAINT_INDEX
-
 
 @dataclass(frozen=True)
 class CellJob:
@@ -72,7 +65,6 @@ class CellJob:
     outputs: dict
     arcs: tuple
     states: tuple
-    clock: str = ""
 
     def delay_arcs(self):
         return [arc for arc in self.arcs if arc.kind in DELAY_KINDS]
@@ -105,6 +97,24 @@ class Point:
     load: float
     on_grid: bool
     position: tuple
+
+
+def run_folder(build, cell, corner):
+    """Run folder of one cell at one corner, which holds its raw results."""
+    return Path(build) / "char" / cell / corner.name
+
+
+def results_path(build, cell, corner):
+    return run_folder(build, cell, corner) / "results.json"
+
+
+def netlist_path(build, cell):
+    """The netlist that signoff extract writes and the sign-off simulates."""
+    return Path(build) / "extracted" / f"{cell}.spice"
+
+
+def library_path(build, corner):
+    return Path(build) / "lib" / f"{corner.library_name()}.lib"
 
 
 def command_line(description):

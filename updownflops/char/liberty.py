@@ -8,12 +8,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..errors import CharacterisationError
+from ..errors import CharacterisationError, KitError
+from ..template import lef_macros, lef_size
 from ..textio import write_atomic
 from .cells import cell_job
 from .deck import WINDOWS, output_edge
 from .job import (CONSTRAINT_INDEX, DELAY_THRESHOLD, LOAD_INDEX, SLEW_INDEX, SLEW_LOWER,
-                  SLEW_UPPER, command_line, corners)
+                  SLEW_UPPER, command_line, corners, library_path, netlist_path, results_path)
 from .results import read_results
 
 
@@ -75,7 +76,7 @@ def internal_energy(results, job, window_name):
     return grid_of(results, figure)
 
 
-def pin_capacitance(results, job):
+def pin_capacitance(results):
     """Rise and fall input capacitance in pF over the grid, as charge over swing."""
     vdd = results["corner"]["vdd"]
     figures = {}
@@ -113,13 +114,14 @@ def lef_area(lef_path, cell):
     path = Path(lef_path)
     if not path.is_file():
         raise CharacterisationError(f"{path}: no LEF of {cell}; build the cell first")
-    text = path.read_text()
-    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text,
-                      re.M | re.S)
-    size = macro and re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.M)
-    if not size:
-        raise CharacterisationError(f"{path}: no SIZE of macro {cell}")
-    return float(size.group(1)) * float(size.group(2))
+    bodies = [body for name, body in lef_macros(path.read_text()) if name == cell]
+    if len(bodies) != 1:
+        raise CharacterisationError(f"{path}: {len(bodies)} macros {cell}")
+    try:
+        width, height = lef_size(bodies[0], cell)
+    except KitError as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    return width * height
 
 
 def header(corner):
@@ -204,7 +206,7 @@ def cell_lines(job, results, area):
                   "    }"]
 
     # inputs
-    capacitance = pin_capacitance(results, job)
+    capacitance = pin_capacitance(results)
     rise, fall = capacitance["r"], capacitance["f"]
     for pin in job.inputs:
         lines += [f"    pin ({pin}) {{",
@@ -231,10 +233,6 @@ def cell_lines(job, results, area):
             tables = {edge: (grid_table(results, f"d_{pin.lower()}_{edge}", 1e9),
                              grid_table(results, f"s_{pin.lower()}_{edge}", 1e9))
                       for edge in ("rise", "fall")}
-            for edge, (_, slews) in tables.items():
-                if min(map(min, slews)) <= 0:
-                    raise CharacterisationError(f"{job.name} {corner}: {pin} {edge}_transition "
-                                                f"holds a slew that is not positive")
             lines += ["      timing () {",
                       f'        related_pin : "{arc.related}";',
                       f"        timing_sense : {arc.sense};",
@@ -391,14 +389,14 @@ def main(arguments=None):
     try:
         libraries = []
         for corner in corners(options.config):
-            path = build / "lib" / f"{corner.library_name()}.lib"
+            path = library_path(build, corner)
             written.append(path)
             path.unlink(missing_ok=True)
             entries = []
             for cell in options.cells:
                 job = cell_job(cell)
-                results = read_results(build / "char" / cell / corner.name / "results.json",
-                                       build / "extracted" / f"{cell}.spice")
+                results = read_results(results_path(build, cell, corner),
+                                       netlist_path(build, cell))
                 entries.append((job, results, lef_area(build / "lef" / f"{cell}.lef", cell)))
             libraries.append((path, corner, entries))
 

@@ -10,6 +10,7 @@ import re
 from pathlib import Path
 
 from ..errors import CharacterisationError
+from ..textio import write_atomic
 from .deck import WINDOWS, leakage_names, output_edge, waveform_name
 from .job import (DELAY_THRESHOLD, LOAD_INDEX, SETTLED, SLEW_INDEX, SLEW_LOWER, SLEW_UPPER,
                   timing, window)
@@ -36,7 +37,7 @@ def _number(text, where):
     return value
 
 
-def parse_log(text, job, corner, sweep, log_name="run.log"):
+def parse_log(text, job, sweep, log_name="run.log"):
     """Leakage figures and the points that ended, or an error naming the first fault."""
     current = None
     leakage = {}
@@ -106,7 +107,14 @@ def measure_point(path, job, corner, point):
                 if slew <= 0:
                     raise MeasureError(f"the {edge} passes {second:g} V before {first:g} V")
                 figures[f"s_{pin}_{edge}"] = slew
-                figures[f"e_{pin}_{window_name}"] = value_at(time, trace, end - step)
+
+                # the output must end its window at the rail it is driven to
+                level = value_at(time, trace, end - step)
+                rail = vdd if edge == "rise" else 0.0
+                if abs(level - rail) > SETTLED * vdd:
+                    raise MeasureError(f"{arc.pin} ends its window at {level:.4g} V, not "
+                                       f"within {SETTLED:.0%} of {rail:g} V")
+                figures[f"e_{pin}_{window_name}"] = level
             except MeasureError as error:
                 raise CharacterisationError(f"{path}: point {point.index} (slew "
                                             f"{point.slew * 1e3:g} ps, load "
@@ -123,10 +131,9 @@ def collect(folder, job, corner, sweep, netlist, log_name="run.log"):
     log = folder / log_name
     if not log.is_file():
         raise CharacterisationError(f"{log}: no session log")
-    leakage = parse_log(log.read_text(errors="replace"), job, corner, sweep, str(log))
+    leakage = parse_log(log.read_text(errors="replace"), job, sweep, str(log))
     measures = {point.index: measure_point(folder / waveform_name(point), job, corner, point)
                 for point in sweep}
-    _check_settled(job, corner, sweep, measures, str(log))
     return {"format": FORMAT,
             "cell": job.name,
             "netlist": netlist_digest(netlist),
@@ -143,22 +150,8 @@ def collect(folder, job, corner, sweep, netlist, log_name="run.log"):
                         "measures": measures[point.index]} for point in sweep]}
 
 
-def _check_settled(job, corner, sweep, measures, log_name):
-    """Each output must end its window at the rail that its edge drives it to."""
-    for point in sweep:
-        for window_name in WINDOWS:
-            for arc in job.delay_arcs():
-                rail = corner.vdd if output_edge(arc, window_name) == "rise" else 0.0
-                level = measures[point.index][f"e_{arc.pin.lower()}_{window_name}"]
-                if abs(level - rail) > SETTLED * corner.vdd:
-                    raise CharacterisationError(
-                        f"{log_name}: point {point.index} (slew {point.slew * 1e3:g} ps, load "
-                        f"{point.load * 1e3:g} fF): {arc.pin} ends its window at {level:.4g} V, "
-                        f"not within {SETTLED:.0%} of {rail:g} V")
-
-
 def write_results(path, results):
-    Path(path).write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+    write_atomic(path, json.dumps(results, indent=1, sort_keys=True) + "\n")
 
 
 def netlist_digest(netlist):
@@ -194,7 +187,7 @@ def read_results(path, netlist=None):
             for key in ("index", "slew", "load", "on_grid", "position", "window", "measures"):
                 point[key]
             for name, value in point["measures"].items():
-                if not _finite(value):
+                if not _finite(value) or name.startswith("s_") and value <= 0:
                     raise CharacterisationError(f"{path}: point {point['index']}: {name} is "
                                                 f"{value!r}")
             if point["on_grid"]:

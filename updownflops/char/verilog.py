@@ -9,7 +9,7 @@ from pathlib import Path
 from ..errors import CharacterisationError
 from ..textio import write_atomic
 from .cells import cell_job
-from .job import command_line, corners
+from .job import command_line, corners, library_path
 from .liberty import read_liberty, table_values
 
 
@@ -93,7 +93,7 @@ def main(arguments=None):
         found = [corner for corner in corners(options.config) if corner.name == options.corner]
         if not found:
             raise CharacterisationError(f"{options.config}: no corner {options.corner}")
-        path = Path(options.build) / "lib" / f"{found[0].library_name()}.lib"
+        path = library_path(options.build, found[0])
         if not path.is_file():
             raise CharacterisationError(f"{path}: no typical Liberty; write it first")
         library = read_liberty(path.read_text(), str(path))
