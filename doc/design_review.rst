@@ -431,11 +431,12 @@ The faults, their fixes and their covers are listed below.
      - The first check uses Metal1 and poly alone. Metal2 is allowed only
        when every placement attempt is unsat, and its use is minimised
        before the wiring length.
-     - ``tests/test_router.py::test_metal2_only_where_metal1_has_no_solution``
-       shows Metal2 taken only by the net that Metal1 cannot route, and the
-       build makes every Metal1 attempt before it allows Metal2. Later part:
-       the poly graph and a case that must route without Metal2 come with the
-       router for latches (pending row ``generator:router_latches``).
+     - ``tests/test_router.py::test_metal1_and_poly_leave_metal2_out`` routes
+       a crossing that poly can carry with Metal2 allowed and finds no Metal2
+       node and no Via1; ``test_metal2_only_where_metal1_and_poly_have_no_solution``
+       shows Metal2 taken where neither can. The build makes every attempt in
+       Metal1 and poly, without and with cut gate columns, before it allows
+       Metal2 (Router, section 3).
    * - C3
      - z3 breaks ties by the order in which expressions were created, and a
        CP-SAT model built by iterating a Python set changes from run to run.
@@ -473,9 +474,11 @@ The faults, their fixes and their covers are listed below.
      - Tracking literals per kind and column, with core minimisation, so the
        core names the kinds and a column span. The dropped-constraint fault
        reads its kinds from the same literals.
-     - Later part: the router for latches, with a test that an unsat case
-       names a span inside the cell (pending row
-       ``generator:router_latches``).
+     - ``tests/test_router.py::test_core_names_a_span_inside_the_cell``: the
+       core of a net that cannot pass a full column in the middle of an
+       11-column cell names columns 1 to 5. The span is narrowed by bisection
+       in place of z3's core minimisation (Router, section 3), and the attempt
+       lines of every routing record carry the kinds and span of each core.
 
 5. Review of the clock-driver change
 ====================================

@@ -97,13 +97,33 @@ def test_wrong_kit_name_is_refused(tmp_path):
     assert not (tmp_path / "gds").exists()
 
 
-@pytest.mark.xfail(strict=True, reason="the mux needs A and B to cross; Metal1 alone is planar "
-                   "and a Metal2 trunk lands only on straight stubs in the terminal columns, "
-                   "so no attempt routes it")
+@pytest.mark.xfail(strict=True, reason="with 720 and 1080 nm devices the gate columns hold two "
+                   "poly levels and one pad level, so a cut column takes no pad and the crossing "
+                   "of A and B finds no free poly; the build ends undecided within its rlimit")
 def test_transmission_gate_mux_routes(tmp_path):
     result = run_build("tgate_mux", "--build", str(tmp_path),
                        "--schematic", str(CASES / "tgate_mux.cdl"))
     assert result.returncode == 0, result.stderr
+
+
+UNDECIDED = """
+import sys
+from updownflops import router
+from updownflops.build import main
+router.RLIMIT = 10
+sys.exit(main(sys.argv[1:]))
+"""
+
+
+def test_undecided_first_check_fails_the_build(tmp_path):
+    # a resource limit far below any routing leaves the first check unknown
+    result = subprocess.run([sys.executable, "-c", UNDECIDED, "inverter", "--build", str(tmp_path),
+                             "--schematic", str(CASES / "inverter.cdl")],
+                            cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "routing undecided within rlimit 10" in result.stderr
+    assert not any(path.exists() for path in outputs(tmp_path, "inverter"))
 
 
 @pytest.mark.parametrize("cell", ["inverter_narrow", "inverter_widest", "inverter_pair_step",

@@ -6,9 +6,11 @@
 import ast
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
 import pytest
@@ -31,6 +33,7 @@ CELLS = {
     "inverter_pair_step": CASES / "inverter_pair_step.cdl",
 }
 LIFTED = "inverter_pair_metal2"
+SPLIT = "split_gate"
 
 
 class Built:
@@ -76,59 +79,158 @@ def built_cell(kit, build, cell, schematic):
                  schematic or ROOT / "cells" / f"{cell}.cdl")
 
 
-# inverter_pair with its inner net M lifted into a Metal2 trunk on track 4,
-# with vias at its ends on column 0 and above the pad of column 3; column 2
-# then demands one Metal1 track less, and column 4 moves 40 nm right so that
+# inverter_pair drawn from these records, with its inner net M lifted into
+# Metal2 nodes on track 4 and vias on column 0 and above the pad of column 3;
+# column 4 sits 40 nm further right than the router would put it, so that
 # the via landing keeps M1.b from the output's Metal1
-LIFT_PLACEMENT = (("demand 4 2 5 1 4\n", "demand 4 2 4 1 4\n"),)
-LIFT = (
-    ("column_x 295 685 940 1280 1620\n", "column_x 295 685 940 1280 1660\n"),
-    ("node 0 4 M narrow\n", "node 0 4 M via\n"),
-    ("node 1 4 M narrow\n", ""),
-    ("node 2 4 M narrow\n", ""),
-    ("node 3 4 M narrow\n", "node 3 4 M via\n"),
-    ("length 26\n",         "metal2 M 4 0 3\nlength 24\n"),
-)
+LIFTED_PLACEMENT = f"""cell {LIFTED}
+schematic {LIFTED}.cdl
+solver ortools workers 1 seed 1 limit 20.0
+stage width OPTIMAL objective 2 bound 2 dtime 0.0001
+tracks 8
+slots 2
+breaks -
+device MN1 n slot 0 flip 0 gate A left M right VSS w 720 l 130
+device MP1 p slot 0 flip 0 gate A left M right VDD w 1080 l 130
+device MN2 n slot 1 flip 1 gate M left Y right VSS w 720 l 130
+device MP2 p slot 1 flip 1 gate M left Y right VDD w 1080 l 130
+demand 4 2 4 1 4
+"""
+LIFTED_NODES = ["0 0 M tall", "0 1 M wide", "0 2 M narrow", "0 3 M narrow", "0 4 M via",
+                "0 5 M narrow", "0 6 M tall", "0 7 M tall", "1 2 A wide", "1 3 A wide",
+                "2 0 VSS wide", "2 1 VSS wide", "2 6 VDD tall", "2 7 VDD tall", "3 3 M tall",
+                "3 4 M via", "4 0 Y tall", "4 1 Y tall", "4 2 Y narrow", "4 3 Y narrow",
+                "4 4 Y narrow", "4 5 Y narrow", "4 6 Y wide", "4 7 Y wide"]
+LIFTED_ROUTING = f"""cell {LIFTED}
+solver z3 seed 1
+rlimit 40000000 used 1 margin 39999999
+checks 1 shortest proved
+margin_columns 0
+sites 4
+grid 5 8
+nets M VSS VDD Y A
+loose 2 0 1 2
+column_x 295 685 940 1280 1660
+track_y TRACKS
+level 1 3 4
+level 3 3 4
+pad 1 3
+pad 3 3
+poly 1 3 A
+poly 1 4 A
+poly 3 3 M
+poly 3 4 M
+pin A 1 2
+pin Y 4 6
+""" + "".join(f"metal2 {column} 4 M\n" for column in range(4)) + \
+    "".join(f"node {node}\n" for node in LIFTED_NODES) + f"length {len(LIFTED_NODES)}\n"
 
 
-def lifted_cell(kit, build, source):
-    from updownflops import cdl, draw, geometry, records
+# one column whose nMOS and pMOS take the gates A and B, drawn from these
+# records: A on the two lower levels with its pad, B on the two upper ones
+# with no pad, so that the column is cut between levels 3 and 4; B is a
+# net of the schematic alone, which the checker's own reader takes
+SPLIT_SCHEMATIC = f""".SUBCKT {SPLIT} A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=420n l=130n ng=1
+MP1 Y B VDD VDD sg13_lv_pmos w=420n l=130n ng=1
+.ENDS
+"""
+SPLIT_PLACEMENT = f"""cell {SPLIT}
+schematic {SPLIT}.cdl
+solver ortools workers 1 seed 1 limit 20.0
+stage width OPTIMAL objective 1 bound 1 dtime 0.0000
+tracks 8
+slots 1
+breaks -
+device MN1 n slot 0 flip 0 gate A left Y right VSS w 420 l 130
+device MP1 p slot 0 flip 0 gate B left Y right VDD w 420 l 130
+demand 2 1 2
+"""
+SPLIT_NODES = ["0 0 Y tall"] + [f"0 {track} Y narrow" for track in range(1, 6)] + \
+    ["0 6 Y wide", "0 7 Y wide", "1 2 A wide", "1 3 A wide", "2 0 VSS wide", "2 7 VDD wide"]
+SPLIT_ROUTING = f"""cell {SPLIT}
+solver z3 seed 1
+rlimit 40000000 used 1 margin 39999999
+checks 1 shortest proved
+margin_columns 0
+sites 3
+grid 3 8
+nets Y VSS VDD A B
+loose 2 0
+column_x 395 785 1040
+track_y TRACKS
+level 1 2 3 4 5
+pad 1 2
+poly 1 2 A
+poly 1 3 A
+poly 1 4 B
+poly 1 5 B
+pin A 1 2
+pin Y 0 6
+""" + "".join(f"node {node}\n" for node in SPLIT_NODES) + f"length {len(SPLIT_NODES)}\n"
 
-    folder = build / "cells" / LIFTED
+
+def drawn_cell(kit, build, cell, placement, routing, schematic, ports):
+    """A cell drawn by the generator from records written by hand."""
+    from updownflops import draw, geometry, records
+
+    grid = geometry.load_grid(kit)
+    folder = build / "cells" / cell
     folder.mkdir(parents=True)
-    for record, changes in (("routing", LIFT), ("placement", LIFT_PLACEMENT)):
-        text = getattr(source, record).read_text()
-        for old, new in changes:
-            assert old in text, f"the inverter_pair {record} has changed: no '{old.strip()}'"
-            text = text.replace(old, new)
-        text = text.replace(f"cell {source.cell}\n", f"cell {LIFTED}\n")
-        (folder / f"{record}.txt").write_text(text)
-    schematic = build / f"{LIFTED}.cdl"
-    schematic.write_text(source.schematic.read_text().replace(source.cell, LIFTED))
-
-    ports = cdl.read_cdl(schematic, LIFTED, cdl.kit_models(kit.path("cell_cdl").read_text()),
-                         kit.manufacturing_grid()).ports
+    (folder / "placement.txt").write_text(placement)
+    (folder / "routing.txt").write_text(
+        routing.replace("TRACKS", " ".join(str(y) for y in grid.tracks)))
+    path = build / f"{cell}.cdl"
+    path.write_text(schematic)
     routing, sites = records.read_routing(folder / "routing.txt")
-    draw.draw(kit, geometry.load_grid(kit), records.read_placement(folder / "placement.txt"),
-              routing, sites, ports, build / "gds" / f"{LIFTED}.gds")
-    return built_cell(kit, build, LIFTED, schematic)
+    draw.draw(kit, grid, records.read_placement(folder / "placement.txt"), routing, sites,
+              ports, build / "gds" / f"{cell}.gds")
+    return built_cell(kit, build, cell, path)
+
+
+class Builds(dict):
+    """Built cells by name; a cell that did not build fails each test that asks for it."""
+
+    def __init__(self):
+        super().__init__()
+        self.failed = {}
+
+    def __getitem__(self, cell):
+        if cell in self.failed:
+            pytest.fail(f"cell {cell} did not build:\n{self.failed[cell]}")
+        return super().__getitem__(cell)
 
 
 @pytest.fixture(scope="session")
 def built(kit, tmp_path_factory):
     build = tmp_path_factory.mktemp("checker")
-    cells = {}
-    for cell, schematic in CELLS.items():
+
+    def run(cell):
+        schematic = CELLS[cell]
         extra = ["--schematic", str(schematic)] if schematic else []
-        result = run_build(cell, "--build", str(build), *extra)
-        assert result.returncode == 0, result.stderr
-        cells[cell] = built_cell(kit, build, cell, schematic)
-    cells[LIFTED] = lifted_cell(kit, build, cells["inverter_pair"])
+        return run_build(cell, "--build", str(build), *extra)
+
+    # two builds at a time
+    with ThreadPoolExecutor(2) as pool:
+        results = dict(zip(CELLS, pool.map(run, CELLS)))
+    cells = Builds()
+    for cell, result in results.items():
+        if result.returncode:
+            cells.failed[cell] = result.stdout + result.stderr
+        else:
+            cells[cell] = built_cell(kit, build, cell, CELLS[cell])
+    lifted = (CASES / "inverter_pair.cdl").read_text().replace("inverter_pair", LIFTED)
+    cells[LIFTED] = drawn_cell(kit, build, LIFTED, LIFTED_PLACEMENT, LIFTED_ROUTING, lifted,
+                               ["A", "Y", "VDD", "VSS"])
+    cells[SPLIT] = drawn_cell(kit, build, SPLIT, SPLIT_PLACEMENT, SPLIT_ROUTING,
+                              SPLIT_SCHEMATIC, ["A", "Y", "VDD", "VSS"])
     return cells
 
 
 def edited(cell, folder, name, changes):
-    """Paths of a copy of the cell; each change edits a layer or a record."""
+    """Paths of a copy of the cell; each change edits a layer, the labels,
+    the whole layout or a record."""
     paths = {}
     layers = [(layer, change) for layer, change in changes if layer not in ("placement", "routing")]
     for record, change in changes:
@@ -141,10 +243,19 @@ def edited(cell, folder, name, changes):
         layout.read(str(cell.gds))
         top = layout.cell(cell.cell)
         for layer, change in layers:
+            if layer == "layout":
+                change(layout, top)
+                continue
             index = layout.find_layer(*cell.kit.layer(layer))
             if index is None:
                 index = layout.layer(*cell.kit.layer(layer))
             shapes = top.shapes(index)
+            if layer == "Metal1.text":
+                texts = change([shape.text for shape in shapes.each() if shape.is_text()])
+                shapes.clear()
+                for text in texts:
+                    shapes.insert(text)
+                continue
             region = change(db.Region(shapes).merged())
             shapes.clear()
             shapes.insert(region)
@@ -169,14 +280,44 @@ def replace(polygon, box):
     return lambda region: region - db.Region(polygon) + db.Region(box)
 
 
+def squeeze(between, depth):
+    """Everything above y 'between' moved down by depth, in the layout and
+    in the record's tracks."""
+    def layout_change(layout, top):
+        far = 100_000
+        below = db.Region(db.Box(-far, -far, far, between))
+        above = db.Region(db.Box(-far, between, far, far))
+        for index in layout.layer_indexes():
+            shapes = top.shapes(index)
+            texts = [shape.text for shape in shapes.each() if shape.is_text()]
+            region = db.Region(shapes).merged()
+            shapes.clear()
+            shapes.insert(((region & below) + (region & above).moved(0, -depth)).merged())
+            for text in texts:
+                shapes.insert(text.moved(0, -depth) if text.y > between else text)
+
+    def record_change(text):
+        line = next(line for line in text.splitlines() if line.startswith("track_y "))
+        values = [int(value) for value in line.split()[1:]]
+        moved = [value - depth if value > between else value for value in values]
+        return text.replace(line, " ".join(["track_y"] + [str(value) for value in moved]))
+
+    return [("layout", layout_change), ("routing", record_change)]
+
+
+def record_line(line):
+    """A line added to the routing record ahead of its length."""
+    return lambda text: text.replace("\nlength ", f"\n{line}\nlength ")
+
+
 # ----------------------------------------------------------------------------
 # clean builds
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_clean_builds_have_no_findings(built, cell):
-    # tgate_pair straps the gates of its series pairs in poly, and the nets
-    # of pipe_nets are named with a bar
+    # tgate_pair and detclkdrv_2 join gates by poly jumpers, and the nets of
+    # pipe_nets are named with a bar
     assert built[cell].findings() == []
 
 
@@ -186,9 +327,13 @@ def test_bar_net_reaches_the_records(built):
     assert "mid|a" in cell.placement.read_text().split()
 
 
-def test_lifted_trunk_is_clean_but_for_the_pin_under_it(built):
+def test_split_column_is_clean(built):
+    assert built[SPLIT].findings() == []
+
+
+def test_lifted_net_is_clean_but_for_the_pin_under_it(built):
     # the router never lifts a net over a pin column; this copy does, to give
-    # the Metal2 checks a trunk
+    # the Metal2 checks a run of nodes
     findings = built[LIFTED].findings()
     assert [(f.kind, f.message.split(" at ")[0]) for f in findings] == [("pin", "pin A")]
     assert findings[0].message.endswith("lies under Metal2")
@@ -244,12 +389,17 @@ def pad_near_activ(c, step):
 
 
 def shorted(c, step):
-    # a bar from A's Metal1 toward Y's, one grid step short of it at the limit
-    a = c.polygon("metal", c.label("A")).bbox()
+    # a bar from A's Metal1 toward Y's, one grid step short of it at the limit,
+    # on whichever side Y lies
+    polygon = c.polygon("metal", c.label("A"))
+    high = polygon.bbox().bottom + c.frame.narrow
+    a = (db.Region(polygon) & db.Region(db.Box(-10_000, polygon.bbox().bottom, 10_000, high))).bbox()
     y = c.polygon("metal", c.label("Y"))
-    high = a.bottom + c.frame.narrow
-    facing = (db.Region(y) & db.Region(db.Box(-10_000, a.bottom, a.left, high))).bbox()
-    return [("Metal1.drawing", add(db.Box(facing.right + STEP - step, a.bottom, a.left, high)))]
+    left = (db.Region(y) & db.Region(db.Box(-10_000, a.bottom, a.left, high))).bbox()
+    if not left.empty():
+        return [("Metal1.drawing", add(db.Box(left.right + STEP - step, a.bottom, a.left, high)))]
+    right = (db.Region(y) & db.Region(db.Box(a.right, a.bottom, 10_000, high))).bbox()
+    return [("Metal1.drawing", add(db.Box(a.right, a.bottom, right.left - STEP + step, high)))]
 
 
 def top_contact(c):
@@ -257,23 +407,27 @@ def top_contact(c):
 
 
 def endcap_on_x(c, step):
-    # Metal1 flush with the contact in y, one end cap beyond it in x
+    # Metal1 flush with the top of the contact, one end cap beyond it in x
     contact = top_contact(c)
     endcap = c.frame.metal_endcap
     metal = c.polygon("metal", contact.center()).bbox()
-    return [("Metal1.drawing", cut(db.Box(metal.left, contact.top, metal.right, metal.top))),
-            ("Metal1.drawing", add(db.Box(contact.left - endcap + step, contact.bottom,
-                                          contact.right + endcap, contact.top)))]
+    left, right = contact.left - endcap + step, contact.right + endcap
+    return [("Metal1.drawing", cut(db.Box(metal.left, contact.top, metal.right, metal.top),
+                                   db.Box(metal.left, contact.bottom, left, contact.top),
+                                   db.Box(right, contact.bottom, metal.right, contact.top))),
+            ("Metal1.drawing", add(db.Box(left, contact.bottom, right, contact.top)))]
 
 
 def endcap_on_y(c, step):
+    # Metal1 flush with the contact in x, one end cap above it
     contact = top_contact(c)
     endcap = c.frame.metal_endcap
     metal = c.polygon("metal", contact.center()).bbox()
-    return [("Metal1.drawing", cut(db.Box(metal.left, contact.top + endcap - step, metal.right,
-                                          metal.top),
-                                   db.Box(metal.left, contact.bottom, contact.left, contact.top),
-                                   db.Box(contact.right, contact.bottom, metal.right, contact.top)))]
+    top = contact.top + endcap - step
+    return [("Metal1.drawing", cut(db.Box(metal.left, contact.bottom, contact.left, metal.top),
+                                   db.Box(contact.right, contact.bottom, metal.right, metal.top),
+                                   db.Box(metal.left, top, metal.right, max(metal.top, top)))),
+            ("Metal1.drawing", add(db.Box(contact.left, contact.bottom, contact.right, top)))]
 
 
 def poly_enclosure(c, step):
@@ -308,22 +462,27 @@ def space_v(c, step):
                                           bottom + f.narrow)))]
 
 
+# Metal1 of its own, clear of the cell's, for the cases that need a shape
+# of known corners; it adds findings of other kinds only
+ASIDE = db.Point(-20_000, 2_000)
+
+
 def space_d(c, step):
     # corner to corner, the least x offset on the grid that keeps the space
     f = c.frame
     dy = on_grid(f.metal_space * 0.7)
     dx = on_grid(math.sqrt(f.metal_space ** 2 - dy ** 2))
-    a = c.polygon("metal", c.label("A")).bbox()
+    a = db.Box(ASIDE.x, ASIDE.y, ASIDE.x + 600, ASIDE.y + 600)
     left, top = a.right + dx - step, a.bottom - dy
-    return [("Metal1.drawing", add(db.Box(left, top - f.narrow, left + f.narrow, top)))]
+    return [("Metal1.drawing", add(a, db.Box(left, top - f.narrow, left + f.narrow, top)))]
 
 
 def notch(c, step):
-    # a finger joined to A's Metal1 at the top, the Metal1 space off its side
+    # a finger joined to a bar at the top, the Metal1 space off its side
     f = c.frame
-    a = c.polygon("metal", c.label("A")).bbox()
+    a = db.Box(ASIDE.x, ASIDE.y, ASIDE.x + 600, ASIDE.y + 1000)
     finger = a.right + f.metal_space - step
-    return [("Metal1.drawing", add(db.Box(finger, a.bottom, finger + f.narrow, a.top),
+    return [("Metal1.drawing", add(a, db.Box(finger, a.bottom, finger + f.narrow, a.top),
                                    db.Box(a.right, a.top - f.narrow, finger, a.top)))]
 
 
@@ -426,31 +585,132 @@ def open_net(c, step):
     return [("Metal1.drawing", cut(db.Box(y.left, middle, y.right, middle + step)))]
 
 
-def trunk_track(c, net, column):
-    return next(t for (k, t), n in sorted(c.geometry.routing.node.items())
-                if k == column and n == net)
+def open_gate(c, step):
+    # a cut across the nMOS gate of A between its Activ and its lowest level
+    check = c.geometry
+    device = next(d for d in check.placement.devices if d.kind == "n" and d.gate == "A")
+    channel = check.device_channel(device).box
+    low = channel.top + c.frame.poly_endcap
+    return [("GatPoly.drawing", cut(db.Box(channel.left - 100, low, channel.right + 100,
+                                           low + step)))]
 
 
-def trunk_notch(c, step):
-    # a bite out of the top of M's trunk between columns 1 and 2
-    track = trunk_track(c, "M", 1)
-    left, right = c.node(1, track), c.node(2, track)
-    middle, top = (left.x + right.x) // 2, left.y + c.frame.narrow // 2
-    return [("Metal1.drawing", cut(db.Box(middle - 20, top - step, middle + 20, top)))]
+def split_levels(c):
+    """Column and lower track of each pair of neighbouring poly levels that
+    the record gives to two nets."""
+    poly = c.geometry.routing.poly
+    return [(column, track) for (column, track), net in sorted(poly.items())
+            if poly.get((column, track + 1)) not in (None, net)]
 
 
-def metal2_trunk_notch(c, step):
+def cut_gap(c):
+    column, track = split_levels(c)[0]
+    f, x, y = c.frame, c.geometry.x[column], c.geometry.y
+    return x, y[track] + f.poly_width // 2, y[track + 1] - f.poly_width // 2
+
+
+def poly_space(c, step):
+    # the tracks above a split column squeezed until its two nodes are Gat.b apart
+    column, track = split_levels(c)[0]
+    y = c.geometry.y
+    _, low, high = cut_gap(c)
+    return squeeze((y[track] + y[track + 1]) // 2, high - low - c.frame.poly_space + step)
+
+
+def cut_space(c, step):
+    # the lower piece of a split column grown up to Gat.b below the upper one
     f = c.frame
-    track = c.geometry.routing.metal2["M"][0]
-    left, right = c.node(1, track), c.node(2, track)
-    middle, top = (left.x + right.x) // 2, left.y + f.metal2_width // 2
-    return [("Metal2.drawing", cut(db.Box(middle - 100, top - step, middle + 100, top)))]
+    x, low, high = cut_gap(c)
+    half = f.poly_width // 2
+    return [("GatPoly.drawing", add(db.Box(x - half, low, x + half,
+                                           high - f.poly_space + step)))]
+
+
+def jumper_place(c):
+    column, track = min(c.geometry.routing.jumpers)
+    return column, track
+
+
+def jumper_width(c, step):
+    # a bite out of the top of a jumper above the diffusion column it crosses
+    column, track = jumper_place(c)
+    x = c.geometry.x[column + 1]
+    top = c.geometry.y[track] + c.frame.poly_width // 2
+    return [("GatPoly.drawing", cut(db.Box(x - 50, top - step, x + 50, top)))]
+
+
+def margin_past(side):
+    # a node added one column past the widest reach of the record, with a
+    # margin that holds it or one column less
+    def case(c, step):
+        check = c.geometry
+        routing = check.routing
+        spans = check.terminal_columns()
+        columns = [(column, net) for table in (routing.node, routing.poly, routing.metal2)
+                   for (column, _), net in table.items()]
+        columns += [(column + end, net) for (column, _), net in routing.jumpers.items()
+                    for end in (0, 2)]
+        need = max(max(min(spans[net]) - column, column - max(spans[net]), 0)
+                   for column, net in columns if net not in checker.SUPPLIES)
+        edges = [(net, (max if side > 0 else min)(spans[net]) + side * need)
+                 for net in sorted(routing.pins)]
+        net, column, track = next(
+            (net, edge + side, track) for net, edge in edges for track in range(routing.tracks)
+            if 0 <= edge + side < routing.columns and (edge + side, track) not in routing.node)
+        reach = need + 1 - step // STEP
+
+        def record(text):
+            text = re.sub(r"\nmargin_columns \S+\n", f"\nmargin_columns {reach}\n", text)
+            text = text.replace(f"\nlength {routing.length}\n",
+                                f"\nlength {routing.length + 1}\n")
+            return record_line(f"node {column} {track} {net} narrow")(text)
+        return [("routing", record)]
+    case.__name__ = f"margin_{'right' if side > 0 else 'left'}"
+    return case
+
+
+def pin_band(above):
+    # the pin of A moved onto the two tracks below or above the kit's pin
+    # band, its edge on the band, stretched to hold a Via1 landing on the
+    # nearest platform track that keeps the landing clear of the band
+    def case(c, step):
+        f, check = c.frame, c.geometry
+        column, _ = check.routing.pins["A"]
+        x, y = check.x[column], check.y
+        low, high = f.pin_band
+        side, half, reach = f.landing[0] // 2, f.landing[1] // 2, f.narrow // 2
+        platform = f.platform_tracks()
+        if above:
+            track = min(t for t, level in enumerate(y) if level > high)
+            landing = min(level for level in platform if level - half >= high + STEP)
+            box = db.Box(x - side, high + step, x + side,
+                         max(y[track + 1] + reach, landing + half))
+        else:
+            track = max(t for t, level in enumerate(y) if level < low) - 1
+            landing = max(level for level in platform if level + half <= low - STEP)
+            box = db.Box(x - side, min(y[track] - reach, landing - half), x + side, low - step)
+        pin = c.polygon("pin", c.label("A"))
+        centre = box.center()
+
+        def labels(texts):
+            return [db.Text(t.string, db.Trans(centre.x, centre.y)) if t.string == "A" else t
+                    for t in texts]
+
+        def record(text):
+            # the nodes of the old place keep their post shape under another name
+            text = re.sub(r"\n(node \d+ \d+ A) pin\n", r"\n\1 wide\n", text)
+            text = re.sub(r"\n(node \d+ \d+ A) pin\n", r"\n\1 wide\n", text)
+            return re.sub(r"\npin A \d+ \d+\n", f"\npin A {column} {track}\n", text)
+        return [("Metal1.pin", replace(pin, box)), ("Metal1.drawing", add(box)),
+                ("Metal1.text", labels), ("routing", record)]
+    case.__name__ = f"pin_band_{'above' if above else 'below'}"
+    return case
 
 
 def metal2_endcap(c, step):
     # Metal2 cut back to the end cap beyond the first via, then one step more
     f = c.frame
-    via = c.node(0, c.geometry.routing.metal2["M"][0])
+    via = c.node(*min(c.geometry.routing.metal2))
     end = via.x - f.via // 2 - f.metal2_endcap + step
     return [("Metal2.drawing", cut(db.Box(end - 500, via.y - 500, end, via.y + 500)))]
 
@@ -461,6 +721,9 @@ def demand(c, step):
     column, track = c.geometry.routing.pins["A"]
     used = sum(checker.covered(c.drawing.metal, checker.box_at(
         c.geometry.x[column], y, f.narrow, f.narrow)) for y in c.geometry.y)
+    used += sum(checker.covered(c.drawing.poly, checker.box_at(
+        c.geometry.x[column], c.geometry.y[level], f.poly_width, f.poly_width))
+        for level in c.geometry.routing.levels.get(column, []))
 
     def record(text):
         line = next(line for line in text.splitlines() if line.startswith("demand "))
@@ -502,8 +765,7 @@ CASES_BY_KIND = [
     ("demand",           "inverter",      demand),
     ("terminal",         "inverter",      off_grid_contact),
     ("terminal",         "inverter",      pad_near_activ),
-    ("trunk",            "inverter_pair", trunk_notch),
-    ("trunk",            LIFTED,          metal2_trunk_notch),
+    ("connect",          "inverter",      open_gate),
     ("overlap",          "inverter",      shorted),
     ("endcap",           "inverter",      endcap_on_x),
     ("endcap",           "inverter",      endcap_on_y),
@@ -514,8 +776,15 @@ CASES_BY_KIND = [
     ("spacing_d",        "inverter",      space_d),
     ("pin",              "inverter",      pin_size(False)),
     ("pin",              "inverter",      pin_size(True)),
+    ("pin",              "inverter",      pin_band(False)),
+    ("pin",              "inverter",      pin_band(True)),
     ("min_area",         "inverter",      area),
     ("min_area",         "inverter",      narrow),
+    ("poly",             SPLIT,           poly_space),
+    ("jumper",           "detclkdrv_2",   jumper_width),
+    ("cut",              SPLIT,           cut_space),
+    ("margin",           "inverter_pair", margin_past(1)),
+    ("margin",           "inverter_pair", margin_past(-1)),
     ("metal2",           LIFTED,          metal2_endcap),
     ("metal2",           "inverter",      stray_metal2),
     ("width",            "inverter",      boundary),
@@ -542,22 +811,68 @@ def test_kind_fails_one_step_past_its_limit(built, tmp_path, kind, cell, case):
     assert kind in broken
 
 
+def test_jumper_of_the_record_is_drawn(built, tmp_path):
+    # a record jumper where the layout has none, between two levels it could use
+    cell = built["detclkdrv_2"]
+    routing = cell.geometry.routing
+    column, track = next((c, t) for c in sorted(routing.levels) for t in routing.levels[c]
+                         if t in routing.levels.get(c + 2, []) and (c, t) not in routing.jumpers)
+    net = routing.poly.get((column, track), routing.nets[0])
+    paths = edited(cell, tmp_path, "jumper",
+                   [("routing", record_line(f"jumper {column} {track} {net}"))])
+    messages = [f.message for f in cell.findings(**paths) if f.kind == "jumper"]
+    assert f"jumper ({column}, {track}) of {net} is not drawn 0.130 um wide from column " \
+           f"{column} to {column + 2}" in messages
+
+
+def test_cut_column_joined_is_one_conductor(built, tmp_path):
+    cell = built[SPLIT]
+    column, _ = split_levels(cell)[0]
+    x, low, high = cut_gap(cell)
+    half = cell.frame.poly_width // 2
+    bridge = db.Box(x - half, low - half, x + half, high + half)
+    paths = edited(cell, tmp_path, "joined", [("GatPoly.drawing", add(bridge))])
+    messages = [f.message for f in cell.findings(**paths) if f.kind == "cut"]
+    assert any(m.startswith(f"gate column {column} joins ") for m in messages), messages
+
+
+def test_margin_of_the_whole_cell_holds_every_node(built, tmp_path):
+    cell = built["inverter_pair"]
+    broken = edited(cell, tmp_path, "past", margin_past(1)(cell, STEP))
+    assert "margin" in cell.kinds(**broken)
+    text = broken["routing"].read_text()
+    everywhere = tmp_path / "all.txt"
+    everywhere.write_text(re.sub(r"\nmargin_columns \S+\n", "\nmargin_columns all\n", text))
+    assert "margin" not in cell.kinds(routing=everywhere)
+
+
+def test_gate_contact_sits_on_a_pad_of_the_record(built, tmp_path):
+    cell = built["inverter"]
+    column, track = min(cell.geometry.routing.pads)
+    paths = edited(cell, tmp_path, "nopad",
+                   [("routing", lambda text: text.replace(f"\npad {column} {track}\n", "\n"))])
+    messages = [f.message for f in cell.findings(**paths) if f.kind == "terminal"]
+    assert any(m.startswith("gate contact at ") and m.endswith("is on no pad of the record")
+               for m in messages), messages
+
+
 def test_every_kind_has_a_limit_case():
     assert set(kinds.ALL) - {kind for kind, _, _ in CASES_BY_KIND} == set()
 
 
 def test_diffusion_break_keeps_activ_space(built, tmp_path):
-    # detclkdrv_2 has an empty slot; Activ of its neighbours is Act.b apart
+    # detclkdrv_2 has an empty slot; the Activ left of it grows to Act.b from
+    # the Activ right of it, then one step more
     cell = built["detclkdrv_2"]
     f = cell.frame
     rows = sorted((p.bbox() for p in cell.drawing.activ.each()
                    if f.substrate_tie[1] < p.bbox().bottom < f.nwell[0]), key=lambda b: b.left)
-    assert rows[1].left - rows[0].right == f.activ_space
-    left = rows[0]
+    left, right = rows[0], rows[1]
+    assert right.left - left.right >= f.activ_space
     for step, failing in ((0, False), (STEP, True)):
+        edge = right.left - f.activ_space + step
         paths = edited(cell, tmp_path, f"break{step}",
-                       [("Activ.drawing", add(db.Box(left.right, left.bottom, left.right + step,
-                                                     left.top)))])
+                       [("Activ.drawing", add(db.Box(left.right, left.bottom, edge, left.top)))])
         assert ("shared_diffusion" in cell.kinds(**paths)) == failing
 
 
@@ -637,7 +952,7 @@ def test_missing_layer_is_an_error(built, tmp_path):
         cell.findings(gds=tmp_path / "nopin.gds")
 
 
-def test_missing_metal2_of_a_trunk_is_an_error(built, tmp_path):
+def test_missing_metal2_of_the_record_is_an_error(built, tmp_path):
     cell = built[LIFTED]
     layout = db.Layout()
     layout.read(str(cell.gds))
@@ -667,6 +982,17 @@ GARBLED_RECORDS = [
      "line [0-9]+: 9 is not below 3"),
     ("routing", "wrong shape", lambda t: t.replace(" Y wide\n", " Y round\n", 1),
      "line [0-9]+: unknown node shape 'round'"),
+    ("routing", "garbled poly", lambda t: t.replace("\npoly 1 ", "\npoly one ", 1),
+     "line [0-9]+: 'one' is no whole number"),
+    ("routing", "garbled jumper", record_line("jumper 1 3"),
+     "line [0-9]+: expected 3 values after 'jumper'"),
+    ("routing", "garbled pad", lambda t: t.replace("\npad 1 ", "\npad 1 2 ", 1),
+     "line [0-9]+: expected 2 values after 'pad'"),
+    ("routing", "garbled margin", lambda t: re.sub(r"\nmargin_columns \S+\n",
+                                                   "\nmargin_columns some\n", t),
+     "line [0-9]+: 'some' is no whole number"),
+    ("routing", "missing margin", lambda t: re.sub(r"\nmargin_columns \S+\n", "\n", t),
+     "no 'margin_columns' line"),
 ]
 
 
@@ -693,6 +1019,99 @@ def test_fractional_fingers_are_an_error_of_the_own_reader(built):
     with pytest.raises(CheckerError, match=f"cell inverter: schematic {schematic} line 7: "
                                            "device MN1: ng=2.5 is no whole number of fingers"):
         built["inverter"].findings(schematic=schematic)
+
+
+# ----------------------------------------------------------------------------
+# routing reader
+# ----------------------------------------------------------------------------
+
+ROUTING = """# routing of cell
+cell cell
+solver z3 seed 1
+rlimit 100 used 10 margin 90
+checks 1 shortest proved
+sites 3
+grid 5 8
+nets A Y VSS VDD
+loose 0 1 1 0
+column_x 260 515 770 1025 1280
+track_y 650 990 1330 1670 2010 2350 2690 3030
+margin_columns 1
+attempt Metal1 0 sat
+level 1 2 3 4
+level 3 3 4
+pad 1 2
+pad 1 4
+poly 1 2 A
+poly 1 3 A
+poly 1 4 Y
+poly 3 3 A
+jumper 1 3 A
+metal2 0 4 Y
+metal2 1 4 Y
+pin A 1 3
+node 0 4 Y via
+node 1 3 A pin
+node 1 4 Y via
+length 3
+"""
+
+
+def test_routing_reader_takes_the_graph_lines(tmp_path):
+    path = tmp_path / "routing.txt"
+    path.write_text(ROUTING)
+    routing = checker.read_routing("cell", path)
+    assert routing.margin == 1
+    assert routing.levels == {1: [2, 3, 4], 3: [3, 4]}
+    assert routing.pads == {(1, 2), (1, 4)}
+    assert routing.poly == {(1, 2): "A", (1, 3): "A", (1, 4): "Y", (3, 3): "A"}
+    assert routing.jumpers == {(1, 3): "A"}
+    assert routing.metal2 == {(0, 4): "Y", (1, 4): "Y"}
+    assert checker.metal2_runs(routing) == [("Y", 4, 0, 1)]
+    assert routing.shape[1, 3] == "pin"
+    path.write_text(ROUTING.replace("margin_columns 1", "margin_columns all"))
+    assert checker.read_routing("cell", path).margin is None
+
+
+BAD_ROUTINGS = [
+    ("garbled poly", "poly 1 3 A", "poly 1 three A", "'three' is no whole number"),
+    ("short poly", "poly 1 3 A", "poly 1 3", "expected 3 values after 'poly'"),
+    ("poly of an unknown net", "poly 1 3 A", "poly 1 3 B", "poly node of the unknown net B"),
+    ("repeated poly", "poly 1 3 A", "poly 1 3 A\npoly 1 3 Y", r"poly node \(1, 3\) is given twice"),
+    ("garbled jumper", "jumper 1 3 A", "jumper 1 3", "expected 3 values after 'jumper'"),
+    ("jumper off the grid", "jumper 1 3 A", "jumper 3 3 A",
+     "jumper from column 3 ends outside the 5 columns"),
+    ("garbled pad", "pad 1 2", "pad 1 two", "'two' is no whole number"),
+    ("pad off the grid", "pad 1 2", "pad 1 8", "8 is not below 8"),
+    ("repeated pad", "pad 1 4", "pad 1 2", r"pad \(1, 2\) is given twice"),
+    ("garbled margin", "margin_columns 1", "margin_columns wide", "'wide' is no whole number"),
+    ("negative margin", "margin_columns 1", "margin_columns -1", "-1 is below 0"),
+    ("repeated margin", "margin_columns 1", "margin_columns 1\nmargin_columns 2",
+     "repeats the 'margin_columns' line"),
+    ("gapped levels", "level 1 2 3 4", "level 1 2 4",
+     "levels of column 1 are not ascending and contiguous"),
+    ("empty levels", "level 1 2 3 4", "level 1", "expected level COLUMN TRACK"),
+    ("repeated levels", "level 3 3 4", "level 1 3 4", "level column 1 is given twice"),
+    ("garbled Metal2", "metal2 0 4 Y", "metal2 Y 4 0 1", "expected 3 values after 'metal2'"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", [case[1:] for case in BAD_ROUTINGS],
+                         ids=[case[0] for case in BAD_ROUTINGS])
+def test_bad_routing_line_is_an_error(tmp_path, old, new, message):
+    path = tmp_path / "routing.txt"
+    assert old in ROUTING
+    path.write_text(ROUTING.replace(old, new, 1))
+    with pytest.raises(CheckerError, match=f"^cell cell: routing record {path} line [0-9]+: "
+                                           f"{message}"):
+        checker.read_routing("cell", path)
+
+
+def test_routing_without_a_margin_is_an_error(tmp_path):
+    path = tmp_path / "routing.txt"
+    path.write_text(ROUTING.replace("margin_columns 1\n", ""))
+    with pytest.raises(CheckerError, match="no 'margin_columns' line"):
+        checker.read_routing("cell", path)
 
 
 # ----------------------------------------------------------------------------

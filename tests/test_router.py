@@ -4,39 +4,65 @@
 # ----------------------------------------------------------------------------
 
 import pytest
+import z3
 
 from updownflops.errors import RoutingError
-from updownflops.router import Problem, Terminal, Unroutable, route
+from updownflops.router import Model, Problem, Terminal, Unroutable, route
 
 WIDTHS = {"narrow": 160, "wide": 260, "pitch": 340, "space": 180, "via": (210, 290)}
 
 
-def crossing(nets, tracks):
-    """Each net joins a pad on column 0 to one on column 2; all must pass column 1."""
-    terminals = []
-    names = [f"N{i}" for i in range(nets)]
-    for name in names:
-        for column in (0, 2):
-            terminals.append(Terminal(name, column, list(range(tracks)), gate=True))
-    return Problem(cell="crossing", columns=3, tracks=tracks, tight=[255, 255],
-                   loose=[340, 340], wider=[390, 390], budget=10_000, terminals=terminals,
-                   ports=[], nets=names, node_width=WIDTHS, metal_area=90_000)
+def problem(cell, columns, tracks, terminals, nets, levels=None, metal2=False, budget=10_000,
+            ports=(), pin_tracks=None):
+    levels = levels or {}
+    return Problem(cell=cell, columns=columns, tracks=tracks, tight=[255] * (columns - 1),
+                   loose=[340] * (columns - 1), wider=[390] * (columns - 1), budget=budget,
+                   terminals=terminals, ports=list(ports), nets=nets, node_width=WIDTHS,
+                   metal_area=90_000, levels=levels, pad_levels=levels,
+                   pin_tracks=pin_tracks or {}, metal2=metal2)
 
 
-def test_one_track_too_few_is_unsat():
-    routing = route(crossing(3, 3))
-    assert sorted(set(routing.node.values())) == ["N0", "N1", "N2"]
+def crossing(tracks, metal2=False, columns=3, poly=True):
+    """A and B swap tracks between the outer columns; only the poly of the
+    gate columns lets one pass under the other, on levels between the outer tracks."""
+    last = columns - 1
+    terminals = [Terminal("A", 0, [0]), Terminal("A", last, [tracks - 1]),
+                 Terminal("B", 0, [tracks - 1]), Terminal("B", last, [0])]
+    levels = {c: list(range(1, tracks - 1)) for c in range(1, last, 2)} if poly else {}
+    return problem("crossing", columns, tracks, terminals, ["A", "B"], levels=levels,
+                   metal2=metal2)
+
+
+def test_crossing_one_track_too_few_is_unsat():
+    # five tracks leave three levels, so the poly hop has pads two levels apart
+    routing = route(crossing(5))
+    assert set(routing.poly.values()) == {routing.poly[1, 1]}
+    assert len(routing.pads) == 2
     with pytest.raises(Unroutable) as caught:
-        route(crossing(3, 2))
-    assert "overlap" in caught.value.kinds or "trunk" in caught.value.kinds
+        route(crossing(4))
+    assert "connect" in caught.value.kinds
+
+
+def test_metal1_and_poly_leave_metal2_out():
+    # Metal2 is allowed, and a Via1 hop would be shorter, but its use is
+    # minimised before the length
+    routing = route(crossing(5, metal2=True))
+    assert routing.metal2 == {}
+    assert "via" not in routing.shape.values()
+
+
+def test_metal2_only_where_metal1_and_poly_have_no_solution():
+    with pytest.raises(Unroutable):
+        route(crossing(6, columns=5, poly=False))
+    routing = route(crossing(6, metal2=True, columns=5, poly=False))
+    assert routing.metal2
+    assert "via" in routing.shape.values()
 
 
 def facing(budget):
     """Two nets on neighbouring columns face each other on both tracks."""
     terminals = [Terminal("N", 0, [0, 1]), Terminal("M", 1, [0, 1])]
-    return Problem(cell="facing", columns=2, tracks=2, tight=[255], loose=[340], wider=[390],
-                   budget=budget, terminals=terminals, ports=[], nets=["N", "M"],
-                   node_width=WIDTHS, metal_area=90_000)
+    return problem("facing", 2, 2, terminals, ["N", "M"], budget=budget)
 
 
 def test_width_budget_one_step_short_is_unsat():
@@ -49,53 +75,71 @@ def test_width_budget_one_step_short_is_unsat():
 
 def test_undecided_fails():
     with pytest.raises(RoutingError, match="undecided"):
-        route(crossing(3, 3), rlimit=10)
+        route(crossing(5), rlimit=10)
 
 
 def test_shortest_wiring_is_proved():
-    routing = route(crossing(2, 2))
+    routing = route(crossing(5))
     assert routing.optimal
-    assert routing.length == 6
+
+
+def wall(columns):
+    """A passes a column that X fills from the lowest track to the highest,
+    in the middle of a wide cell."""
+    middle = columns // 2
+    terminals = [Terminal("A", middle - 1, [0]), Terminal("A", middle + 1, [0]),
+                 Terminal("X", middle, [0, 1, 2, 3])]
+    return problem("wall", columns, 4, terminals, ["A", "X"])
+
+
+def test_core_names_a_span_inside_the_cell():
+    with pytest.raises(Unroutable) as caught:
+        route(wall(11))
+    first, last = caught.value.span
+    assert 0 < first <= 5 <= last < 10
+
+
+def cut_column(levels):
+    """Gate column 1 takes C in its n row and D in its p row."""
+    terminals = [Terminal("C", 1, [levels[0]], gate="n"), Terminal("D", 1, [levels[-1]], gate="p"),
+                 Terminal("C", 0, [0]), Terminal("D", 2, [4])]
+    return problem("cut", 3, 5, terminals, ["C", "D"], levels={1: levels})
+
+
+def test_gate_cut_needs_two_levels():
+    routing = route(cut_column([1, 2, 3]))
+    assert routing.poly[1, 1] == "C" and routing.poly[1, 3] == "D"
+    with pytest.raises(Unroutable) as caught:
+        route(cut_column([2]))
+    assert "cut" in caught.value.kinds
+
+
+def test_pad_next_to_another_net_is_unsat():
+    # C and D each need a pad on column 1; with two levels the pads would
+    # sit next to the other net's poly
+    with pytest.raises(Unroutable) as caught:
+        route(cut_column([2, 3]))
+    assert "cut" in caught.value.kinds or "poly" in caught.value.kinds
 
 
 def test_unsat_core_names_the_binding_kind(grid, schematic):
     # at its least width the quad needs looser pitches than the cell holds;
     # without the horizontal spacing kind the same problem is sat
-    import z3
     from updownflops.cellplan import least_sites, routing_problem
     from updownflops.placer import place
-    from updownflops.router import Model
 
     cell = schematic("inverter_quad")
     placement = place("inverter_quad", cell.fingers(), grid, cell.ports)
-    problem = routing_problem(placement, grid, cell.ports, least_sites(placement, grid))
+    problem_ = routing_problem(placement, grid, cell.ports, least_sites(placement, grid),
+                               cell.directions)
     with pytest.raises(Unroutable) as caught:
-        route(problem)
+        route(problem_)
     assert "spacing_h" in caught.value.kinds
 
-    model = Model(problem)
-    solver = z3.SolverFor("QF_FD", ctx=model.ctx)
+    model = Model(problem_, None, z3.Context())
+    solver = z3.Solver(ctx=model.ctx)
     solver.set("random_seed", 1)
     for constraint in model.constraints:
         solver.add(constraint)
     kept = [tracker for (kind, _), tracker in model.tracker_names.items() if kind != "spacing_h"]
     assert solver.check(*kept) == z3.sat
-
-
-def blocked_crossing(metal2):
-    """Net A must pass a column that net X fills from rail to rail."""
-    terminals = [Terminal("A", 0, [0, 1]), Terminal("A", 4, [0, 1]),
-                 Terminal("X", 2, [0, 1, 2, 3, 4, 5])]
-    return Problem(cell="blocked", columns=5, tracks=6, tight=[255] * 4, loose=[340] * 4,
-                   wider=[390] * 4, budget=10_000, terminals=terminals, ports=[],
-                   nets=["A", "X"], node_width=WIDTHS, metal_area=90_000, metal2=metal2)
-
-
-def test_metal2_only_where_metal1_has_no_solution():
-    with pytest.raises(Unroutable):
-        route(blocked_crossing(False))
-    routing = route(blocked_crossing(True))
-    track, first, last = routing.metal2["A"]
-    assert (first, last) == (0, 4)
-    assert routing.shape[0, track] == "via" and routing.shape[4, track] == "via"
-    assert "X" not in routing.metal2

@@ -16,7 +16,7 @@ from .cdl import kit_models, read_cdl
 from .checker import check_cell
 from .cellplan import check_sizes, column_positions, least_sites, routing_problem
 from .draw import draw
-from .errors import GeneratorError
+from .errors import GeneratorError, RoutingError
 from .geometry import load_grid
 from .kit import Kit
 from .lef import write_lef
@@ -24,7 +24,8 @@ from .placer import place
 from .router import Unroutable, route
 from .textio import remove, write_atomic
 
-ATTEMPTS = 6          # placement and routing rounds before a cell fails
+ATTEMPTS = 6          # placement and routing attempts of a round
+ROUNDS = ((False, False), (False, True), (True, False))   # (Metal2, cut gate columns)
 BREAKS = 2            # empty slots that an unsat core may ask for
 
 
@@ -67,16 +68,18 @@ def _build_cell(cell, kit, paths, log):
     ports = schematic.ports
     placer_name, router_name = solver_names()
 
+    # Metal1 and poly first, with cut gate columns only when that fails, and
+    # Metal2 only when every placement attempt in Metal1 and poly is unsat
     attempts = []
     routing = None
-    for metal2 in (False, True):
-        routing, placement, sites = _attempts(cell, grid, fingers, ports, paths, placer_name,
-                                              metal2, attempts)
+    for metal2, cuts in ROUNDS:
+        routing, placement, sites = _attempts(cell, grid, fingers, ports, schematic.directions,
+                                              paths, placer_name, metal2, cuts, attempts)
         if routing is not None:
             break
     if routing is None:
-        raise GeneratorError(f"cell {cell}: no routing after {ATTEMPTS} attempts in Metal1 "
-                             f"and {ATTEMPTS} with Metal2 ({'; '.join(attempts)})")
+        raise GeneratorError(f"cell {cell}: no routing after {ATTEMPTS} attempts in each of "
+                             f"{len(ROUNDS)} rounds ({'; '.join(attempts)})")
     routing.column_x = column_positions(routing, placement, grid, sites)
     routing.track_y = list(grid.tracks)
     records.write(paths.routing, records.format_routing(routing, sites, router_name, attempts))
@@ -96,23 +99,26 @@ def _build_cell(cell, kit, paths, log):
                      _site_name(), paths.lef)
     write_atomic(paths.lef, text)
     seconds = time.process_time() - started
+    reach = "all" if routing.margin is None else routing.margin
     log(f"{cell}: {placement.slots} slots, {sites} sites, routing {routing.length} nodes, "
-        f"{len(routing.metal2)} Metal2 trunks, rlimit {routing.used}/{routing.rlimit}, {seconds:.1f} s")
+        f"{len(routing.metal2)} Metal2 nodes, margin {reach}, rlimit {routing.used}/{routing.rlimit}, "
+        f"{seconds:.1f} s")
     return placement, routing, sites
 
 
-def _attempts(cell, grid, fingers, ports, paths, placer_name, metal2, attempts):
+def _attempts(cell, grid, fingers, ports, directions, paths, placer_name, metal2, cuts,
+              attempts):
     """Placement and routing rounds; each unsat core asks for room where it lies."""
     gaps = []
     extra_sites = 0
-    layers = "Metal1 and Metal2" if metal2 else "Metal1"
+    layers = ("Metal1_Metal2" if metal2 else "Metal1") + ("_cuts" if cuts else "")
     for attempt in range(ATTEMPTS):
-        placement = place(cell, fingers, grid, ports, gaps=gaps)
+        placement = place(cell, fingers, grid, ports, gaps=gaps, cuts=cuts)
         records.write(paths.placement, records.format_placement(placement, paths.schematic.as_posix(),
                                                                 placer_name))
         placement = records.read_placement(paths.placement)
         sites = least_sites(placement, grid) + extra_sites
-        problem = routing_problem(placement, grid, ports, sites)
+        problem = routing_problem(placement, grid, ports, sites, directions)
         problem.metal2 = metal2
         described = f"{layers} {attempt} slots {placement.slots} sites {sites} gaps " + \
             (",".join(f"{a}-{b}" for a, b in gaps) or "-")
@@ -127,7 +133,10 @@ def _attempts(cell, grid, fingers, ports, paths, placer_name, metal2, attempts):
             else:
                 extra_sites += 1
             continue
-        attempts.append(f"{described} sat")
+        except RoutingError as error:
+            raise RoutingError(f"{error}; attempts: {'; '.join(attempts + [described])}") from None
+        attempts.append(f"{described} sat margin "
+                        f"{'all' if routing.margin is None else routing.margin}")
         return routing, placement, sites
     return None, None, None
 

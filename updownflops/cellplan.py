@@ -22,10 +22,10 @@ class Diffusion:
 @dataclass
 class Gate:
     column: int
-    net: str
+    n_net: str            # empty where the row has no device
+    p_net: str
     n_length: int         # 0 where the row has no device
     p_length: int
-    group: tuple = ()     # gate columns joined by a poly strap in the gap
 
 
 def placed_sides(device):
@@ -61,32 +61,14 @@ def diffusions(placement, grid, ports):
 
 def gates(placement):
     found = {}
-    occupant = {}
     for device in placement.devices:
         column = 2 * device.slot + 1
-        occupant[device.kind, device.slot] = device.gate
-        net, n_length, p_length = found.get(column, (device.gate, 0, 0))
-        if net != device.gate:
-            raise PlacementError(f"cell {placement.cell}: gate column {column} holds "
-                                 f"{net} and {device.gate}")
+        gate = found.setdefault(column, Gate(column, "", "", 0, 0))
         if device.kind == "n":
-            n_length = device.length
+            gate.n_net, gate.n_length = device.gate, device.length
         else:
-            p_length = device.length
-        found[column] = (device.gate, n_length, p_length)
-
-    # neighbours in a row with one gate net share a poly strap
-    groups = []
-    for column in sorted(found):
-        slot = column // 2
-        joined = any(occupant.get((kind, slot - 1)) == found[column][0]
-                     and occupant.get((kind, slot)) == found[column][0] for kind in ("n", "p"))
-        if joined and groups and groups[-1][-1] == column - 2:
-            groups[-1].append(column)
-        else:
-            groups.append([column])
-    group_of = {c: tuple(g) for g in groups for c in g}
-    return [Gate(c, *found[c], group_of[c]) for c in sorted(found)]
+            gate.p_net, gate.p_length = device.gate, device.length
+    return [found[c] for c in sorted(found)]
 
 
 def pitches(placement, grid):
@@ -129,30 +111,37 @@ def check_sizes(cell, fingers, grid):
             raise PlacementError(f"cell {cell}: finger {finger.name} is shorter than the rule")
 
 
-def pad_tracks(placement, grid, group):
-    """Gate tracks on which a group's pad and strap clear the Activ around them."""
-    slots = [column // 2 for column in group]
-
-    def edges(first, last):
-        tops, bottoms = [], []
-        for device in placement.devices:
-            if first <= device.slot <= last:
-                bottom, top = grid.activ_edges(device.kind, device.width)
-                (tops if device.kind == "n" else bottoms).append(top if device.kind == "n"
-                                                                 else bottom)
-        return tops, bottoms
-
-    pad = edges(slots[0] - 1, slots[0] + 1)
-    strap = edges(slots[0] - 1, slots[-1] + 1) if len(group) > 1 else ([], [])
-    tracks = grid.pad_tracks(pad[0], pad[1], strap[0], strap[1])
-    if not tracks:
-        raise PlacementError(f"cell {placement.cell}: no gate track clears the Activ around "
-                             f"the gate columns {', '.join(str(c) for c in group)}")
-    return tracks
+def neighbour_edges(placement, grid, column):
+    """nMOS Activ tops and pMOS Activ bottoms of the slots beside a gate column."""
+    slot = column // 2
+    tops, bottoms = [], []
+    for device in placement.devices:
+        if slot - 1 <= device.slot <= slot + 1:
+            bottom, top = grid.activ_edges(device.kind, device.width)
+            if device.kind == "n":
+                tops.append(top)
+            else:
+                bottoms.append(bottom)
+    return tops, bottoms
 
 
-def routing_problem(placement, grid, ports, sites):
+def poly_levels(placement, grid):
+    """Tracks of the poly nodes and of the pads on each gate column.
+
+    A level keeps a poly jumper clear of the Activ of the slots on both
+    sides, so that a jumper to the next gate column clears it as well.
+    """
+    levels, pads = {}, {}
+    for column in range(1, 2 * placement.slots, 2):
+        tops, bottoms = neighbour_edges(placement, grid, column)
+        levels[column] = grid.pad_tracks([], [], tops, bottoms)
+        pads[column] = [t for t in grid.pad_tracks(tops, bottoms, [], []) if t in levels[column]]
+    return levels, pads
+
+
+def routing_problem(placement, grid, ports, sites, directions=None):
     tight, loose, wider = pitches(placement, grid)
+    levels, pad_levels = poly_levels(placement, grid)
     terminals = []
     nets = []
 
@@ -164,13 +153,18 @@ def routing_problem(placement, grid, ports, sites):
         if diffusion.contacts:
             terminals.append(Terminal(diffusion.net, diffusion.column, list(diffusion.contacts)))
             use(diffusion.net)
-    for gate in gates(placement):
-        if gate.column == gate.group[0]:
-            # the pad sits on the group's first column, where the placer's
-            # demand count expects the gate net's Metal1
-            terminals.append(Terminal(gate.net, gate.column, pad_tracks(placement, grid, gate.group),
-                                      gate=True))
-            use(gate.net)
+
+    # the n gate reaches the lowest level of its column, the p gate the highest
+    for device in sorted(placement.devices, key=lambda d: (2 * d.slot + 1, d.kind)):
+        column = 2 * device.slot + 1
+        if not levels[column]:
+            raise PlacementError(f"cell {placement.cell}: no poly level clears the Activ "
+                                 f"around gate column {column}")
+        level = levels[column][0] if device.kind == "n" else levels[column][-1]
+        terminal = Terminal(device.gate, column, [level], gate=device.kind)
+        if not any(t.gate == terminal.gate and t.column == column for t in terminals):
+            terminals.append(terminal)
+        use(device.gate)
     for port in ports:
         if port not in SUPPLIES:
             use(port)
@@ -188,6 +182,10 @@ def routing_problem(placement, grid, ports, sites):
         node_width={"narrow": grid.narrow, "wide": grid.wide, "pitch": grid.track_pitch,
                     "space": grid.metal_space, "via": grid.via_landing},
         metal_area=grid.metal_area,
+        levels={c: v for c, v in levels.items() if v},
+        pad_levels={c: v for c, v in pad_levels.items() if v},
+        pin_tracks={p: list(grid.pin_tracks if (directions or {}).get(p) == "INPUT"
+                            else grid.access_tracks) for p in ports if p not in SUPPLIES},
     )
 
 

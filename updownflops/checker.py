@@ -23,7 +23,7 @@ KINDS = ALL
 SUPPLIES = ("VDD", "VSS")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-SHAPES = ("narrow", "wide", "tall", "via")
+SHAPES = ("narrow", "wide", "tall", "via", "pin")
 STATUSES = ("OPTIMAL", "FEASIBLE")
 
 LAYERS = {
@@ -423,9 +423,13 @@ class Routing:
     loose: list = field(default_factory=list)
     column_x: list = field(default_factory=list)
     track_y: list = field(default_factory=list)
-    pads: dict = field(default_factory=dict)       # gate column -> track
+    margin: int = None                             # columns beyond the terminals, None for all
+    levels: dict = field(default_factory=dict)     # gate column -> poly levels
+    pads: set = field(default_factory=set)         # (column, track) of each poly contact
+    poly: dict = field(default_factory=dict)       # (column, track) -> net
+    jumpers: dict = field(default_factory=dict)    # (left column, track) -> net
+    metal2: dict = field(default_factory=dict)     # (column, track) -> net
     pins: dict = field(default_factory=dict)       # net -> (column, lower track)
-    metal2: dict = field(default_factory=dict)     # net -> (track, first column, last column)
     node: dict = field(default_factory=dict)       # (column, track) -> net
     shape: dict = field(default_factory=dict)      # (column, track) -> node shape
     length: int = 0
@@ -476,56 +480,83 @@ def read_routing(cell, path):
             elif key in ("column_x", "track_y"):
                 lines.once(key, number)
                 setattr(record, key, [whole(w) for w in words[1:]])
+            elif key == "margin_columns":
+                lines.once(key, number)
+                value = count(words, 2)[0]
+                record.margin = None if value == "all" else whole(value, 0)
             elif key == "attempt":
                 if len(words) < 2:
                     raise ValueError("an attempt without text")
-            elif key in ("pad", "pin", "metal2", "node", "length"):
+            elif key in ("level", "pad", "poly", "jumper", "metal2", "pin", "node", "length"):
                 late.append((number, words))
             else:
                 raise ValueError(f"unknown key '{key}'")
         except ValueError as error:
             raise lines.error(number, str(error)) from None
     lines.require("cell", "solver", "rlimit", "checks", "sites", "grid", "nets", "loose",
-                  "column_x", "track_y")
+                  "column_x", "track_y", "margin_columns")
     if len(record.loose) != record.columns - 1:
         raise lines.error(lines.seen["loose"], f"{len(record.loose)} pitch choices for "
                                                f"{record.columns} columns")
 
     # lines whose ranges come from the grid and nets lines
     columns, tracks = record.columns, record.tracks
+
+    def place(column, track):
+        return whole(column, 0, columns), whole(track, 0, tracks)
+
+    def net_of(net, what):
+        if net not in record.nets:
+            raise ValueError(f"{what} of the unknown net {net}")
+        return net
+
+    def fresh(table, where, what):
+        if where in table:
+            raise ValueError(f"{what} {where} is given twice")
+        return where
+
     for number, words in late:
         key = words[0]
         try:
-            if key == "pad":
-                column, track = count(words, 3)
-                column = whole(column, 0, columns)
-                if column in record.pads:
-                    raise ValueError(f"column {column} has a second pad")
-                record.pads[column] = whole(track, 0, tracks)
+            if key == "level":
+                if len(words) < 3:
+                    raise ValueError("expected level COLUMN TRACK ...")
+                column = fresh(record.levels, whole(words[1], 0, columns), "level column")
+                levels = [whole(w, 0, tracks) for w in words[2:]]
+                if levels != list(range(levels[0], levels[0] + len(levels))):
+                    raise ValueError(f"levels of column {column} are not ascending and "
+                                     "contiguous")
+                record.levels[column] = levels
+            elif key == "pad":
+                where = place(*count(words, 3))
+                if where in record.pads:
+                    raise ValueError(f"pad {where} is given twice")
+                record.pads.add(where)
+            elif key in ("poly", "metal2"):
+                column, track, net = count(words, 4)
+                table = getattr(record, key)
+                where = fresh(table, place(column, track), f"{key} node")
+                table[where] = net_of(net, f"{key} node")
+            elif key == "jumper":
+                column, track, net = count(words, 4)
+                where = fresh(record.jumpers, place(column, track), "jumper")
+                if where[0] + 2 >= columns:
+                    raise ValueError(f"jumper from column {where[0]} ends outside the "
+                                     f"{columns} columns")
+                record.jumpers[where] = net_of(net, "jumper")
             elif key == "pin":
                 net, column, track = count(words, 4)
                 if net not in record.nets or net in record.pins:
                     raise ValueError(f"pin of an unknown or repeated net {net}")
                 record.pins[net] = (whole(column, 0, columns), whole(track, 0, tracks - 1))
-            elif key == "metal2":
-                net, track, first, last = count(words, 5)
-                if net not in record.nets or net in record.metal2:
-                    raise ValueError(f"Metal2 trunk of an unknown or repeated net {net}")
-                first, last = whole(first, 0, columns), whole(last, 0, columns)
-                if last < first:
-                    raise ValueError(f"Metal2 trunk of {net} runs backwards")
-                record.metal2[net] = (whole(track, 0, tracks), first, last)
             elif key == "node":
                 column, track, net, shape = count(words, 5)
-                place = (whole(column, 0, columns), whole(track, 0, tracks))
-                if place in record.node:
-                    raise ValueError(f"node {place} is given twice")
-                if net not in record.nets:
-                    raise ValueError(f"node of the unknown net {net}")
+                where = fresh(record.node, place(column, track), "node")
+                net_of(net, "node")
                 if shape not in SHAPES:
                     raise ValueError(f"unknown node shape '{shape}'")
-                record.node[place] = net
-                record.shape[place] = shape
+                record.node[where] = net
+                record.shape[where] = shape
             else:
                 lines.once(key, number)
                 record.length = whole(count(words, 2)[0], 0)
@@ -573,6 +604,9 @@ class Frame:
         self.psd_tie = band("psd_tie")
         self.psd_pmos = band("psd_pmos")
         self.psd_overhang = template("psd_overhang")
+        self.pin_band = band("pin_band")
+        self.platform_offset = template("metal1_track_y_offset")
+        self.platform_pitch = template("metal1_track_y_pitch")
 
         self.contact = rule("Cnt_a")
         self.activ_enclosure = rule("Cnt_c")
@@ -580,7 +614,9 @@ class Frame:
         self.pad_activ_space = rule("Cnt_e")
         self.contact_gate_space = rule("Cnt_f")
         self.activ_space = rule("Act_b")
+        self.poly_width = rule("Gat_a")
         self.poly_space = rule("Gat_b")
+        self.poly_endcap = rule("Gat_c")
         self.poly_activ_space = rule("Gat_d")
         self.psd_enclosure = rule("pSD_c")
         self.psd_space = rule("pSD_d")
@@ -603,7 +639,8 @@ class Frame:
         self.pad = self.contact + 2 * self.poly_enclosure
         self.landing = (self.via + 2 * self.via_enclosure, self.via + 2 * self.via_endcap)
         self.shapes = {"narrow": (self.narrow, self.narrow), "wide": (self.wide, self.narrow),
-                       "tall": (self.narrow, self.wide), "via": self.landing}
+                       "tall": (self.narrow, self.wide), "via": self.landing,
+                       "pin": (self.landing[0], self.narrow)}
 
         # a neighbour may come as close to the side as the kit's own cells do,
         # and a mirrored copy of this cell as close as this cell itself
@@ -613,6 +650,18 @@ class Frame:
                              -(-self.poly_space // 2))
         self.metal_side = max(self.metal_space - template("side_clearance_metal1"),
                               -(-self.metal_space // 2))
+
+    def platform_tracks(self):
+        """Platform Metal1 routing tracks across the cell height."""
+        if self.platform_pitch <= 0:
+            raise CheckerError(f"template Metal1 track pitch {self.platform_pitch} nm is not "
+                               "positive")
+        result = []
+        y = self.platform_offset
+        while y <= self.height:
+            result.append(y)
+            y += self.platform_pitch
+        return result
 
     def tie_contacts(self, width):
         result = []
@@ -774,6 +823,7 @@ class Check:
         self.diffusions = self.placed_diffusions()
         self.findings = []
         self._names = None
+        self._terminal_names = None
 
     def add(self, kind, message):
         finding = Finding(kind, message)
@@ -801,13 +851,11 @@ class Check:
                 diffusion.users.append(device)
         return result
 
-    def gate_nets(self):
-        """Gate column -> the gate nets that the placement puts there."""
+    def gate_devices(self):
+        """Gate column -> {kind: device}, the first device of each row there."""
         result = {}
         for device in self.placement.devices:
-            nets = result.setdefault(device.column, [])
-            if device.gate not in nets:
-                nets.append(device.gate)
+            result.setdefault(device.column, {}).setdefault(device.kind, device)
         return result
 
     def stacked(self, diffusion):
@@ -825,15 +873,13 @@ class Check:
         return ends == 2
 
     def terminal_columns(self):
-        """Net -> the columns of its contacted diffusions and gate pads."""
+        """Net -> the columns of its contacted diffusions and of its gates."""
         result = {}
         for diffusion in self.diffusions.values():
             if len(diffusion.nets) == 1 and not self.stacked(diffusion):
                 result.setdefault(diffusion.nets[0], set()).add(diffusion.column)
-        gates = self.gate_nets()
-        for column in self.routing.pads:
-            if len(gates.get(column, [])) == 1:
-                result.setdefault(gates[column][0], set()).add(column)
+        for device in self.placement.devices:
+            result.setdefault(device.gate, set()).add(device.column)
         return result
 
     def node_at(self, point):
@@ -849,45 +895,82 @@ class Check:
         return [i for i, c in enumerate(self.extraction.channels)
                 if c.kind == device.kind and c.box.left < x < c.box.right]
 
+    def device_channel(self, device):
+        found = self.device_channels(device)
+        return self.extraction.channels[found[0]] if len(found) == 1 else None
+
+    def record_anchors(self):
+        """(conductor, net, source) of every node, poly node, jumper and
+        Metal2 node of the routing record."""
+        e, routing, x, y = self.extraction, self.routing, self.x, self.y
+        result = []
+        for (column, track), net in sorted(routing.node.items()):
+            result.append((e.containing("metal", db.Point(x[column], y[track])), net,
+                           f"node ({column}, {track})"))
+        for (column, track), net in sorted(routing.poly.items()):
+            result.append((e.containing("poly", db.Point(x[column], y[track])), net,
+                           f"poly node ({column}, {track})"))
+        for (column, track), net in sorted(routing.jumpers.items()):
+            result.append((e.containing("poly", db.Point(x[column + 1], y[track])), net,
+                           f"jumper ({column}, {track})"))
+        for (column, track), net in sorted(routing.metal2.items()):
+            result.append((e.containing("metal2", db.Point(x[column], y[track])), net,
+                           f"Metal2 node ({column}, {track})"))
+        return result
+
+    def terminal_anchors(self):
+        """(conductor, net, source) of the rails, gates, diffusions and labels."""
+        e, f = self.extraction, self.frame
+        result = []
+        for net, (low, high) in (("VSS", f.vss), ("VDD", f.vdd)):
+            result.append((e.containing("metal", db.Point(self.width // 2, (low + high) // 2)),
+                           net, f"{net} rail"))
+        for device in self.placement.devices:
+            channel = self.device_channel(device)
+            if channel is None:
+                continue
+            if channel.gate is not None:
+                result.append((channel.gate, device.gate, f"gate of {device.name}"))
+            if len(channel.sides) == 2:
+                for key, net in zip(channel.sides, device.sides()):
+                    result.append((key, net, f"diffusion of {device.name}"))
+        for label, points in sorted(self.drawing.labels.items()):
+            for point in points:
+                result.append((e.containing("metal", point), label, f"label at {at(point)}"))
+        return result
+
+    def named(self, anchors):
+        """Conductor root -> {net: source}, net -> {root: source}, and the
+        anchors that lie on no conductor."""
+        e = self.extraction
+        names, roots, loose = {}, {}, []
+        for key, net, source in anchors:
+            if key is None:
+                loose.append((net, source))
+                continue
+            root = e.find(key)
+            names.setdefault(root, {}).setdefault(net, source)
+            roots.setdefault(net, {}).setdefault(root, source)
+        return names, roots, loose
+
     def names(self):
         """Conductor root -> {net: source} from the records and the labels,
         with the record anchors that lie on no conductor."""
-        if self._names is not None:
-            return self._names
-        e, f = self.extraction, self.frame
-        names = {}
-        loose = []
-
-        def name(key, net, source):
-            if key is None:
-                loose.append((net, source))
-            else:
-                names.setdefault(e.find(key), {}).setdefault(net, source)
-
-        for (column, track), net in sorted(self.routing.node.items()):
-            name(e.containing("metal", db.Point(self.x[column], self.y[track])), net,
-                 f"node ({column}, {track})")
-        for net, (track, first, last) in sorted(self.routing.metal2.items()):
-            name(e.containing("metal2", db.Point(self.x[first], self.y[track])), net,
-                 f"Metal2 trunk on track {track}")
-        for net, (low, high) in (("VSS", f.vss), ("VDD", f.vdd)):
-            name(e.containing("metal", db.Point(self.width // 2, (low + high) // 2)), net,
-                 f"{net} rail")
-        for device in self.placement.devices:
-            found = self.device_channels(device)
-            if len(found) != 1:
-                continue
-            channel = e.channels[found[0]]
-            if channel.gate is not None:
-                name(channel.gate, device.gate, f"gate of {device.name}")
-            if len(channel.sides) == 2:
-                for key, net in zip(channel.sides, device.sides()):
-                    name(key, net, f"diffusion of {device.name}")
-        for label, points in sorted(self.drawing.labels.items()):
-            for point in points:
-                name(e.containing("metal", point), label, f"label at {at(point)}")
-        self._names = (names, loose)
+        if self._names is None:
+            names, _, loose = self.named(self.record_anchors() + self.terminal_anchors())
+            self._names = (names, loose)
         return self._names
+
+    def terminal_names(self):
+        """As named(), from the terminals alone."""
+        if self._terminal_names is None:
+            self._terminal_names = self.named(self.terminal_anchors())
+        return self._terminal_names
+
+    def on_net(self, key, net):
+        """The conductor holds a terminal of the net."""
+        names, _, _ = self.terminal_names()
+        return key is not None and net in names.get(self.extraction.find(key), {})
 
 
 # ----------------------------------------------------------------------------
@@ -915,7 +998,6 @@ def contact_roles(check):
 def check_terminal(check):
     f, d, e, routing = check.frame, check.drawing, check.extraction, check.routing
     node = routing.node
-    gates = check.gate_nets()
     seen = set()
     for contact, role in zip(e.contacts, contact_roles(check)):
         box = contact.bbox()
@@ -933,18 +1015,16 @@ def check_terminal(check):
         kind = "p" if covered(d.psd, box) else "n"
         seen.add((role, kind, column, track))
         if role == "gate":
-            nets = gates.get(column, [])
-            if len(nets) != 1:
-                check.add("terminal", f"gate contact at {where} is on column {column}, which "
-                                      f"holds {len(nets)} gate nets")
-                continue
-            net = nets[0]
-            if routing.pads.get(column) != track:
-                check.add("terminal", f"gate contact at {where} is not the record's pad of "
-                                      f"column {column}")
             if not (db.Region(box).sized(f.pad_activ_space) & d.activ).is_empty():
                 check.add("terminal", f"gate contact at {where} is closer than "
                                       f"{um(f.pad_activ_space)} um to Activ")
+            if place not in routing.pads:
+                check.add("terminal", f"gate contact at {where} is on no pad of the record")
+                continue
+            net = routing.poly.get(place)
+            if net is None:
+                check.add("terminal", f"pad ({column}, {track}) has no poly node in the record")
+                continue
         else:
             diffusion = check.diffusions.get((kind, column))
             if diffusion is None:
@@ -961,9 +1041,8 @@ def check_terminal(check):
     # every pad and every diffusion outside a stack is contacted
     gate_nodes = {(column, track) for role, _, column, track in seen if role == "gate"}
     diffusion_nodes = {(kind, column) for role, kind, column, _ in seen if role == "diffusion"}
-    for column, track in sorted(routing.pads.items()):
-        if (column, track) not in gate_nodes:
-            check.add("terminal", f"pad of column {column} on track {track} has no gate contact")
+    for column, track in sorted(routing.pads - gate_nodes):
+        check.add("terminal", f"pad ({column}, {track}) of the record has no gate contact")
     for (kind, column), diffusion in sorted(check.diffusions.items()):
         if len(diffusion.nets) != 1 or check.stacked(diffusion):
             continue
@@ -1004,39 +1083,211 @@ def check_endcap(check):
 
 
 # ----------------------------------------------------------------------------
-# trunks
+# routes
 # ----------------------------------------------------------------------------
 
-def run_of(check, layer, net, first, last, y, width):
-    """A run of the given width along y from x first to x last, on the net's conductor."""
-    region = check.drawing.metal if layer == "metal" else check.drawing.metal2
-    if not covered(region, db.Box(first, y - width // 2, last, y + width // 2)):
-        return False
-    key = check.extraction.containing(layer, db.Point(first, y))
-    names, _ = check.names()
-    return key is not None and net in names.get(check.extraction.find(key), {})
+def check_connect(check):
+    e = check.extraction
+    names, roots, loose = check.terminal_names()
+    for net, source in loose:
+        check.add("connect", f"{source} of {net} lies on no conductor")
+    for key, net, source in check.record_anchors():
+        if key is None:
+            check.add("connect", f"{source} of {net} lies on no conductor")
+            continue
+        found = names.get(e.find(key), {})
+        if net not in found:
+            check.add("connect", f"{source} of {net} lies on a conductor of "
+                                 f"{', '.join(sorted(found)) or 'no terminal'}")
+    for net, found in sorted(roots.items()):
+        if len(found) > 1:
+            parts = ", ".join(f"{source} on {e.where(root)}"
+                              for root, source in sorted(found.items()))
+            check.add("connect", f"terminals of {net} lie on {len(found)} conductors ({parts})")
 
 
-def check_trunk(check):
-    f, routing = check.frame, check.routing
-    x, y = check.x, check.y
-    for net, columns in sorted(check.terminal_columns().items()):
-        if net in SUPPLIES or len(columns) < 2:
+def check_margin(check):
+    routing = check.routing
+    if routing.margin is None:
+        return
+    spans = check.terminal_columns()
+    items = {}
+    for table, name in ((routing.node, "node"), (routing.poly, "poly node"),
+                        (routing.metal2, "Metal2 node")):
+        for (column, track), net in table.items():
+            items.setdefault(net, []).append((column, f"{name} ({column}, {track})"))
+    for (column, track), net in routing.jumpers.items():
+        for end in (column, column + 2):
+            items.setdefault(net, []).append((end, f"jumper ({column}, {track})"))
+    for net, found in sorted(items.items()):
+        if net in SUPPLIES:
             continue
-        low, high = min(columns), max(columns)
-        if net in routing.metal2:
-            track, first, last = routing.metal2[net]
-            if (first, last) != (low, high):
-                check.add("trunk", f"Metal2 trunk of {net} runs from column {first} to {last}, "
-                                   f"its terminals from {low} to {high}")
-            if not run_of(check, "metal2", net, x[low], x[high], y[track], f.metal2_width):
-                check.add("trunk", f"net {net} has no {um(f.metal2_width)} um Metal2 run on "
-                                   f"track {track} from column {low} to {high}")
+        if net not in spans:
+            check.add("margin", f"net {net} has routes but no terminal column")
             continue
-        if not any(run_of(check, "metal", net, x[low], x[high], y[track], f.narrow)
-                   for track in range(len(y))):
-            check.add("trunk", f"net {net} has no {um(f.narrow)} um Metal1 run on one track "
-                               f"from column {low} to {high}")
+        low, high = min(spans[net]), max(spans[net])
+        first, last = low - routing.margin, high + routing.margin
+        for column, source in sorted(found):
+            if not first <= column <= last:
+                check.add("margin", f"{source} of {net} is on column {column}, outside its "
+                                    f"terminals {low} to {high} widened by {routing.margin}")
+
+
+# ----------------------------------------------------------------------------
+# gate poly
+# ----------------------------------------------------------------------------
+
+def check_poly(check):
+    f, d, e, routing = check.frame, check.drawing, check.extraction, check.routing
+    x, y, half = check.x, check.y, check.frame.poly_width // 2
+    explained = db.Region()
+
+    # record nodes and the stems between same-net neighbours
+    for (column, track), net in sorted(routing.poly.items()):
+        where = f"poly node ({column}, {track}) of {net}"
+        if track not in routing.levels.get(column, []):
+            check.add("poly", f"{where} is on no level of column {column}")
+        box = box_at(x[column], y[track], f.poly_width, f.poly_width)
+        explained.insert(box)
+        if not covered(d.poly, box):
+            check.add("poly", f"{where} is not drawn {um(f.poly_width)} um square")
+        elif not check.on_net(e.containing("poly", box.center()), net):
+            check.add("poly", f"{where} is not on the conductor of {net}")
+        if routing.poly.get((column, track + 1)) == net:
+            stem = db.Box(x[column] - half, y[track], x[column] + half, y[track + 1])
+            explained.insert(stem)
+            if not covered(d.poly, stem):
+                check.add("poly", f"stem of {net} from ({column}, {track}) to "
+                                  f"({column}, {track + 1}) is not drawn")
+
+    # gates reach the lowest and highest level, where the record holds their nets
+    for column, devices in sorted(check.gate_devices().items()):
+        levels = routing.levels.get(column)
+        if not levels:
+            check.add("poly", f"gate column {column} has no poly levels in the record")
+        for kind, device in sorted(devices.items()):
+            channel = check.device_channel(device)
+            if levels:
+                track = levels[0] if kind == "n" else levels[-1]
+                held = routing.poly.get((column, track))
+                if held != device.gate:
+                    check.add("poly", f"gate {device.gate} of {device.name} meets column "
+                                      f"{column} at level {track}, where the record holds "
+                                      f"{held or 'no poly node'}")
+            if channel is None:
+                continue
+            box = channel.box
+            if not covered(d.poly, box.enlarged(0, f.poly_endcap)):
+                check.add("poly", f"gate of {device.name} at {at(box.center())} ends less "
+                                  f"than {um(f.poly_endcap)} um past its Activ")
+            left, right = x[column] - device.length // 2, x[column] + device.length // 2
+            if not levels:
+                explained.insert(box.enlarged(0, f.poly_endcap))
+            elif kind == "n":
+                explained.insert(db.Box(left, box.bottom - f.poly_endcap, right, y[track] + half))
+            else:
+                explained.insert(db.Box(left, y[track] - half, right, box.top + f.poly_endcap))
+
+    # poly that the record does not explain; a jumper of the pad's own net on
+    # the next level leaves a notch that the drawing fills on the jumper's side
+    for column, track in routing.pads:
+        explained.insert(box_at(x[column], y[track], f.pad, f.pad))
+        net = routing.poly.get((column, track))
+        for other in (track - 1, track + 1):
+            for start, side in ((column, 1), (column - 2, -1)):
+                if net is None or routing.jumpers.get((start, other)) != net:
+                    continue
+                edge = y[other] + (half if other > track else -half)
+                left, right = sorted((x[column], x[column] + side * (f.pad // 2)))
+                explained.insert(db.Box(left, min(y[track], edge), right, max(y[track], edge)))
+    for column, track in routing.jumpers:
+        explained.insert(db.Box(x[column], y[track] - half, x[column + 2], y[track] + half))
+    for polygon in pieces(d.poly - explained):
+        check.add("poly", f"GatPoly at {at(polygon.bbox().center())} is no node, stem, jumper, "
+                          "pad or gate of the record")
+
+    # rules on the drawing
+    for pair in d.poly.width_check(f.poly_width).each():
+        check.add("poly", f"GatPoly width {um(pair.distance())} um < {um(f.poly_width)} um "
+                          f"at {at(pair.bbox().center())}")
+    for pair in d.poly.space_check(f.poly_space, False, db.Metrics.Euclidian).each():
+        check.add("poly", f"GatPoly space {um(pair.distance())} um < {um(f.poly_space)} um "
+                          f"at {at(pair.bbox().center())}")
+
+
+def check_jumper(check):
+    f, d, e, routing = check.frame, check.drawing, check.extraction, check.routing
+    x, y, half = check.x, check.y, check.frame.poly_width // 2
+    jumpers = db.Region()
+    for (column, track), net in sorted(routing.jumpers.items()):
+        where = f"jumper ({column}, {track}) of {net}"
+        for end in (column, column + 2):
+            held = routing.poly.get((end, track))
+            if end % 2 == 0 or track not in routing.levels.get(end, []):
+                check.add("jumper", f"{where} ends on column {end}, which has no level {track}")
+            elif held != net:
+                check.add("jumper", f"{where} ends on the poly node ({end}, {track}) of "
+                                    f"{held or 'no net'}")
+        box = db.Box(x[column], y[track] - half, x[column + 2], y[track] + half)
+        jumpers.insert(box)
+        if not covered(d.poly, box):
+            check.add("jumper", f"{where} is not drawn {um(f.poly_width)} um wide from "
+                                f"column {column} to {column + 2}")
+        elif not check.on_net(e.containing("poly", db.Point(x[column + 1], y[track])), net):
+            check.add("jumper", f"{where} is not on the conductor of {net}")
+
+    # poly across a diffusion column is a jumper of the record
+    for column in range(0, len(x), 2):
+        strip = db.Region(db.Box(x[column] - 1, -f.height, x[column] + 1, 2 * f.height))
+        for polygon in pieces((d.poly & strip) - jumpers):
+            check.add("jumper", f"GatPoly crosses diffusion column {column} at "
+                                f"{at(polygon.bbox().center())}, where the record has no jumper")
+
+
+def check_cut(check):
+    f, e, routing = check.frame, check.extraction, check.routing
+    names, _, _ = check.terminal_names()
+    for column, devices in sorted(check.gate_devices().items()):
+        if set(devices) != {"n", "p"}:
+            continue
+        n, p = devices["n"], devices["p"]
+        keys = []
+        for device in (n, p):
+            channel = check.device_channel(device)
+            keys.append(channel.gate if channel is not None else None)
+        if None in keys:
+            check.add("cut", f"gate column {column} has no single gate poly for "
+                             f"{n.name} and {p.name}")
+            continue
+        n_key, p_key = keys
+        levels = routing.levels.get(column, [])
+
+        # a column whose gates share a net is split only where the record splits it
+        if n.gate == p.gate:
+            joined = bool(levels) and all(routing.poly.get((column, t)) == n.gate for t in levels)
+            if n_key != p_key and joined:
+                check.add("cut", f"gate poly of column {column} ({n.gate}) is split, but the "
+                                 "record joins it")
+            if n_key == p_key and not joined:
+                check.add("cut", f"gate poly of column {column} ({n.gate}) is one piece, but "
+                                 "the record splits it")
+            continue
+
+        # two gate nets: two conductors, each of its own net, Gat.b apart
+        if n_key == p_key or e.find(n_key) == e.find(p_key):
+            check.add("cut", f"gate column {column} joins {n.gate} of {n.name} and {p.gate} of "
+                             f"{p.name} in one conductor")
+            continue
+        for key, device, other in ((n_key, n, p), (p_key, p, n)):
+            if other.gate in names.get(e.find(key), {}):
+                check.add("cut", f"gate poly of {device.name} on column {column} is on the "
+                                 f"conductor of {other.gate}")
+        lower = db.Region(e.parts["poly"][n_key[1]])
+        upper = db.Region(e.parts["poly"][p_key[1]])
+        for pair in lower.separation_check(upper, f.poly_space, False,
+                                           db.Metrics.Euclidian).each():
+            check.add("cut", f"cut of gate column {column} is {um(pair.distance())} um < "
+                             f"{um(f.poly_space)} um at {at(pair.bbox().center())}")
 
 
 # ----------------------------------------------------------------------------
@@ -1082,18 +1333,31 @@ def check_min_area(check):
                               f"at {at(pair.bbox().center())}")
 
 
-def fits(region, width, height):
-    """A width x height box fits inside the region, in either orientation."""
+def fits(region, width, height, rows=None):
+    """A width x height box fits inside the region, in either orientation,
+    centred on one of the given y positions where rows are given."""
     for w, h in ((width, height), (height, width)):
-        if not region.sized(-(w // 2 - 1), -(h // 2 - 1), 2).is_empty():
-            return True
+        # one nm short of the half leaves the exact fits as a 2 nm band of centres
+        centres = region.sized(-(w // 2 - 1), -(h // 2 - 1), 2)
+        if rows is None:
+            if not centres.is_empty():
+                return True
+            continue
+        span = centres.bbox()
+        for row in rows:
+            if not (centres & db.Region(db.Box(span.left, row - 1, span.right, row + 1))).is_empty():
+                return True
     return False
 
 
 def check_pin(check):
-    f, d, e = check.frame, check.drawing, check.extraction
+    f, d, e, routing = check.frame, check.drawing, check.extraction, check.routing
     names, _ = check.names()
     ports = check.schematic.ports
+    pinned = {(column, track + k) for column, track in routing.pins.values() for k in (0, 1)}
+    for place, shape in sorted(routing.shape.items()):
+        if shape == "pin" and place not in pinned:
+            check.add("pin", f"node {place} has the pin shape but is no node of a pin")
     for label in sorted(d.labels):
         if label not in ports:
             check.add("pin", f"label {label} names no port")
@@ -1132,33 +1396,63 @@ def check_pin(check):
                     check.add("pin", f"pin {port} does not cover the record's node "
                                      f"({column}, {k})")
 
-            # a via from above must reach the pin past any Metal2
+            # inputs on the kit's pin band, every pin on a platform Metal1 track
             band = pin.bbox()
+            low, high = f.pin_band
+            if check.schematic.directions.get(port) == "INPUT" and \
+                    not (band.bottom <= high and band.top >= low):
+                check.add("pin", f"input pin {port} at {at(point)} spans {um(band.bottom)} to "
+                                 f"{um(band.top)} um, off the pin band {um(low)} to {um(high)} um")
+            if not fits(shape & d.metal, *f.landing, f.platform_tracks()):
+                check.add("pin", f"pin {port} at {at(point)} holds no Via1 landing on a "
+                                 "platform Metal1 track")
+
+            # a via from above must reach the pin past any Metal2
             column_band = db.Region(db.Box(band.left, 0, band.right, f.height))
             if not (d.metal2 & column_band).is_empty():
                 check.add("pin", f"pin {port} at {at(point)} lies under Metal2")
 
 
+def metal2_runs(routing):
+    """(net, track, first column, last column) of each run of joined Metal2 nodes."""
+    runs = []
+    for (column, track), net in sorted(routing.metal2.items()):
+        if routing.metal2.get((column - 1, track)) == net:
+            continue
+        last = column
+        while routing.metal2.get((last + 1, track)) == net:
+            last += 1
+        runs.append((net, track, column, last))
+    return runs
+
+
 def check_metal2(check):
     f, d, routing = check.frame, check.drawing, check.routing
-    expected = db.Region()
-    for (column, track), shape in routing.shape.items():
+    x, y = check.x, check.y
+    vias = db.Region()
+    for (column, track), shape in sorted(routing.shape.items()):
         if shape == "via":
-            expected.insert(box_at(check.x[column], check.y[track], f.via, f.via))
-    for polygon in pieces(expected ^ d.via):
+            vias.insert(box_at(x[column], y[track], f.via, f.via))
+            net, above = routing.node[column, track], routing.metal2.get((column, track))
+            if above != net:
+                check.add("metal2", f"via node ({column}, {track}) of {net} has "
+                                    f"{'the Metal2 node of ' + above if above else 'no Metal2 node'}"
+                                    " above it")
+    for polygon in pieces(vias ^ d.via):
         check.add("metal2", f"Via1 differs from the record's via nodes at "
                             f"{at(polygon.bbox().center())}")
-    if not routing.metal2:
-        for polygon in pieces(d.metal2):
-            check.add("metal2", f"Metal2 at {at(polygon.bbox().center())} is drawn, but the "
-                                "routing record has no Metal2 trunk")
-        return
-    for net, (track, first, last) in sorted(routing.metal2.items()):
-        trunk = db.Box(check.x[first], check.y[track] - f.metal2_width // 2,
-                       check.x[last], check.y[track] + f.metal2_width // 2)
-        if not covered(d.metal2, trunk):
-            check.add("metal2", f"Metal2 trunk of {net} on track {track} is not drawn "
-                                f"from column {first} to {last}")
+
+    # Metal2 exactly as the record's runs
+    reach = f.via // 2 + f.metal2_endcap
+    runs = db.Region()
+    for net, track, first, last in metal2_runs(routing):
+        runs.insert(db.Box(x[first] - reach, y[track] - f.metal2_width // 2,
+                           x[last] + reach, y[track] + f.metal2_width // 2))
+    for polygon in pieces(runs ^ d.metal2):
+        check.add("metal2", f"Metal2 differs from the record's Metal2 nodes at "
+                            f"{at(polygon.bbox().center())}")
+
+    # rules on the drawing
     for pair in d.metal2.width_check(f.metal2_width).each():
         check.add("metal2", f"Metal2 width {um(pair.distance())} um < {um(f.metal2_width)} um "
                             f"at {at(pair.bbox().center())}")
@@ -1280,15 +1574,18 @@ def check_grid(check):
                 check.add("grid", f"tie contact at {at(middle)} is off the tie pitch")
         elif check.node_at(middle) is None:
             check.add("grid", f"contact at {at(middle)} is off the column and track grid")
-    for column in routing.pads:
-        if column % 2 == 0:
-            check.add("grid", f"pad of the record on column {column} is on no gate column")
+    for name, places in (("level", routing.levels), ("pad", routing.pads),
+                         ("poly node", routing.poly), ("jumper", routing.jumpers)):
+        for column in sorted({place if name == "level" else place[0] for place in places}):
+            if column % 2 == 0:
+                check.add("grid", f"{name} of the record on column {column} is on no gate "
+                                  "column")
     gate_x = {x[c] for c in range(1, len(x), 2)}
     for channel in e.channels:
         middle = channel.box.center()
         if 2 * middle.x != channel.box.left + channel.box.right or middle.x not in gate_x:
             check.add("grid", f"gate at {at(middle)} is off the gate columns")
-    poly_halves = {device.length // 2 for device in p.devices} | {f.pad // 2}
+    poly_halves = {device.length // 2 for device in p.devices} | {f.pad // 2, f.poly_width // 2}
     poly_xs = {x[c] + s * h for c in range(1, len(x), 2) for h in poly_halves for s in (-1, 1)}
     for polygon in pieces(d.poly):
         off = [q for q in polygon.each_point_hull() if q.x not in poly_xs]
@@ -1297,12 +1594,16 @@ def check_grid(check):
 
 
 def check_demand(check):
-    f, p, metal = check.frame, check.placement, check.drawing.metal
+    # a net may pass a gate column in poly, so the poly levels drawn there count
+    f, p, d = check.frame, check.placement, check.drawing
     for column, need in enumerate(p.demand):
-        used = sum(covered(metal, box_at(check.x[column], y, f.narrow, f.narrow)) for y in check.y)
+        used = sum(covered(d.metal, box_at(check.x[column], y, f.narrow, f.narrow)) for y in check.y)
+        used += sum(covered(d.poly, box_at(check.x[column], check.y[track], f.poly_width,
+                                           f.poly_width))
+                    for track in check.routing.levels.get(column, []))
         if used < need:
-            check.add("demand", f"column {column} uses {used} tracks, fewer than the "
-                                f"{need} the placement demands")
+            check.add("demand", f"column {column} uses {used} tracks and poly levels, fewer "
+                                f"than the {need} the placement demands")
 
 
 # ----------------------------------------------------------------------------
@@ -1508,12 +1809,16 @@ CHECKS = (
     (("shared_diffusion",), check_shared_diffusion),
     (("demand",), check_demand),
     (("terminal",), check_terminal),
-    (("trunk",), check_trunk),
+    (("connect",), check_connect),
     (("overlap",), check_overlap),
     (("endcap",), check_endcap),
     (("spacing_h", "spacing_v", "spacing_d"), check_spacing),
     (("pin",), check_pin),
     (("min_area",), check_min_area),
+    (("poly",), check_poly),
+    (("jumper",), check_jumper),
+    (("cut",), check_cut),
+    (("margin",), check_margin),
     (("metal2",), check_metal2),
     (("width",), check_width),
     (("grid",), check_grid),

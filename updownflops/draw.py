@@ -88,32 +88,60 @@ def draw(kit, grid, placement, routing, sites, ports, out_path):
         for track in diffusion.contacts:
             canvas.centred("Cont.drawing", x[diffusion.column], y[track], g.contact, g.contact)
 
-    # gates, poly straps along a group and one contact pad a group
+    # device gates, from their Activ to the level at the end of their column
+    poly = routing.poly
+    half_poly = g.poly_width // 2
     for gate in gates(placement):
         column = gate.column
-        pad_columns = [c for c in gate.group if c in routing.pads]
-        if len(pad_columns) != 1:
-            raise GeneratorError(f"cell {placement.cell}: gate group {gate.group} has "
-                                 f"{len(pad_columns)} pads in the routing record")
-        pad_y = y[routing.pads[pad_columns[0]]]
+        levels = routing.levels.get(column)
+        if not levels:
+            raise GeneratorError(f"cell {placement.cell}: gate column {column} has no poly "
+                                 "levels in the routing record")
+        for net, length, level in ((gate.n_net, gate.n_length, levels[0]),
+                                   (gate.p_net, gate.p_length, levels[-1])):
+            if length and poly.get((column, level)) != net:
+                raise GeneratorError(f"cell {placement.cell}: the poly node ({column}, {level}) "
+                                     f"is not on the gate net {net}")
         if gate.n_length:
-            canvas.box("GatPoly.drawing", x[column] - gate.n_length // 2, g.n_activ_bottom - g.poly_endcap,
-                       x[column] + gate.n_length // 2, pad_y + g.poly_width // 2)
+            canvas.box("GatPoly.drawing", x[column] - gate.n_length // 2,
+                       g.n_activ_bottom - g.poly_endcap, x[column] + gate.n_length // 2,
+                       y[levels[0]] + half_poly)
         if gate.p_length:
-            canvas.box("GatPoly.drawing", x[column] - gate.p_length // 2, pad_y - g.poly_width // 2,
-                       x[column] + gate.p_length // 2, g.p_activ_top + g.poly_endcap)
-        if column == gate.group[0] and len(gate.group) > 1:
-            half_length = max(gate.n_length, gate.p_length) // 2
-            canvas.box("GatPoly.drawing", x[gate.group[0]] - half_length, pad_y - g.poly_width // 2,
-                       x[gate.group[-1]] + half_length, pad_y + g.poly_width // 2)
-        if column == pad_columns[0]:
-            canvas.box("GatPoly.drawing", x[column] - g.pad // 2, pad_y - g.pad // 2,
-                       x[column] + g.pad // 2, pad_y + g.pad // 2)
-            canvas.centred("Cont.drawing", x[column], pad_y, g.contact, g.contact)
+            canvas.box("GatPoly.drawing", x[column] - gate.p_length // 2,
+                       y[levels[-1]] - half_poly, x[column] + gate.p_length // 2,
+                       g.p_activ_top + g.poly_endcap)
+
+    # poly nodes, stems between the levels of one net, jumpers and pads
+    for (column, track), net in sorted(poly.items()):
+        canvas.centred("GatPoly.drawing", x[column], y[track], g.poly_width, g.poly_width)
+        levels = routing.levels[column]
+        above = levels.index(track) + 1
+        if above < len(levels) and poly.get((column, levels[above])) == net:
+            canvas.box("GatPoly.drawing", x[column] - half_poly, y[track],
+                       x[column] + half_poly, y[levels[above]])
+    for (column, track), net in sorted(routing.jumpers.items()):
+        canvas.box("GatPoly.drawing", x[column], y[track] - half_poly, x[column + 2],
+                   y[track] + half_poly)
+    for column, track in sorted(routing.pads):
+        canvas.centred("GatPoly.drawing", x[column], y[track], g.pad, g.pad)
+        canvas.centred("Cont.drawing", x[column], y[track], g.contact, g.contact)
+
+        # a jumper of the pad's net on the next level would leave a notch
+        # narrower than Gat.b above the pad, so the notch is filled
+        net = poly[column, track]
+        for other in (track - 1, track + 1):
+            for start, side in ((column, 1), (column - 2, -1)):
+                if routing.jumpers.get((start, other)) != net:
+                    continue
+                edge = y[other] + (half_poly if other > track else -half_poly)
+                left, right = sorted((x[column], x[column] + side * (g.pad // 2)))
+                low, high = sorted((y[track], edge))
+                canvas.box("GatPoly.drawing", left, low, right, high)
 
     # Metal1 nodes, the links between them and filled blocks
     node = routing.node
     sizes = {"narrow": (g.narrow, g.narrow), "wide": (g.wide, g.narrow), "tall": (g.narrow, g.wide),
+             "pin": (g.via_landing[0], g.narrow),
              "via": g.via_landing}
     half = g.narrow // 2
     rails = {"VSS": (0, g.vss_rail[1] - half), "VDD": (len(y) - 1, g.vdd_rail[0] + half)}
@@ -148,16 +176,21 @@ def draw(kit, grid, placement, routing, sites, ports, out_path):
             if right == net:
                 canvas.box("Metal1.drawing", x[column] - half, low, x[column + 1] + half, high)
 
-    # Metal2 trunks between their vias
+    # Metal2 nodes, joined along a track
     reach = g.via_width // 2 + g.metal2_endcap
-    for net, (track, first, last) in sorted(routing.metal2.items()):
-        canvas.box("Metal2.drawing", x[first] - reach, y[track] - g.metal2_width // 2,
-                   x[last] + reach, y[track] + g.metal2_width // 2)
+    half_metal2 = g.metal2_width // 2
+    for (column, track), net in sorted(routing.metal2.items()):
+        canvas.box("Metal2.drawing", x[column] - reach, y[track] - half_metal2,
+                   x[column] + reach, y[track] + half_metal2)
+        if routing.metal2.get((column + 1, track)) == net:
+            canvas.box("Metal2.drawing", x[column], y[track] - half_metal2, x[column + 1],
+                       y[track] + half_metal2)
 
     # pins and labels
     for net, (column, track) in sorted(routing.pins.items()):
-        canvas.box("Metal1.pin", x[column] - g.wide // 2, y[track] - half,
-                   x[column] + g.wide // 2, y[track + 1] + half)
+        across = min(size((column, track))[0], size((column, track + 1))[0])
+        canvas.box("Metal1.pin", x[column] - across // 2, y[track] - half,
+                   x[column] + across // 2, y[track + 1] + half)
         canvas.text("Metal1.text", net, x[column], (y[track] + y[track + 1]) // 2)
     for net, rail in (("VSS", g.vss_rail), ("VDD", g.vdd_rail)):
         if net in ports:

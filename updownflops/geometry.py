@@ -73,6 +73,8 @@ class Grid:
     pad_clearance: int = 0          # pad centre to Activ, vertically
     strap_clearance: int = 0        # strap centre to Activ, vertically
     via_landing: tuple = (0, 0)
+    pin_tracks: list = field(default_factory=list)     # lower track of an input pin
+    access_tracks: list = field(default_factory=list)  # lower track of any other pin
 
     def up(self, value_nm):
         return int(math.ceil(value_nm / self.step - 1e-9)) * self.step
@@ -251,6 +253,21 @@ def build_grid(template, kit):
                      if y - g.pad_clearance >= n_least and y + g.pad_clearance <= p_least]
     if not g.gate_tracks:
         raise KitError("no gate track fits between the narrowest fingers of the two rows")
+
+    # every pin holds a Via1 landing on a routing track of the platform, and
+    # an input pin also crosses the band of the kit's own input pins
+    band = (nm(t("pin_band_bottom")), nm(t("pin_band_top")))
+    offset, pitch = nm(t("metal1_track_y_offset")), nm(t("metal1_track_y_pitch"))
+    reach = max(g.via_landing) // 2
+    for track in range(len(g.tracks) - 1):
+        bottom, top = g.tracks[track] - g.narrow // 2, g.tracks[track + 1] + g.narrow // 2
+        first = offset + pitch * -(-(bottom + reach - offset) // pitch)
+        if first + reach <= top:
+            g.access_tracks.append(track)
+            if bottom <= band[1] and top >= band[0]:
+                g.pin_tracks.append(track)
+    if not g.pin_tracks:
+        raise KitError("no two neighbouring Metal1 tracks hold a pin in the kit's pin band")
 
     # first column centre from the cell side, so that any neighbour abuts cleanly
     activ_side = max(g.activ_space - nm(t("side_clearance_activ")), (g.activ_space + 1) // 2,

@@ -8,8 +8,8 @@
 
 PLACER = ("shared_diffusion", "demand")
 
-ROUTER = ("terminal", "trunk", "overlap", "endcap", "spacing_h", "spacing_v", "spacing_d",
-          "pin", "min_area", "metal2", "width")
+ROUTER = ("terminal", "connect", "overlap", "endcap", "spacing_h", "spacing_v", "spacing_d",
+          "pin", "min_area", "poly", "jumper", "cut", "margin", "metal2", "width")
 
 DRAWING = ("grid", "notch", "gate_space", "connectivity", "rails", "wells", "ties")
 

@@ -136,12 +136,13 @@ class PlacerProblem:
 
     u[i][s] and f[i][s] say that finger i sits on slot s unflipped or
     flipped. A diffusion column 2s holds at most one net in each row, which
-    is how neighbours are made to share; a gate column 2s+1 holds at most one
-    gate net, so an n and a p finger on one slot share their gate.
+    is how neighbours are made to share; a gate column 2s+1 whose n and p
+    fingers take two gate nets is cut in the gap, at a cost in the span.
     """
 
-    def __init__(self, cell, fingers, grid, ports, capacity, tracks=None):
+    def __init__(self, cell, fingers, grid, ports, capacity, tracks=None, cuts=False):
         self.cell = cell
+        self.allow_cuts = cuts
         self.fingers = fingers
         self.ports = set(ports)
         self.tracks = len(grid.tracks) if tracks is None else tracks
@@ -234,8 +235,10 @@ class PlacerProblem:
                 if len(present) > 1:
                     model.AddAtMostOne(present)
 
-        # gate nets, and gate columns joined to their left neighbour by a poly strap
+        # gate nets; the n and p finger of a slot may take two, with the
+        # column's poly cut between them
         self.gate = {}
+        self.cuts = []
         for s in range(S):
             present = []
             for net in self.nets:
@@ -244,7 +247,11 @@ class PlacerProblem:
                 if users:
                     self.gate[s, net] = self._or(users, f"g_{2 * s + 1}_{net}")
                     present.append(self.gate[s, net])
-            if len(present) > 1:
+            if len(present) > 1 and self.allow_cuts:
+                cut = self._bool(f"cut_{2 * s + 1}")
+                model.Add(sum(present) <= 1 + cut)
+                self.cuts.append(cut)
+            elif len(present) > 1:
                 model.AddAtMostOne(present)
         self.joined = {}
         for s in range(1, S):
@@ -441,8 +448,9 @@ def least_contacts(grid, fingers):
 # stages
 # ----------------------------------------------------------------------------
 
-def place(cell, fingers, grid, ports, tracks=None, max_sites=None, gaps=()):
-    """gaps: slot ranges that must each hold one empty slot, one more slot apiece."""
+def place(cell, fingers, grid, ports, tracks=None, max_sites=None, gaps=(), cuts=False):
+    """gaps: slot ranges that must each hold one empty slot, one more slot apiece.
+    cuts: an n and a p finger of one slot may take different gate nets."""
     slots_hint, flips_hint, upper = first_placement(fingers)
     stages = []
 
@@ -455,7 +463,7 @@ def place(cell, fingers, grid, ports, tracks=None, max_sites=None, gaps=()):
             raise PlacementError(f"cell {cell}: no slot fits in {max_sites} sites")
     else:
         capacity = upper
-    problem = PlacerProblem(cell, fingers, grid, ports, capacity, tracks)
+    problem = PlacerProblem(cell, fingers, grid, ports, capacity, tracks, cuts)
     problem.hint(slots_hint, flips_hint)
     try:
         solver, stage = problem.solve("width", problem.width)
@@ -465,7 +473,7 @@ def place(cell, fingers, grid, ports, tracks=None, max_sites=None, gaps=()):
         widest = 2 * len(fingers)
         if max_sites is not None or capacity >= widest:
             raise
-        problem = PlacerProblem(cell, fingers, grid, ports, widest, tracks)
+        problem = PlacerProblem(cell, fingers, grid, ports, widest, tracks, cuts)
         solver, stage = problem.solve("width", problem.width)
     stages.append(stage)
     slots_hint, flips_hint = problem.read(solver)
@@ -473,13 +481,13 @@ def place(cell, fingers, grid, ports, tracks=None, max_sites=None, gaps=()):
     # then the summed span of the nets in a model of exactly that width, with
     # a crossing of a joined column counted as a long detour
     slots = stage.objective + len(gaps)
-    problem = PlacerProblem(cell, fingers, grid, ports, slots, tracks)
+    problem = PlacerProblem(cell, fingers, grid, ports, slots, tracks, cuts)
     for first, last in gaps:
         problem.empty_in(first, min(last, slots - 1))
     problem.hint(slots_hint, flips_hint)
     columns = problem.columns
     cost = problem.span + CROSSING_WEIGHT * columns * (problem.crossings + problem.alone) + \
-        columns * problem.unmatched
+        columns * (problem.unmatched + sum(problem.cuts))
     solver, stage = problem.solve("span", cost)
     stages.append(stage)
     problem.model.Add(cost <= stage.objective)

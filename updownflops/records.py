@@ -99,6 +99,7 @@ def format_routing(routing, sites, solver, attempts):
              _line("rlimit", routing.rlimit, "used", routing.used, "margin",
                    routing.rlimit - routing.used),
              _line("checks", routing.checks, "shortest", "proved" if routing.optimal else "not_proved"),
+             _line("margin_columns", "all" if routing.margin is None else routing.margin),
              _line("sites", sites),
              _line("grid", routing.columns, routing.tracks),
              _line("nets", *routing.nets),
@@ -107,12 +108,18 @@ def format_routing(routing, sites, solver, attempts):
              _line("track_y", *routing.track_y)]
     for attempt in attempts:
         lines.append(_line("attempt", attempt))
-    for column in sorted(routing.pads):
-        lines.append(_line("pad", column, routing.pads[column]))
+    for column in sorted(routing.levels):
+        lines.append(_line("level", column, *routing.levels[column]))
+    for column, track in sorted(routing.pads):
+        lines.append(_line("pad", column, track))
+    for (column, track), net in sorted(routing.poly.items()):
+        lines.append(_line("poly", column, track, net))
+    for (column, track), net in sorted(routing.jumpers.items()):
+        lines.append(_line("jumper", column, track, net))
     for net in sorted(routing.pins):
         lines.append(_line("pin", net, *routing.pins[net]))
-    for net in sorted(routing.metal2):
-        lines.append(_line("metal2", net, *routing.metal2[net]))
+    for (column, track), net in sorted(routing.metal2.items()):
+        lines.append(_line("metal2", column, track, net))
     for (column, track) in sorted(routing.node):
         lines.append(_line("node", column, track, routing.node[column, track],
                            routing.shape[column, track]))
@@ -124,7 +131,8 @@ def read_routing(path):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"routing record {path} is missing")
-    values = {"pads": {}, "pins": {}, "node": {}, "shape": {}, "attempts": [], "metal2": {}}
+    values = {"pads": [], "pins": {}, "node": {}, "shape": {}, "attempts": [], "metal2": {},
+              "poly": {}, "jumpers": {}, "levels": {}}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
@@ -141,6 +149,8 @@ def read_routing(path):
             elif key == "checks":
                 values["checks"] = int(words[1])
                 values["optimal"] = words[3] == "proved"
+            elif key == "margin_columns":
+                values["margin"] = None if words[1] == "all" else int(words[1])
             elif key == "sites":
                 values["sites"] = int(words[1])
             elif key == "grid":
@@ -155,15 +165,20 @@ def read_routing(path):
                 values[key] = [int(w) for w in words[1:]]
             elif key == "attempt":
                 values["attempts"].append(" ".join(words[1:]))
+            elif key == "level":
+                values["levels"][int(words[1])] = [int(w) for w in words[2:]]
             elif key == "pad":
-                values["pads"][int(words[1])] = int(words[2])
+                values["pads"].append((int(words[1]), int(words[2])))
+            elif key in ("poly", "jumper", "metal2"):
+                if len(words) != 4:
+                    raise ValueError(f"a {key} line takes a column, a track and a net")
+                target = values["jumpers" if key == "jumper" else key]
+                target[int(words[1]), int(words[2])] = words[3]
             elif key == "pin":
                 values["pins"][words[1]] = (int(words[2]), int(words[3]))
-            elif key == "metal2":
-                values["metal2"][words[1]] = (int(words[2]), int(words[3]), int(words[4]))
             elif key == "node":
                 where = (int(words[1]), int(words[2]))
-                if words[4] not in ("narrow", "wide", "tall", "via"):
+                if words[4] not in ("narrow", "wide", "tall", "via", "pin"):
                     raise ValueError(f"unknown shape '{words[4]}'")
                 values["node"][where] = words[3]
                 values["shape"][where] = words[4]
@@ -174,7 +189,7 @@ def read_routing(path):
         except (IndexError, ValueError) as error:
             raise RecordError(f"routing record {path} line {number}: cannot read it ({error})")
     for key in ("cell", "sites", "columns", "nets", "loose", "column_x", "track_y", "length",
-                "rlimit", "checks"):
+                "rlimit", "checks", "margin"):
         if key not in values:
             raise RecordError(f"routing record {path}: no '{key}' line")
     if len(values["column_x"]) != values["columns"] or len(values["track_y"]) != values["tracks"]:
@@ -184,16 +199,24 @@ def read_routing(path):
     if len(values["loose"]) != values["columns"] - 1:
         raise RecordError(f"routing record {path}: {len(values['loose'])} loose flags for "
                           f"{values['columns']} columns")
-    for (column, track), net in values["node"].items():
-        if not (0 <= column < values["columns"] and 0 <= track < values["tracks"]):
-            raise RecordError(f"routing record {path}: node ({column}, {track}) is off the grid")
-        if net not in values["nets"]:
-            raise RecordError(f"routing record {path}: node ({column}, {track}) has unknown net {net}")
+    for name in ("node", "poly", "jumpers", "metal2"):
+        for (column, track), net in values[name].items():
+            if not (0 <= column < values["columns"] and 0 <= track < values["tracks"]):
+                raise RecordError(f"routing record {path}: {name} ({column}, {track}) is off "
+                                  "the grid")
+            if net not in values["nets"]:
+                raise RecordError(f"routing record {path}: {name} ({column}, {track}) has "
+                                  f"unknown net {net}")
+    for column, track in list(values["poly"]) + list(values["jumpers"]) + values["pads"]:
+        if track not in values["levels"].get(column, []):
+            raise RecordError(f"routing record {path}: poly at ({column}, {track}) is on no "
+                              "level of its column")
     routing = Routing(values["cell"], values["columns"], values["tracks"], values["nets"],
                       values["node"], values["shape"], values["loose"], values["pads"],
-                      values["pins"], values["metal2"], values["length"], values["rlimit"],
-                      values["used"],
-                      values["checks"], values["optimal"], values["column_x"], values["track_y"])
+                      values["pins"], values["poly"], values["jumpers"], values["metal2"],
+                      values["levels"], values["margin"], values["length"], values["rlimit"],
+                      values["used"], values["checks"], values["optimal"], values["column_x"],
+                      values["track_y"])
     return routing, values["sites"]
 
 

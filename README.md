@@ -9,7 +9,7 @@ updownflops is a cell library of double-edge-triggered (DET) and multi-bit
 flip-flops for IHP SG13G2 at 1.2 V. Its cells are drawn in the 3.78 um row of
 sg13g2_stdcell and abut the kit's cells. Every cell is generated from a CDL
 schematic by the package in `updownflops/`: a transistor placer (OR-Tools
-CP-SAT), a Metal1 router (z3), a drawing step (klayout.db) and a LEF writer
+CP-SAT), a Metal1 and poly router (z3), a drawing step (klayout.db) and a LEF writer
 that reads the drawn layout back. The characteriser in `updownflops/char/`
 simulates the netlist that `signoff extract` writes in ngspice and writes
 the Liberty and Verilog views from the results.
@@ -71,5 +71,5 @@ after review (`make accept`).
 | `cells/` | CDL schematics |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | sign-off configuration and the pending list |
-| `doc/` | design review, characterisation |
+| `doc/` | design review, router, characterisation |
 | `tests/` | pytest tests, `tests/cases/` written here, `tests/faults/` planted faults |
