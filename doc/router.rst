@@ -147,7 +147,7 @@ decided check against the deciding check's limit.
      - 12
      - none
      - sg13g2_dlhq_1 (17)
-     - unsat or undecided in every attempt
+     - undecided in the Metal2 round, 476 s
    * - det_slice
      - 16
      - none

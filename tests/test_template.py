@@ -91,6 +91,28 @@ def test_track_offset_follows_the_narrowest_pmos(kit, least, first):
     assert build_grid(shifted("pmos_finger_least", least), kit).tracks[0] == first
 
 
+@pytest.mark.parametrize("bottom, inputs", [(1.75, [2, 3]), (1.755, [3])])
+def test_input_pins_cross_the_kit_pin_band(kit, bottom, inputs):
+    # the pin on tracks 2 and 3 reaches up to 1.75; a band that starts one
+    # grid step above leaves only tracks 3 and 4
+    grid = build_grid(shifted("pin_band_bottom", bottom), kit)
+    assert grid.pin_tracks == inputs
+
+
+@pytest.mark.parametrize("offset, access", [(0.0, [2, 3, 6]), (0.165, [1, 2, 4, 5])])
+def test_every_pin_holds_a_landing_on_a_platform_track(kit, offset, access):
+    # platform tracks of 0.48 pitch; at offset 0.165 the pin on tracks 2 and 3
+    # (1.25 to 1.75) holds its 0.29 landing on 1.605, at the pin's edge
+    grid = build_grid(shifted("metal1_track_y_offset", offset), kit)
+    assert grid.access_tracks == access
+
+
+def test_no_pin_in_the_band_fails(kit):
+    # one grid step more and no input pin holds a landing within the band
+    with pytest.raises(KitError, match="pin band"):
+        build_grid(shifted("metal1_track_y_offset", 0.17), kit)
+
+
 def test_widest_finger_must_fit_the_row(kit):
     # a pMOS row reaches from 3.30 down to 2.06, NW.c above the well edge
     build_grid(shifted("pmos_finger_greatest", 1.24), kit)
