@@ -159,7 +159,10 @@ decided check against the deciding check's limit.
      - sg13g2_dfrbp_1 (29)
      - first check undecided, 1301 s
 
-None of them routes, and each has its row in ``signoff/pending``. The cores
+None of them routes, and each has its row in ``signoff/pending``. In a trial
+at rlimit 200,000,000 every attempt of tgate_mux in all three rounds ended
+unsat, in about 8 minutes, and xor2 reached a Metal2 attempt that was still
+undecided after 119 s. The cores
 of their attempts span most of the cell, so the empty slots that they ask for
 move the conflict rather than relieve it. tgate_mux and tgate_latch are
 drawn at 720 and 1080 nm, where a cut gate column can take no pad. xor2 and
