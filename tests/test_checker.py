@@ -172,7 +172,7 @@ pin Y 0 6
 
 
 def drawn_cell(kit, build, cell, placement, routing, schematic, ports):
-    """A cell drawn by the generator from records written by hand."""
+    """A cell drawn by the generator from records given in this file."""
     from updownflops import draw, geometry, records
 
     grid = geometry.load_grid(kit)

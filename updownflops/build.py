@@ -21,7 +21,7 @@ from .geometry import load_grid
 from .kit import Kit
 from .lef import write_lef
 from .placer import place
-from .router import Unroutable, route
+from .router import Unroutable, margin_name, route
 from .textio import remove, write_atomic
 
 ATTEMPTS = 6          # placement and routing attempts of a round
@@ -71,10 +71,11 @@ def _build_cell(cell, kit, paths, log):
     # Metal1 and poly first, with cut gate columns only when that fails, and
     # Metal2 only when every placement attempt in Metal1 and poly is unsat
     attempts = []
+    cores = {}
     routing = None
     for metal2, cuts in ROUNDS:
         routing, placement, sites = _attempts(cell, grid, fingers, ports, schematic.directions,
-                                              paths, placer_name, metal2, cuts, attempts)
+                                              paths, placer_name, metal2, cuts, attempts, cores)
         if routing is not None:
             break
     if routing is None:
@@ -99,16 +100,20 @@ def _build_cell(cell, kit, paths, log):
                      _site_name(), paths.lef)
     write_atomic(paths.lef, text)
     seconds = time.process_time() - started
-    reach = "all" if routing.margin is None else routing.margin
     log(f"{cell}: {placement.slots} slots, {sites} sites, routing {routing.length} nodes, "
-        f"{len(routing.metal2)} Metal2 nodes, margin {reach}, rlimit {routing.used}/{routing.rlimit}, "
-        f"{seconds:.1f} s")
+        f"{len(routing.metal2)} Metal2 nodes, margin {margin_name(routing.margin)}, "
+        f"rlimit {routing.used}/{routing.rlimit}, {seconds:.1f} s")
     return placement, routing, sites
 
 
 def _attempts(cell, grid, fingers, ports, directions, paths, placer_name, metal2, cuts,
-              attempts):
-    """Placement and routing rounds; each unsat core asks for room where it lies."""
+              attempts, cores):
+    """Placement and routing rounds; each unsat core asks for room where it lies.
+
+    cores holds the unsat core of every routing problem tried so far, so that
+    a round whose placer finds no cut column does not route the same problem
+    again.
+    """
     gaps = []
     extra_sites = 0
     layers = ("Metal1_Metal2" if metal2 else "Metal1") + ("_cuts" if cuts else "")
@@ -122,22 +127,30 @@ def _attempts(cell, grid, fingers, ports, directions, paths, placer_name, metal2
         problem.metal2 = metal2
         described = f"{layers} {attempt} slots {placement.slots} sites {sites} gaps " + \
             (",".join(f"{a}-{b}" for a, b in gaps) or "-")
-        try:
-            routing = route(problem)
-        except Unroutable as error:
-            attempts.append(f"{described} unsat {','.join(error.kinds)} span "
-                            f"{'%d-%d' % error.span if error.span else '-'}")
-            # an empty slot where the core lies, else one site wider
-            if error.span and len(gaps) < BREAKS:
-                gaps.append((error.span[0] // 2, (error.span[1] + 1) // 2))
+        tried = (metal2, sites, placement.slots,
+                 tuple((d.name, d.slot, d.flip) for d in placement.devices))
+        if tried in cores:
+            kinds, span = cores[tried]
+            described += " as before"
+        else:
+            try:
+                routing = route(problem)
+            except Unroutable as error:
+                kinds, span = cores[tried] = error.kinds, error.span
+            except RoutingError as error:
+                raise RoutingError(f"{error}; attempts: "
+                                   f"{'; '.join(attempts + [described])}") from None
             else:
-                extra_sites += 1
-            continue
-        except RoutingError as error:
-            raise RoutingError(f"{error}; attempts: {'; '.join(attempts + [described])}") from None
-        attempts.append(f"{described} sat margin "
-                        f"{'all' if routing.margin is None else routing.margin}")
-        return routing, placement, sites
+                attempts.append(f"{described} sat margin {margin_name(routing.margin)}")
+                return routing, placement, sites
+        attempts.append(f"{described} unsat {','.join(kinds)} span "
+                        f"{'%d-%d' % span if span else '-'}")
+
+        # an empty slot where the core lies, else one site wider
+        if span and len(gaps) < BREAKS:
+            gaps.append((span[0] // 2, (span[1] + 1) // 2))
+        else:
+            extra_sites += 1
     return None, None, None
 
 

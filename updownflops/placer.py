@@ -324,7 +324,12 @@ class PlacerProblem:
         return self._and([literal, self.wired[net]])
 
     def _demand(self):
-        """Metal1 nodes that each column needs at the least: contacts and passing trunks."""
+        """Routing nodes that each column needs at the least: contacts and passing nets.
+
+        A net may pass a gate column in poly as well as in Metal1, so the
+        count is a lower bound on both together; bounding it by the Metal1
+        tracks alone keeps the placer on the safe side.
+        """
         self.demand = []
         for c in range(self.columns):
             needs = []

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .errors import RecordError
 from .placer import Placement, PlacedDevice, Stage
-from .router import Routing
+from .router import Routing, margin_name
 from .textio import write_atomic
 
 
@@ -99,7 +99,7 @@ def format_routing(routing, sites, solver, attempts):
              _line("rlimit", routing.rlimit, "used", routing.used, "margin",
                    routing.rlimit - routing.used),
              _line("checks", routing.checks, "shortest", "proved" if routing.optimal else "not_proved"),
-             _line("margin_columns", "all" if routing.margin is None else routing.margin),
+             _line("margin_columns", margin_name(routing.margin)),
              _line("sites", sites),
              _line("grid", routing.columns, routing.tracks),
              _line("nets", *routing.nets),

@@ -86,6 +86,11 @@ class Routing:
     track_y: list = field(default_factory=list)    # nm
 
 
+def margin_name(margin):
+    """A margin as the records and logs write it."""
+    return "all" if margin is None else str(margin)
+
+
 class Unroutable(RoutingError):
     def __init__(self, message, kinds, span):
         super().__init__(message)
@@ -518,7 +523,7 @@ class Model:
                         self.add("cut", c, z3.Implies(padn[(c, t), net], z3.Not(z3.Or(*others))))
 
     def _pins(self, signals, by_net):
-        """Two stacked wide nodes of each port net, on its pin tracks, within its margin."""
+        """Two stacked nodes of each port net, on its pin tracks, within its margin."""
         p = self.problem
         T = p.tracks
         self.pin_choice = {}
@@ -549,7 +554,6 @@ class Model:
         p = self.problem
         C, T = p.columns, p.tracks
         x, pv, jv, padn, u, vian = self.x, self.pv, self.jv, self.padn, self.u, self.vian
-        self.flow = {}
         for net in signals:
             first, last, _ = self.box[net]
             held = {}
@@ -606,7 +610,6 @@ class Model:
                 for source, sink in ((a, b), (b, a)):
                     f = z3.Int(f"f_{net}_{'_'.join(map(str, source))}_{'_'.join(map(str, sink))}",
                                self.ctx)
-                    self.flow[net, source, sink] = f
                     column = min(source[1], sink[1])
                     self.add("connect", column, z3.And(f >= 0, f <= total))
                     self.add("connect", column, z3.Implies(z3.Not(use), f == 0))
@@ -684,15 +687,19 @@ class Model:
         space = p.node_width["space"]
         pitch_t = p.node_width["pitch"]
 
-        # two neighbouring nodes held by different nets
-        differ = {}
+        # two nodes held by one net, or by two different nets
+        same = {}
 
-        def different(u, v):
-            if (u, v) not in differ:
+        def joined(u, v):
+            u, v = min(u, v), max(u, v)
+            if (u, v) not in same:
                 shared = [z3.And(x[u, n], x[v, n]) for n in nets
                           if not z3.is_false(x[u, n]) and not z3.is_false(x[v, n])]
-                differ[u, v] = z3.And(occupied[u], occupied[v], z3.Not(self.any_of(shared)))
-            return differ[u, v]
+                same[u, v] = self.any_of(shared)
+            return same[u, v]
+
+        def different(u, v):
+            return z3.And(occupied[u], occupied[v], z3.Not(joined(u, v)))
 
         def pitch_options(c):
             return ((z3.Not(loose[c]), p.tight[c]),
@@ -753,15 +760,6 @@ class Model:
         # notches within a net: where a node stands taller than the link to its
         # neighbour, which goes on along the column while the node does not,
         # the two face each other across the notch
-        same = {}
-
-        def joined(u, v):
-            if (u, v) not in same:
-                shared = [z3.And(x[u, n], x[v, n]) for n in nets
-                          if not z3.is_false(x[u, n]) and not z3.is_false(x[v, n])]
-                same[u, v] = self.any_of(shared)
-            return same[u, v]
-
         for c in range(C - 1):
             for t in range(T):
                 for step in (1, -1):
@@ -770,9 +768,8 @@ class Model:
                     for here, there in (((c, t), (c + 1, t)), ((c + 1, t), (c, t))):
                         beyond = (here[0], t + step)
                         across = (there[0], t + step)
-                        pattern = z3.And(joined(min(here, there), max(here, there)),
-                                         joined(min(here, beyond), max(here, beyond)),
-                                         z3.Not(joined(min(there, across), max(there, across))))
+                        pattern = z3.And(joined(here, there), joined(here, beyond),
+                                         z3.Not(joined(there, across)))
                         for choice, dx in pitch_options(c):
                             bad = []
                             for a, (wa, ha) in sizes.items():
