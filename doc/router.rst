@@ -121,8 +121,9 @@ against 0.9 s for the check itself. This departure is on the pending list.
 The cases of ``tests/cases`` written for this router are listed below against
 the kit's cell of the same function. The figures come from builds with
 ``python -m updownflops.build``, one process a case and three side by side on
-an 8-core machine, at the commit that adds this page. Seconds are the
-build's processor time on one core, and the rlimit is the largest count of a
+an 8-core machine, at the commit that adds this page, and for msff_reset
+at the review commit after it. Seconds are the build's processor time on one
+core (for msff_reset the wall time of its build), and the rlimit is the largest count of a
 decided check against the deciding check's limit.
 
 .. list-table::
@@ -156,8 +157,7 @@ decided check against the deciding check's limit.
    * - msff_reset
      - 28
      - none
-     - sg13g2_dfrbp_1 (29)
-     - first check undecided, 1301 s
+     - undecided in the fourth attempt with cut columns, about 1290 s
 
 None of them routes, and each has its row in ``signoff/pending``. In a trial
 at rlimit 200,000,000 every attempt of tgate_mux in all three rounds ended
