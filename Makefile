@@ -8,6 +8,8 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 BUILD       := build
 CELLS       := detclkdrv_2
+# cells with a schematic so far, and no layout or Liberty yet
+SCHEMATIC_CELLS := detffq_1
 KIT         := ihp-sg13g2
 
 # A fixed hash seed keeps set and dict order, and so every solver model built
@@ -17,7 +19,7 @@ export PYTHONHASHSEED := 0
 
 # kit and flow locations come from the environment only
 KIT_GOALS := all template cells extract characterise views liberty verilog between cases case \
-             check test signoff signoff-cases
+             check test signoff signoff-cases signoff-plain-driver
 ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds the $(KIT) kit)
@@ -33,7 +35,7 @@ CASES       := $(shell $(PYTHON_HOST) -c 'import tomllib; print(" ".join(tomllib
 .NOTPARALLEL:
 
 .PHONY: all template cells extract characterise views liberty verilog between cases case check \
-        test signoff signoff-cases pending accept clean
+        test signoff signoff-cases signoff-plain-driver pending accept clean
 
 all: template cells extract characterise views
 
@@ -68,7 +70,8 @@ liberty: $(VENV)/ready
 	$(PYTHON) -m updownflops.char.liberty --config signoff/updownflops.toml --build $(BUILD) $(CELLS)
 
 verilog: liberty
-	$(PYTHON) -m updownflops.char.verilog --config signoff/updownflops.toml --build $(BUILD) $(CELLS)
+	$(PYTHON) -m updownflops.char.verilog --config signoff/updownflops.toml --build $(BUILD) $(CELLS) \
+	    --untimed $(SCHEMATIC_CELLS)
 
 # tables against ngspice at the centre of every grid square
 between: $(VENV)/ready
@@ -83,7 +86,7 @@ case: $(VENV)/ready
 	$(PYTHON) -m updownflops.build $(CASE) --schematic tests/cases/$(CASE).cdl --build $(BUILD)/cases
 
 # ---- tests and sign-off ----------------------------------------------------
-check: all cases test between signoff signoff-cases pending
+check: all cases test between signoff signoff-cases signoff-plain-driver pending
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q
@@ -94,6 +97,10 @@ signoff:
 signoff-cases:
 	signoff run signoff/cases.toml --only drc,lvs,lef
 
+# the window bench of detffq_1 on the letter's plain driver, a listed miss
+signoff-plain-driver:
+	signoff run signoff/plain_driver.toml --only spec
+
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
@@ -103,7 +110,7 @@ accept:
 	cp $(BUILD)/template/kit_template.py updownflops/kit_template.py
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 	cp $(BUILD)/lib/*.lib lib/
-	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
+	cp $(foreach cell,$(CELLS) $(SCHEMATIC_CELLS),$(BUILD)/verilog/$(cell).v) verilog/
 
 clean:
 	rm -rf $(BUILD)

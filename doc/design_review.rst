@@ -57,7 +57,15 @@ row in ``signoff/pending``.
      - high
      - The window bench is judged at sf and fs, at 1.08 V 125 C and
        1.32 V -40 C, through spec rows of a second configuration.
-     - Later part: the window bench of detffq_1 (pending row ``spec:window``).
+     - The window bench ``benches/window/detffq_1.sp``, run by ``signoff run
+       signoff/updownflops.toml`` at tt, ss, sf_hot (mos_sf, 1.08 V, 125 C)
+       and fs_cold (mos_fs, 1.32 V, -40 C). The sign-off took the skewed
+       corners as ``[[corner]]`` entries with no Liberty in the same
+       configuration, so no second one was needed. On the schematic every
+       margin row holds at all four corners; the least margin, 84 ps, is a
+       write of 1 into x at the falling edge at fs_cold (detffq_1
+       datasheet, section 3). The same rows on the extracted netlist wait
+       for the layout (pending rows ``updownflops:spec:*``).
    * - L4
      - detffrq_1 forces x low, yet a clock edge during reset opens the window
        and D fights the reset; recovery, removal and pulse widths are missing.
@@ -95,9 +103,12 @@ row in ``signoff/pending``.
      - high
      - Pass devices are gated only from the driver's outputs; CLK carries a
        max_transition taken from the window bench at ss.
-     - ``cells/detclkdrv_2.cdl`` drives every phase from an inverter stage.
-       Later part: the window bench at the largest slew (pending row
-       ``spec:window``).
+     - ``cells/detclkdrv_2.cdl`` and ``cells/detffq_1.cdl`` gate every pass
+       device from a driver stage. The window rows hold at 2.5074 ns, the
+       largest CLK slew of the grid, at every corner on the schematic, so
+       that slew is the CLK max_transition of the Liberty to come. The rows
+       on the extracted netlist wait for the layout (pending rows
+       ``updownflops:spec:*``).
    * - O1
      - CI routes the block before the non-central cells exist, or routes the
        central cells alone and fails ``routed``.
@@ -174,7 +185,10 @@ row in ``signoff/pending``.
      - high
      - Pass gates are driven from sized stages; spec rows at ss bound the
        overlap less the overwrite time for 1 and 16 slices.
-     - Later part: the window bench and the energy study.
+     - One slice: the margin rows of the window bench at ss, 18.6 ps and
+       2.5074 ns CLK slew, least 271 ps on the schematic. The 16 slices of
+       one driver come with the energy study (pending row
+       ``study:energy:1_3_5_10_16``).
 
 2. Faults found while building
 ==============================
@@ -316,8 +330,8 @@ requirement.
 A second reading of the plan against the specification found five more cases
 (updownflops design review, section 5). The first changes the sense of the
 latch node, so x holds the complement of D and the reset of detffrq_1 forces
-x high. None of the cases is covered yet, and each has a rule row of its own
-in ``signoff/pending``.
+x high. R1 is covered on the schematic of detffq_1; the other cases are not
+covered yet, and each has a rule row of its own in ``signoff/pending``.
 
 The cases, their fixes and their covers are listed below.
 
@@ -340,8 +354,11 @@ The cases, their fixes and their covers are listed below.
      - Every slice drives its pass branches from its own input inverter on
        D, and the window is sized with that inverter in place. Q is driven
        from x through one inverter.
-     - Later part: the window bench and LVS of detffq_1 (pending rows
-       ``rule:input_inverter`` and ``cell:detffq_1``).
+     - ``cells/detffq_1.cdl`` drives both branches from its input inverter
+       (MN6 MP6) and Q from x through MN15 MP15, and the window bench writes
+       x through that inverter at every corner. The LVS of the drawn cell
+       comes with its layout (pending rows ``rule:input_inverter`` and
+       ``updownflops:lvs:detffq_1``).
    * - R2
      - detffeq_1 captures a 1 at a rising edge, a large legal load keeps Q
        low for 1.2 ns against a half period of 1 ns, and DE falls after its
@@ -420,8 +437,13 @@ The faults, their fixes and their covers are listed below.
        devices of the passing polarity conduct. All four cases are benched
        and captured in a transient at every bench corner, and stage 3 is
        sized for the short window.
-     - Later part: the window bench of detffq_1, with rows for each edge and
-       value (pending row ``spec:window``).
+     - ``benches/window/detffq_1.sp`` prints window, write time, margin and
+       capture for each edge and written value, with the window taken as the
+       time both devices of the passing polarity conduct. The ``margin_*``
+       and ``capture_*`` rows hold at every corner on the schematic. The
+       short windows (rising edge with D = 1, falling edge with D = 0) are
+       set by the delay and restoring inverters MN3 MP3 MN4 MP4, whose sizes
+       the schematic states.
    * - C2
      - With Metal2 allowed in the first check, the length search prefers a
        Via1 and Metal2 hop to a longer poly route. A cell that Metal1 and
@@ -509,8 +531,12 @@ The faults, their fixes and their covers are listed below.
      - Every datasheet, the energy report and a row of ``signoff/pending``
        state the departure. The four-inverter driver stays in the window
        bench as a case with a listed miss.
-     - Later part: the delay stage and the window bench of detffq_1 (pending
-       rows ``cell:detffq_1`` and ``spec:window``).
+     - ``cells/detffq_1.cdl``, the detffq_1 datasheet (sections 1 and 4) and
+       the pending row ``driver:four_inverters`` state the departure.
+       ``tests/cases/detffq_1_plain_driver.cdl`` runs in the same bench
+       through ``signoff/plain_driver.toml``, where no case is written at
+       any corner, a listed miss (pending row ``plain_driver:spec:*``). The
+       energy report states it when it is written.
    * - D2
      - Both short windows run from the CLK_P edge to the CLKD_N edge, which
        now come from separate branches. With 16 slices at ss, CLK_P arrives
@@ -531,8 +557,11 @@ The faults, their fixes and their covers are listed below.
      - medium
      - The mismatch rows name fs_cold, sf_hot and ss, each with its sample
        count, and every sample must hold.
-     - Later part: the mismatch row of the detffq_1 window bench (pending
-       row ``spec:window``).
+     - The rows ``margin_rise_d1_mismatch``, ``capture_rise_d1_mismatch``,
+       ``margin_fall_d0_mismatch`` and ``capture_fall_d0_mismatch`` take 20
+       samples each at fs_cold, sf_hot and ss at both CLK slews. Every
+       sample holds on the schematic; the least margin is 72 ps (falling
+       edge, D = 0, fs_cold).
    * - D4
      - The flow reads the typical Liberty and the routed check is DRC and
        LVS. A direct Q to D path is buffered for 190 to 300 ps of hold at

@@ -654,3 +654,70 @@ def test_a_specify_point_off_the_grid_is_refused(typical):
     timing = typical.child("pin", "CLK_N").child("timing")
     with pytest.raises(CharacterisationError, match="no grid point"):
         verilog.specify_delay(timing, slew=0.1, load=verilog.SPECIFY_LOAD)
+
+
+SINGLE_LATCH = cell_job("detffq_1")
+
+# Each CLK edge, rising and falling in turn, captures the D set up before it.
+BOTH_EDGES_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg CLK = 0, D = 0;
+  wire Q;
+  detffq_1 dut (.CLK(CLK), .D(D), .Q(Q));
+  integer edge_count;
+  initial begin
+    for (edge_count = 0; edge_count < 6; edge_count = edge_count + 1) begin
+      D = (edge_count == 1 || edge_count == 2 || edge_count == 4);
+      #5 CLK = ~CLK;
+      #1 $display("edge %0d %s D=%b Q=%b", edge_count, CLK ? "rise" : "fall", D, Q);
+      #4;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_an_untimed_model_captures_on_both_edges(tmp_path):
+    (tmp_path / "detffq_1.v").write_text(verilog.untimed_module(SINGLE_LATCH))
+    (tmp_path / "bench.v").write_text(BOTH_EDGES_BENCH)
+    compiled = subprocess.run(["iverilog", "-o", "bench.vvp", "bench.v", "detffq_1.v"],
+                              cwd=tmp_path, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    lines = re.findall(r"^edge (\d) (rise|fall) D=(\d) Q=(\d)$", run.stdout, re.M)
+    assert [edge for _, edge, _, _ in lines] == ["rise", "fall"] * 3
+    assert all(d == q for _, _, d, q in lines), run.stdout
+    assert {d for _, _, d, _ in lines} == {"0", "1"}
+
+
+def test_an_untimed_model_has_every_arc_and_check_at_zero():
+    text = verilog.untimed_module(SINGLE_LATCH)
+    for name in verilog.EDGE_SPECPARAMS:
+        assert re.search(rf"specparam {name}\s+= 0\.0;", text), name
+    for line in ("(posedge CLK => (Q +: D))", "(negedge CLK => (Q +: D))",
+                 "$setup(D, posedge CLK", "$hold(posedge CLK, D", "$setup(D, negedge CLK",
+                 "$hold(negedge CLK, D", "$width(posedge CLK", "$width(negedge CLK"):
+        assert line in text
+    assert "holds no detffq_1 yet" in text
+
+
+def test_a_combinational_cell_is_never_written_untimed():
+    with pytest.raises(CharacterisationError, match="only an edge-triggered cell"):
+        verilog.untimed_module(DRIVER)
+
+
+def test_a_cell_the_liberty_holds_is_refused_untimed(fresh, capsys):
+    arguments = ["detclkdrv_2", "--config", str(CONFIG), "--build", str(fresh)]
+    assert verilog.main(arguments + ["--untimed", "detclkdrv_2"]) == 1
+    assert "write it from that Liberty" in capsys.readouterr().err
+
+
+def test_an_edge_cell_is_refused_as_a_timed_cell_before_its_liberty_exists(fresh, capsys):
+    assert verilog.main(["detffq_1", "--config", str(CONFIG), "--build", str(fresh)]) == 1
+    assert not (fresh / "verilog" / "detffq_1.v").exists()
+    assert capsys.readouterr().err
+
+
+def test_the_committed_untimed_model_is_the_writers():
+    assert (ROOT / "verilog" / "detffq_1.v").read_text() == verilog.untimed_module(SINGLE_LATCH)

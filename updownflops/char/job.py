@@ -126,8 +126,9 @@ def command_line(description):
     return parser
 
 
-def corners(config):
-    """The corners with Liberty in a sign-off configuration, in its order."""
+def every_corner(config):
+    """Every [[corner]] of a sign-off configuration, in its order, each with
+    whether it carries Liberty."""
     path = Path(config)
     if not path.is_file():
         raise CharacterisationError(f"{path}: no such configuration")
@@ -137,15 +138,21 @@ def corners(config):
         raise CharacterisationError(f"{path}: not TOML: {error}") from None
     found = []
     for entry in table.get("corner", []):
-        if not entry.get("lib"):
-            continue
         try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                float(entry["temp"]), entry.get("res", "typ"),
-                                entry.get("cap", "typ"), entry.get("hbt", "typ")))
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                            float(entry["temp"]), entry.get("res", "typ"),
+                            entry.get("cap", "typ"), entry.get("hbt", "typ"))
         except (KeyError, TypeError, ValueError) as error:
             raise CharacterisationError(f"{path}: corner {entry.get('name', '?')} lacks "
                                         f"name, process, vdd or temp ({error})") from None
+        found.append((corner, bool(entry.get("lib"))))
+    return found
+
+
+def corners(config):
+    """The corners with Liberty in a sign-off configuration, in its order."""
+    path = Path(config)
+    found = [corner for corner, liberty in every_corner(path) if liberty]
     if not found:
         raise CharacterisationError(f"{path}: no corner with Liberty")
     return found

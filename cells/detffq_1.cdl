@@ -1,0 +1,111 @@
+* ----------------------------------------------------------------------------
+* detffq_1.cdl
+* Single-latch DET flip-flop with its own clock driver
+* ----------------------------------------------------------------------------
+*
+* Each CLK edge opens two pass branches from DN to the latch node X for a few
+* stage delays. X holds the complement of D and Q is X inverted. The window of
+* a branch is the time both of its devices of one polarity conduct, and each
+* edge and written value has its own window:
+*
+*   edge  D  written to X  passing pair                  window
+*   rise  1  0             MN8 MN7 (CLKD_N, CLK_P)       CLK_P rise to CLKD_N fall
+*   rise  0  1             MP8 MP7 (CLKD_P, CLK_N)       CLK_N fall to CLKD_P rise
+*   fall  1  0             MN10 MN9 (CLKD_P, CLK_N)      CLK_N rise to CLKD_P fall
+*   fall  0  1             MP10 MP9 (CLKD_N, CLK_P)      CLK_P fall to CLKD_N rise
+*
+* The two short windows run from the CLK_P edge to the CLKD_N edge, so the
+* delay stage (MN3 MP3) and the restoring stage (MN4 MP4) set them. Pass
+* devices are gated only from the driver's outputs, never from CLK.
+*
+* The driver departs from the letter's four inverters: CLKD_N comes from CLK_N
+* through a long-channel delay inverter and a restoring inverter. With the
+* plain four-inverter chain the short windows are 30 to 90 ps and no case is
+* written at any corner (tests/cases/detffq_1_plain_driver.cdl).
+
+.SUBCKT detffq_1 CLK D Q VDD VSS
+*.PININFO CLK:I D:I Q:O VDD:B VSS:B
+
+* ---- stage 1: CLK to CLK_N -------------------------------------------------
+* Restores a slow CLK edge, so every pass gate sees a sharp phase even at the
+* largest CLK slew. Drives stage 2, the delay inverter's 1.05 um2 of gate and
+* two pass gates.
+MN1 CLK_N CLK VSS VSS sg13_lv_nmos w=640n l=130n ng=1
+MP1 CLK_N CLK VDD VDD sg13_lv_pmos w=960n l=130n ng=1
+
+* ---- stage 2: CLK_N to CLK_P -----------------------------------------------
+* Opens both short windows. Kept small so that CLK_P follows CLK_N closely
+* and the windows are set by the delay path.
+MN2 CLK_P CLK_N VSS VSS sg13_lv_nmos w=520n l=130n ng=1
+MP2 CLK_P CLK_N VDD VDD sg13_lv_pmos w=780n l=130n ng=1
+
+* ---- stage 3: delay and restoring inverters, CLK_N to CLKD_N ---------------
+* The delay inverter sets the short windows. Its nMOS (L = 2 um) delays the
+* fall of CLKM after a falling CLK edge and so sets the window of a written 1
+* through MP10 MP9. At L = 1.3 um the fs_cold write of that case fell back
+* after the window closed; 2 um leaves about 85 ps of margin there. Its pMOS
+* (L = 0.5 um) sets the rising-edge window of a written 0 through MN8 MN7,
+* whose least margin is at fs_cold as well.
+MN3 CLKM CLK_N VSS VSS sg13_lv_nmos w=420n l=2u ng=1
+MP3 CLKM CLK_N VDD VDD sg13_lv_pmos w=420n l=500n ng=1
+
+* The restoring inverter turns the slow CLKM ramp into a sharp CLKD_N edge.
+* Its nMOS is wider than its pMOS, which lowers the switching point: the
+* falling-edge window grows and the rising-edge window shrinks, moving margin
+* from the rising to the falling write at fs_cold.
+MN4 CLKD_N CLKM VSS VSS sg13_lv_nmos w=740n l=130n ng=1
+MP4 CLKD_N CLKM VDD VDD sg13_lv_pmos w=640n l=130n ng=1
+
+* ---- stage 4: CLKD_N to CLKD_P ---------------------------------------------
+* Closes the long windows one stage after the short ones.
+MN5 CLKD_P CLKD_N VSS VSS sg13_lv_nmos w=520n l=130n ng=1
+MP5 CLKD_P CLKD_N VDD VDD sg13_lv_pmos w=780n l=130n ng=1
+
+* ---- input inverter: D to DN -----------------------------------------------
+* Part of the write path, so the write time does not depend on the driver of
+* the D pin. Wide pMOS because the written 1 is the slow write.
+MN6 DN D VSS VSS sg13_lv_nmos w=740n l=130n ng=1
+MP6 DN D VDD VDD sg13_lv_pmos w=1.12u l=130n ng=1
+
+* ---- rising branch ---------------------------------------------------------
+* The device gated by the opening phase faces X and the one gated by the
+* closing phase faces DN, so the series node already holds DN when the window
+* opens. The pMOS pairs are at the widest single finger because a written 1
+* against the keeper is the slowest write at fs_cold.
+MN7 X CLK_P RN VSS sg13_lv_nmos w=640n l=130n ng=1
+MN8 RN CLKD_N DN VSS sg13_lv_nmos w=640n l=130n ng=1
+MP7 X CLK_N RP VDD sg13_lv_pmos w=1.12u l=130n ng=1
+MP8 RP CLKD_P DN VDD sg13_lv_pmos w=1.12u l=130n ng=1
+
+* ---- falling branch --------------------------------------------------------
+MN9 X CLK_N FN VSS sg13_lv_nmos w=640n l=130n ng=1
+MN10 FN CLKD_P DN VSS sg13_lv_nmos w=640n l=130n ng=1
+MP9 X CLK_P FP VDD sg13_lv_pmos w=1.12u l=130n ng=1
+MP10 FP CLKD_N DN VDD sg13_lv_pmos w=1.12u l=130n ng=1
+
+* ---- keeper on X -----------------------------------------------------------
+* Each keeper leg is a short device on X in series with a long limiter at the
+* rail. The short devices are gated by XB, which carries only their gates, so
+* the keeper stops fighting a write as soon as X passes the trip point of
+* MN11 MP11. The limiters are gated by XS from a second inverter, because
+* their 1.3 um2 of gate on XB held the keeper on until after the window
+* closed and X fell back at fs_cold.
+MN11 XB X VSS VSS sg13_lv_nmos w=420n l=130n ng=1
+MP11 XB X VDD VDD sg13_lv_pmos w=420n l=130n ng=1
+MN12 XS X VSS VSS sg13_lv_nmos w=420n l=130n ng=1
+MP12 XS X VDD VDD sg13_lv_pmos w=420n l=130n ng=1
+MN13 X XB KN VSS sg13_lv_nmos w=420n l=130n ng=1
+MP13 X XB KP VDD sg13_lv_pmos w=420n l=130n ng=1
+
+* The limiters keep the keeper weak enough to be overwritten in the short
+* windows: about 28 uA (nMOS, L = 2 um) and 13 uA (pMOS, L = 1 um) at tt,
+* against 60 to 90 uA through a pass pair. At L = 1.2 um for the nMOS the
+* fs_cold written 1 kept only 60 ps of margin. A static keeper holds X
+* against leakage at 125 C for any half period.
+MN14 KN XS VSS VSS sg13_lv_nmos w=420n l=2u ng=1
+MP14 KP XS VDD VDD sg13_lv_pmos w=420n l=1u ng=1
+
+* ---- output inverter: X to Q -----------------------------------------------
+MN15 Q X VSS VSS sg13_lv_nmos w=640n l=130n ng=1
+MP15 Q X VDD VDD sg13_lv_pmos w=960n l=130n ng=1
+.ENDS

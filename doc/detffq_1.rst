@@ -1,0 +1,397 @@
+.. ---------------------------------------------------------------------------
+.. detffq_1.rst
+.. Datasheet of the single-latch DET flip-flop, schematic stage
+.. ---------------------------------------------------------------------------
+
+========
+detffq_1
+========
+
+1. Circuit
+==========
+
+detffq_1 is a double-edge-triggered flip-flop with one latch and its own
+clock driver, after the single-latch circuit of Strollo, Napoli and Cimino
+("Low-power double edge-triggered flip-flop using one latch", Electronics
+Letters, 1999). Each CLK edge opens two series pass branches from the output
+DN of an input inverter to the latch node X for a few stage delays. X holds
+the complement of D, a weak keeper holds it between edges, and Q is X
+inverted. The schematic is ``cells/detffq_1.cdl``. The layout, Liberty and
+timing checks come later, so every figure here is taken on the schematic.
+
+The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock; D is captured at both edges
+   * - D
+     - input
+     - data
+   * - Q
+     - output
+     - D at the last CLK edge
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+The driver makes four phases from CLK. CLK_N is CLK inverted (stage 1) and
+CLK_P is CLK_N inverted (stage 2). CLKD_N is CLK_N delayed through a
+long-channel delay inverter and a restoring inverter (stage 3), and CLKD_P is
+CLKD_N inverted (stage 4). The letter's driver is a chain of four plain
+inverters. Here stage 3 is two inverters, because with the plain chain the
+short windows are one stage long and no write succeeds at any corner
+(section 4). This departure from the letter is listed in ``signoff/pending``
+(``driver:four_inverters``).
+
+A window belongs to one edge and one written value. A 0 reaches X fully only
+through the two nMOS of a branch and a 1 only through the two pMOS, so each
+case has the window in which both devices of that polarity conduct. The
+cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 12 30 36
+
+   * - Edge
+     - D
+     - X written
+     - Passing pair (gates)
+     - Window
+   * - rise
+     - 1
+     - 0
+     - MN8 MN7 (CLKD_N, CLK_P)
+     - CLK_P rise to CLKD_N fall, short
+   * - rise
+     - 0
+     - 1
+     - MP8 MP7 (CLKD_P, CLK_N)
+     - CLK_N fall to CLKD_P rise, long
+   * - fall
+     - 1
+     - 0
+     - MN10 MN9 (CLKD_P, CLK_N)
+     - CLK_N rise to CLKD_P fall, long
+   * - fall
+     - 0
+     - 1
+     - MP10 MP9 (CLKD_N, CLK_P)
+     - CLK_P fall to CLKD_N rise, short
+
+Both short windows run from the CLK_P edge to the CLKD_N edge, so stage 3
+sets them. The pass devices are gated by the driver's phases only, never by
+CLK, so each window opens and closes on a restored edge at any CLK slew.
+
+2. Devices
+==========
+
+All devices are sg13_lv_nmos and sg13_lv_pmos with one finger. They are
+listed below by role, with width over length in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 16 36
+
+   * - Role
+     - Devices
+     - nMOS, pMOS
+     - Reason for the size
+   * - stage 1
+     - MN1 MP1
+     - 0.64/0.13, 0.96/0.13
+     - drives stage 2, 1.05 um² of delay-inverter gate and two pass gates
+   * - stage 2
+     - MN2 MP2
+     - 0.52/0.13, 0.78/0.13
+     - opens both short windows; small, so CLK_P follows CLK_N closely
+   * - stage 3, delay inverter
+     - MN3 MP3
+     - 0.42/2, 0.42/0.5
+     - the nMOS sets the falling short window, the pMOS the rising one
+   * - stage 3, restoring inverter
+     - MN4 MP4
+     - 0.74/0.13, 0.64/0.13
+     - sharp CLKD_N edge; a low switching point moves margin to the
+       falling write of 1
+   * - stage 4
+     - MN5 MP5
+     - 0.52/0.13, 0.78/0.13
+     - closes the long windows one stage after the short ones
+   * - input inverter
+     - MN6 MP6
+     - 0.74/0.13, 1.12/0.13
+     - part of the write path, so the write does not depend on the D driver
+   * - rising branch
+     - MN7 MN8, MP7 MP8
+     - 0.64/0.13, 1.12/0.13
+     - widest single pMOS finger for the slow write of 1
+   * - falling branch
+     - MN9 MN10, MP9 MP10
+     - 0.64/0.13, 1.12/0.13
+     - as the rising branch
+   * - keeper, fast inverter
+     - MN11 MP11
+     - 0.42/0.13, 0.42/0.13
+     - XB carries only two small gates, so the keeper stops fighting a write
+       soon after X passes its trip point
+   * - keeper, slow inverter
+     - MN12 MP12
+     - 0.42/0.13, 0.42/0.13
+     - drives the 1.26 um² of limiter gate apart from XB
+   * - keeper, devices on X
+     - MN13 MP13
+     - 0.42/0.13, 0.42/0.13
+     - small drains on X
+   * - keeper, limiters
+     - MN14 MP14
+     - 0.42/2, 0.42/1
+     - 28 uA and 13 uA at tt, against 65 uA (pMOS path) and 86 uA (nMOS
+       path) through the input inverter and a pass pair at X = VDD/2
+   * - output inverter
+     - MN15 MP15
+     - 0.64/0.13, 0.96/0.13
+     - Q drive
+
+The cell has 30 devices and 4.73 um² of gate, against 34 devices and
+2.75 um² in the kit's sg13g2_dfrbp_1, which captures at one edge and has a
+reset. Four long channels make up 2.31 um² of it. CLK drives 1.6 um of gate
+width, against 1.86 um in sg13g2_dfrbp_1. The width in sites, the delays and
+the energy next to the kit's cell come with the layout and the Liberty.
+
+3. Window bench
+===============
+
+The bench ``benches/window/detffq_1.sp`` runs one transient of seven CLK
+edges with D set up half way between edges, so that X is written once for
+each edge and value. For each case it prints the figures below, in ps. The
+phases are taken at VDD/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Definition
+   * - window
+     - from the opening to the closing phase of the passing pair
+   * - write
+     - from the opening of the window to the last crossing of VDD/2 by X
+       before the next edge
+   * - margin
+     - window less write
+   * - capture
+     - 1 when X held the old value at the edge and X and Q hold the new one
+       within 10 % of a rail at the next edge
+   * - closed
+     - from CLK at VDD/2 to the close of the edge's long window, after
+       which no change of D reaches X
+
+A write that never ends is timed to the next edge, so its margin is far
+below zero, and a clock that never toggles stops the run with an error. The
+bench integrates with Gear's method at a 5 ps largest step. At 2 ps and below
+ngspice stopped at some source breakpoints with "timestep too small"; where
+both ran, 5 ps agreed with 2 ps within 0.2 ps.
+
+The ``[[spec]]`` rows of ``signoff/updownflops.toml`` require every margin to
+be at least 50 ps and every capture to be 1 at tt, ss, sf_hot (mos_sf,
+1.08 V, 125 C) and fs_cold (mos_fs, 1.32 V, -40 C), at the smallest and the
+largest CLK slew of the Liberty grid (18.6 ps and 2.5074 ns) and at its
+largest Q load (300 fF). The 50 ps bound lies above the point where a write
+fails. With the delay nMOS at L = 1.3 um, writes at fs_cold with 32 to 37 ps
+of margin still captured while others in the same mismatch run fell back.
+Writing 0 into X is weakest at sf_hot (slow nMOS pass pair, fast keeper
+pMOS) and writing 1 at fs_cold. The short window of each of these writes
+also shrinks at that corner, because the device of the delay inverter that
+sets it has the other polarity and is fast there.
+
+The figures at each corner and CLK slew are listed below, as margin over
+window in ps. They come from ``signoff run signoff/updownflops.toml --only
+spec`` on the schematic at this revision, and every capture was 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - CLK slew
+     - rise, D = 1
+     - rise, D = 0
+     - fall, D = 1
+     - fall, D = 0
+   * - tt
+     - 18.6 ps
+     - 202 / 266
+     - 231 / 355
+     - 251 / 352
+     - 151 / 249
+   * - tt
+     - 2.51 ns
+     - 186 / 277
+     - 197 / 447
+     - 252 / 463
+     - 152 / 283
+   * - ss
+     - 18.6 ps
+     - 311 / 414
+     - 371 / 558
+     - 448 / 608
+     - 290 / 436
+   * - ss
+     - 2.51 ns
+     - 271 / 408
+     - 321 / 659
+     - 442 / 745
+     - 284 / 467
+   * - sf_hot
+     - 18.6 ps
+     - 270 / 358
+     - 337 / 465
+     - 374 / 507
+     - 273 / 369
+   * - sf_hot
+     - 2.51 ns
+     - 264 / 390
+     - 330 / 553
+     - 373 / 634
+     - 269 / 391
+   * - fs_cold
+     - 18.6 ps
+     - 151 / 200
+     - 157 / 273
+     - 181 / 261
+     - 90 / 184
+   * - fs_cold
+     - 2.51 ns
+     - 137 / 209
+     - 122 / 365
+     - 174 / 339
+     - 84 / 215
+
+The least margin is 84 ps, a write of 1 at the falling edge at fs_cold and
+2.51 ns CLK slew. The write times at tt and 18.6 ps are 64, 124, 101 and 98 ps
+in the order of the table.
+
+The mismatch rows take 20 samples with fixed seeds at fs_cold, sf_hot and
+ss, at both CLK slews, on the two short windows. In the same run the least
+margin over all samples was 72 ps for the falling write of 1 (fs_cold,
+sample 6) and 128 ps for the rising write of 0 (fs_cold, sample 15), and
+every sample captured.
+
+The long window of an edge closes later than the short one, and D must not
+change before it closes. The close after CLK is listed below. It bounds the
+hold time from above and is not the hold time itself, which the timing
+views will give for each edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - CLK slew
+     - closed, rise (ps)
+     - closed, fall (ps)
+   * - tt
+     - 18.6 ps
+     - 401
+     - 403
+   * - tt
+     - 2.51 ns
+     - 904
+     - 848
+   * - ss
+     - 18.6 ps
+     - 627
+     - 681
+   * - ss
+     - 2.51 ns
+     - 1274
+     - 1283
+   * - fs_cold
+     - 18.6 ps
+     - 309
+     - 308
+
+The schematic trial of the updownflops architecture (section 3.1) saw hold
+of 190 to 300 ps at tt. This
+circuit keeps its long windows open about 400 ps after a fast CLK edge at
+tt, so its hold is expected to be longer, and near 1.3 ns at ss with a slow
+CLK. Every row holds at the largest CLK slew of the grid at ss, so that slew,
+2.5074 ns, is the CLK max_transition for the Liberty.
+
+4. Sizing
+=========
+
+The sizes were found with the window bench, run through ``signoff sim
+signoff/updownflops.toml window --schematic`` on variants of the schematic.
+Three findings set the circuit.
+
+The keeper first had one long-channel feedback inverter. Its on device put
+its channel on X (12.8 fF on X in all, by an AC probe at tt), and its nMOS
+at L = 0.5 um drew about 85 uA at tt, more than a pMOS pass path carries
+(65 uA at the final sizes), so no write of 1 succeeded. Long limiters at the rails, behind short devices
+on X, removed most of that capacitance.
+
+With the limiters gated by XB itself, their 1.26 um² of gate made XB so slow
+that the keeper was still pulling against X when a short window closed. At
+fs_cold X rose to 0.85 V (VDD 1.32 V) and fell back. A second small inverter
+(MN12 MP12) now drives the limiters, and XB drives only the devices on X.
+
+The delay stage sets the short windows and so the hold. The length of its
+nMOS was chosen so that the falling write of 1 at fs_cold keeps about 85 ps
+of margin (L = 2 um). At L = 1.3 um that write failed its rows in 16 of 20
+mismatch samples at 18.6 ps CLK slew (6 never captured and 10 settled only
+about 1 ns after the window closed) and in all 20 at 2.51 ns. A restoring inverter with a wider nMOS than pMOS moved margin from
+the rising to the falling short window. A keeper limiter of L = 1.2 um left
+60 ps at fs_cold, so the limiter stays at 2 um.
+
+The same slice on the letter's plain chain of four inverters
+(``tests/cases/detffq_1_plain_driver.cdl``) runs through the same bench in
+``signoff/plain_driver.toml``. Its short windows are 32 to 89 ps and its
+long windows 88 to 307 ps over the corners and slews above. X never leaves
+its first value, so no case is captured at any corner, and the miss is
+listed in ``signoff/pending`` (``plain_driver:spec:*``).
+
+5. Run budget
+=============
+
+Each bench run is one transient. Run one at a time on this machine, a run
+took 2.3 to 2.4 s at 18.6 ps CLK slew and 3.9 to 4.2 s at 2.51 ns, at every
+corner. The runs of each CI are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Runs
+     - Count
+     - Core-seconds
+   * - window rows, 4 corners and 2 slews
+     - 8
+     - 25
+   * - mismatch rows, 20 samples, 3 corners and 2 slews
+     - 120
+     - 385
+   * - plain driver, 4 corners and 2 slews
+     - 8
+     - 25
+   * - ``tests/test_window.py`` (one run at 0.5 ps step)
+     - 11
+     - 29
+
+That is about 460 core-seconds, under 4 minutes on 2 cores.
+
+6. Open items
+=============
+
+The parts below are not built yet, each with its row in ``signoff/pending``:
+the layout and every drawn check of the cell, the window rows on its
+extracted netlist, the Liberty with per-edge setup, hold and pulse widths,
+the specify values of ``verilog/detffq_1.v`` (zero until that Liberty
+exists) and the cut and relabel faults.

@@ -24,7 +24,7 @@ environment in `.venv/` on first use, with the pinned packages of
 | Command      | What it does |
 |--------------|--------------|
 | `make`       | measures the cell template from the kit, builds every cell, extracts and characterises it, and writes its Liberty and Verilog into `build/` |
-| `make check` | builds, runs the tests, compares the Liberty tables with ngspice between grid points, runs `signoff run signoff/updownflops.toml` whole and prints `signoff/pending` |
+| `make check` | builds, runs the tests, compares the Liberty tables with ngspice between grid points, runs `signoff run signoff/updownflops.toml` whole, runs the generator cases of `signoff/cases.toml` and the plain-driver case of `signoff/plain_driver.toml` with `--only`, and prints `signoff/pending` |
 
 Each cell build ends with the independent checker (`updownflops/checker.py`),
 which reads the drawn layout back and re-verifies every constraint kind that
@@ -39,7 +39,8 @@ The project needs these tools on the machine:
 | Tool | Use |
 |------|-----|
 | `signoff` | the sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, models and rebuilt views |
-| ngspice 45 | characterisation, with the kit's compiled device models |
+| ngspice 45 | characterisation and the benches, with the kit's compiled device models |
+| Icarus Verilog | a test of the Verilog models |
 | Python 3.11 | the generator, with ortools, z3-solver, klayout and pytest from PyPI |
 | the IHP SG13G2 kit under `PDK_ROOT` | cell LEF and GDS, layer map, DRC rule table, device models and corner libraries |
 | OpenROAD-flow-scripts under `FLOW_HOME` | the ihp-sg13g2 platform's track definitions |
@@ -69,7 +70,8 @@ after review (`make accept`).
 | `updownflops/` | template measurement, placer, router, drawing, independent checker, LEF writer |
 | `updownflops/char/` | characterisation driver, waveform measures, Liberty and Verilog writers |
 | `cells/` | CDL schematics |
+| `benches/` | ngspice benches of the project's own spec rows |
 | `lef/`, `lib/`, `verilog/` | committed views |
-| `signoff/` | sign-off configuration and the pending list |
-| `doc/` | design review, router, characterisation |
+| `signoff/` | sign-off configurations and the pending list |
+| `doc/` | design review, router, characterisation, cell datasheets |
 | `tests/` | pytest tests, `tests/cases/` written here, `tests/faults/` planted faults |
