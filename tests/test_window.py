@@ -169,6 +169,8 @@ def test_figures_are_read_and_measure_lines_left_alone():
     ("margin_rise_d1 = 201.9\nError: measure  x_rise_d1  when(WHEN) : out of interval\n", "rror"),
     ("doAnalyses: TRAN:  Timestep too small; time = 2.3e-08\nmargin_rise_d1 = 1\n", "too small"),
     (" meas tran open_rise_d1 when v(xdut.clk_p)=0.6 rise=1 from=2e-08 failed!\n", "failed"),
+    ("Warning: singular matrix:  check node xdut.kp\nmargin_rise_d1 = 1\n", "singular"),
+    ("tran simulation(s) aborted\nmargin_rise_d1 = 1\n", "aborted"),
     ("margin_rise_d1 = \n", "no number"),
     ("margin_rise_d1 = nan\n", "nan"),
     ("Note: Simulation executed from .control section\n", "no figure"),

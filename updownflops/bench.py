@@ -3,7 +3,6 @@
 # Runs a bench deck at one corner in ngspice
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import re
 import shutil
@@ -12,13 +11,13 @@ from pathlib import Path
 
 from .char.deck import model_lines, pdk_root, spice_init
 from .char.job import every_corner
+from .char.results import FAILURES, finite_number
 from .errors import CharacterisationError, GeneratorError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# what a deck prints as a figure, and what stops a run
+# what a deck prints as a figure
 FIGURE = re.compile(r"^(\w+) =(?: (.*))?$")
-FAULT  = re.compile(r"^\s*(error|.*timestep too small|.*failed!)", re.I)
 
 
 class BenchError(GeneratorError):
@@ -79,10 +78,10 @@ def stage(deck, folder, corner, params=None, schematic=None, after_tran=()):
     if after_tran and trans != 1:
         raise BenchError(f"{deck}: {trans} tran lines, not one")
 
-    header = [title, *model_lines(pdk_root(), corner), f".temp {corner.temp:g}"]
-    ending = lines.index(".end") if ".end" in lines else None
-    if ending is None:
+    if ".end" not in lines:
         raise BenchError(f"{deck}: no .end line")
+    ending = lines.index(".end")
+    header = [title, *model_lines(pdk_root(), corner), f".temp {corner.temp:g}"]
     settings = {"vdd": corner.vdd, **(params or {})}
     overrides = [f".param {name}={value}" for name, value in settings.items()]
     text = "\n".join(header + lines[:ending] + overrides + lines[ending:]) + "\n"
@@ -93,23 +92,19 @@ def stage(deck, folder, corner, params=None, schematic=None, after_tran=()):
 
 def figures(output, where="ngspice"):
     """Figures that a run printed; any fault or garbled figure fails."""
-    faults = [line.strip() for line in output.splitlines() if FAULT.match(line)]
+    faults = [line.strip() for line in output.splitlines() if FAILURES.search(line)]
     if faults:
         raise BenchError(f"{where}: {faults[0]}" + (f" and {len(faults) - 1} more"
                                                      if len(faults) > 1 else ""))
     found = {}
     for line in output.splitlines():
-        match = FIGURE.match(line.rstrip("\n"))
-        if not match:
-            continue
-        try:
-            value = float(match.group(2) or "")
-        except ValueError:
-            raise BenchError(f"{where}: figure {match.group(1)} is '{match.group(2)}', "
-                             f"no number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{where}: figure {match.group(1)} is {value}")
-        found[match.group(1)] = value
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = finite_number(match.group(2) or "",
+                                                      f"{where}: figure {match.group(1)}")
+            except CharacterisationError as error:
+                raise BenchError(str(error)) from None
     if not found:
         raise BenchError(f"{where}: the run printed no figure")
     return found

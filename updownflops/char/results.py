@@ -27,7 +27,7 @@ LEAKAGE = re.compile(r"^leak (\d+) (\w+) ?(.*)$")
 MARKER  = re.compile(r"^point (\d+) (begin|end)$")
 
 
-def _number(text, where):
+def finite_number(text, where):
     try:
         value = float(text)
     except ValueError:
@@ -62,7 +62,7 @@ def parse_log(text, job, sweep, log_name="run.log"):
                 ended.add(index)
                 current = None
         elif leak := LEAKAGE.match(line):
-            leakage[leak.group(2)] = _number(leak.group(3).strip(), where)
+            leakage[leak.group(2)] = finite_number(leak.group(3).strip(), where)
         elif line.startswith(("leak", "point")):
             raise CharacterisationError(f"{where}: unparsed line '{line}'")
 

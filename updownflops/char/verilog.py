@@ -58,17 +58,21 @@ def _body(job):
     return lines
 
 
-def _edge_body(job):
-    """Both CLK edges capture the data input, as in the cell's statetable."""
+def _edge_pins(job):
+    """Clock, data input and output of a cell that captures on both edges."""
     clocks = sorted({arc.related for arc in _edge_arcs(job)})
     kinds = sorted({arc.kind for arc in _edge_arcs(job)})
     data = [pin for pin in job.inputs if pin not in clocks]
     if len(clocks) != 1 or kinds != ["falling_edge", "rising_edge"] or len(data) != 1 \
             or len(job.outputs) != 1:
-        raise CharacterisationError(f"{job.name}: a Verilog body is written for one clock "
+        raise CharacterisationError(f"{job.name}: a Verilog model is written for one clock "
                                     f"with both edges, one data input and one output only")
-    (clock,), (pin,) = clocks, data
-    (output,) = job.outputs
+    return clocks[0], data[0], next(iter(job.outputs))
+
+
+def _edge_body(job):
+    """Both CLK edges capture the data input, as in the cell's statetable."""
+    clock, pin, output = _edge_pins(job)
     return ["  reg    IQ;",
             "",
             f"  always @(posedge {clock} or negedge {clock})",
@@ -85,9 +89,7 @@ EDGE_SPECPARAMS = ("rise_to_q_rise", "rise_to_q_fall", "fall_to_q_rise", "fall_t
 
 
 def _edge_specify(job):
-    (clock,) = {arc.related for arc in _edge_arcs(job)}
-    (pin,) = [name for name in job.inputs if name != clock]
-    (output,) = job.outputs
+    clock, pin, output = _edge_pins(job)
     width = max(len(name) for name in EDGE_SPECPARAMS)
     lines = [f"    specparam {name:<{width}} = 0.0;" for name in EDGE_SPECPARAMS]
     lines += ["",
