@@ -83,7 +83,8 @@ cases: $(VENV)/ready
 	    --schematic tests/cases/$(case).cdl --build $(BUILD)/cases &&) true
 
 case: $(VENV)/ready
-	$(PYTHON) -m updownflops.build $(CASE) --schematic tests/cases/$(CASE).cdl --build $(BUILD)/cases
+	$(PYTHON) -m updownflops.build $(CASE) --schematic tests/cases/$(CASE).cdl --build $(BUILD)/cases \
+	    $(if $(MAX_SITES),--max-sites $(MAX_SITES))
 
 # ---- tests and sign-off ----------------------------------------------------
 check: all cases test between signoff signoff-cases signoff-plain-driver pending

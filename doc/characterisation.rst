@@ -186,8 +186,8 @@ no test can see whether it is taken off.
 The driver is compared below with the kit's inverters at tt, input slew
 96.6 ps and 12 fF on every output, with the kit's values interpolated from
 ``sg13g2_stdcell_typ_1p20V_25C``. The driver's figures are those of the
-committed typical Liberty, written by ``make`` after the router for latches
-redrew the cell in 9 sites (it was 11 before). The kit's inverters carry only their own
+committed typical Liberty, written by ``make`` after the router search
+redrew the cell in 9 sites (11 with the first trunk router). The kit's inverters carry only their own
 load, while CLK_N and CLKD_N of the driver also drive the next stage.
 
 .. list-table::
@@ -199,20 +199,20 @@ load, while CLK_N and CLKD_N of the driver also drive the next stage.
      - Fall delay (ps)
      - Width (sites)
    * - detclkdrv_2, CLK to CLK_N
-     - 92.8
-     - 84.9
+     - 92.7
+     - 84.8
      - 9
    * - detclkdrv_2, CLK to CLK_P
-     - 170.7
-     - 180.8
+     - 169.5
+     - 179.6
      -
    * - detclkdrv_2, CLK to CLKD_N
-     - 244.9
-     - 237.9
+     - 243.1
+     - 236.0
      -
    * - detclkdrv_2, CLK to CLKD_P
-     - 285.0
-     - 291.3
+     - 282.5
+     - 288.7
      -
    * - sg13g2_inv_1, A to Y
      - 82.8
@@ -224,7 +224,7 @@ load, while CLK_N and CLKD_N of the driver also drive the next stage.
      - 4
 
 The same four stages drawn as kit cells (two sg13g2_inv_1 and two
-sg13g2_inv_2) take 14 sites. At this point detclkdrv_2 draws 40.4 fJ of
+sg13g2_inv_2) take 14 sites. At this point detclkdrv_2 draws 39.2 fJ of
 internal energy per CLK cycle, which includes the gates of its inner stages.
 The four kit inverters give 17.1 fJ of internal energy, and the gates of the
 three inner nets (2.87, 5.67 and 5.67 fF) add 20.5 fJ, 37.6 fJ in all. Its

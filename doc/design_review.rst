@@ -49,8 +49,9 @@ row in ``signoff/pending``.
        that ``tests/cases/inverter_quad.cdl`` at its least width is unsat with
        ``spacing_h`` in the core and sat without it. The ``[[fault]]``
        ``drop_spacing_h`` applies ``tests/faults/drop_spacing_h.patch`` to a
-       copy, builds that case with ``make case`` and must print the kind
-       ``spacing_h`` from the independent checker (``updownflops/checker.py``).
+       copy, builds that case with ``make case`` held to the 8 sites at
+       which it routes clean, and must print the kind ``spacing_h`` from the
+       independent checker (``updownflops/checker.py``) and fail.
    * - L3
      - A write of 0 to the latch node is weakest at mos_sf and a write of 1
        at mos_fs, which the logic check at tt and ss never simulates.
@@ -456,9 +457,9 @@ The faults, their fixes and their covers are listed below.
      - ``tests/test_router.py::test_metal1_and_poly_leave_metal2_out`` routes
        a crossing that poly can carry with Metal2 allowed and finds no Metal2
        node and no Via1; ``test_metal2_only_where_metal1_and_poly_have_no_solution``
-       shows Metal2 taken where neither can. The build makes every attempt in
-       Metal1 and poly, without and with cut gate columns, before it allows
-       Metal2 (Router, section 3).
+       shows Metal2 taken where neither can. The build's search and z3's
+       decision use Metal1 and poly alone (Router, section 4); Metal2 comes
+       back with the router completeness work (section 6 of this page, I3).
    * - C3
      - z3 breaks ties by the order in which expressions were created, and a
        CP-SAT model built by iterating a Python set changes from run to run.
@@ -470,10 +471,10 @@ The faults, their fixes and their covers are listed below.
        PYTHONHASHSEED (exported as 0 by the Makefile) and the rlimit recorded
        as a difference per check. A test builds a cell alone and after
        another cell and compares the records byte for byte.
-     - ``tests/test_build.py::test_builds_are_byte_equal[after]`` builds
-       detclkdrv_2 after inverter_quad in one process and compares its
-       placement and routing records, GDS and LEF with those of a build
-       alone; the routing record carries the rlimit of its largest check.
+     - ``tests/test_build.py::test_builds_are_byte_equal`` builds
+       det_slice after tgate_mux in one process and compares its placement
+       and routing records, GDS and LEF with those of a build alone; the
+       routing record carries the rlimit of every decided check.
    * - C4
      - The cut patch changes the schematic of detffq_1 and the fault's build
        remakes everything. The characterisation then finds no passing setup
@@ -499,8 +500,10 @@ The faults, their fixes and their covers are listed below.
      - ``tests/test_router.py::test_core_names_a_span_inside_the_cell``: the
        core of a net that cannot pass a full column in the middle of an
        11-column cell names columns 1 to 5. The span is narrowed by bisection
-       in place of z3's core minimisation (Router, section 3), and the attempt
-       lines of every routing record carry the kinds and span of each core.
+       in place of z3's core minimisation (Router, section 2). The build no
+       longer widens by cores: it rates placement candidates by the search
+       (S2 in section 6), and the attempt lines of every routing record name
+       each candidate and its result.
 
 5. Review of the clock-driver change
 ====================================
@@ -573,3 +576,109 @@ The faults, their fixes and their covers are listed below.
        Liberty and bounds setup and hold slack at zero. A miss becomes a
        pending row.
      - Later part: the routed central block (pending row ``block:central``).
+
+6. Review of the router search
+==============================
+
+None of the five crossing cases routed with the first router. Two spikes on
+the project's own graph found the causes, and the plan now rates placement
+candidates by a negotiated-congestion search and lets z3 decide the routing
+that the search finds. A reading of that change found the faults below
+(updownflops design review, section 8).
+
+The faults, their fixes and their covers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The connect kind asks a net for a node in every column between its
+       outer terminals, so a net that passes a diffusion column on a poly
+       jumper alone is unsat (5 columns, A on track 3 at columns 0 and 4,
+       B on the whole of column 2).
+     - high
+     - A jumper counts as the net's presence in the column that it
+       crosses, in the router's model and in the checker's demand check.
+     - ``test_jumper_counts_as_presence_under_a_full_column`` (unsat
+       before the fix, sat with a jumper of A after it) and
+       ``test_jumper_passes_a_full_column`` for the search. The checker's
+       limit case ``demand_under_jumper`` on detclkdrv_2 counts a jumper
+       toward the demand of the column it crosses and fails one step
+       short of it.
+   * - S2
+     - The placer's placements of the crossing cases cannot route even
+       with every geometric kind left out, so z3 spends its whole rlimit
+       on them.
+     - high
+     - A fixed count of placement candidates per width, with gate columns
+       paired across branches, the fewest cut columns, a crossing measure
+       and a free gate column reserved at each crossing, each rated by the
+       search before z3 sees it.
+     - ``test_crossing_needs_the_free_gate_column`` and the placer's
+       candidate tests. det_slice, tgate_mux, tgate_mux_narrow and
+       tgate_latch route and pass the kit's DRC, LVS and LEF in
+       ``signoff run signoff/cases.toml`` (Router, section 6).
+   * - S3
+     - Jumpers join only neighbouring gate columns, a pad may not stand
+       beside another net's poly, and every input pin holds track 3.
+     - high
+     - Multi-column jumpers, pads beside poly where Gat.b holds, pins on
+       any track with platform access.
+     - Later part: the router completeness work (pending rows
+       ``generator:xor2``, ``generator:tgate_latch`` and
+       ``generator:msff_reset``).
+   * - S4
+     - The router could leave a level of a gate column out where both
+       rows take one gate net, so the record splits a column that the
+       drawing makes one piece, and the checker rejects the cell.
+     - medium
+     - Every level of such a column holds the net's poly (kind cut), the
+       search holds the whole column from the start, and a candidate that
+       the checker rejects moves the build to the next one.
+     - ``test_shared_gate_column_is_one_piece`` (a model with the middle
+       level left out is unsat, and sat without the cut kind) and
+       ``test_shared_gate_column_holds_every_level``.
+   * - I1
+     - One Liberty file per corner holds cells from two stages.
+     - medium
+     - One Liberty file per configuration and corner.
+     - Later part: the timing of detffq_1 (pending row
+       ``updownflops:liberty:detffq_1/*``).
+   * - I2
+     - At the narrowest width every candidate can fail the search, and
+       the full model cannot prove that width unroutable either, so the
+       build fails on every run.
+     - high
+     - A width on which every candidate fails is recorded as not proved
+       unroutable and the cell widens by one site. Each cell has one total
+       rlimit and a maximum width, past which the build fails naming every
+       width and candidate.
+     - ``test_width_without_routing_widens``,
+       ``test_maximum_width_below_the_routing_fails``,
+       ``test_spent_rlimit_fails_the_build`` and
+       ``test_search_with_conflicts_moves_on``. The maximum widths are in
+       ``cells/max_sites.toml`` and ``tests/cases/max_sites.toml``.
+   * - I3
+     - Metal2 enters only after every Metal1 attempt has failed.
+     - medium
+     - Metal2 on the crossings that placement marks, at each width,
+       before the cell widens.
+     - Later part: the router completeness work. The build of this page
+       routes in Metal1 and poly alone.
+   * - I4
+     - A slice routed alone leaves the four phases open at its edges.
+     - high
+     - The slice is routed as a tile with phase feedthroughs.
+     - Later part: mdetffq4_1 (pending row ``cell:mdetffq4_1``).
+   * - I5
+     - Two configurations run the central cells twice.
+     - medium
+     - The central cells' rows stand in one configuration, and a run table
+       counts every stage of CI.
+     - Later part: the routed block (pending row ``block:central``).

@@ -72,152 +72,210 @@ input pins (1.505 to 1.905 um, from the cell template). With the grid of
 this kit, input pins lie on tracks 2 and 3 or 3 and 4, and other pins also
 on tracks 6 and 7.
 
-3. Search
-=========
+The full model can also be solved alone (``route()``), with each net kept to
+a margin of 2 columns past its terminals, and 4 where an unsat core names
+the margin. The core's span is then narrowed by bisection on each side,
+keeping the constraints of no column, for as long as the rest stays unsat.
+The tests use it to show each kind at its limit. The build does not, since
+the full model of a 16-device slice was undecided within 40,000,000 rlimit
+on a placement that routes.
 
-A cell is built in rounds of placement and routing attempts. The first round
-places without cut gate columns and routes in Metal1 and poly, the second
-allows cut gate columns and the third allows Metal2, so Metal2 enters only
-when every attempt in Metal1 and poly is unsat. Within a round an unsat core
-adds an empty slot in its column span, at most twice, and then one site;
-each round has six attempts. An undecided check fails the build.
+3. Placement candidates
+=======================
 
-Within an attempt the margin is 2 columns, and 4 where the core names the
-margin. The core's span is narrowed by bisection on each side, keeping the
-constraints of no column, for as long as the rest stays unsat. After the
-first answer that is sat, the Metal2 nodes are minimised first, then the
-wiring length, and an undecided check ends that search with the last routing
-proved sat. The limits of the search are given below.
+At each width the placer proposes up to 8 candidates
+(``updownflops/candidates.py``), each placed in a CP-SAT model of exactly the
+sites given. The rows are ordered independently, so a gate column can pair
+an nMOS and a pMOS of different branches on one gate net. The candidates
+are ranked as follows:
+
+1. the fewest cut gate columns, found first and then held as a rule;
+2. series nodes on one shared diffusion, without a contact, wherever the
+   width allows;
+3. the fewest crossing pairs. Two nets whose contacts alternate around the
+   outline of the cell (the nMOS row left to right, then the pMOS row right
+   to left) must cross inside it, and each such pair reserves an empty slot
+   whose gate column lies within one column of the overlap of both spans;
+4. the summed span of the nets and the penalties of the first placer.
+
+Each solve has one worker, seed 1 and a limit of 2 work units (6 for the
+first solve at a crossing count), and a width takes at most 16 candidate
+solves. A
+candidate is cut from the model once found, together with its mirror image,
+and is followed by up to two variants with one more empty slot beside a
+reserved one. The notes of the placement record name the candidate, its
+crossings and the gate columns it reserves.
+
+4. Search and decision
+======================
+
+The search routes each signal net as a Steiner tree grown by Dijkstra from
+its terminals, then adds its pin: two stacked Metal1 nodes on the net's pin
+tracks, the cheapest pair to reach. A net's tree is then trimmed of every
+pad, jumper and node that its terminals and pin do not need. Every node has
+a present cost, which grows with the other nets on it and beside it, and a
+history cost, which grows each round that the node ends in conflict. The
+conflicts are judged with the router's own spacing table. A contact or pad
+node is taken wide, or tall where it faces another net sideways and nothing
+of another net lies above or below it. The pitch of each column gap is the
+least that clears the shapes across it, and the sum of the pitches must fit
+the width. The limits of the search are given below.
 
 .. list-table::
    :header-rows: 1
 
    * - Limit
      - Value
-   * - rlimit of the deciding check
-     - 40,000,000
-   * - rlimit of each check that shortens the wiring
-     - 4,000,000
-   * - rlimit of each check that narrows a core
-     - 4,000,000
-   * - checks that shorten the wiring
-     - 8
-   * - checks that may prove the fewest Metal2 nodes
-     - 32
-   * - attempts a round, empty slots a round
-     - 6, 2
+   * - rounds
+     - 40
+   * - present cost, first round and growth a round
+     - 0.5, 2.0
+   * - history cost a round in conflict
+     - 1.0
+   * - cost of another net beside a node, a pad or a pin, first round
+     - 0.3, rising by 0.05 each round that overruns the width
+   * - Metal1 node, poly node, jumper, pad
+     - 1.0, 1.2, 1.5, 2.0
 
-The plan widens the margin to the whole cell before the cell is widened. The
-router stops at 4 columns, because in a trial build of det_slice the
-deciding check at the whole cell was undecided within 40,000,000 after
-23 s, where the attempts at 2 and 4 columns had ended unsat in 17 and 21 s
-(z3's core minimisation still on). That minimisation is not used: in a
-trial on the least width of detclkdrv_2 one core took 21 s to minimise,
-against 0.9 s for the check itself. This departure is on the pending list.
+A search that ends with conflicts proves nothing and moves the build to the
+next candidate. A topology without conflicts goes to z3 in a context of its
+own, with each net kept to the fewest columns past its terminals that hold
+the topology. Every node, pad, jumper and pin of the search is an
+assumption and everything else is off (answer *fixed*). If that is unsat,
+only the found nodes are forced on and the rest is free (answer *forced*).
+The wiring is then shortened in up to 8 checks of 4,000,000 rlimit each, on
+the nodes of the answer alone. A candidate that z3 rejects, or whose drawing
+the independent checker rejects, moves the build to the next one.
 
-4. Results
+5. Widths and limits
+====================
+
+Widths are tried from the narrowest that the rows allow, with every pitch
+tight. A width on which every candidate fails is recorded as not proved
+unroutable, and the cell widens by one site. The full model is not asked to
+prove such a width unroutable. Each cell has one total rlimit for every z3
+check (150,000,000) and a maximum width, given in ``cells/max_sites.toml``
+and ``tests/cases/max_sites.toml`` as the width of the kit's cells of the
+same function and a half. Past that width the build fails and names every
+width and candidate that it tried. The attempt lines of the routing record
+name each candidate, its rating (search rounds, conflicts) and its result.
+
+6. Results
 ==========
 
-The cases of ``tests/cases`` written for this router are listed below against
-the kit's cell of the same function. The figures come from builds with
-``python -m updownflops.build``, one process a case and three side by side on
-an 8-core machine, at the commit that adds this page, and for msff_reset
-at the review commit after it. Seconds are the build's processor time on one
-core (for msff_reset the wall time of its build), and the rlimit is the largest count of a
-decided check against the deciding check's limit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Devices
-     - Width (sites)
-     - Kit peer (sites)
-     - Result
-   * - tgate_mux
-     - 4
-     - none
-     - sg13g2_mux2_1 (10)
-     - undecided in the Metal2 round, 133 s
-   * - xor2
-     - 10
-     - none
-     - sg13g2_xor2_1 (8)
-     - undecided in the fourth Metal1 attempt, 131 s
-   * - tgate_latch
-     - 12
-     - none
-     - sg13g2_dlhq_1 (17)
-     - undecided in the Metal2 round, 476 s
-   * - det_slice
-     - 16
-     - none
-     - none
-     - undecided in the fourth Metal1 attempt, 229 s
-   * - msff_reset
-     - 28
-     - none
-     - undecided in the fourth attempt with cut columns, about 1290 s
-
-None of them routes, and each has its row in ``signoff/pending``. In a trial
-at rlimit 200,000,000 every attempt of tgate_mux in all three rounds ended
-unsat, in about 8 minutes, and xor2 reached a Metal2 attempt that was still
-undecided after 119 s. The cores
-of their attempts span most of the cell, so the empty slots that they ask for
-move the conflict rather than relieve it. tgate_mux and tgate_latch are
-drawn at 720 and 1080 nm, where a cut gate column can take no pad. xor2 and
-the slice are placed with two nets crossing over the full-height Metal1 of a
-third, and the placer has no measure of such crossings.
-
-The cells that do route are drawn in Metal1 and poly with no Metal2 and pass
-the kit's DRC and LVS in ``signoff run signoff/cases.toml --only drc,lvs,lef``.
-Their figures are given below, from builds of the cases four side by side,
-and for detclkdrv_2 from ``make``, at the same commit.
+The cells and cases below were built with ``make all cases`` one after
+another on one core, at the commit that adds this section (tgate_latch
+alone, with ``python -m updownflops.build``, before the row was added to
+``signoff/cases.toml``). Every one is
+drawn in Metal1 and poly and passes the kit's DRC, LVS and LEF in
+``signoff run signoff/cases.toml --only drc,lvs,lef`` (detclkdrv_2 in
+``signoff/updownflops.toml``). The rlimit is the sum over the z3 checks of
+the cell, against its total of 150,000,000, and the seconds are the build's
+processor time.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Devices
      - Width (sites)
-     - Margin
-     - rlimit used
+     - Kit peer (sites)
+     - Candidates
+     - Search rounds
+     - rlimit
      - Seconds
    * - detclkdrv_2 (library)
-     - 8
      - 9
-     - 2
-     - 3,176,381
-     - 22.0
+     - four inverters (14)
+     - 1
+     - 4
+     - 557,213
+     - 4.1
+   * - det_slice
+     - 14
+     - none
+     - 24
+     - 20
+     - 1,042,111
+     - 38.8
+   * - tgate_mux
+     - 7
+     - sg13g2_mux2_1 (10)
+     - 12
+     - 17
+     - 605,902
+     - 5.4
+   * - tgate_mux_narrow
+     - 6
+     - sg13g2_mux2_1 (10)
+     - 3
+     - 4
+     - 575,327
+     - 2.9
    * - inverter_quad
      - 8
+     - four sg13g2_inv_1 (12)
      - 9
-     - 4
-     - 5,916,479
-     - 37.9
+     - 1
+     - 318,468
+     - 5.1
    * - tgate_pair
-     - 4
      - 6
-     - 2
-     - 1,612,531
-     - 4.0
-   * - clocked_inverter
-     - 4
+     - none
      - 5
      - 2
-     - 1,400,179
-     - 3.8
+     - 416,413
+     - 2.2
+   * - clocked_inverter
+     - 5
+     - sg13g2_einvn_2 (9)
+     - 2
+     - 4
+     - 283,203
+     - 1.4
    * - nand2
      - 4
-     - 4
-     - 2
-     - 327,667
-     - 1.8
+     - sg13g2_nand2_1 (4)
+     - 1
+     - 1
+     - 164,405
+     - 0.7
    * - inverter
-     - 2
      - 3
-     - 2
-     - 90,907
-     - 0.5
+     - sg13g2_inv_1 (3)
+     - 1
+     - 1
+     - 68,052
+     - 0.4
+   * - inverter_ng16
+     - 19
+     - sg13g2_inv_16 (19)
+     - 1
+     - 1
+     - 1,531,427
+     - 32.8
+   * - tgate_latch
+     - 24
+     - sg13g2_dlhq_1 (17)
+     - 102
+     - 27
+     - 2,861,588
+     - 220
 
-detclkdrv_2 was 11 sites wide with the trunk router that this one replaces.
+Candidates count every candidate of every width tried, and search rounds
+are those of the candidate that routed. det_slice failed the search on every
+candidate at 11, 12 and 13 sites (2, 8 and 8 candidates) and routed with the
+sixth candidate at 14, a variant with two empty slots at the crossing of X
+and DN. With the earlier z3 router every crossing case ended undecided or
+unsat and inverter_quad took 9 sites. detclkdrv_2 took 9 sites there, and
+11 with the trunk router before it.
+
+tgate_latch routed with the second candidate at 24 sites. Its gate columns
+of 720 and 1080 nm devices hold one pad level, and the search ended with
+conflicts on every candidate from 11 to 23 sites.
+Two cases still do not route, each with its row in ``signoff/pending``.
+xor2 has five or six crossing pairs, no placement with a free gate column at
+each of them fits below 10 sites, and the search ended with conflicts on all
+24 candidates at 10 to 12 sites (23 s). msff_reset (28 devices) had 22 to 36
+crossing pairs, the placer found one to three candidates a width within its
+solve limit, and every search ended with 51 to 73 conflicts up to its
+maximum of 44 sites (518 s).

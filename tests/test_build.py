@@ -23,18 +23,18 @@ import sys
 from updownflops.build import build_cell
 from updownflops.kit import Kit
 kit = Kit("ihp-sg13g2")
-build_cell("inverter_quad", kit, build=sys.argv[1], schematic="tests/cases/inverter_quad.cdl")
-build_cell("detclkdrv_2", kit, build=sys.argv[1])
+build_cell("tgate_mux", kit, build=sys.argv[1], schematic="tests/cases/tgate_mux.cdl")
+build_cell("det_slice", kit, build=sys.argv[1], schematic="tests/cases/det_slice.cdl")
 """
 
 
 @pytest.fixture(scope="module")
 def builds(tmp_path_factory):
-    """detclkdrv_2 built alone twice, and once after another cell in one process."""
+    """det_slice built alone, and after tgate_mux in one process."""
     root = tmp_path_factory.mktemp("repeat")
-    for name in ("first", "second"):
-        result = run_build("detclkdrv_2", "--build", str(root / name))
-        assert result.returncode == 0, result.stderr
+    result = run_build("det_slice", "--build", str(root / "alone"),
+                       "--schematic", "tests/cases/det_slice.cdl")
+    assert result.returncode == 0, result.stderr
     result = subprocess.run([sys.executable, "-c", BUILD_AFTER_ANOTHER, str(root / "after")],
                             cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                             capture_output=True, text=True)
@@ -42,12 +42,99 @@ def builds(tmp_path_factory):
     return root
 
 
-@pytest.mark.parametrize("other", ["second", "after"])
-def test_builds_are_byte_equal(builds, other):
-    # records, layout and abstract, whether built again or after another cell
-    for one, two in zip(outputs(builds / "first", "detclkdrv_2"),
-                        outputs(builds / other, "detclkdrv_2")):
+def attempts(build, cell):
+    record = build / "cells" / cell / "routing.txt"
+    return [line.split(" ", 1)[1] for line in record.read_text().splitlines()
+            if line.startswith("attempt ")]
+
+
+def test_builds_are_byte_equal(builds):
+    # records, layout and abstract, whether built alone or after another cell
+    for one, two in zip(outputs(builds / "alone", "det_slice"),
+                        outputs(builds / "after", "det_slice")):
         assert one.read_bytes() == two.read_bytes(), one.name
+
+
+def test_transmission_gate_mux_routes(builds):
+    assert all(path.exists() for path in outputs(builds / "after", "tgate_mux"))
+
+
+def test_search_with_conflicts_moves_on(builds):
+    # a candidate whose search ends with conflicts is no failure of the build
+    lines = attempts(builds / "alone", "det_slice")
+    routed = next(i for i, line in enumerate(lines) if " z3 fixed " in line or " z3 forced " in line)
+    assert any(line.endswith(" conflicts") for line in lines[:routed])
+    assert all(path.exists() for path in outputs(builds / "alone", "det_slice"))
+
+
+def test_width_without_routing_widens(builds):
+    # every width below the routed one is left as not proved unroutable
+    lines = attempts(builds / "alone", "det_slice")
+    sites = int(next(line for line in lines if " z3 " in line and "rejects" not in line).split()[1])
+    failed = [int(line.split()[1]) for line in lines if "not proved unroutable" in line]
+    assert failed and max(failed) == sites - 1
+    assert not any("unsat" in line and "not proved" not in line and "rejects" not in line
+                   for line in lines)
+
+
+def test_maximum_width_below_the_routing_fails(tmp_path):
+    # tgate_mux_narrow routes at 6 sites; at most 5, each width tried is named
+    result = run_build("tgate_mux_narrow", "--build", str(tmp_path), "--max-sites", "5",
+                       "--schematic", str(CASES / "tgate_mux_narrow.cdl"))
+    assert result.returncode != 0
+    assert "no routing up to its maximum of 5 sites" in result.stderr
+    for sites in (4, 5):
+        assert f"sites {sites} not proved unroutable" in result.stderr
+    assert not any(path.exists() for path in outputs(tmp_path, "tgate_mux_narrow"))
+
+
+def test_missing_maximum_width_is_refused(tmp_path):
+    schematic = tmp_path / "inverter.cdl"
+    shutil.copy(CASES / "inverter.cdl", schematic)
+    (tmp_path / "max_sites.toml").write_text("[inverter]\nsites = 5\n")
+    result = run_build("inverter", "--build", str(tmp_path / "build"), "--schematic", str(schematic))
+    assert result.returncode != 0
+    assert "states no maximum width" in result.stderr
+    (tmp_path / "max_sites.toml").unlink()
+    result = run_build("inverter", "--build", str(tmp_path / "build"), "--schematic", str(schematic))
+    assert result.returncode != 0
+    assert "no table of maximum widths" in result.stderr
+
+
+REJECTED_FIRST = """
+import sys
+from updownflops import build
+from updownflops.search import search
+
+calls = []
+
+
+def spoiled(problem):
+    # the first topology that the search routes claims a contact of another net
+    found = search(problem)
+    if found.routed and not calls:
+        calls.append(problem)
+        contact = next(t for t in problem.terminals if not t.gate and t.net not in ("VDD", "VSS"))
+        other = next(n for n in problem.nets if n not in ("VDD", "VSS", contact.net))
+        found.node[contact.column, contact.tracks[0]] = other
+    return found
+
+
+build.search = spoiled
+sys.exit(build.main(sys.argv[1:]))
+"""
+
+
+def test_rejected_topology_moves_to_the_next_candidate(tmp_path):
+    result = subprocess.run([sys.executable, "-c", REJECTED_FIRST, "tgate_mux_narrow",
+                             "--build", str(tmp_path),
+                             "--schematic", str(CASES / "tgate_mux_narrow.cdl")],
+                            cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = attempts(tmp_path, "tgate_mux_narrow")
+    rejected = next(i for i, line in enumerate(lines) if "z3 rejects (fixed unsat, forced unsat)" in line)
+    assert " z3 fixed " in lines[-2] and rejected < len(lines) - 2
 
 
 @pytest.mark.parametrize("cell, message", [
@@ -97,32 +184,24 @@ def test_wrong_kit_name_is_refused(tmp_path):
     assert not (tmp_path / "gds").exists()
 
 
-@pytest.mark.xfail(strict=True, reason="with 720 and 1080 nm devices the gate columns hold two "
-                   "poly levels and one pad level, so a cut column takes no pad and the crossing "
-                   "of A and B finds no free poly; the build ends undecided within its rlimit")
-def test_transmission_gate_mux_routes(tmp_path):
-    result = run_build("tgate_mux", "--build", str(tmp_path),
-                       "--schematic", str(CASES / "tgate_mux.cdl"))
-    assert result.returncode == 0, result.stderr
-
-
-UNDECIDED = """
+SMALL_BUDGET = """
 import sys
-from updownflops import router
-from updownflops.build import main
-router.RLIMIT = 10
-sys.exit(main(sys.argv[1:]))
+from updownflops import build
+build.TOTAL_RLIMIT = 10
+sys.exit(build.main(sys.argv[1:]))
 """
 
 
-def test_undecided_first_check_fails_the_build(tmp_path):
-    # a resource limit far below any routing leaves the first check unknown
-    result = subprocess.run([sys.executable, "-c", UNDECIDED, "inverter", "--build", str(tmp_path),
-                             "--schematic", str(CASES / "inverter.cdl")],
+def test_spent_rlimit_fails_the_build(tmp_path):
+    # a cell budget far below any routing leaves each z3 check unknown, which
+    # passes nothing, and the build stops once the budget is spent
+    result = subprocess.run([sys.executable, "-c", SMALL_BUDGET, "inverter", "--build",
+                             str(tmp_path), "--schematic", str(CASES / "inverter.cdl")],
                             cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                             capture_output=True, text=True)
     assert result.returncode != 0
-    assert "routing undecided within rlimit 10" in result.stderr
+    assert "z3 rejects (fixed unknown, forced unknown)" in result.stderr
+    assert "the total rlimit 10 is spent" in result.stderr
     assert not any(path.exists() for path in outputs(tmp_path, "inverter"))
 
 

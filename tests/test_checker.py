@@ -16,11 +16,12 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT, run_build
-from updownflops import checker, kinds, router
-from updownflops.checker import Check, CheckerError, check_cell, read_schematic
+from updownflops import checker, checkread, kinds, router
+from updownflops.checker import Check, check_cell
+from updownflops.checkread import CheckerError, read_schematic
 from updownflops.kit import Kit
 
-STEP = checker.nm(Kit().rule("grid"))
+STEP = checkread.nm(Kit().rule("grid"))
 CELLS = {
     "detclkdrv_2":       None,
     "inverter":          CASES / "inverter.cdl",
@@ -346,10 +347,11 @@ def test_kinds_are_the_generator_kinds():
     assert sorted(checked) == sorted(checker.KINDS)
 
 
-def test_checker_imports_nothing_of_the_generator():
+@pytest.mark.parametrize("module", ["checker", "checkread"])
+def test_checker_imports_nothing_of_the_generator(module):
     allowed = {"updownflops.kinds", "updownflops.kit", "updownflops.kit_template",
-               "updownflops.errors", "klayout.db"}
-    tree = ast.parse((ROOT / "updownflops" / "checker.py").read_text())
+               "updownflops.errors", "updownflops.checkread", "klayout.db"}
+    tree = ast.parse((ROOT / "updownflops" / f"{module}.py").read_text())
     imported = set()
     for node in ast.walk(tree):
         if isinstance(node, ast.Import):
@@ -403,7 +405,10 @@ def shorted(c, step):
 
 
 def top_contact(c):
-    return max(c.contacts("diffusion"), key=lambda b: (b.top, -b.left))
+    # the highest contact of a signal, whose Metal1 stays below the VDD rail
+    signals = [b for b in c.contacts("diffusion")
+               if c.polygon("metal", b.center()).bbox().top < c.frame.vdd[0]]
+    return max(signals, key=lambda b: (b.top, -b.left))
 
 
 def endcap_on_x(c, step):
@@ -651,7 +656,7 @@ def margin_past(side):
         columns += [(column + end, net) for (column, _), net in routing.jumpers.items()
                     for end in (0, 2)]
         need = max(max(min(spans[net]) - column, column - max(spans[net]), 0)
-                   for column, net in columns if net not in checker.SUPPLIES)
+                   for column, net in columns if net not in checkread.SUPPLIES)
         edges = [(net, (max if side > 0 else min)(spans[net]) + side * need)
                  for net in sorted(routing.pins)]
         net, column, track = next(
@@ -719,9 +724,9 @@ def demand(c, step):
     # the pin column of A demands one track more than the pin and pad
     f = c.frame
     column, track = c.geometry.routing.pins["A"]
-    used = sum(checker.covered(c.drawing.metal, checker.box_at(
+    used = sum(checkread.covered(c.drawing.metal, checkread.box_at(
         c.geometry.x[column], y, f.narrow, f.narrow)) for y in c.geometry.y)
-    used += sum(checker.covered(c.drawing.poly, checker.box_at(
+    used += sum(checkread.covered(c.drawing.poly, checkread.box_at(
         c.geometry.x[column], c.geometry.y[level], f.poly_width, f.poly_width))
         for level in c.geometry.routing.levels.get(column, []))
 
@@ -735,6 +740,30 @@ def demand(c, step):
     half = f.narrow // 2
     return [("placement", record),
             ("Metal1.drawing", cut(db.Box(x - f.wide, y + half - step, x + f.wide, y + half)))]
+
+
+def demand_under_jumper(c, step):
+    # the diffusion column under a jumper demands what it holds, the jumper
+    # counted; a bite out of the jumper there leaves it one short
+    f = c.frame
+    column, track = min(c.geometry.routing.jumpers)
+    crossed = column + 1
+    x = c.geometry.x[crossed]
+    used = sum(checkread.covered(c.drawing.metal, checkread.box_at(x, y, f.narrow, f.narrow))
+               for y in c.geometry.y)
+    used += sum(checkread.covered(c.drawing.poly, checkread.box_at(x, y, f.poly_width,
+                                                                   f.poly_width))
+                for y in c.geometry.y)
+
+    def record(text):
+        line = next(line for line in text.splitlines() if line.startswith("demand "))
+        values = line.split()
+        values[1 + crossed] = str(used)
+        return text.replace(line, " ".join(values))
+
+    top = c.geometry.y[track] + f.poly_width // 2
+    return [("placement", record),
+            ("GatPoly.drawing", cut(db.Box(x - 50, top - step, x + 50, top)))]
 
 
 def rail(c, step):
@@ -763,6 +792,7 @@ CASES_BY_KIND = [
     ("shared_diffusion", "inverter",      gate_length),
     ("shared_diffusion", "inverter",      contact_to_gate),
     ("demand",           "inverter",      demand),
+    ("demand",           "detclkdrv_2",   demand_under_jumper),
     ("terminal",         "inverter",      off_grid_contact),
     ("terminal",         "inverter",      pad_near_activ),
     ("connect",          "inverter",      open_gate),
@@ -1060,7 +1090,7 @@ length 3
 def test_routing_reader_takes_the_graph_lines(tmp_path):
     path = tmp_path / "routing.txt"
     path.write_text(ROUTING)
-    routing = checker.read_routing("cell", path)
+    routing = checkread.read_routing("cell", path)
     assert routing.margin == 1
     assert routing.levels == {1: [2, 3, 4], 3: [3, 4]}
     assert routing.pads == {(1, 2), (1, 4)}
@@ -1070,7 +1100,7 @@ def test_routing_reader_takes_the_graph_lines(tmp_path):
     assert checker.metal2_runs(routing) == [("Y", 4, 0, 1)]
     assert routing.shape[1, 3] == "pin"
     path.write_text(ROUTING.replace("margin_columns 1", "margin_columns all"))
-    assert checker.read_routing("cell", path).margin is None
+    assert checkread.read_routing("cell", path).margin is None
 
 
 BAD_ROUTINGS = [
@@ -1104,14 +1134,14 @@ def test_bad_routing_line_is_an_error(tmp_path, old, new, message):
     path.write_text(ROUTING.replace(old, new, 1))
     with pytest.raises(CheckerError, match=f"^cell cell: routing record {path} line [0-9]+: "
                                            f"{message}"):
-        checker.read_routing("cell", path)
+        checkread.read_routing("cell", path)
 
 
 def test_routing_without_a_margin_is_an_error(tmp_path):
     path = tmp_path / "routing.txt"
     path.write_text(ROUTING.replace("margin_columns 1\n", ""))
     with pytest.raises(CheckerError, match="no 'margin_columns' line"):
-        checker.read_routing("cell", path)
+        checkread.read_routing("cell", path)
 
 
 # ----------------------------------------------------------------------------

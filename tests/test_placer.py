@@ -1,12 +1,20 @@
 # ----------------------------------------------------------------------------
 # test_placer.py
-# Placer limits: width, column demand, status handling
+# Placer limits, status handling and routing candidates
 # ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
 
 import pytest
 
+from conftest import CASES, ROOT
+from updownflops.cdl import read_cdl, stack_nets
 from updownflops.cellplan import least_sites
 from updownflops.errors import PlacementError
+from updownflops.kit import Kit
+from updownflops.candidates import candidates, crossing_nets, mirror_key, placement_key
 from updownflops.placer import first_placement, place
 
 
@@ -88,3 +96,97 @@ def test_latch_and_chain_place(grid, schematic, cell, devices):
         assert stage.bound <= stage.objective
     slots = {(d.kind, d.slot) for d in placement.devices}
     assert len(slots) == devices
+
+
+# ----------------------------------------------------------------------------
+# candidates for the routing search
+# ----------------------------------------------------------------------------
+
+def keys(placements):
+    return [placement_key(p.devices) for p in placements]
+
+
+def contact_columns(placement, ports, net):
+    """Columns of the contacted diffusions and the gates of one net."""
+    users = {}
+    for device in placement.devices:
+        left, right = (device.right, device.left) if device.flip else (device.left, device.right)
+        for column, side in ((2 * device.slot, left), (2 * device.slot + 2, right)):
+            if side == net:
+                users.setdefault((device.kind, column), []).append(device.name)
+    stacks = stack_nets(placement.devices, ports)
+    columns = {column for (_, column), names in users.items()
+               if not (net in stacks and len(names) == 2)}
+    columns |= {2 * d.slot + 1 for d in placement.devices if d.gate == net}
+    return columns
+
+
+@pytest.fixture(scope="module")
+def slice_candidates(grid, models):
+    cell = read_cdl(CASES / "det_slice.cdl", "det_slice", models, Kit().manufacturing_grid())
+    return cell.ports, candidates("det_slice", cell.fingers(), grid, cell.ports, 15, 4)
+
+
+def test_candidates_are_distinct_and_fit(grid, schematic):
+    cell = schematic("tgate_mux")
+    found = candidates("tgate_mux", cell.fingers(), grid, cell.ports, 7, 10, cuts=False)
+    assert len(found) == 10
+    assert len(set(keys(found))) == len(found)
+    assert not any(mirror_key(a) == b for i, a in enumerate(keys(found))
+                   for j, b in enumerate(keys(found)) if i != j)
+    assert all(least_sites(p, grid) <= 7 for p in found)
+    assert all(p.notes[0].startswith("candidate ") for p in found)
+
+
+def test_tried_placements_are_not_returned(grid, schematic):
+    cell = schematic("tgate_mux")
+    first = candidates("tgate_mux", cell.fingers(), grid, cell.ports, 7, 4, cuts=False)
+    again = candidates("tgate_mux", cell.fingers(), grid, cell.ports, 7, 4, tried=first[:3],
+                       cuts=False)
+    excluded = set(keys(first[:3])) | {mirror_key(key) for key in keys(first[:3])}
+    assert again and not set(keys(again)) & excluded
+
+
+def test_slice_candidates_keep_an_empty_slot_where_x_and_dn_cross(slice_candidates):
+    # X and the input inverter's output DN alternate in both rows, so the
+    # router must take one under the other in poly at an empty gate column
+    ports, found = slice_candidates
+    assert len(found) == 4
+    for placement in found:
+        gates = {}
+        for device in placement.devices:
+            gates.setdefault(device.slot, {})[device.kind] = device.gate
+        assert all(len(set(nets.values())) == 1 for nets in gates.values())
+        x, dn = contact_columns(placement, ports, "X"), contact_columns(placement, ports, "DN")
+        first, last = max(min(x), min(dn)), min(max(x), max(dn))
+        empty = [2 * s + 1 for s in range(placement.slots) if s not in gates]
+        assert any(first < column < last for column in empty), placement.notes[0]
+        assert {("X", "DN"), ("DN", "X")} & set(crossing_nets(placement, ports))
+
+
+def test_one_site_too_narrow_has_no_candidates(grid, schematic):
+    cell = schematic("tgate_mux")
+    found = candidates("tgate_mux", cell.fingers(), grid, cell.ports, 6, 2, cuts=False)
+    assert found and min(least_sites(p, grid) for p in found) == 6
+    assert candidates("tgate_mux", cell.fingers(), grid, cell.ports, 5, 2, cuts=False) == []
+
+
+def test_candidates_repeat_in_a_new_process(grid, schematic):
+    # the same list, down to the solver's work counts, under another hash seed
+    cell = schematic("tgate_mux")
+    here = candidates("tgate_mux", cell.fingers(), grid, cell.ports, 7, 6)
+    script = (
+        "from pathlib import Path\n"
+        "from updownflops.cdl import kit_models, read_cdl\n"
+        "from updownflops.geometry import load_grid\n"
+        "from updownflops.kit import Kit\n"
+        "from updownflops.candidates import candidates\n"
+        "kit = Kit('ihp-sg13g2')\n"
+        "models = kit_models(kit.path('cell_cdl').read_text())\n"
+        f"cell = read_cdl(Path({str(CASES / 'tgate_mux.cdl')!r}), 'tgate_mux', models,\n"
+        "                kit.manufacturing_grid())\n"
+        "print(repr(candidates('tgate_mux', cell.fingers(), load_grid(kit), cell.ports, 7, 6)))\n")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), PYTHONHASHSEED="7")
+    result = subprocess.run([sys.executable, "-c", script], env=environment, cwd=ROOT,
+                            capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == repr(here)

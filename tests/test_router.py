@@ -7,7 +7,8 @@ import pytest
 import z3
 
 from updownflops.errors import RoutingError
-from updownflops.router import Model, Problem, Terminal, Unroutable, route
+from updownflops.router import Problem, Terminal, Unroutable, route
+from updownflops.routemodel import Model
 
 WIDTHS = {"narrow": 160, "wide": 260, "pitch": 340, "space": 180, "via": (210, 290)}
 
@@ -143,3 +144,35 @@ def test_unsat_core_names_the_binding_kind(grid, schematic):
         solver.add(constraint)
     kept = [tracker for (kind, _), tracker in model.tracker_names.items() if kind != "spacing_h"]
     assert solver.check(*kept) == z3.sat
+
+
+def test_jumper_counts_as_presence_under_a_full_column():
+    # A passes under B's full-height Metal1 only on a jumper from gate
+    # column 1 to 3; the column between holds no node of A
+    terminals = [Terminal("A", 0, [3]), Terminal("A", 4, [3]), Terminal("B", 2, list(range(7)))]
+    levels = {1: [2, 3, 4], 3: [2, 3, 4]}
+    routing = route(problem("jumper", 5, 7, terminals, ["A", "B"], levels=levels))
+    assert set(routing.jumpers.values()) == {"A"}
+    assert all(routing.node[2, t] == "B" for t in range(7))
+
+
+def shared_gate():
+    """Gate column 1 takes G in both rows; G also has a pin."""
+    terminals = [Terminal("G", 1, [2], gate="n"), Terminal("G", 1, [4], gate="p"),
+                 Terminal("H", 0, [0]), Terminal("H", 2, [0])]
+    return problem("shared", 3, 7, terminals, ["G", "H"], levels={1: [2, 3, 4]}, ports=["G"])
+
+
+def test_shared_gate_column_is_one_piece():
+    # no routing may leave the middle level out and join the two gates in
+    # Metal1, because the column is drawn as one piece
+    model = Model(shared_gate(), None, z3.Context())
+    solver = z3.Solver(ctx=model.ctx)
+    for constraint in model.constraints:
+        solver.add(constraint)
+    gap = z3.Not(model.pv[(1, 3), "G"])
+    assert solver.check(*model.trackers, gap) == z3.unsat
+    kept = [t for (kind, _), t in model.tracker_names.items() if kind != "cut"]
+    assert solver.check(*kept, gap) == z3.sat
+    routing = route(shared_gate())
+    assert [routing.poly.get((1, t)) for t in (2, 3, 4)] == ["G"] * 3

@@ -6,6 +6,7 @@
 import argparse
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import ortools
@@ -14,19 +15,19 @@ import z3
 from . import records
 from .cdl import kit_models, read_cdl
 from .checker import check_cell
-from .cellplan import check_sizes, column_positions, least_sites, routing_problem
+from .cellplan import check_sizes, column_positions, routing_problem
 from .draw import draw
 from .errors import GeneratorError, RoutingError
 from .geometry import load_grid
 from .kit import Kit
 from .lef import write_lef
-from .placer import place
-from .router import Unroutable, margin_name, route
+from .candidates import candidates
+from .router import RLIMIT, Rejected, decide
+from .search import search
 from .textio import remove, write_atomic
 
-ATTEMPTS = 6          # placement and routing attempts of a round
-ROUNDS = ((False, False), (False, True), (True, False))   # (Metal2, cut gate columns)
-BREAKS = 2            # empty slots that an unsat core may ask for
+CANDIDATES = 8                  # placements rated by the search at each width
+TOTAL_RLIMIT = 150_000_000      # z3 resource units of every check of one cell
 
 
 class Paths:
@@ -46,19 +47,19 @@ def solver_names():
     return f"ortools-{ortools.__version__}", f"z3-{z3.get_version_string()}"
 
 
-def build_cell(cell, kit, root=".", build="build", schematic=None, log=print):
+def build_cell(cell, kit, root=".", build="build", schematic=None, log=print, most=None):
     paths = Paths(root, build, cell)
     if schematic is not None:
         paths.schematic = Path(schematic)
     remove(*paths.outputs())
     try:
-        return _build_cell(cell, kit, paths, log)
+        return _build_cell(cell, kit, paths, log, most)
     except BaseException:
         remove(*paths.outputs())
         raise
 
 
-def _build_cell(cell, kit, paths, log):
+def _build_cell(cell, kit, paths, log, most=None):
     started = time.process_time()
     grid = load_grid(kit)
     models = kit_models(kit.path("cell_cdl").read_text())
@@ -67,23 +68,92 @@ def _build_cell(cell, kit, paths, log):
     check_sizes(cell, fingers, grid)
     ports = schematic.ports
     placer_name, router_name = solver_names()
+    if most is None:
+        most = max_sites(cell, paths.schematic)
 
-    # Metal1 and poly first, with cut gate columns only when that fails, and
-    # Metal2 only when every placement attempt in Metal1 and poly is unsat
+    # widths from the narrowest that the rows allow; at each, a fixed count of
+    # candidates rated by the search, and z3 on those that the search routes
     attempts = []
-    cores = {}
-    routing = None
-    for metal2, cuts in ROUNDS:
-        routing, placement, sites = _attempts(cell, grid, fingers, ports, schematic.directions,
-                                              paths, placer_name, metal2, cuts, attempts, cores)
-        if routing is not None:
-            break
-    if routing is None:
-        raise GeneratorError(f"cell {cell}: no routing after {ATTEMPTS} attempts in each of "
-                             f"{len(ROUNDS)} rounds ({'; '.join(attempts)})")
+    budget = Budget(cell, TOTAL_RLIMIT)
+    tried = 0
+    for sites in range(least_width(fingers, grid), most + 1):
+        placements = candidates(cell, fingers, grid, ports, sites, CANDIDATES)
+        if not placements:
+            attempts.append(f"sites {sites} no placement fits")
+            continue
+        for number, placement in enumerate(placements):
+            tried += 1
+            done = _candidate(cell, kit, grid, placement, ports, schematic.directions, paths,
+                              placer_name, router_name, sites, number, budget, attempts, log)
+            if done is not None:
+                routing = done
+                break
+        else:
+            attempts.append(f"sites {sites} not proved unroutable: none of "
+                            f"{len(placements)} candidates routed")
+            continue
+        break
+    else:
+        raise GeneratorError(f"cell {cell}: no routing up to its maximum of {most} sites "
+                             f"({'; '.join(attempts)})")
+
+    text = write_lef(kit, paths.gds, cell, ports, schematic.directions, _site_name(), paths.lef)
+    write_atomic(paths.lef, text)
+    seconds = time.process_time() - started
+    log(f"{cell}: {routing.columns // 2} slots, {sites} sites, routing {routing.length} nodes, "
+        f"{len(routing.metal2)} Metal2 nodes, rlimit {budget.spent}/{budget.limit} over "
+        f"{tried} candidates, {seconds:.1f} s")
+    return records.read_placement(paths.placement), routing, sites
+
+
+class Budget:
+    """One resource limit for every z3 check of a cell."""
+
+    def __init__(self, cell, limit):
+        self.cell = cell
+        self.limit = limit
+        self.spent = 0
+
+    def left(self):
+        return self.limit - self.spent
+
+    def take(self, amount):
+        self.spent += amount
+
+
+def _candidate(cell, kit, grid, placement, ports, directions, paths, placer_name, router_name,
+               sites, number, budget, attempts, log):
+    """One placement: search, z3, drawing and checker; the routing, or None to go on."""
+    records.write(paths.placement, records.format_placement(placement, paths.schematic.as_posix(),
+                                                            placer_name))
+    placement = records.read_placement(paths.placement)
+    problem = routing_problem(placement, grid, ports, sites, directions)
+    named = placement.notes[0] if placement.notes else "-"
+    described = f"sites {sites} try {number} ({named}) slots {placement.slots}"
+    found = search(problem)
+    described += f" search {found.rounds} rounds"
+    if not found.routed:
+        attempts.append(f"{described} {len(found.conflicts)} conflicts")
+        return None
+    if budget.left() <= 0:
+        raise RoutingError(f"cell {cell}: the total rlimit {budget.limit} is spent; attempts: "
+                           f"{'; '.join(attempts + [described])}")
+    try:
+        routing = decide(problem, found, rlimit=min(RLIMIT, budget.left()))
+    except Rejected as error:
+        budget.take(sum(error.spent))
+        attempts.append(f"{described} z3 rejects ({', '.join(error.answers)}) "
+                        f"rlimit {sum(error.spent)}")
+        return None
+    budget.take(routing.spent)
+    described += f" z3 {routing.answer} rlimit {routing.spent}"
+
     routing.column_x = column_positions(routing, placement, grid, sites)
     routing.track_y = list(grid.tracks)
-    records.write(paths.routing, records.format_routing(routing, sites, router_name, attempts))
+    attempts.append(described)
+    records.write(paths.routing, records.format_routing(routing, sites, router_name,
+                                                        attempts + [f"total rlimit {budget.spent} "
+                                                                    f"of {budget.limit}"]))
 
     # drawing and abstract read back the records and the layout
     placement = records.read_placement(paths.placement)
@@ -92,66 +162,37 @@ def _build_cell(cell, kit, paths, log):
     findings = check_cell(kit, cell, paths.gds, paths.placement, paths.routing, paths.schematic)
     if findings:
         for finding in findings:
-            log(f"checker: {cell}: {finding.kind}: {finding.message}")
-        kinds = sorted({f.kind for f in findings})
-        raise GeneratorError(f"cell {cell}: the independent checker reports "
-                             f"{', '.join(kinds)} on {paths.gds}")
-    text = write_lef(kit, paths.gds, cell, ports, schematic.directions,
-                     _site_name(), paths.lef)
-    write_atomic(paths.lef, text)
-    seconds = time.process_time() - started
-    log(f"{cell}: {placement.slots} slots, {sites} sites, routing {routing.length} nodes, "
-        f"{len(routing.metal2)} Metal2 nodes, margin {margin_name(routing.margin)}, "
-        f"rlimit {routing.used}/{routing.rlimit}, {seconds:.1f} s")
-    return placement, routing, sites
+            log(f"checker: {cell}: try {number} at {sites} sites: {finding.kind}: "
+                f"{finding.message}")
+        attempts[-1] += f" checker rejects ({', '.join(sorted({f.kind for f in findings}))})"
+        remove(paths.routing, paths.gds)
+        return None
+    return routing
 
 
-def _attempts(cell, grid, fingers, ports, directions, paths, placer_name, metal2, cuts,
-              attempts, cores):
-    """Placement and routing rounds; each unsat core asks for room where it lies.
+def least_width(fingers, grid):
+    """Sites of the fewest slots that the rows allow, every pitch tight."""
+    rows = {}
+    for finger in fingers:
+        rows[finger.kind] = rows.get(finger.kind, 0) + 1
+    pitch = grid.tight_pitch(min(f.length for f in fingers))
+    return grid.sites_for(2 * grid.margin + 2 * max(rows.values()) * pitch)
 
-    cores holds the unsat core of every routing problem tried so far, so that
-    a round whose placer finds no cut column does not route the same problem
-    again.
-    """
-    gaps = []
-    extra_sites = 0
-    layers = ("Metal1_Metal2" if metal2 else "Metal1") + ("_cuts" if cuts else "")
-    for attempt in range(ATTEMPTS):
-        placement = place(cell, fingers, grid, ports, gaps=gaps, cuts=cuts)
-        records.write(paths.placement, records.format_placement(placement, paths.schematic.as_posix(),
-                                                                placer_name))
-        placement = records.read_placement(paths.placement)
-        sites = least_sites(placement, grid) + extra_sites
-        problem = routing_problem(placement, grid, ports, sites, directions)
-        problem.metal2 = metal2
-        described = f"{layers} {attempt} slots {placement.slots} sites {sites} gaps " + \
-            (",".join(f"{a}-{b}" for a, b in gaps) or "-")
-        tried = (metal2, sites, placement.slots,
-                 tuple((d.name, d.slot, d.flip) for d in placement.devices))
-        if tried in cores:
-            kinds, span = cores[tried]
-            described += " as before"
-        else:
-            try:
-                routing = route(problem)
-            except Unroutable as error:
-                kinds, span = cores[tried] = error.kinds, error.span
-            except RoutingError as error:
-                raise RoutingError(f"{error}; attempts: "
-                                   f"{'; '.join(attempts + [described])}") from None
-            else:
-                attempts.append(f"{described} sat margin {margin_name(routing.margin)}")
-                return routing, placement, sites
-        attempts.append(f"{described} unsat {','.join(kinds)} span "
-                        f"{'%d-%d' % span if span else '-'}")
 
-        # an empty slot where the core lies, else one site wider
-        if span and len(gaps) < BREAKS:
-            gaps.append((span[0] // 2, (span[1] + 1) // 2))
-        else:
-            extra_sites += 1
-    return None, None, None
+def max_sites(cell, schematic):
+    """The widest the cell may grow, from the table beside its schematic."""
+    table = Path(schematic).parent / "max_sites.toml"
+    if not table.is_file():
+        raise GeneratorError(f"cell {cell}: no table of maximum widths at {table}")
+    try:
+        entries = tomllib.loads(table.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise GeneratorError(f"cell {cell}: cannot read {table} ({error})") from None
+    entry = entries.get(cell)
+    if not isinstance(entry, dict) or not isinstance(entry.get("sites"), int) \
+            or not entry.get("basis"):
+        raise GeneratorError(f"cell {cell}: {table} states no maximum width (sites and basis)")
+    return entry["sites"]
 
 
 def _site_name():
@@ -167,6 +208,8 @@ def main(argv=None):
     parser.add_argument("--root", default=".")
     parser.add_argument("--build", default="build")
     parser.add_argument("--schematic", help="schematic file, for a single cell")
+    parser.add_argument("--max-sites", type=int,
+                        help="widest the cell may grow, in place of its table entry")
     args = parser.parse_args(argv)
     failed = 0
     try:
@@ -176,7 +219,7 @@ def main(argv=None):
         return 1
     for cell in args.cells:
         try:
-            build_cell(cell, kit, args.root, args.build, args.schematic)
+            build_cell(cell, kit, args.root, args.build, args.schematic, most=args.max_sites)
         except GeneratorError as error:
             print(f"build: {error}", file=sys.stderr)
             failed += 1

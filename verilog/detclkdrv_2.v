@@ -19,10 +19,10 @@ module detclkdrv_2 (CLK, CLK_N, CLK_P, CLKD_N, CLKD_P);
   buf stage4 (CLKD_P, CLK);
 
   specify
-    (CLK => CLK_N)       = (0.0928, 0.0849);
-    (CLK => CLK_P)       = (0.1707, 0.1808);
-    (CLK => CLKD_N)      = (0.2449, 0.2379);
-    (CLK => CLKD_P)      = (0.2850, 0.2913);
+    (CLK => CLK_N)       = (0.0927, 0.0848);
+    (CLK => CLK_P)       = (0.1695, 0.1796);
+    (CLK => CLKD_N)      = (0.2431, 0.2360);
+    (CLK => CLKD_P)      = (0.2825, 0.2887);
   endspecify
 endmodule
 `endcelldefine

@@ -9,8 +9,10 @@ updownflops is a cell library of double-edge-triggered (DET) and multi-bit
 flip-flops for IHP SG13G2 at 1.2 V. Its cells are drawn in the 3.78 um row of
 sg13g2_stdcell and abut the kit's cells. Every cell is generated from a CDL
 schematic by the package in `updownflops/`: a transistor placer (OR-Tools
-CP-SAT), a Metal1 and poly router (z3), a drawing step (klayout.db) and a LEF writer
-that reads the drawn layout back. The characteriser in `updownflops/char/`
+CP-SAT) that proposes placement candidates at each width, a Metal1 and poly
+router in which a negotiated-congestion search finds the wiring and z3
+decides it, a drawing step (klayout.db), an independent checker and a LEF
+writer that reads the drawn layout back. The characteriser in `updownflops/char/`
 simulates the netlist that `signoff extract` writes in ngspice and writes
 the Liberty and Verilog views from the results.
 
@@ -69,7 +71,7 @@ after review (`make accept`).
 |------|----------|
 | `updownflops/` | template measurement, placer, router, drawing, independent checker, LEF writer |
 | `updownflops/char/` | characterisation driver, waveform measures, Liberty and Verilog writers |
-| `cells/` | CDL schematics |
+| `cells/` | CDL schematics, and the widest each cell may grow (`max_sites.toml`) |
 | `benches/` | ngspice benches of the project's own spec rows |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | sign-off configurations and the pending list |
