@@ -474,7 +474,8 @@ The faults, their fixes and their covers are listed below.
      - ``tests/test_build.py::test_builds_are_byte_equal`` builds
        det_slice after tgate_mux in one process and compares its placement
        and routing records, GDS and LEF with those of a build alone; the
-       routing record carries the rlimit of every decided check.
+       routing record carries the largest check's rlimit, the sum of each
+       candidate's checks and the total of the cell.
    * - C4
      - The cut patch changes the schematic of detffq_1 and the fault's build
        remakes everything. The characterisation then finds no passing setup

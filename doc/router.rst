@@ -10,12 +10,15 @@ Router
 1. Routing graph
 ================
 
-The router of ``updownflops/router.py`` connects every net of a placed cell
-on a graph solved by z3. The graph has a Metal1 node at every column and
-track, a GatPoly node at every level of a gate column, a poly jumper between
-the same level of two neighbouring gate columns, a poly contact (pad) at
-every level that clears the Activ for one, and, in the last round only, a
-Metal2 node at every column and track with a Via1 to the Metal1 node below.
+The router connects every net of a placed cell on one graph, which a
+negotiated-congestion search (``updownflops/search.py``) routes and z3
+(``updownflops/routemodel.py``, driven by ``updownflops/router.py``)
+decides. The graph has a Metal1 node at every column and track, a GatPoly
+node at every level of a gate column, a poly jumper between the same level
+of two neighbouring gate columns, a poly contact (pad) at every level that
+clears the Activ for one, and, where Metal2 is allowed, a Metal2 node at
+every column and track with a Via1 to the Metal1 node below. The build
+allows no Metal2, so the search and z3 use Metal1 and poly alone.
 A gate column whose nMOS and pMOS take different nets is cut between two of
 its levels. Metal1 nodes of one net on neighbouring places are always joined,
 as the drawing joins them; poly nodes are joined along a column and by a
@@ -55,6 +58,12 @@ terminal columns and a margin; the columns just past the margin exist in the
 model and are held empty by a constraint of kind ``margin``, so that a core
 can name it.
 
+A net holds a node in every column between its outer terminals, and a
+jumper counts as the net's presence in the diffusion column that it
+crosses, so a net may pass another net's full-height Metal1 in poly. A gate
+column whose nMOS and pMOS take one gate net holds that net's poly on every
+level (kind ``cut``), because the drawing makes it one piece.
+
 Every constraint is added under one tracking literal of its kind and column.
 The kinds are those of ``updownflops/kinds.py``: terminal, connect, overlap,
 endcap, spacing_h, spacing_v, spacing_d, pin, min_area, poly, jumper, cut,
@@ -89,9 +98,9 @@ sites given. The rows are ordered independently, so a gate column can pair
 an nMOS and a pMOS of different branches on one gate net. The candidates
 are ranked as follows:
 
-1. the fewest cut gate columns, found first and then held as a rule;
-2. series nodes on one shared diffusion, without a contact, wherever the
-   width allows;
+1. series nodes on one shared diffusion, without a contact, held as a rule
+   wherever the width allows it;
+2. the fewest cut gate columns, found first and then held as a rule;
 3. the fewest crossing pairs. Two nets whose contacts alternate around the
    outline of the cell (the nMOS row left to right, then the pMOS row right
    to left) must cross inside it, and each such pair reserves an empty slot
@@ -100,11 +109,10 @@ are ranked as follows:
 
 Each solve has one worker, seed 1 and a limit of 2 work units (6 for the
 first solve at a crossing count), and a width takes at most 16 candidate
-solves. A
-candidate is cut from the model once found, together with its mirror image,
-and is followed by up to two variants with one more empty slot beside a
-reserved one. The notes of the placement record name the candidate, its
-crossings and the gate columns it reserves.
+solves. A candidate is cut from the model once found, together with its
+mirror image, and is followed by up to two variants with one more empty slot
+beside a reserved one. The notes of the placement record name the
+candidate, its crossings and the gate columns it reserves.
 
 4. Search and decision
 ======================
@@ -156,18 +164,18 @@ unroutable, and the cell widens by one site. The full model is not asked to
 prove such a width unroutable. Each cell has one total rlimit for every z3
 check (150,000,000) and a maximum width, given in ``cells/max_sites.toml``
 and ``tests/cases/max_sites.toml`` as the width of the kit's cells of the
-same function and a half. Past that width the build fails and names every
+same function and a half, where the kit has one. Past that width the build fails and names every
 width and candidate that it tried. The attempt lines of the routing record
 name each candidate, its rating (search rounds, conflicts) and its result.
 
 6. Results
 ==========
 
-The cells and cases below were built with ``make all cases`` one after
-another on one core, at the commit that adds this section (tgate_latch
-alone, with ``python -m updownflops.build``, before the row was added to
-``signoff/cases.toml``). Every one is
-drawn in Metal1 and poly and passes the kit's DRC, LVS and LEF in
+The cells and cases below were built by ``make check`` in ``.ci/run`` on a
+clean clone of commit 706c38e, one build after another on one core of an
+8-core machine. The commit after it changed reports and limits but no
+routing, and its records are the same. Every one is drawn in Metal1 and
+poly and passes the kit's DRC, LVS and LEF in
 ``signoff run signoff/cases.toml --only drc,lvs,lef`` (detclkdrv_2 in
 ``signoff/updownflops.toml``). The rlimit is the sum over the z3 checks of
 the cell, against its total of 150,000,000, and the seconds are the build's
@@ -189,35 +197,35 @@ processor time.
      - 1
      - 4
      - 557,213
-     - 4.1
+     - 4.0
    * - det_slice
      - 14
      - none
      - 24
      - 20
      - 1,042,111
-     - 38.8
+     - 35.1
    * - tgate_mux
      - 7
      - sg13g2_mux2_1 (10)
      - 12
      - 17
      - 605,902
-     - 5.4
+     - 4.5
    * - tgate_mux_narrow
      - 6
      - sg13g2_mux2_1 (10)
      - 3
      - 4
      - 575,327
-     - 2.9
+     - 3.1
    * - inverter_quad
      - 8
      - four sg13g2_inv_1 (12)
      - 9
      - 1
      - 318,468
-     - 5.1
+     - 4.7
    * - tgate_pair
      - 6
      - none
@@ -231,7 +239,7 @@ processor time.
      - 2
      - 4
      - 283,203
-     - 1.4
+     - 1.3
    * - nand2
      - 4
      - sg13g2_nand2_1 (4)
@@ -245,21 +253,21 @@ processor time.
      - 1
      - 1
      - 68,052
-     - 0.4
+     - 0.3
    * - inverter_ng16
      - 19
      - sg13g2_inv_16 (19)
      - 1
      - 1
      - 1,531,427
-     - 32.8
+     - 30.1
    * - tgate_latch
      - 24
      - sg13g2_dlhq_1 (17)
      - 102
      - 27
      - 2,861,588
-     - 220
+     - 188
 
 Candidates count every candidate of every width tried, and search rounds
 are those of the candidate that routed. det_slice failed the search on every
@@ -272,10 +280,13 @@ unsat and inverter_quad took 9 sites. detclkdrv_2 took 9 sites there, and
 tgate_latch routed with the second candidate at 24 sites. Its gate columns
 of 720 and 1080 nm devices hold one pad level, and the search ended with
 conflicts on every candidate from 11 to 23 sites.
+
 Two cases still do not route, each with its row in ``signoff/pending``.
 xor2 has five or six crossing pairs, no placement with a free gate column at
 each of them fits below 10 sites, and the search ended with conflicts on all
-24 candidates at 10 to 12 sites (23 s). msff_reset (28 devices) had 22 to 36
-crossing pairs, the placer found one to three candidates a width within its
-solve limit, and every search ended with 51 to 73 conflicts up to its
-maximum of 44 sites (518 s).
+24 candidates at 10 to 12 sites (20 s). For msff_reset (28 devices) the
+placer's first solves ended UNKNOWN within their limit at 17 to 26, 28 and
+42 to 44 sites. At the other widths from 27 to 41 sites it found one to
+three candidates with 22 to 37 crossing pairs, and every search ended with
+45 to 69 conflicts (444 s). Both were built alone with
+``python -m updownflops.build`` at the commit after 706c38e.

@@ -68,13 +68,15 @@ def test_search_with_conflicts_moves_on(builds):
 
 
 def test_width_without_routing_widens(builds):
-    # every width below the routed one is left as not proved unroutable
+    # every width below the routed one is left as not proved unroutable, or
+    # holds no placement at all
     lines = attempts(builds / "alone", "det_slice")
     sites = int(next(line for line in lines if " z3 " in line and "rejects" not in line).split()[1])
-    failed = [int(line.split()[1]) for line in lines if "not proved unroutable" in line]
-    assert failed and max(failed) == sites - 1
-    assert not any("unsat" in line and "not proved" not in line and "rejects" not in line
-                   for line in lines)
+    ends = {int(line.split()[1]): line for line in lines
+            if "not proved unroutable" in line or "no placement" in line}
+    first = int(lines[0].split()[1])
+    assert sorted(ends) == list(range(first, sites))
+    assert "not proved unroutable" in ends[sites - 1]
 
 
 def test_maximum_width_below_the_routing_fails(tmp_path):
@@ -184,6 +186,47 @@ def test_wrong_kit_name_is_refused(tmp_path):
     assert not (tmp_path / "gds").exists()
 
 
+SPOILED_DRAWING = """
+import sys
+import klayout.db as db
+from updownflops import build
+
+drawn = []
+
+
+def spoiled(kit, grid, placement, routing, sites, ports, path):
+    # the first drawing loses one Metal1 shape, which the checker must see
+    real_draw(kit, grid, placement, routing, sites, ports, path)
+    if not drawn:
+        drawn.append(path)
+        layout = db.Layout()
+        layout.read(str(path))
+        top = layout.top_cell()
+        shapes = top.shapes(layout.layer(8, 0))
+        shape = next(s for s in shapes.each() if not s.is_text())
+        shapes.erase(shape)
+        layout.write(str(path))
+
+
+real_draw = build.draw
+build.draw = spoiled
+sys.exit(build.main(sys.argv[1:]))
+"""
+
+
+def test_checker_rejection_moves_to_the_next_candidate(tmp_path):
+    result = subprocess.run([sys.executable, "-c", SPOILED_DRAWING, "tgate_mux_narrow",
+                             "--build", str(tmp_path),
+                             "--schematic", str(CASES / "tgate_mux_narrow.cdl")],
+                            cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = attempts(tmp_path, "tgate_mux_narrow")
+    rejected = [line for line in lines if " checker rejects (" in line]
+    assert len(rejected) == 1 and lines.index(rejected[0]) < len(lines) - 2
+    assert " z3 " in lines[-2] and "rejects" not in lines[-2]
+
+
 SMALL_BUDGET = """
 import sys
 from updownflops import build
@@ -200,7 +243,7 @@ def test_spent_rlimit_fails_the_build(tmp_path):
                             cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                             capture_output=True, text=True)
     assert result.returncode != 0
-    assert "z3 rejects (fixed unknown, forced unknown)" in result.stderr
+    assert "z3 rejects (fixed unknown" in result.stderr
     assert "the total rlimit 10 is spent" in result.stderr
     assert not any(path.exists() for path in outputs(tmp_path, "inverter"))
 

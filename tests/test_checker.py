@@ -16,7 +16,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT, run_build
-from updownflops import checker, checkread, kinds, router
+from updownflops import checker, checkread, kinds, routemodel
 from updownflops.checker import Check, check_cell
 from updownflops.checkread import CheckerError, read_schematic
 from updownflops.kit import Kit
@@ -342,7 +342,7 @@ def test_lifted_net_is_clean_but_for_the_pin_under_it(built):
 
 def test_kinds_are_the_generator_kinds():
     assert checker.KINDS == kinds.ALL
-    assert set(router.KINDS) | set(kinds.PLACER) <= set(checker.KINDS)
+    assert set(routemodel.KINDS) | set(kinds.PLACER) <= set(checker.KINDS)
     checked = [kind for names, _ in checker.CHECKS for kind in names]
     assert sorted(checked) == sorted(checker.KINDS)
 

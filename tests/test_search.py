@@ -49,3 +49,16 @@ def test_topology_with_a_gap_is_decided_with_free_nodes():
     routing = decide(crossing(5), found)
     assert routing.answer == "forced"
     assert gap in routing.node
+
+
+def test_blocked_node_is_never_taken():
+    # the wall case passes column 2 on Metal1 above the wall's top track;
+    # with that node blocked the search must find another way or none
+    terminals = [Terminal("A", 1, [0]), Terminal("A", 3, [0]), Terminal("X", 2, [0, 1, 2])]
+    open_ = search(problem("wall", 5, 5, terminals, ["A", "X"]))
+    assert open_.routed
+    passed = sorted(v for v, net in open_.node.items() if net == "A" and v[0] == 2)
+    blocked = problem("wall", 5, 5, terminals, ["A", "X"])
+    blocked.blocked = set(passed)
+    found = search(blocked)
+    assert not set(passed) & {v for v, net in found.node.items() if net == "A"}

@@ -22,7 +22,7 @@ from .geometry import load_grid
 from .kit import Kit
 from .lef import write_lef
 from .candidates import candidates
-from .router import RLIMIT, Rejected, decide
+from .router import Rejected, decide
 from .search import search
 from .textio import remove, write_atomic
 
@@ -71,15 +71,15 @@ def _build_cell(cell, kit, paths, log, most=None):
     if most is None:
         most = max_sites(cell, paths.schematic)
 
-    # widths from the narrowest that the rows allow; at each, a fixed count of
-    # candidates rated by the search, and z3 on those that the search routes
+    # candidates of each width, narrowest first
     attempts = []
-    budget = Budget(cell, TOTAL_RLIMIT)
+    budget = Budget(TOTAL_RLIMIT)
     tried = 0
     for sites in range(least_width(fingers, grid), most + 1):
         placements = candidates(cell, fingers, grid, ports, sites, CANDIDATES)
         if not placements:
-            attempts.append(f"sites {sites} no placement fits")
+            attempts.append(f"sites {sites} no placement fits" if placements.status == "INFEASIBLE"
+                            else f"sites {sites} no placement found ({placements.status})")
             continue
         for number, placement in enumerate(placements):
             tried += 1
@@ -109,8 +109,7 @@ def _build_cell(cell, kit, paths, log, most=None):
 class Budget:
     """One resource limit for every z3 check of a cell."""
 
-    def __init__(self, cell, limit):
-        self.cell = cell
+    def __init__(self, limit):
         self.limit = limit
         self.spent = 0
 
@@ -139,7 +138,7 @@ def _candidate(cell, kit, grid, placement, ports, directions, paths, placer_name
         raise RoutingError(f"cell {cell}: the total rlimit {budget.limit} is spent; attempts: "
                            f"{'; '.join(attempts + [described])}")
     try:
-        routing = decide(problem, found, rlimit=min(RLIMIT, budget.left()))
+        routing = decide(problem, found, total=budget.left())
     except Rejected as error:
         budget.take(sum(error.spent))
         attempts.append(f"{described} z3 rejects ({', '.join(error.answers)}) "
@@ -189,8 +188,9 @@ def max_sites(cell, schematic):
     except tomllib.TOMLDecodeError as error:
         raise GeneratorError(f"cell {cell}: cannot read {table} ({error})") from None
     entry = entries.get(cell)
-    if not isinstance(entry, dict) or not isinstance(entry.get("sites"), int) \
-            or not entry.get("basis"):
+    if not isinstance(entry, dict) or type(entry.get("sites")) is not int \
+            or entry["sites"] < 1 or not isinstance(entry.get("basis"), str) \
+            or not entry["basis"].strip():
         raise GeneratorError(f"cell {cell}: {table} states no maximum width (sites and basis)")
     return entry["sites"]
 

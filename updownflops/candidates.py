@@ -268,6 +268,14 @@ class CandidateProblem(PlacerProblem):
             self.model.AddBoolOr([literal.Not() for literal in literals])
 
 
+class Candidates(list):
+    """Placements of one width, with the status that ended the search for more."""
+
+    def __init__(self, placements, status):
+        super().__init__(placements)
+        self.status = status
+
+
 def placement_key(devices):
     return frozenset((d.name, d.slot, d.flip) for d in devices)
 
@@ -317,7 +325,7 @@ def crossing_nets(placement, ports):
     return pairs
 
 
-def widened(placement, slot, grid, sites, least_sites):
+def widened(placement, slot, grid, sites):
     """The placement with one more empty slot after slot, or None where it does not fit.
 
     The new columns hold only the nets that pass the empty slot, so their
@@ -351,17 +359,18 @@ def candidates(cell, fingers, grid, ports, sites, count, tried=(), cuts=True):
 
     Each solve is deterministic and stops at a fixed work count, and a
     FEASIBLE solution at that limit is taken as it is. The list is empty
-    when nothing fits in the sites (INFEASIBLE). A solve that ends UNKNOWN,
+    when nothing fits in the sites, and its status then says INFEASIBLE or,
+    where a first solve found nothing within its limit, UNKNOWN. A solve that
+    ends UNKNOWN,
     with no solution at its limit, ends the list with the candidates found
     before it, and so does a width that has taken SOLVES solves for each
     candidate asked. MODEL_INVALID raises PlacementError.
     """
-    # cellplan brings in the router, which place() does without
     if not fingers or count < 1:
-        return []
+        return Candidates([], "INFEASIBLE")
     shortest = min(f.length for f in fingers)
     if sites * grid.site - 2 * grid.margin < 2 * grid.tight_pitch(shortest):
-        return []
+        return Candidates([], "INFEASIBLE")
 
     # fewest cut columns, stack nets shared where the width allows it
     for shared in (True, False):
@@ -383,9 +392,9 @@ def candidates(cell, fingers, grid, ports, sites, count, tried=(), cuts=True):
         if isinstance(least, Stage):
             break
         if least != "INFEASIBLE" or not problem.wired:
-            return []
+            return Candidates([], least)
     else:
-        return []
+        return Candidates([], "INFEASIBLE")
     least_cuts = int(solver.Value(cut))
     problem.model.Add(cut <= least_cuts)
     if not shared:
@@ -395,7 +404,7 @@ def candidates(cell, fingers, grid, ports, sites, count, tried=(), cuts=True):
     problem.hint(*problem.read(solver))
     solver, fewest = problem.attempt("crossings", problem.crossing_count, LEVEL_LIMIT)
     if not isinstance(fewest, Stage):
-        return []
+        return Candidates([], fewest)
     problem.hint(*problem.read(solver))
     problem.levels()
     ceiling, floor = fewest.objective, 0
@@ -410,6 +419,7 @@ def candidates(cell, fingers, grid, ports, sites, count, tried=(), cuts=True):
 
     # candidates, least cost first at each count of crossing pairs
     found = []
+    ended = "INFEASIBLE"
     number = 0
     limit = LEVEL_LIMIT
     solves = 0
@@ -423,10 +433,12 @@ def candidates(cell, fingers, grid, ports, sites, count, tried=(), cuts=True):
             solver, next_level = problem.attempt("next crossings", problem.crossing_count,
                                                  LEVEL_LIMIT)
             if not isinstance(next_level, Stage):
+                ended = next_level
                 break
             ceiling, floor, limit = next_level.objective, 0, LEVEL_LIMIT
             continue
         if not isinstance(stage, Stage):
+            ended = stage
             break
         number += 1
         floor = max(floor, stage.bound)
@@ -464,7 +476,7 @@ def candidates(cell, fingers, grid, ports, sites, count, tried=(), cuts=True):
 
         # one more empty slot beside a reserved one
         for variant, (slot, _) in enumerate(breaks[:VARIANTS], 1):
-            wider = widened(placement, slot, grid, sites, least_sites)
+            wider = widened(placement, slot, grid, sites)
             if len(found) >= count or wider is None:
                 continue
             key = placement_key(wider.devices)
@@ -476,4 +488,4 @@ def candidates(cell, fingers, grid, ports, sites, count, tried=(), cuts=True):
             wider.notes = [f"candidate {number} variant {variant} {summary} reserved "
                            f"{reserved_columns(wider.breaks)}"]
             found.append(wider)
-    return found
+    return Candidates(found, "FOUND" if found else ended)

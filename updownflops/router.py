@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # router.py
-# Metal1 and poly routing graph solved with z3
+# z3 checks of a routing problem and its answer
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -9,7 +9,6 @@ import z3
 
 from .cdl import SUPPLIES
 from .errors import RoutingError
-from .kinds import ROUTER
 from .routemodel import Model
 
 SEED = 1
@@ -19,9 +18,6 @@ IMPROVE_STEPS = 8               # checks spent shortening the wiring
 METAL2_STEPS = 32               # checks that may go to proving the fewest Metal2 nodes
 MARGINS = (2, 4)                # columns a net may reach past its terminals
 NARROW_RLIMIT = 4_000_000       # resource units of each check that narrows a core's span
-
-# constraint kinds, each tracked on its own so that an unsat core names it
-KINDS = ROUTER
 
 
 @dataclass
@@ -85,6 +81,8 @@ class Routing:
     optimal: bool
     column_x: list = field(default_factory=list)   # nm, from the chosen pitches
     track_y: list = field(default_factory=list)    # nm
+    spent: int = 0        # rlimit of every check that made it
+    answer: str = ""      # how z3 took a found topology: fixed or forced
 
 
 def margin_name(margin):
@@ -110,14 +108,20 @@ def route(problem, rlimit=None, improve=IMPROVE_STEPS, margins=MARGINS):
                 raise
 
 
-def route_within(problem, margin, rlimit=RLIMIT, improve=IMPROVE_STEPS):
-    """Route in a z3 context of its own, so that nothing built before counts."""
+def solved_model(problem, margin, rlimit):
+    """The model in a z3 context of its own, so that nothing built before counts."""
     model = Model(problem, margin, z3.Context())
     solver = z3.Solver(ctx=model.ctx)
     solver.set("random_seed", SEED)
     solver.set("rlimit", rlimit)
     for constraint in model.constraints:
         solver.add(constraint)
+    return model, solver
+
+
+def route_within(problem, margin, rlimit=RLIMIT, improve=IMPROVE_STEPS):
+    """Route the full model at one margin."""
+    model, solver = solved_model(problem, margin, rlimit)
     assumptions = list(model.trackers)
     spent = []
 
@@ -133,7 +137,6 @@ def route_within(problem, margin, rlimit=RLIMIT, improve=IMPROVE_STEPS):
                          kinds, span)
     best = model.read(solver.model())
     checks = 1
-    optimal = False
     decided = list(spent)
     solver.set("rlimit", min(rlimit, IMPROVE_RLIMIT))
 
@@ -153,20 +156,12 @@ def route_within(problem, margin, rlimit=RLIMIT, improve=IMPROVE_STEPS):
             raise RoutingError(f"cell {problem.cell}: the fewest Metal2 nodes undecided "
                                f"within rlimit {rlimit}")
         best = model.read(result)
-    upper = z3.PbLe(model.upper_terms, len(best["metal2"])) if model.upper_terms else None
-    improve += checks - 1
-    while checks <= improve:
-        bounds = [model.bound_length(best["length"] - 1)] + ([upper] if upper is not None else [])
-        result = bounded(solver, spent, assumptions, *bounds)
-        checks += 1
-        if result is not False:
-            decided.append(spent[-1])
-        if result is None:
-            optimal = True
-            break
-        if result is False:
-            break
-        best = model.read(result)
+    upper = [z3.PbLe(model.upper_terms, len(best["metal2"]))] if model.upper_terms else []
+    start = len(spent)
+    best, made, optimal, undecided = shortened(model, solver, spent, best, lambda _: assumptions,
+                                               improve, *upper)
+    checks += made
+    decided += spent[start:len(spent) - undecided]
     return Routing(problem.cell, problem.columns, problem.tracks, problem.nets, best["node"],
                    best["shape"], best["loose"], best["pads"], best["pins"], best["poly"],
                    best["jumpers"], best["metal2"], dict(problem.levels), margin,
@@ -182,28 +177,29 @@ class Rejected(RoutingError):
         self.answers = answers
 
 
-def decide(problem, found, rlimit=RLIMIT, improve=IMPROVE_STEPS):
+def decide(problem, found, rlimit=RLIMIT, improve=IMPROVE_STEPS, total=None):
     """z3's verdict on a found topology, in a context of its own.
 
     Every node, pad, jumper and pin of the search goes in as an assumption,
     with everything else off. If that is unsat, only the found nodes are
     forced on and the rest is free. The wiring is then shortened within the
-    nodes of the answer. The resource count of every check is in spent.
+    nodes of the answer. The resource count of every check is in spent, and
+    no check may take the sum past total where it is given.
     """
     margin = found_margin(problem, found)
-    model = Model(problem, margin, z3.Context())
-    solver = z3.Solver(ctx=model.ctx)
-    solver.set("random_seed", SEED)
-    solver.set("rlimit", rlimit)
-    for constraint in model.constraints:
-        solver.add(constraint)
+    model, solver = solved_model(problem, margin, rlimit)
     trackers = list(model.trackers)
     chosen = _found_literals(model, found)
     spent = []
+    room = Room(solver, spent, total)
 
     answers = []
     for name, assumptions in (("fixed", [on if want else z3.Not(on) for on, want in chosen]),
                               ("forced", [on for on, want in chosen if want])):
+        if not room.set(rlimit):
+            answers.append(f"{name} not run within the cell's rlimit")
+            raise Rejected(f"cell {problem.cell}: z3 rejects the found routing "
+                           f"({', '.join(answers)})", spent, answers)
         result = checked(solver, spent, *trackers, *assumptions)
         answers.append(f"{name} {result}")
         if result == z3.sat:
@@ -212,30 +208,16 @@ def decide(problem, found, rlimit=RLIMIT, improve=IMPROVE_STEPS):
         raise Rejected(f"cell {problem.cell}: z3 rejects the found routing "
                        f"({', '.join(answers)})", spent, answers)
     best = model.read(solver.model())
-    checks = len(answers)
-    decided = sum(spent)
 
     # shorter wiring on the nodes of the answer alone
-    solver.set("rlimit", min(rlimit, IMPROVE_RLIMIT))
-    optimal = False
-    for _ in range(improve):
-        inside = _inside_literals(model, best)
-        result = bounded(solver, spent, trackers + inside, model.bound_length(best["length"] - 1))
-        checks += 1
-        decided += spent[-1]
-        if result is None:
-            optimal = True
-            break
-        if result is False:
-            break
-        best = model.read(result)
-    routing = Routing(problem.cell, problem.columns, problem.tracks, problem.nets, best["node"],
-                      best["shape"], best["loose"], best["pads"], best["pins"], best["poly"],
-                      best["jumpers"], best["metal2"], dict(problem.levels), margin,
-                      len(best["node"]), rlimit, max(spent), checks, optimal)
-    routing.spent = decided
-    routing.answer = answers[-1].split()[0]
-    return routing
+    best, made, optimal, _ = shortened(model, solver, spent, best,
+                                       lambda last: trackers + _inside_literals(model, last),
+                                       improve, room=room, limit=min(rlimit, IMPROVE_RLIMIT))
+    return Routing(problem.cell, problem.columns, problem.tracks, problem.nets, best["node"],
+                   best["shape"], best["loose"], best["pads"], best["pins"], best["poly"],
+                   best["jumpers"], best["metal2"], dict(problem.levels), margin,
+                   len(best["node"]), rlimit, max(spent), len(answers) + made, optimal,
+                   spent=sum(spent), answer=answers[-1].split()[0])
 
 
 def found_margin(problem, found):
@@ -300,6 +282,44 @@ def _inside_literals(model, best):
         if not z3.is_false(on):
             held.append(z3.Not(on))
     return held
+
+
+class Room:
+    """What a total rlimit leaves for the next check, set as its limit."""
+
+    def __init__(self, solver, spent, total):
+        self.solver = solver
+        self.spent = spent
+        self.total = total
+
+    def set(self, limit):
+        if self.total is not None:
+            limit = min(limit, self.total - sum(self.spent))
+        if limit <= 0:
+            return False
+        self.solver.set("rlimit", limit)
+        return True
+
+
+def shortened(model, solver, spent, best, assumptions, steps, *bounds, room=None, limit=None):
+    """Shorter wiring, one check a step, each under assumptions(best).
+
+    Gives the best routing, the checks made, whether the last one proved it
+    shortest, and 1 when the last check was undecided (0 otherwise). With a
+    room, each check takes the limit or what the room leaves, and none is
+    made once it is spent.
+    """
+    for made in range(1, steps + 1):
+        if room is not None and not room.set(limit):
+            return best, made - 1, False, 0
+        result = bounded(solver, spent, assumptions(best),
+                         model.bound_length(best["length"] - 1), *bounds)
+        if result is None:
+            return best, made, True, 0
+        if result is False:
+            return best, made, False, 1
+        best = model.read(result)
+    return best, steps, False, 0
 
 
 def narrowed(model, solver, spent, core):

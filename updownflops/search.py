@@ -93,7 +93,6 @@ class Graph:
     with jumpers and pads as edges that hold a resource of their own."""
 
     def __init__(self, problem):
-        self.problem = problem
         C, T = problem.columns, problem.tracks
         self.levels = {c: list(problem.levels[c]) for c in sorted(problem.levels)}
         self.pad_levels = {c: [t for t in problem.pad_levels.get(c, []) if t in self.levels[c]]
@@ -195,6 +194,8 @@ class Search:
         fixed = self.fixed.get(key)
         if fixed is not None and fixed != net:
             return BLOCKED
+        if key[0] == "m" and (key[1], key[2]) in self.problem.blocked:
+            return BLOCKED
         base = POLY_COST if key[0] == "p" else 1.0
         crowd = self._others(key, net)
         if key[0] == "m":
@@ -235,16 +236,20 @@ class Search:
                     if key not in tree:
                         path.append(key)
                 return path, resources
-            for other, resource in self.graph.edges.get(key, ()):
-                step = self._enter(other, net, present)
-                if resource is not None:
-                    step += self._use(resource, net, present)
-                total = cost + step
-                if total < best.get(other, BLOCKED):
-                    best[other] = total
-                    back[other] = (key, resource)
-                    heapq.heappush(queue, (total, other))
+            self._relax(key, cost, net, present, best, back, queue)
         return None
+
+    def _relax(self, key, cost, net, present, best, back, queue):
+        """One Dijkstra step out of a settled node."""
+        for other, resource in self.graph.edges.get(key, ()):
+            step = self._enter(other, net, present)
+            if resource is not None:
+                step += self._use(resource, net, present)
+            total = cost + step
+            if total < best.get(other, BLOCKED):
+                best[other] = total
+                back[other] = (key, resource)
+                heapq.heappush(queue, (total, other))
 
     def _route_net(self, net, present):
         self.known = {}
@@ -306,9 +311,9 @@ class Search:
         """Two stacked Metal1 nodes on the net's pin tracks, the cheapest to reach.
 
         A pin node is wider than a wire, so another net beside it on either
-        column costs as much as a node that it holds. The costs grow from
-        the tree outward, so the search stops once no pair left can be
-        cheaper than the best one found.
+        column is charged at the facing weight, and the node's history is
+        charged as well. The costs grow from the tree outward, so the search
+        stops once no pair left can be cheaper than the best one found.
         """
         p = self.problem
         lower = [t for t in (p.pin_tracks.get(net) or range(p.tracks - 1)) if t + 1 < p.tracks]
@@ -342,15 +347,7 @@ class Search:
                     total = sum(best[k] + penalty(k) for k in pair)
                     if chosen is None or (total, c, t) < chosen:
                         chosen = (total, c, t)
-            for other, resource in self.graph.edges.get(key, ()):
-                step = self._enter(other, net, present)
-                if resource is not None:
-                    step += self._use(resource, net, present)
-                total = cost + step
-                if total < best.get(other, BLOCKED):
-                    best[other] = total
-                    back[other] = (key, resource)
-                    heapq.heappush(queue, (total, other))
+            self._relax(key, cost, net, present, best, back, queue)
         if chosen is None:
             return None
         _, c, t = chosen
@@ -434,16 +431,16 @@ class Search:
                 poly[key[1], key[2]] = holders[0]
             elif key[0] == "pad":
                 pads[key[1], key[2]] = holders[0]
-        for net, (_, _, pin) in routes.items():
+        for _, _, pin in routes.values():
             if pin is not None:
                 pin_nodes.update({(pin[0], pin[1]), (pin[0], pin[1] + 1)})
 
-        # pads: never two on neighbouring levels, nor beside another net's poly
+        # pads apart and clear of other poly
         for (c, t), net in sorted(pads.items()):
+            if (c, t + 1) in pads:
+                found.append(f"pads ({c}, {t}) and ({c}, {t + 1}) are neighbours")
+                blame.update({("pad", c, t), ("pad", c, t + 1)})
             for other in (t - 1, t + 1):
-                if (c, other) in pads:
-                    found.append(f"pads ({c}, {t}) and ({c}, {other}) are neighbours")
-                    blame.update({("pad", c, t), ("pad", c, other)})
                 if poly.get((c, other), net) != net:
                     found.append(f"pad ({c}, {t}) of {net} beside poly of {poly[c, other]}")
                     blame.update({("pad", c, t), ("p", c, other)})
