@@ -643,8 +643,11 @@ The faults, their fixes and their covers are listed below.
        search holds the whole column from the start, and a candidate that
        the checker rejects moves the build to the next one.
      - ``test_shared_gate_column_is_one_piece`` (a model with the middle
-       level left out is unsat, and sat without the cut kind) and
-       ``test_shared_gate_column_holds_every_level``.
+       level left out is unsat, and sat without the cut kind),
+       ``test_shared_gate_column_holds_every_level`` and
+       ``test_rejected_candidate_moves_to_the_next``, in which a candidate
+       rejected by z3, or a drawing rejected by the checker, is followed by
+       the next candidate at the same width.
    * - I1
      - One Liberty file per corner holds cells from two stages.
      - medium

@@ -174,7 +174,9 @@ name each candidate, its rating (search rounds, conflicts) and its result.
 The cells and cases below were built by ``make check`` in ``.ci/run`` on a
 clean clone of commit 706c38e, one build after another on one core of an
 8-core machine. The commit after it changed reports and limits but no
-routing, and its records are the same. Every one is drawn in Metal1 and
+routing. Its records are the same but for the conflict counts of three
+failed tgate_latch candidates, where two neighbouring pads had counted
+twice. Every one is drawn in Metal1 and
 poly and passes the kit's DRC, LVS and LEF in
 ``signoff run signoff/cases.toml --only drc,lvs,lef`` (detclkdrv_2 in
 ``signoff/updownflops.toml``). The rlimit is the sum over the z3 checks of

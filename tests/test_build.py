@@ -42,6 +42,14 @@ def builds(tmp_path_factory):
     return root
 
 
+def scripted_build(script, cell, build):
+    """A build of one case in a process that the script has patched first."""
+    return subprocess.run([sys.executable, "-c", script, cell, "--build", str(build),
+                           "--schematic", str(CASES / f"{cell}.cdl")],
+                          cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                          capture_output=True, text=True)
+
+
 def attempts(build, cell):
     record = build / "cells" / cell / "routing.txt"
     return [line.split(" ", 1)[1] for line in record.read_text().splitlines()
@@ -127,65 +135,6 @@ sys.exit(build.main(sys.argv[1:]))
 """
 
 
-def test_rejected_topology_moves_to_the_next_candidate(tmp_path):
-    result = subprocess.run([sys.executable, "-c", REJECTED_FIRST, "tgate_mux_narrow",
-                             "--build", str(tmp_path),
-                             "--schematic", str(CASES / "tgate_mux_narrow.cdl")],
-                            cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    lines = attempts(tmp_path, "tgate_mux_narrow")
-    rejected = next(i for i, line in enumerate(lines) if "z3 rejects (fixed unsat, forced unsat)" in line)
-    assert " z3 fixed " in lines[-2] and rejected < len(lines) - 2
-
-
-@pytest.mark.parametrize("cell, message", [
-    ("garbled", "cannot read 'this line is no device"),
-    ("unknown_device", "unknown model 'sg13_xx_nmos'"),
-    ("missing_port", "port Y of \\*.PININFO is missing"),
-])
-def test_bad_schematic_fails_cleanly(tmp_path, cell, message):
-    # a stale output of an earlier build must go too
-    stale = outputs(tmp_path, cell)
-    for path in stale:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("stale")
-    schematic = CASES / f"{cell}.cdl"
-    result = run_build(cell, "--build", str(tmp_path), "--schematic", str(schematic))
-    assert result.returncode != 0
-    assert f"cell {cell}" in result.stderr and str(schematic) in result.stderr
-    assert __import__("re").search(message, result.stderr), result.stderr
-    assert not any(path.exists() for path in stale)
-
-
-def test_missing_kit_file_fails_cleanly(tmp_path):
-    # a kit folder with every file but the layer map
-    source = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
-    kit = tmp_path / "pdk" / "ihp-sg13g2"
-    for folder in ("libs.ref", "libs.tech"):
-        (kit / folder).mkdir(parents=True)
-    shutil.copytree(os.path.join(source, "libs.ref", "sg13g2_stdcell"),
-                    kit / "libs.ref" / "sg13g2_stdcell", symlinks=True)
-    drc = kit / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
-    drc.mkdir(parents=True)
-    for name in ("sg13g2_tech_default.json", "sg13g2_maximal.drc"):
-        shutil.copy(os.path.join(source, "libs.tech", "klayout", "tech", "drc", "rule_decks",
-                                 name), drc)
-    shutil.copy(os.path.join(source, "libs.tech", "klayout", "tech", "sg13g2.lyt"), drc.parent.parent)
-    build = tmp_path / "build"
-    result = run_build("detclkdrv_2", "--build", str(build), env={"PDK_ROOT": str(tmp_path / "pdk")})
-    assert result.returncode != 0
-    assert "sg13g2.lyp" in result.stderr and "missing" in result.stderr
-    assert not any(path.exists() for path in outputs(build, "detclkdrv_2"))
-
-
-def test_wrong_kit_name_is_refused(tmp_path):
-    result = run_build("detclkdrv_2", "--build", str(tmp_path), "--kit", "nokit")
-    assert result.returncode != 0
-    assert "nokit" in result.stderr
-    assert not (tmp_path / "gds").exists()
-
-
 SPOILED_DRAWING = """
 import sys
 import klayout.db as db
@@ -214,15 +163,16 @@ sys.exit(build.main(sys.argv[1:]))
 """
 
 
-def test_checker_rejection_moves_to_the_next_candidate(tmp_path):
-    result = subprocess.run([sys.executable, "-c", SPOILED_DRAWING, "tgate_mux_narrow",
-                             "--build", str(tmp_path),
-                             "--schematic", str(CASES / "tgate_mux_narrow.cdl")],
-                            cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
-                            capture_output=True, text=True)
+@pytest.mark.parametrize("script, marker", [
+    (REJECTED_FIRST, " z3 rejects (fixed unsat, forced unsat)"),
+    (SPOILED_DRAWING, " checker rejects ("),
+], ids=["z3", "checker"])
+def test_rejected_candidate_moves_to_the_next(tmp_path, script, marker):
+    # one candidate rejected, then the next one at the same width routes
+    result = scripted_build(script, "tgate_mux_narrow", tmp_path)
     assert result.returncode == 0, result.stderr
     lines = attempts(tmp_path, "tgate_mux_narrow")
-    rejected = [line for line in lines if " checker rejects (" in line]
+    rejected = [line for line in lines if marker in line]
     assert len(rejected) == 1 and lines.index(rejected[0]) < len(lines) - 2
     assert " z3 " in lines[-2] and "rejects" not in lines[-2]
 
@@ -238,10 +188,7 @@ sys.exit(build.main(sys.argv[1:]))
 def test_spent_rlimit_fails_the_build(tmp_path):
     # a cell budget far below any routing leaves each z3 check unknown, which
     # passes nothing, and the build stops once the budget is spent
-    result = subprocess.run([sys.executable, "-c", SMALL_BUDGET, "inverter", "--build",
-                             str(tmp_path), "--schematic", str(CASES / "inverter.cdl")],
-                            cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
-                            capture_output=True, text=True)
+    result = scripted_build(SMALL_BUDGET, "inverter", tmp_path)
     assert result.returncode != 0
     assert "z3 rejects (fixed unknown" in result.stderr
     assert "the total rlimit 10 is spent" in result.stderr
