@@ -135,6 +135,53 @@ sys.exit(build.main(sys.argv[1:]))
 """
 
 
+@pytest.mark.parametrize("cell, message", [
+    ("garbled", "cannot read 'this line is no device"),
+    ("unknown_device", "unknown model 'sg13_xx_nmos'"),
+    ("missing_port", "port Y of \\*.PININFO is missing"),
+])
+def test_bad_schematic_fails_cleanly(tmp_path, cell, message):
+    # a stale output of an earlier build must go too
+    stale = outputs(tmp_path, cell)
+    for path in stale:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale")
+    schematic = CASES / f"{cell}.cdl"
+    result = run_build(cell, "--build", str(tmp_path), "--schematic", str(schematic))
+    assert result.returncode != 0
+    assert f"cell {cell}" in result.stderr and str(schematic) in result.stderr
+    assert __import__("re").search(message, result.stderr), result.stderr
+    assert not any(path.exists() for path in stale)
+
+
+def test_missing_kit_file_fails_cleanly(tmp_path):
+    # a kit folder with every file but the layer map
+    source = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+    kit = tmp_path / "pdk" / "ihp-sg13g2"
+    for folder in ("libs.ref", "libs.tech"):
+        (kit / folder).mkdir(parents=True)
+    shutil.copytree(os.path.join(source, "libs.ref", "sg13g2_stdcell"),
+                    kit / "libs.ref" / "sg13g2_stdcell", symlinks=True)
+    drc = kit / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
+    drc.mkdir(parents=True)
+    for name in ("sg13g2_tech_default.json", "sg13g2_maximal.drc"):
+        shutil.copy(os.path.join(source, "libs.tech", "klayout", "tech", "drc", "rule_decks",
+                                 name), drc)
+    shutil.copy(os.path.join(source, "libs.tech", "klayout", "tech", "sg13g2.lyt"), drc.parent.parent)
+    build = tmp_path / "build"
+    result = run_build("detclkdrv_2", "--build", str(build), env={"PDK_ROOT": str(tmp_path / "pdk")})
+    assert result.returncode != 0
+    assert "sg13g2.lyp" in result.stderr and "missing" in result.stderr
+    assert not any(path.exists() for path in outputs(build, "detclkdrv_2"))
+
+
+def test_wrong_kit_name_is_refused(tmp_path):
+    result = run_build("detclkdrv_2", "--build", str(tmp_path), "--kit", "nokit")
+    assert result.returncode != 0
+    assert "nokit" in result.stderr
+    assert not (tmp_path / "gds").exists()
+
+
 SPOILED_DRAWING = """
 import sys
 import klayout.db as db
