@@ -6,7 +6,7 @@
 from ortools.sat.python import cp_model
 
 from .cdl import SUPPLIES, stack_nets
-from .cellplan import least_sites
+from .cellplan import least_sites, placed_sides
 from .errors import PlacementError
 from .placer import (ACCEPTED, CROSSING_WEIGHT, ROWS, SEED, STATUS_NAMES, PlacedDevice, Placement,
                      PlacerProblem, Stage, first_placement, unique)
@@ -293,7 +293,7 @@ def crossing_nets(placement, ports):
     users = {}
     gates = {}
     for device in placement.devices:
-        left, right = (device.right, device.left) if device.flip else (device.left, device.right)
+        left, right = placed_sides(device)
         for column, net in ((2 * device.slot, left), (2 * device.slot + 2, right)):
             users.setdefault((device.kind, column, net), []).append(device.name)
         gates.setdefault(2 * device.slot + 1, {})[device.kind] = device.gate

@@ -13,6 +13,29 @@ from .kinds import ROUTER
 KINDS = ROUTER
 
 
+def contact_span(terminal, tracks):
+    """Tracks of the Metal1 that a diffusion terminal holds; a supply straps to its rail."""
+    low, high = min(terminal.tracks), max(terminal.tracks)
+    if terminal.net == "VSS":
+        return range(0, high + 1)
+    if terminal.net == "VDD":
+        return range(low, tracks)
+    return range(low, high + 1)
+
+
+def close(size_a, size_b, dx, dy, space):
+    """Two node shapes whose centres lie dx and dy apart are closer than the space."""
+    wa, ha = size_a
+    wb, hb = size_b
+    gx = dx - (wa + wb) / 2 if dx else -1
+    gy = dy - (ha + hb) / 2 if dy else -1
+    if gx < 0 and gy < 0:
+        return True
+    if gx < 0 or gy < 0:
+        return max(gx, gy) < space
+    return gx * gx + gy * gy < space * space
+
+
 class Model:
     """Nets on a graph of Metal1 nodes at every column and track, poly nodes
     at the levels of the gate columns, poly jumpers between neighbouring gate
@@ -124,14 +147,7 @@ class Model:
                 if terminal.gate:
                     continue
                 c = terminal.column
-                low, high = min(terminal.tracks), max(terminal.tracks)
-                if net == "VSS":
-                    span = range(0, high + 1)
-                elif net == "VDD":
-                    span = range(low, T)
-                else:
-                    span = range(low, high + 1)
-                for t in span:
+                for t in contact_span(terminal, T):
                     if fixed.get((c, t), net) != net:
                         raise RoutingError(f"cell {p.cell}: two nets share the Metal1 node "
                                            f"({c}, {t})")
@@ -487,15 +503,7 @@ class Model:
                 for b, (wb, hb) in sizes.items():
                     if z3.is_false(shape[v][b]):
                         continue
-                    gx = dx - (wa + wb) / 2 if dx else -1
-                    gy = dy - (ha + hb) / 2 if dy else -1
-                    if gx < 0 and gy < 0:
-                        close = True
-                    elif gx < 0 or gy < 0:
-                        close = max(gx, gy) < space
-                    else:
-                        close = (gx * gx + gy * gy) < space * space
-                    if close:
+                    if close((wa, ha), (wb, hb), dx, dy, space):
                         pairs.append(z3.And(shape[u][a], shape[v][b]))
             return pairs
 

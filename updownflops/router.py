@@ -189,22 +189,22 @@ def decide(problem, found, rlimit=RLIMIT, improve=IMPROVE_STEPS, total=None):
     margin = found_margin(problem, found)
     model, solver = solved_model(problem, margin, rlimit)
     trackers = list(model.trackers)
-    chosen = _found_literals(model, found)
+    fixed, forced = _found_literals(model, found)
     spent = []
     room = Room(solver, spent, total)
 
     answers = []
-    for name, assumptions in (("fixed", [on if want else z3.Not(on) for on, want in chosen]),
-                              ("forced", [on for on, want in chosen if want])):
+    accepted = False
+    for name, assumptions in (("fixed", fixed), ("forced", forced)):
         if not room.set(rlimit):
             answers.append(f"{name} not run within the cell's rlimit")
-            raise Rejected(f"cell {problem.cell}: z3 rejects the found routing "
-                           f"({', '.join(answers)})", spent, answers)
+            break
         result = checked(solver, spent, *trackers, *assumptions)
         answers.append(f"{name} {result}")
         if result == z3.sat:
+            accepted = True
             break
-    else:
+    if not accepted:
         raise Rejected(f"cell {problem.cell}: z3 rejects the found routing "
                        f"({', '.join(answers)})", spent, answers)
     best = model.read(solver.model())
@@ -242,46 +242,43 @@ def found_margin(problem, found):
     return margin
 
 
-def _found_literals(model, found):
-    """(literal, wanted) for every node variable of the model, in sorted order."""
-    pins = {(net, c, t) for net, (c, t) in found.pins.items()}
+def _held(model, node, poly, jumpers):
+    """(literal, wanted) for every Metal1, poly and jumper variable, in sorted order."""
     chosen = []
     for (v, net), on in sorted(model.x.items()):
         if not z3.is_false(on) and not z3.is_true(on):
-            chosen.append((on, found.node.get(v) == net))
+            chosen.append((on, node.get(v) == net))
     for (v, net), on in sorted(model.pv.items()):
         if not z3.is_false(on):
-            chosen.append((on, found.poly.get(v) == net))
+            chosen.append((on, poly.get(v) == net))
     for (v, net), on in sorted(model.jv.items()):
         if not z3.is_false(on):
-            chosen.append((on, found.jumpers.get(v) == net))
+            chosen.append((on, jumpers.get(v) == net))
+    return chosen
+
+
+def _metal2_off(model):
+    return [z3.Not(on) for (v, net), on in sorted(model.u.items()) if not z3.is_false(on)]
+
+
+def _found_literals(model, found):
+    """Assumptions of exactly the found topology, and of its nodes alone."""
+    pins = {(net, c, t) for net, (c, t) in found.pins.items()}
+    chosen = _held(model, found.node, found.poly, found.jumpers)
     for (v, net), on in sorted(model.padn.items()):
         if not z3.is_false(on):
             chosen.append((on, found.pads.get(v) == net))
     for key, on in sorted(model.pin_choice.items()):
         chosen.append((on, key in pins))
-    for (v, net), on in sorted(model.u.items()):
-        if not z3.is_false(on):
-            chosen.append((on, False))
-    return chosen
+    fixed = [on if want else z3.Not(on) for on, want in chosen] + _metal2_off(model)
+    forced = [on for on, want in chosen if want]
+    return fixed, forced
 
 
 def _inside_literals(model, best):
     """Everything that the answer does not hold stays off."""
-    held = []
-    for (v, net), on in sorted(model.x.items()):
-        if not z3.is_false(on) and not z3.is_true(on) and best["node"].get(v) != net:
-            held.append(z3.Not(on))
-    for (v, net), on in sorted(model.pv.items()):
-        if not z3.is_false(on) and best["poly"].get(v) != net:
-            held.append(z3.Not(on))
-    for (v, net), on in sorted(model.jv.items()):
-        if not z3.is_false(on) and best["jumpers"].get(v) != net:
-            held.append(z3.Not(on))
-    for (v, net), on in sorted(model.u.items()):
-        if not z3.is_false(on):
-            held.append(z3.Not(on))
-    return held
+    held = _held(model, best["node"], best["poly"], best["jumpers"])
+    return [z3.Not(on) for on, want in held if not want] + _metal2_off(model)
 
 
 class Room:

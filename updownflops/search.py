@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 
 from .cdl import SUPPLIES
 from .errors import RoutingError
+from .routemodel import close, contact_span
 
 ROUNDS = 40                  # rip-up rounds of one search
 PRESENT_START = 0.5          # weight of a node that another net holds, first round
@@ -42,19 +43,6 @@ class Found:
 # ----------------------------------------------------------------------------
 # spacing table
 # ----------------------------------------------------------------------------
-
-def close(size_a, size_b, dx, dy, space):
-    """Two node shapes whose centres lie dx and dy apart are closer than the space."""
-    wa, ha = size_a
-    wb, hb = size_b
-    gx = dx - (wa + wb) / 2 if dx else -1
-    gy = dy - (ha + hb) / 2 if dy else -1
-    if gx < 0 and gy < 0:
-        return True
-    if gx < 0 or gy < 0:
-        return max(gx, gy) < space
-    return gx * gx + gy * gy < space * space
-
 
 class Spacing:
     """The least pitch choice (0 tight, 1 loose, 2 wider, 3 none) of each
@@ -137,7 +125,6 @@ class Search:
 
     def _terminals(self):
         p = self.problem
-        T = p.tracks
         self.fixed = {}
         self.groups = {net: [] for net in p.nets}
         gate_rows = {}
@@ -153,17 +140,14 @@ class Search:
                 gate_rows.setdefault(c, {})[terminal.gate] = terminal.net
                 self.groups[terminal.net].append({("p", c, level)})
                 continue
-            low, high = min(terminal.tracks), max(terminal.tracks)
-            span = range(0, high + 1) if terminal.net == "VSS" else \
-                range(low, T) if terminal.net == "VDD" else range(low, high + 1)
             group = set()
-            for t in span:
+            for t in contact_span(terminal, p.tracks):
                 if self.fixed.get(("m", c, t), terminal.net) != terminal.net:
                     raise RoutingError(f"cell {p.cell}: two nets share the Metal1 node ({c}, {t})")
                 self.fixed["m", c, t] = terminal.net
                 group.add(("m", c, t))
             self.groups[terminal.net].append(group)
-        self.contacts = {key for key in self.fixed}
+        self.contacts = set(self.fixed)
 
         # a gate column of one net is one piece from its lowest level to its highest
         for c, rows in sorted(gate_rows.items()):
