@@ -186,8 +186,8 @@ no test can see whether it is taken off.
 The driver is compared below with the kit's inverters at tt, input slew
 96.6 ps and 12 fF on every output, with the kit's values interpolated from
 ``sg13g2_stdcell_typ_1p20V_25C``. The driver's figures are those of the
-committed typical Liberty, written by ``make`` after the router search
-redrew the cell in 9 sites (11 with the first trunk router). The kit's inverters carry only their own
+committed typical Liberty, written by ``make`` after the router's
+Boolean model redrew the cell in 9 sites (11 with the first trunk router). The kit's inverters carry only their own
 load, while CLK_N and CLKD_N of the driver also drive the next stage.
 
 .. list-table::
@@ -203,16 +203,16 @@ load, while CLK_N and CLKD_N of the driver also drive the next stage.
      - 84.8
      - 9
    * - detclkdrv_2, CLK to CLK_P
-     - 169.5
-     - 179.6
+     - 169.3
+     - 179.5
      -
    * - detclkdrv_2, CLK to CLKD_N
-     - 243.1
-     - 236.0
+     - 242.8
+     - 235.7
      -
    * - detclkdrv_2, CLK to CLKD_P
-     - 282.5
-     - 288.7
+     - 282.2
+     - 288.4
      -
    * - sg13g2_inv_1, A to Y
      - 82.8
@@ -224,7 +224,7 @@ load, while CLK_N and CLKD_N of the driver also drive the next stage.
      - 4
 
 The same four stages drawn as kit cells (two sg13g2_inv_1 and two
-sg13g2_inv_2) take 14 sites. At this point detclkdrv_2 draws 39.2 fJ of
+sg13g2_inv_2) take 14 sites. At this point detclkdrv_2 draws 39.0 fJ of
 internal energy per CLK cycle, which includes the gates of its inner stages.
 The four kit inverters give 17.1 fJ of internal energy, and the gates of the
 three inner nets (2.87, 5.67 and 5.67 fF) add 20.5 fJ, 37.6 fJ in all. Its

@@ -458,8 +458,9 @@ The faults, their fixes and their covers are listed below.
        a crossing that poly can carry with Metal2 allowed and finds no Metal2
        node and no Via1; ``test_metal2_only_where_metal1_and_poly_have_no_solution``
        shows Metal2 taken where neither can. The build's search and z3's
-       decision use Metal1 and poly alone (Router, section 4); Metal2 comes
-       back with the router completeness work (section 6 of this page, I3).
+       decision use Metal1 and poly alone (Router, section 4), and Metal2
+       enters at a width only through the full model (section 6 of this
+       page, I3).
    * - C3
      - z3 breaks ties by the order in which expressions were created, and a
        CP-SAT model built by iterating a Python set changes from run to run.
@@ -500,8 +501,9 @@ The faults, their fixes and their covers are listed below.
        reads its kinds from the same literals.
      - ``tests/test_router.py::test_core_names_a_span_inside_the_cell``: the
        core of a net that cannot pass a full column in the middle of an
-       11-column cell names columns 1 to 5. The span is narrowed by bisection
-       in place of z3's core minimisation (Router, section 2). The build no
+       11-column cell names column 5 alone. The span is read from the core
+       of the final check, with no further checks (Router, section 2). The
+       build no
        longer widens by cores: it rates placement candidates by the search
        (S2 in section 6), and the attempt lines of every routing record name
        each candidate and its result.
@@ -629,11 +631,20 @@ The faults, their fixes and their covers are listed below.
      - Jumpers join only neighbouring gate columns, a pad may not stand
        beside another net's poly, and every input pin holds track 3.
      - high
-     - Multi-column jumpers, pads beside poly where Gat.b holds, pins on
-       any track with platform access.
-     - Later part: the router completeness work (pending rows
-       ``generator:xor2``, ``generator:tgate_latch`` and
-       ``generator:msff_reset``).
+     - A pad may stand beside another net's poly on the next level of its
+       column wherever the track pitch keeps Gat.b (kind ``pad_beside``).
+       At the kit's 340 nm pitch it is 125 nm from that poly, so the rule
+       still holds every such pad apart. A jumper across several gate
+       columns is a chain of single jumpers through the net's own poly
+       node between, the same drawn strip, with no kind of its own. Pins
+       keep platform access and the kit's band, which holds track 3 alone,
+       so two input pins still cannot share a column. The crossings of the
+       latches are served by Metal2 (I3).
+     - ``test_pad_beside_another_net_only_where_gat_b_holds`` (unsat at
+       340 nm, sat at 480 nm, where the pads and poly keep Gat.b) and the
+       checker's limit case ``pad_beside`` on detclkdrv_2. The jumper
+       kind and the shared pin column are open (pending rows
+       ``generator:long_jumper`` and ``generator:input_pins_share_column``).
    * - S4
      - The router could leave a level of a gate column out where both
        rows take one gate net, so the record splits a column that the
@@ -671,10 +682,19 @@ The faults, their fixes and their covers are listed below.
    * - I3
      - Metal2 enters only after every Metal1 attempt has failed.
      - medium
-     - Metal2 on the crossings that placement marks, at each width,
-       before the cell widens.
-     - Later part: the router completeness work. The build of this page
-       routes in Metal1 and poly alone.
+     - At each width where every search ends with conflicts, the full
+       model decides the least-conflicted candidate with Metal2 on the
+       nets of the crossings that placement marks, within 4 columns of
+       each reserved gate column, before the cell widens. An undecided
+       full model fails the build. The LEF covers every Metal2 shape with
+       an OBS.
+     - ``test_crossing_with_one_pad_level_takes_metal2_at_its_width``,
+       ``test_width_without_routing_widens`` (the full model's line before
+       each width that widens) and
+       ``test_undecided_full_model_fails_the_build``. tgate_latch and
+       tgate_latch_narrow route at 15 sites with Metal2 and pass the kit's
+       DRC, LVS and LEF in ``signoff run signoff/cases.toml`` (Router,
+       section 6).
    * - I4
      - A slice routed alone leaves the four phases open at its edges.
      - high

@@ -12,13 +12,15 @@ Router
 
 The router connects every net of a placed cell on one graph, which a
 negotiated-congestion search (``updownflops/search.py``) routes and z3
-(``updownflops/routemodel.py``, driven by ``updownflops/router.py``)
+(``updownflops/routemodel.py`` with the shapes of ``routeshapes.py``, driven
+by ``updownflops/router.py``)
 decides. The graph has a Metal1 node at every column and track, a GatPoly
 node at every level of a gate column, a poly jumper between the same level
 of two neighbouring gate columns, a poly contact (pad) at every level that
 clears the Activ for one, and, where Metal2 is allowed, a Metal2 node at
-every column and track with a Via1 to the Metal1 node below. The build
-allows no Metal2, so the search and z3 use Metal1 and poly alone.
+every column and track with a Via1 to the Metal1 node below. The search
+uses Metal1 and poly alone. Metal2 enters a width only through the full
+model of section 5, on the nets of the crossings that the placement marks.
 A gate column whose nMOS and pMOS take different nets is cut between two of
 its levels. Metal1 nodes of one net on neighbouring places are always joined,
 as the drawing joins them; poly nodes are joined along a column and by a
@@ -49,14 +51,24 @@ gives the levels for the device widths of the test cases.
 2. Constraints
 ==============
 
-Each signal net is one integer flow, in z3's default solver, from its first
-terminal to every other terminal and to both nodes of its pin. Every node
-that the net holds carries some of that flow. A loop of flow that touches no
-terminal still meets these constraints, so metal and poly that reach no
-terminal are pruned from the solution before it is drawn. A net keeps to its
-terminal columns and a margin; the columns just past the margin exist in the
-model and are held empty by a constraint of kind ``margin``, so that a core
-can name it.
+Every constraint is Boolean or pseudo-Boolean and goes to z3's SAT engine
+(``QF_FD``). A node that a net holds, other than one of its terminals or a
+node of its chosen pin, joins at least two nodes of the net. After each sat
+answer, every piece of a net (its nodes joined by the links it uses) that
+holds a terminal but misses another terminal or the pin, or holds the pin
+and no terminal, gets a cut at the solver's base level: some link that
+leaves the piece must be used. The piece and each ring of links around it,
+out to 6 rings and short of any terminal that it lacks, get a cut of their
+own. On a tgate_latch candidate at 18 sites this took the full model from
+256 checks and 75.8 M rlimit to 7 checks and 7.6 M. The checks repeat until
+an answer needs no cut. A cut holds for every routing, so it stays in the
+solver when the bounds on wiring and Metal2 change, and those bounds go in
+as literals that are assumed rather than in pushed scopes. A loop that
+touches no terminal meets every rule, so metal and poly that reach no
+terminal are pruned from the solution before it is drawn. A net keeps to
+its terminal columns and a margin; the columns just past the margin exist
+in the model and are held empty by a constraint of kind ``margin``, so that
+a core can name it.
 
 A net holds a node in every column between its outer terminals, and a
 jumper counts as the net's presence in the diffusion column that it
@@ -66,12 +78,26 @@ level (kind ``cut``), because the drawing makes it one piece.
 
 Every constraint is added under one tracking literal of its kind and column.
 The kinds are those of ``updownflops/kinds.py``: terminal, connect, overlap,
-endcap, spacing_h, spacing_v, spacing_d, pin, min_area, poly, jumper, cut,
-margin, metal2 and width. The poly kinds keep Gat.b around a pad, which
-reaches 85 nm past a level on each side. A pad has no pad of any net on the
-neighbouring level, and no other net's poly there (kind ``cut``). A jumper of
-the pad's own net on the neighbouring level leaves a notch above the pad,
-which the drawing fills.
+endcap, spacing_h, spacing_v, spacing_d, pin, min_area, poly, pad_beside,
+jumper, cut, margin, metal2 and width. A pad reaches 85 nm past its level on
+each side. It has no pad of any net on the neighbouring level where the
+track pitch less the pad leaves less than Gat.b (kind ``poly``), and no
+other net's poly there where the pitch less half the pad and half the poly
+does (kind ``pad_beside``). At the kit's 340 nm pitch both hold, at 40 and
+125 nm against 180 nm. A jumper of the pad's own net on the neighbouring
+level leaves a notch above the pad, which the drawing fills. A jumper joins
+two neighbouring gate columns, and a run across several is a chain of them
+through the net's own poly node on each column between, which is drawn as
+one strip.
+
+Three rules concern Via1 and Metal2. The Metal1 of a via node is a piece of
+its own where Metal2 joins the net, so the node takes a neighbour of its net
+whose link makes up the minimum area (kind ``min_area``). A via landing is
+wider than the link to the next track, so where that link turns along the
+track it must fill the block or keep Metal1 space from the landing (kind
+``spacing_v``). Metal2 runs only along a track, so runs of one net on
+neighbouring tracks also keep apart, and a pin has no Metal2 in its column
+or the two beside it (kinds ``metal2`` and ``pin``).
 
 Pins are two stacked Metal1 nodes, each a post as wide as a Via1 landing or a
 wide node where it also holds a contact. Every pin holds a Via1 landing on a
@@ -83,11 +109,10 @@ on tracks 6 and 7.
 
 The full model can also be solved alone (``route()``), with each net kept to
 a margin of 2 columns past its terminals, and 4 where an unsat core names
-the margin. The core's span is then narrowed by bisection on each side,
-keeping the constraints of no column, for as long as the rest stays unsat.
-The tests use it to show each kind at its limit. The build does not, since
-the full model of a 16-device slice was undecided within 40,000,000 rlimit
-on a placement that routes.
+the margin. The kinds and the column span of an unsat core are read from
+the core of the final check, with no further checks. The tests use it to
+show each kind at its limit, and the build uses it at a width where every
+search fails (section 5).
 
 3. Placement candidates
 =======================
@@ -159,10 +184,19 @@ the independent checker rejects, moves the build to the next one.
 ====================
 
 Widths are tried from the narrowest that the rows allow, with every pitch
-tight. A width on which every candidate fails is recorded as not proved
-unroutable, and the cell widens by one site. The full model is not asked to
-prove such a width unroutable. Each cell has one total rlimit for every z3
-check (150,000,000) and a maximum width, given in ``cells/max_sites.toml``
+tight. Where every candidate of a width fails, the full model decides the
+candidate whose search ended with the fewest conflicts, at a margin of 2
+columns, with Metal2 allowed for the nets of the crossing pairs that the
+placement marks, within 4 columns of each pair's reserved gate column (or
+anywhere, for a pair without one). Its checks share 100,000,000 rlimit. If
+it is sat, the count of Metal2 nodes is lowered one check of 4,000,000
+rlimit at a time, until a check is unsat (the fewest, proved) or undecided
+(recorded as fewer not ruled out), and the wiring is then shortened as in
+section 4. If it is unsat, the width is recorded as not proved unroutable,
+with the kinds of the core, and the cell widens by one site; the record
+counts the widths whose core leaves the margin out. If it is undecided, the
+build fails. Each cell has one total rlimit for every z3 check
+(400,000,000) and a maximum width, given in ``cells/max_sites.toml``
 and ``tests/cases/max_sites.toml`` as the width of the kit's cells of the
 same function and a half, where the kit has one. Past that width the build fails and names every
 width and candidate that it tried. The attempt lines of the routing record

@@ -86,6 +86,10 @@ def test_width_without_routing_widens(builds):
     assert sorted(ends) == list(range(first, sites))
     assert "not proved unroutable" in ends[sites - 1]
 
+    # the full model has the width below, with Metal2 on its crossings, before it widens
+    below = [line for line in lines if line.split()[1] == str(sites - 1)]
+    assert " full model, Metal2 on " in below[-2] and " unsat (" in below[-2]
+
 
 def test_maximum_width_below_the_routing_fails(tmp_path):
     # tgate_mux_narrow routes at 6 sites; at most 5, each width tried is named
@@ -240,6 +244,24 @@ def test_spent_rlimit_fails_the_build(tmp_path):
     assert "z3 rejects (fixed unknown" in result.stderr
     assert "the total rlimit 10 is spent" in result.stderr
     assert not any(path.exists() for path in outputs(tmp_path, "inverter"))
+
+
+UNDECIDED_FULL_MODEL = """
+import sys
+from updownflops import build
+build.METAL2_RLIMIT = 10
+sys.exit(build.main(sys.argv[1:]))
+"""
+
+
+def test_undecided_full_model_fails_the_build(tmp_path):
+    # at 4 sites every search of tgate_mux_narrow ends with conflicts, and the
+    # full model that then decides the width has too little rlimit to do so
+    result = scripted_build(UNDECIDED_FULL_MODEL, "tgate_mux_narrow", tmp_path)
+    assert result.returncode != 0
+    assert "routing undecided within rlimit 10" in result.stderr
+    assert "sites 4 try 0" in result.stderr and "full model" in result.stderr
+    assert not any(path.exists() for path in outputs(tmp_path, "tgate_mux_narrow"))
 
 
 @pytest.mark.parametrize("cell", ["inverter_narrow", "inverter_widest", "inverter_pair_step",

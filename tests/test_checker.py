@@ -16,7 +16,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT, run_build
-from updownflops import checker, checkread, kinds, routemodel
+from updownflops import checker, checkread, checkroute, kinds, routemodel
 from updownflops.checker import Check, check_cell
 from updownflops.checkread import CheckerError, read_schematic
 from updownflops.kit import Kit
@@ -70,7 +70,7 @@ class Built:
         return self.drawing.labels[name][0]
 
     def contacts(self, role):
-        roles = checker.contact_roles(self.geometry)
+        roles = checkroute.contact_roles(self.geometry)
         return [c.bbox() for c, r in zip(self.geometry.extraction.contacts, roles) if r == role]
 
 
@@ -347,10 +347,11 @@ def test_kinds_are_the_generator_kinds():
     assert sorted(checked) == sorted(checker.KINDS)
 
 
-@pytest.mark.parametrize("module", ["checker", "checkread"])
+@pytest.mark.parametrize("module", ["checker", "checkread", "checkroute", "checkcell"])
 def test_checker_imports_nothing_of_the_generator(module):
     allowed = {"updownflops.kinds", "updownflops.kit", "updownflops.kit_template",
-               "updownflops.errors", "updownflops.checkread", "klayout.db"}
+               "updownflops.errors", "updownflops.checkread", "updownflops.checkroute",
+               "updownflops.checkcell", "klayout.db"}
     tree = ast.parse((ROOT / "updownflops" / f"{module}.py").read_text())
     imported = set()
     for node in ast.walk(tree):
@@ -644,6 +645,23 @@ def jumper_width(c, step):
     return [("GatPoly.drawing", cut(db.Box(x - 50, top - step, x + 50, top)))]
 
 
+def pad_beside(c, step):
+    # a poly square beside a pad, Gat.b from it; the first pad and side with
+    # no other poly within Gat.b of the square
+    f, x, y = c.frame, c.geometry.x, c.geometry.y
+    half = f.poly_width // 2
+    for column, track in sorted(c.geometry.routing.pads):
+        pad = db.Region(checkread.box_at(x[column], y[track], f.pad, f.pad))
+        for side in (1, -1):
+            centre = x[column] + side * (f.pad // 2 + f.poly_space - step + half)
+            square = db.Box(centre - half, y[track] - half, centre + half, y[track] + half)
+            near = db.Region(square.enlarged(f.poly_space, f.poly_space))
+            if (c.drawing.poly.interacting(near) - c.drawing.poly.interacting(pad)).is_empty() \
+                    and (c.drawing.activ & near).is_empty():
+                return [("GatPoly.drawing", add(square))]
+    raise AssertionError("no pad has room beside it")
+
+
 def margin_past(side):
     # a node added one column past the widest reach of the record, with a
     # margin that holds it or one column less
@@ -811,6 +829,7 @@ CASES_BY_KIND = [
     ("min_area",         "inverter",      area),
     ("min_area",         "inverter",      narrow),
     ("poly",             SPLIT,           poly_space),
+    ("pad_beside",       "detclkdrv_2",   pad_beside),
     ("jumper",           "detclkdrv_2",   jumper_width),
     ("cut",              SPLIT,           cut_space),
     ("margin",           "inverter_pair", margin_past(1)),
@@ -1097,7 +1116,7 @@ def test_routing_reader_takes_the_graph_lines(tmp_path):
     assert routing.poly == {(1, 2): "A", (1, 3): "A", (1, 4): "Y", (3, 3): "A"}
     assert routing.jumpers == {(1, 3): "A"}
     assert routing.metal2 == {(0, 4): "Y", (1, 4): "Y"}
-    assert checker.metal2_runs(routing) == [("Y", 4, 0, 1)]
+    assert checkroute.metal2_runs(routing) == [("Y", 4, 0, 1)]
     assert routing.shape[1, 3] == "pin"
     path.write_text(ROUTING.replace("margin_columns 1", "margin_columns all"))
     assert checkread.read_routing("cell", path).margin is None

@@ -10,7 +10,8 @@ from updownflops.errors import RoutingError
 from updownflops.router import Problem, Terminal, Unroutable, route
 from updownflops.routemodel import Model
 
-WIDTHS = {"narrow": 160, "wide": 260, "pitch": 340, "space": 180, "via": (210, 290)}
+WIDTHS = {"narrow": 160, "wide": 260, "pitch": 340, "space": 180, "via": (210, 290), "pad": 300,
+          "poly": 130, "poly_space": 180}
 
 
 def problem(cell, columns, tracks, terminals, nets, levels=None, metal2=False, budget=10_000,
@@ -115,12 +116,18 @@ def test_gate_cut_needs_two_levels():
     assert "cut" in caught.value.kinds
 
 
-def test_pad_next_to_another_net_is_unsat():
-    # C and D each need a pad on column 1; with two levels the pads would
-    # sit next to the other net's poly
+def test_pad_beside_another_net_only_where_gat_b_holds():
+    # C and D each need a pad on column 1, next to the other net's poly; at
+    # the kit's 340 nm track pitch a pad is 125 nm from it, at 480 nm it
+    # keeps Gat.b from the other pad and poly
     with pytest.raises(Unroutable) as caught:
         route(cut_column([2, 3]))
-    assert "cut" in caught.value.kinds or "poly" in caught.value.kinds
+    assert "pad_beside" in caught.value.kinds
+    wide = cut_column([2, 3])
+    wide.node_width = dict(wide.node_width, pitch=480)
+    routing = route(wide)
+    assert sorted(routing.pads) == [(1, 2), (1, 3)]
+    assert routing.poly[1, 2] == "C" and routing.poly[1, 3] == "D"
 
 
 def test_unsat_core_names_the_binding_kind(grid, schematic):
@@ -176,3 +183,62 @@ def test_shared_gate_column_is_one_piece():
     assert solver.check(*kept, gap) == z3.sat
     routing = route(shared_gate())
     assert [routing.poly.get((1, t)) for t in (2, 3, 4)] == ["G"] * 3
+
+
+# ----------------------------------------------------------------------------
+# Boolean connectivity, the full model and Metal2
+# ----------------------------------------------------------------------------
+
+def island():
+    """A on track 0 of columns 0 and 6; the answer forced below holds only
+    a closed ring of A on tracks 2 and 3, which joins neither terminal."""
+    terminals = [Terminal("A", 0, [0]), Terminal("A", 6, [0])]
+    return problem("island", 7, 4, terminals, ["A"])
+
+
+def test_cuts_part_the_pieces_of_a_net():
+    # every node of the ring joins two others and every column between the
+    # terminals holds A, so only the cuts rule the answer out
+    model = Model(island(), None, z3.Context())
+    solver = z3.SolverFor("QF_FD", ctx=model.ctx)
+    for constraint in model.constraints:
+        solver.add(constraint)
+    ring = {(c, t) for c in range(1, 6) for t in (2, 3)}
+    answer = [on if v in ring or v in model.fixed else z3.Not(on)
+              for (v, net), on in sorted(model.x.items()) if not z3.is_false(on)]
+    assert solver.check(*model.trackers, *answer) == z3.sat
+    cuts = model.cuts(solver.model())
+    assert cuts
+    for cut in cuts:
+        solver.add(cut)
+    assert solver.check(*model.trackers, *answer) == z3.unsat
+    routing = route(island())
+    assert {(c, 0) for c in range(7)} <= set(routing.node)
+
+
+def test_crossing_with_one_pad_level_takes_metal2_at_its_width():
+    # beside 720 and 1080 nm devices a gate column keeps one pad level, so
+    # the poly hop of the crossing is gone; Metal2 on A crosses at the same width
+    one_pad = crossing(5)
+    one_pad.pad_levels = {1: [2]}
+    with pytest.raises(Unroutable):
+        route(one_pad)
+    one_pad.metal2 = True
+    one_pad.metal2_columns = {"A": [0, 1, 2]}
+    routing = route(one_pad)
+    assert set(routing.metal2.values()) == {"A"}
+    assert routing.columns == 3 and routing.fewest_metal2
+
+
+def test_width_one_site_too_narrow_is_proved_unsat(grid, schematic):
+    # tgate_mux routes at 7 sites; the full model over the whole cell proves
+    # its first candidate at 6 unroutable
+    from updownflops.candidates import candidates
+    from updownflops.cellplan import routing_problem
+
+    cell = schematic("tgate_mux")
+    placement = candidates("tgate_mux", cell.fingers(), grid, cell.ports, 6, 1)[0]
+    narrow = routing_problem(placement, grid, cell.ports, 6, cell.directions)
+    with pytest.raises(Unroutable) as caught:
+        route(narrow, margins=(None,), improve=0)
+    assert "margin" not in caught.value.kinds and "width" in caught.value.kinds

@@ -22,12 +22,17 @@ from .geometry import load_grid
 from .kit import Kit
 from .lef import write_lef
 from .candidates import candidates
-from .router import Rejected, decide
+from .router import Rejected, Undecided, Unroutable, decide, route
 from .search import search
 from .textio import remove, write_atomic
 
 CANDIDATES = 8                  # placements rated by the search at each width
-TOTAL_RLIMIT = 150_000_000      # z3 resource units of every check of one cell
+METAL2_CANDIDATES = 1           # of them, fewest conflicts first, decided by the
+                                # full model with Metal2
+METAL2_MARGINS = (2,)           # columns past their terminals that nets may reach there
+METAL2_RLIMIT = 100_000_000     # z3 resource units of each of those decisions
+METAL2_REACH = 4                # columns each side of a reserved gate column that take Metal2
+TOTAL_RLIMIT = 400_000_000      # z3 resource units of every check of one cell
 
 
 class Paths:
@@ -81,18 +86,33 @@ def _build_cell(cell, kit, paths, log, most=None):
             attempts.append(f"sites {sites} no placement fits" if placements.status == "INFEASIBLE"
                             else f"sites {sites} no placement found ({placements.status})")
             continue
+        routing = None
+        conflicts = []
         for number, placement in enumerate(placements):
             tried += 1
-            done = _candidate(cell, kit, grid, placement, ports, schematic.directions, paths,
-                              placer_name, router_name, sites, number, budget, attempts, log)
-            if done is not None:
-                routing = done
+            routing = _candidate(cell, kit, grid, placement, ports, schematic.directions, paths,
+                                 placer_name, router_name, sites, number, budget, attempts, log,
+                                 conflicts=conflicts)
+            if routing is not None:
                 break
-        else:
-            attempts.append(f"sites {sites} not proved unroutable: none of "
-                            f"{len(placements)} candidates routed")
-            continue
-        break
+
+        if routing is not None:
+            break
+
+        # the full model, with Metal2 on the crossings that placement marked
+        proved = []
+        ranked = sorted(range(len(placements)), key=lambda n: (conflicts[n], n))
+        for number in ranked[:METAL2_CANDIDATES]:
+            routing = _candidate(cell, kit, grid, placements[number], ports, schematic.directions,
+                                 paths, placer_name, router_name, sites, number, budget, attempts,
+                                 log, full=True, proved=proved)
+            if routing is not None:
+                break
+        if routing is not None:
+            break
+        attempts.append(f"sites {sites} not proved unroutable: none of {len(placements)} "
+                        f"candidates routed, {sum(proved)} unsat with Metal2 on their "
+                        "crossings and no margin in the core")
     else:
         raise GeneratorError(f"cell {cell}: no routing up to its maximum of {most} sites "
                              f"({'; '.join(attempts)})")
@@ -121,31 +141,55 @@ class Budget:
 
 
 def _candidate(cell, kit, grid, placement, ports, directions, paths, placer_name, router_name,
-               sites, number, budget, attempts, log):
-    """One placement: search, z3, drawing and checker; the routing, or None to go on."""
+               sites, number, budget, attempts, log, full=False, conflicts=None, proved=None):
+    """One placement: search and z3, or the full model alone, then drawing
+    and checker; the routing, or None to go on."""
     records.write(paths.placement, records.format_placement(placement, paths.schematic.as_posix(),
                                                             placer_name))
     placement = records.read_placement(paths.placement)
     problem = routing_problem(placement, grid, ports, sites, directions)
     named = placement.notes[0] if placement.notes else "-"
     described = f"sites {sites} try {number} ({named}) slots {placement.slots}"
-    found = search(problem)
-    described += f" search {found.rounds} rounds"
-    if not found.routed:
-        attempts.append(f"{described} {len(found.conflicts)} conflicts")
-        return None
     if budget.left() <= 0:
         raise RoutingError(f"cell {cell}: the total rlimit {budget.limit} is spent; attempts: "
                            f"{'; '.join(attempts + [described])}")
-    try:
-        routing = decide(problem, found, total=budget.left())
-    except Rejected as error:
-        budget.take(sum(error.spent))
-        attempts.append(f"{described} z3 rejects ({', '.join(error.answers)}) "
-                        f"rlimit {sum(error.spent)}")
-        return None
-    budget.take(routing.spent)
-    described += f" z3 {routing.answer} rlimit {routing.spent}"
+    if full:
+        problem.metal2 = True
+        problem.metal2_columns = crossings(placement, problem.columns)
+        described += f" full model, Metal2 on {' '.join(problem.metal2_columns) or 'no net'}"
+        try:
+            routing = route(problem, METAL2_RLIMIT, margins=METAL2_MARGINS,
+                            total=budget.left())
+        except Unroutable as error:
+            budget.take(error.spent)
+            attempts.append(f"{described} unsat ({', '.join(error.kinds)}) rlimit {error.spent}")
+            proved.append("margin" not in error.kinds)
+            return None
+        except Undecided as error:
+            budget.take(error.spent)
+            raise RoutingError(f"cell {cell}: {error}; attempts: "
+                               f"{'; '.join(attempts + [described])}") from None
+        budget.take(routing.spent)
+        described += (f" sat, {len(routing.metal2)} Metal2 nodes"
+                      f"{'' if routing.fewest_metal2 else ' (fewer not ruled out)'}, "
+                      f"rlimit {routing.spent}")
+    else:
+        found = search(problem)
+        described += f" search {found.rounds} rounds"
+        if conflicts is not None:
+            conflicts.append(len(found.conflicts))
+        if not found.routed:
+            attempts.append(f"{described} {len(found.conflicts)} conflicts")
+            return None
+        try:
+            routing = decide(problem, found, total=budget.left())
+        except Rejected as error:
+            budget.take(sum(error.spent))
+            attempts.append(f"{described} z3 rejects ({', '.join(error.answers)}) "
+                            f"rlimit {sum(error.spent)}")
+            return None
+        budget.take(routing.spent)
+        described += f" z3 {routing.answer} rlimit {routing.spent}"
 
     routing.column_x = column_positions(routing, placement, grid, sites)
     routing.track_y = list(grid.tracks)
@@ -167,6 +211,25 @@ def _candidate(cell, kit, grid, placement, ports, directions, paths, placer_name
         remove(paths.routing, paths.gds)
         return None
     return routing
+
+
+def crossings(placement, columns):
+    """Columns where each net of a crossing pair that the placement record
+    marks may take Metal2: within METAL2_REACH of the pair's reserved gate
+    column, or anywhere where it has none."""
+    allowed = {}
+    for note in placement.notes:
+        words = note.split()
+        if words[0] != "crossing":
+            continue
+        if words[4] == "-":
+            near = range(columns)
+        else:
+            reserved = int(words[4])
+            near = range(max(0, reserved - METAL2_REACH), min(columns, reserved + METAL2_REACH + 1))
+        for net in words[1:3]:
+            allowed.setdefault(net, set()).update(near)
+    return {net: sorted(allowed[net]) for net in sorted(allowed)}
 
 
 def least_width(fingers, grid):

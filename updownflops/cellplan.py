@@ -180,6 +180,7 @@ def routing_problem(placement, grid, ports, sites, directions=None):
         ports=[p for p in ports if p not in SUPPLIES],
         nets=nets,
         node_width={"narrow": grid.narrow, "wide": grid.wide, "pitch": grid.track_pitch,
+                    "pad": grid.pad, "poly": grid.poly_width, "poly_space": grid.poly_space,
                     "space": grid.metal_space, "via": grid.via_landing},
         metal_area=grid.metal_area,
         levels={c: v for c, v in levels.items() if v},

@@ -9,7 +9,7 @@
 PLACER = ("shared_diffusion", "demand")
 
 ROUTER = ("terminal", "connect", "overlap", "endcap", "spacing_h", "spacing_v", "spacing_d",
-          "pin", "min_area", "poly", "jumper", "cut", "margin", "metal2", "width")
+          "pin", "min_area", "poly", "pad_beside", "jumper", "cut", "margin", "metal2", "width")
 
 DRAWING = ("grid", "notch", "gate_space", "connectivity", "rails", "wells", "ties")
 

@@ -8,9 +8,12 @@ import z3
 from .cdl import SUPPLIES
 from .errors import RoutingError
 from .kinds import ROUTER
+from .routeshapes import Shapes
 
 # constraint kinds, each tracked on its own so that an unsat core names it
 KINDS = ROUTER
+
+NESTED = 6          # rings of links around a piece that get cuts of their own
 
 
 def contact_span(terminal, tracks):
@@ -23,31 +26,28 @@ def contact_span(terminal, tracks):
     return range(low, high + 1)
 
 
-def close(size_a, size_b, dx, dy, space):
-    """Two node shapes whose centres lie dx and dy apart are closer than the space."""
-    wa, ha = size_a
-    wb, hb = size_b
-    gx = dx - (wa + wb) / 2 if dx else -1
-    gy = dy - (ha + hb) / 2 if dy else -1
-    if gx < 0 and gy < 0:
-        return True
-    if gx < 0 or gy < 0:
-        return max(gx, gy) < space
-    return gx * gx + gy * gy < space * space
+def pad_clearance(problem):
+    """Whether a pad keeps Gat.b from a pad, and from another net's poly,
+    on the next level of its gate column."""
+    w = problem.node_width
+    apart = w["pitch"] - w["pad"] >= w["poly_space"]
+    beside = w["pitch"] - (w["pad"] + w["poly"]) / 2 >= w["poly_space"]
+    return apart, beside
 
 
-class Model:
+class Model(Shapes):
     """Nets on a graph of Metal1 nodes at every column and track, poly nodes
     at the levels of the gate columns, poly jumpers between neighbouring gate
-    columns, poly contacts, and Metal2 nodes where allowed. Each signal net is
-    one integer flow from its first terminal to the others and its pin, and
-    every node that a net holds carries some of that flow."""
+    columns, poly contacts, and Metal2 nodes where allowed. Every constraint
+    is Boolean or pseudo-Boolean, for z3's SAT engine; a net's pieces are
+    joined by the cuts that the solver loop adds after each answer."""
 
     def __init__(self, problem, margin=None, ctx=None):
         self.problem = problem
         self.margin = margin
         self.ctx = ctx or z3.Context()
         self.constraints = []
+        self.guards = 0         # bound literals handed out so far
         self.trackers = []
         self.tracker_names = {}
         self._build()
@@ -193,7 +193,8 @@ class Model:
         vian = {}
         for net in nets:
             for v in cells:
-                if p.metal2 and inside(net, v[0]):
+                if p.metal2 and inside(net, v[0]) and (p.metal2_columns is None or
+                                                       v[0] in p.metal2_columns.get(net, ())):
                     u[v, net] = z3.Bool(f"u_{v[0]}_{v[1]}_{net}", self.ctx)
                     vian[v, net] = z3.Bool(f"via_{v[0]}_{v[1]}_{net}", self.ctx)
                     self.add("metal2", v[0], z3.Implies(vian[v, net], z3.And(x[v, net], u[v, net])))
@@ -275,7 +276,7 @@ class Model:
 
         self._poly_rules(nets, levels)
         self._pins(signals, by_net)
-        self._flows(signals, levels, poly_nodes)
+        self._connect(signals, levels)
         self._shapes(nets, signals)
         self._metal2(signals)
 
@@ -291,21 +292,26 @@ class Model:
                 self.total_terms.append((via[v], 1))
 
     def _poly_rules(self, nets, levels):
-        """Poly space around pads: Gat.b is larger than a pad's reach past a level."""
+        """Poly space around pads on the next level of their column, where
+        the pitch leaves less than Gat.b."""
         pv, jv, pad, padn = self.pv, self.jv, self.pad, self.padn
+        apart, beside = pad_clearance(self.problem)
         for (c, t) in self.pad_places:
             for other in (t - 1, t + 1):
                 if other not in levels[c]:
                     continue
-                if (c, other) in pad:
+                if (c, other) in pad and not apart:
                     self.add("poly", c, z3.Not(z3.And(pad[c, t], pad[c, other])))
+                if beside:
+                    continue
                 for net in nets:
                     if z3.is_false(padn[(c, t), net]):
                         continue
                     others = [pv[(c, other), n] for n in nets
                               if n != net and not z3.is_false(pv[(c, other), n])]
                     if others:
-                        self.add("cut", c, z3.Implies(padn[(c, t), net], z3.Not(z3.Or(*others))))
+                        self.add("pad_beside", c, z3.Implies(padn[(c, t), net],
+                                                             z3.Not(z3.Or(*others))))
 
     def _pins(self, signals, by_net):
         """Two stacked nodes of each port net, on its pin tracks, within its margin."""
@@ -334,11 +340,14 @@ class Model:
             else:
                 self.add("pin", None, z3.PbEq([(b, 1) for b in choices], 1))
 
-    def _flows(self, signals, levels, poly_nodes):
-        """One unit of flow from the root terminal to every other terminal and pin node."""
+    def _connect(self, signals, levels):
+        """Boolean connectivity: a node that is neither a terminal nor a pin
+        node joins two nodes of its net at least; cuts() then joins the pieces."""
         p = self.problem
-        C, T = p.columns, p.tracks
+        T = p.tracks
         x, pv, jv, padn, u, vian = self.x, self.pv, self.jv, self.padn, self.u, self.vian
+        self.links = {}
+        self.held = {}
         for net in signals:
             first, last, _ = self.box[net]
             held = {}
@@ -350,26 +359,34 @@ class Model:
                 for t in levels.get(c, []):
                     held["p", c, t] = pv[(c, t), net]
 
-            # edges with the condition under which the net may use them
-            edges = []
+            # links, each with the condition under which the net uses it
+            links = []
+
+            def link(a, b, condition=None):
+                use = condition if condition is not None else z3.And(held[a], held[b])
+                links.append((a, b, use))
+
             for c in range(first, last + 1):
                 for t in range(T):
                     if c + 1 <= last:
-                        edges.append((("m", c, t), ("m", c + 1, t), None))
+                        link(("m", c, t), ("m", c + 1, t))
                         if ("u", c, t) in held and ("u", c + 1, t) in held:
-                            edges.append((("u", c, t), ("u", c + 1, t), None))
+                            link(("u", c, t), ("u", c + 1, t))
                     if t + 1 < T:
-                        edges.append((("m", c, t), ("m", c, t + 1), None))
+                        link(("m", c, t), ("m", c, t + 1))
                     if ("u", c, t) in held:
-                        edges.append((("m", c, t), ("u", c, t), vian[(c, t), net]))
+                        link(("m", c, t), ("u", c, t), vian[(c, t), net])
                 column_levels = levels.get(c, [])
                 for a, b in zip(column_levels, column_levels[1:]):
-                    edges.append((("p", c, a), ("p", c, b), None))
+                    link(("p", c, a), ("p", c, b))
                 for t in column_levels:
-                    if ((c, t), net) in jv and not z3.is_false(jv[(c, t), net]):
-                        edges.append((("p", c, t), ("p", c + 2, t), jv[(c, t), net]))
-                    if ((c, t), net) in padn and not z3.is_false(padn[(c, t), net]):
-                        edges.append((("m", c, t), ("p", c, t), padn[(c, t), net]))
+                    if not z3.is_false(jv.get(((c, t), net), self.false())):
+                        link(("p", c, t), ("p", c + 2, t), jv[(c, t), net])
+                    if not z3.is_false(padn.get(((c, t), net), self.false())):
+                        link(("m", c, t), ("p", c, t), padn[(c, t), net])
+            links = [(a, b, use) for a, b, use in links if not z3.is_false(use)]
+            self.links[net] = links
+            self.held[net] = held
 
             # a net holds some node in every column between its outer terminals,
             # or passes it on a jumper; connection implies it, and the solver
@@ -378,273 +395,108 @@ class Model:
             for c in range(min(ends) + 1, max(ends)):
                 present = [h for key, h in held.items() if key[1] == c and not z3.is_false(h)]
                 present += [jv[(c - 1, t), net] for t in levels.get(c - 1, [])
-                            if ((c - 1, t), net) in jv and not z3.is_false(jv[(c - 1, t), net])]
+                            if not z3.is_false(jv.get(((c - 1, t), net), self.false()))]
                 self.add("connect", c, self.any_of(present))
 
-            sinks = self.terminal_nodes[net]
-            root, others = sinks[0], sinks[1:]
-            pins = {key: choice for key, choice in self.pin_choice.items() if key[0] == net}
-            total = len(others) + (2 if pins else 0)
-            if total == 0:
+            pins = [(key, choice) for key, choice in self.pin_choice.items() if key[0] == net]
+            if len(self.terminal_nodes[net]) == 1 and not pins:
                 # a single terminal: nothing but its own contacts
+                root = self.terminal_nodes[net][0]
                 for key, h in sorted(held.items()):
                     if key != root and not self._fixed(key, net):
                         self.add("connect", key[1], z3.Not(h))
                 continue
-            inflow = {key: [] for key in held}
-            outflow = {key: [] for key in held}
-            for a, b, condition in edges:
-                use = condition if condition is not None else z3.And(held[a], held[b])
-                for source, sink in ((a, b), (b, a)):
-                    f = z3.Int(f"f_{net}_{'_'.join(map(str, source))}_{'_'.join(map(str, sink))}",
-                               self.ctx)
-                    column = min(source[1], sink[1])
-                    self.add("connect", column, z3.And(f >= 0, f <= total))
-                    self.add("connect", column, z3.Implies(z3.Not(use), f == 0))
-                    outflow[source].append(f)
-                    inflow[sink].append(f)
+
+            # every other node carries the net on at least two of its links
+            uses = {key: [] for key in held}
+            for a, b, use in links:
+                uses[a].append(use)
+                uses[b].append(use)
+            ends = set(self.terminal_nodes[net])
             for key in sorted(held):
-                demand = 0
-                if key == root:
-                    demand = -total
-                elif key in others:
-                    demand = 1
-                pin_terms = []
-                if key[0] == "m":
-                    for (n, c, t), choice in sorted(pins.items()):
-                        if c == key[1] and key[2] in (t, t + 1):
-                            pin_terms.append(z3.If(choice, 1, 0))
-                balance = z3.Sum(*inflow[key]) - z3.Sum(*outflow[key]) if inflow[key] else \
-                    z3.IntVal(0, self.ctx)
-                wanted = z3.IntVal(demand, self.ctx) + (z3.Sum(*pin_terms) if pin_terms else 0)
-                self.add("connect", key[1], balance == wanted)
-                if key != root and not self._fixed(key, net) and key not in others:
-                    carried = z3.Sum(*inflow[key]) if inflow[key] else z3.IntVal(0, self.ctx)
-                    self.add("connect", key[1], z3.Implies(held[key], carried >= 1))
+                if key in ends or self._fixed(key, net) or z3.is_false(held[key]):
+                    continue
+                covering = [choice for (_, c, t), choice in pins
+                            if key[0] == "m" and c == key[1] and key[2] in (t, t + 1)]
+                joined = z3.PbGe([(use, 1) for use in uses[key]], 2) if len(uses[key]) >= 2 \
+                    else self.false()
+                self.add("connect", key[1], z3.Implies(held[key], self.any_of(covering + [joined])))
+
+    def cuts(self, model):
+        """Constraints that part the pieces of a net in a model from each other.
+
+        A piece that holds a terminal but misses another terminal or the
+        chosen pin, or that holds the chosen pin and no terminal, must use
+        some link that leaves it. Each such cut holds for every routing, so
+        it is added at the solver's base level and kept.
+        """
+        def true(expr):
+            return z3.is_true(model.eval(expr, model_completion=True))
+
+        found = []
+        for net in sorted(self.links):
+            links = self.links[net]
+            held = {key for key, on in self.held[net].items() if not z3.is_false(on) and true(on)}
+            pin = None
+            for (name, c, t), choice in sorted(self.pin_choice.items()):
+                if name == net and true(choice):
+                    pin = ((name, c, t), choice, {("m", c, t), ("m", c, t + 1)})
+            terminals = set(self.terminal_nodes[net])
+            if len(terminals) == 1 and pin is None:
+                continue
+            neighbours = {}
+            for a, b, use in links:
+                neighbours.setdefault(a, []).append((b, use))
+                neighbours.setdefault(b, []).append((a, use))
+            pieces = []
+            for start in sorted(held):
+                if any(start in piece for piece in pieces):
+                    continue
+                piece = {start}
+                stack = [start]
+                while stack:
+                    key = stack.pop()
+                    for other, use in neighbours.get(key, []):
+                        if other in held and other not in piece and true(use):
+                            piece.add(other)
+                            stack.append(other)
+                pieces.append(piece)
+            for piece in pieces:
+                has_terminal = bool(piece & terminals)
+                has_pin = pin is not None and bool(piece & pin[2])
+                if not has_terminal and not has_pin:
+                    continue
+                if terminals <= piece and (pin is None or has_pin):
+                    continue
+
+                # the piece and its rings out to NESTED links, none of which
+                # may take in a terminal that the piece lacks
+                outside = terminals - piece if has_terminal else terminals
+                region = set(piece)
+                for ring in range(NESTED + 1):
+                    if ring:
+                        grown = {other for key in region for other, _ in neighbours.get(key, [])
+                                 if other not in region}
+                        if not grown or grown & outside:
+                            break
+                        region |= grown
+                    leaving = [use for a, b, use in links if (a in region) != (b in region)]
+                    if has_terminal and terminals <= piece:
+                        # the pin lies outside; any choice of a pin inside also serves
+                        leaving += [choice for (name, c, t), choice in
+                                    sorted(self.pin_choice.items())
+                                    if name == net and region & {("m", c, t), ("m", c, t + 1)}]
+                    elif not has_terminal:
+                        leaving.append(z3.Not(pin[1]))
+                    cut = self.any_of(leaving)
+                    columns = [key[1] for key in piece
+                               if ("connect", key[1]) in self.tracker_names]
+                    found.append(z3.Implies(self.track("connect", min(columns)), cut)
+                                 if columns else cut)
+        return found
 
     def _fixed(self, key, net):
         return key[0] == "m" and self.fixed.get((key[1], key[2])) == net
-
-    def _shapes(self, nets, signals):
-        """Metal1 node shapes, end caps, spacing, area and the width budget."""
-        p = self.problem
-        C, T = p.columns, p.tracks
-        cells = self.cells
-        x, occupied, via = self.x, self.occupied, self.via
-        wide = {v: z3.Bool(f"w_{v[0]}_{v[1]}", self.ctx) for v in cells}
-        tall = {v: z3.Bool(f"t_{v[0]}_{v[1]}", self.ctx) for v in cells}
-        loose = [z3.Bool(f"loose_{c}", self.ctx) for c in range(C - 1)]
-        wider = [z3.Bool(f"wider_{c}", self.ctx) for c in range(C - 1)]
-        for c in range(C - 1):
-            self.constraints.append(z3.Implies(wider[c], loose[c]))
-        self.wide, self.tall, self.loose, self.wider = wide, tall, loose, wider
-        # a pin node is a post just wide enough for a Via1 landing, or wide
-        # where it also holds a contact
-        pinned = {v: [] for v in cells}
-        for (net, c, t), choice in self.pin_choice.items():
-            pinned[c, t].append(choice)
-            pinned[c, t + 1].append(choice)
-        post = {v: z3.Bool(f"post_{v[0]}_{v[1]}", self.ctx) if pinned[v] else self.false()
-                for v in cells}
-        self.post = post
-        for v in cells:
-            self.constraints.append(z3.AtMost(wide[v], tall[v], via[v], post[v], 1))
-            self.constraints.append(z3.Implies(z3.Not(occupied[v]),
-                                               z3.And(z3.Not(wide[v]), z3.Not(tall[v]))))
-
-        # end caps: a contact needs a wide or tall node, only pins are wide besides
-        contact = {v: self.true() if v in self.fixed else self.pad.get(v, self.false())
-                   for v in cells}
-        self.contact = contact
-        for v in cells:
-            for choice in pinned[v]:
-                self.add("pin", v[0], z3.Implies(choice, z3.Or(wide[v], post[v])))
-            if pinned[v]:
-                self.add("pin", v[0], z3.Implies(post[v], z3.Or(*pinned[v])))
-            self.add("endcap", v[0], z3.Implies(contact[v], z3.Or(wide[v], tall[v], via[v])))
-            self.add("endcap", v[0], z3.Implies(z3.Not(contact[v]), z3.Not(tall[v])))
-            self.add("endcap", v[0], z3.Implies(wide[v], z3.Or(contact[v], *pinned[v])))
-
-        sizes = p.node_sizes()
-        shape = {}
-        for v in cells:
-            shape[v] = {"narrow": z3.And(z3.Not(wide[v]), z3.Not(tall[v]), z3.Not(via[v]),
-                                         z3.Not(post[v])),
-                        "wide": wide[v], "tall": tall[v], "via": via[v], "pin": post[v]}
-        self.shape_of = shape
-        space = p.node_width["space"]
-        pitch_t = p.node_width["pitch"]
-
-        # two nodes held by one net, or by two different nets
-        same = {}
-
-        def joined(u, v):
-            u, v = min(u, v), max(u, v)
-            if (u, v) not in same:
-                shared = [z3.And(x[u, n], x[v, n]) for n in nets
-                          if not z3.is_false(x[u, n]) and not z3.is_false(x[v, n])]
-                same[u, v] = self.any_of(shared)
-            return same[u, v]
-
-        def different(u, v):
-            return z3.And(occupied[u], occupied[v], z3.Not(joined(u, v)))
-
-        def pitch_options(c):
-            return ((z3.Not(loose[c]), p.tight[c]),
-                    (z3.And(loose[c], z3.Not(wider[c])), p.loose[c]),
-                    (wider[c], p.wider[c]))
-
-        def forbidden(u, v, dx, dy):
-            """Shape pairs of u and v closer than the Metal1 space."""
-            pairs = []
-            for a, (wa, ha) in sizes.items():
-                if z3.is_false(shape[u][a]):
-                    continue
-                for b, (wb, hb) in sizes.items():
-                    if z3.is_false(shape[v][b]):
-                        continue
-                    if close((wa, ha), (wb, hb), dx, dy, space):
-                        pairs.append(z3.And(shape[u][a], shape[v][b]))
-            return pairs
-
-        # spacing between shapes of the grid
-        for c in range(C - 1):
-            for t in range(T):
-                u, v = (c, t), (c + 1, t)
-                for choice, dx in pitch_options(c):
-                    bad = forbidden(u, v, dx, 0)
-                    if not bad:
-                        continue
-                    self.add("spacing_h", c, z3.Implies(z3.And(different(u, v), choice),
-                                                        z3.Not(z3.Or(*bad))))
-        for c in range(C):
-            for t in range(T - 1):
-                u, v = (c, t), (c, t + 1)
-                bad = forbidden(u, v, 0, pitch_t)
-                if not bad:
-                    continue
-                self.add("spacing_v", c, z3.Implies(different(u, v), z3.Not(z3.Or(*bad))))
-        for c in range(C - 1):
-            for t in range(T - 1):
-                block = [(c, t), (c + 1, t), (c, t + 1), (c + 1, t + 1)]
-                filled = self.any_of([z3.And(*[x[b, n] for b in block]) for n in nets
-                                      if not any(z3.is_false(x[b, n]) for b in block)])
-                for u, v in (((c, t), (c + 1, t + 1)), ((c, t + 1), (c + 1, t))):
-                    for choice, dx in pitch_options(c):
-                        bad = forbidden(u, v, dx, pitch_t)
-                        if bad:
-                            self.add("spacing_d", c, z3.Implies(
-                                z3.And(occupied[u], occupied[v], choice, z3.Not(filled)),
-                                z3.Not(z3.Or(*bad))))
-
-        # notches within a net: where a node stands taller than the link to its
-        # neighbour, which goes on along the column while the node does not,
-        # the two face each other across the notch
-        for c in range(C - 1):
-            for t in range(T):
-                for step in (1, -1):
-                    if not 0 <= t + step < T:
-                        continue
-                    for here, there in (((c, t), (c + 1, t)), ((c + 1, t), (c, t))):
-                        beyond = (here[0], t + step)
-                        across = (there[0], t + step)
-                        pattern = z3.And(joined(here, there), joined(here, beyond),
-                                         z3.Not(joined(there, across)))
-                        for choice, dx in pitch_options(c):
-                            bad = []
-                            for a, (wa, ha) in sizes.items():
-                                for b, (wb, hb) in sizes.items():
-                                    for d, (wd, hd) in sizes.items():
-                                        if hb <= ha:
-                                            continue
-                                        if dx - min(wa, wd) / 2 - wb / 2 >= space:
-                                            continue
-                                        terms = (shape[here][a], shape[there][b], shape[beyond][d])
-                                        if not any(z3.is_false(term) for term in terms):
-                                            bad.append(z3.And(*terms))
-                            if bad:
-                                self.add("spacing_h", c, z3.Implies(z3.And(pattern, choice),
-                                                                    z3.Not(z3.Or(*bad))))
-
-        # Metal1 area of every signal net: node shapes plus the links outside them
-        for net in signals:
-            terms = []
-            for v in cells:
-                if z3.is_false(x[v, net]):
-                    continue
-                for name, (w, h) in sizes.items():
-                    if not z3.is_false(shape[v][name]):
-                        terms.append((z3.And(x[v, net], shape[v][name]), w * h))
-            for c in range(C):
-                for t in range(T):
-                    for u, v, along in (((c, t), (c + 1, t), p.tight[c] if c < C - 1 else 0),
-                                        ((c, t), (c, t + 1), pitch_t)):
-                        if v not in occupied or not along:
-                            continue
-                        if z3.is_false(x[u, net]) or z3.is_false(x[v, net]):
-                            continue
-                        for a, (wa, ha) in sizes.items():
-                            for b, (wb, hb) in sizes.items():
-                                if z3.is_false(shape[u][a]) or z3.is_false(shape[v][b]):
-                                    continue
-                                if v[1] == u[1]:
-                                    outside = along - (wa + wb) // 2
-                                    across = min(ha, hb)
-                                else:
-                                    outside = along - (ha + hb) // 2
-                                    across = min(wa, wb)
-                                if outside > 0:
-                                    terms.append((z3.And(x[u, net], x[v, net], shape[u][a],
-                                                         shape[v][b]), outside * across))
-            if terms:
-                self.add("min_area", None, z3.PbGe(terms, p.metal_area))
-
-        # the pitches must fit the cell
-        extra = []
-        for c in range(C - 1):
-            if p.loose[c] > p.tight[c]:
-                extra.append((loose[c], p.loose[c] - p.tight[c]))
-            else:
-                self.constraints.append(loose[c])
-            if p.wider[c] > p.loose[c]:
-                extra.append((wider[c], p.wider[c] - p.loose[c]))
-            else:
-                self.constraints.append(z3.Implies(loose[c], wider[c]))
-        room = p.budget - sum(p.tight)
-        if room < 0:
-            self.add("width", None, self.false())
-        elif extra:
-            self.add("width", None, z3.PbLe(extra, room))
-
-    def _metal2(self, signals):
-        """Metal2 runs of three columns at least, apart from other nets, off the pins."""
-        p = self.problem
-        C, T = p.columns, p.tracks
-        u = self.u
-        if not p.metal2:
-            return
-        for net in signals:
-            for c in range(C):
-                for t in range(T):
-                    here = u[(c, t), net]
-                    if z3.is_false(here):
-                        continue
-
-                    def held(d):
-                        return u[(d, t), net] if 0 <= d < C else self.false()
-
-                    self.add("metal2", c, z3.Implies(here, z3.Or(
-                        z3.And(held(c - 2), held(c - 1)), z3.And(held(c - 1), held(c + 1)),
-                        z3.And(held(c + 1), held(c + 2)))))
-        keys = sorted((v, n) for (v, n), b in u.items() if not z3.is_false(b))
-        for (v, a) in keys:
-            for (w, b) in keys:
-                if a < b and abs(v[0] - w[0]) <= 1 and abs(v[1] - w[1]) <= 1:
-                    self.add("metal2", min(v[0], w[0]), z3.Not(z3.And(u[v, a], u[w, b])))
-        for (net, c, t), choice in self.pin_choice.items():
-            above = [b for (v, n), b in u.items() if v[0] == c and not z3.is_false(b)]
-            if above:
-                self.add("pin", c, z3.Implies(choice, z3.Not(z3.Or(*above))))
 
     def bound_length(self, most):
         return z3.PbLe(self.total_terms, most)

@@ -17,7 +17,6 @@ IMPROVE_RLIMIT = 4_000_000      # resource units of each check that shortens the
 IMPROVE_STEPS = 8               # checks spent shortening the wiring
 METAL2_STEPS = 32               # checks that may go to proving the fewest Metal2 nodes
 MARGINS = (2, 4)                # columns a net may reach past its terminals
-NARROW_RLIMIT = 4_000_000       # resource units of each check that narrows a core's span
 
 
 @dataclass
@@ -42,13 +41,14 @@ class Problem:
     terminals: list
     ports: list           # nets that need a pin
     nets: list
-    node_width: dict      # narrow, wide (x end cap), tall (y end cap), track pitch
+    node_width: dict      # Metal1 node sizes, track pitch and space, pad, poly and Gat.b
     metal_area: int       # nm^2
     levels: dict = field(default_factory=dict)      # gate column -> tracks of its poly nodes
     pad_levels: dict = field(default_factory=dict)  # gate column -> tracks that take a pad
     pin_tracks: dict = field(default_factory=dict)  # port -> lower tracks of its pin; none is any
     blocked: set = field(default_factory=set)
     metal2: bool = False  # Metal2 and Via1 may be used
+    metal2_columns: dict = None  # net -> columns where it may, where not every net may
 
     def node_sizes(self):
         """Width and height of each Metal1 node shape, nm."""
@@ -83,6 +83,7 @@ class Routing:
     track_y: list = field(default_factory=list)    # nm
     spent: int = 0        # rlimit of every check that made it
     answer: str = ""      # how z3 took a found topology: fixed or forced
+    fewest_metal2: bool = True   # no routing with fewer Metal2 nodes, proved
 
 
 def margin_name(margin):
@@ -91,27 +92,47 @@ def margin_name(margin):
 
 
 class Unroutable(RoutingError):
-    def __init__(self, message, kinds, span):
+    def __init__(self, message, kinds, span, spent=0):
         super().__init__(message)
         self.kinds = kinds
         self.span = span
+        self.spent = spent
 
 
-def route(problem, rlimit=None, improve=IMPROVE_STEPS, margins=MARGINS):
-    """Route with the narrowest margin that the core does not name."""
+class Undecided(RoutingError):
+    def __init__(self, message, spent=0):
+        super().__init__(message)
+        self.spent = spent
+
+
+def route(problem, rlimit=None, improve=IMPROVE_STEPS, margins=MARGINS, total=None):
+    """Route with the narrowest margin that the core does not name.
+
+    With a total, the checks of every margin share it, and the rlimit
+    spent before an Unroutable or Undecided is carried in its spent.
+    """
     rlimit = RLIMIT if rlimit is None else rlimit
+    spent = 0
     for margin in margins:
         try:
-            return route_within(problem, margin, rlimit, improve)
-        except Unroutable as error:
-            if "margin" not in error.kinds or margin is None or margin == margins[-1]:
+            routing = route_within(problem, margin, rlimit, improve,
+                                   None if total is None else total - spent)
+            routing.spent += spent
+            return routing
+        except (Unroutable, Undecided) as error:
+            spent += error.spent
+            error.spent = spent
+            if isinstance(error, Undecided) or "margin" not in error.kinds or \
+                    margin is None or margin == margins[-1]:
                 raise
 
 
 def solved_model(problem, margin, rlimit):
-    """The model in a z3 context of its own, so that nothing built before counts."""
+    """The model in a z3 context of its own, so that nothing built before
+    counts, on z3's SAT engine, since every constraint is Boolean or
+    pseudo-Boolean."""
     model = Model(problem, margin, z3.Context())
-    solver = z3.Solver(ctx=model.ctx)
+    solver = z3.SolverFor("QF_FD", ctx=model.ctx)
     solver.set("random_seed", SEED)
     solver.set("rlimit", rlimit)
     for constraint in model.constraints:
@@ -119,53 +140,50 @@ def solved_model(problem, margin, rlimit):
     return model, solver
 
 
-def route_within(problem, margin, rlimit=RLIMIT, improve=IMPROVE_STEPS):
-    """Route the full model at one margin."""
+def route_within(problem, margin, rlimit=RLIMIT, improve=IMPROVE_STEPS, total=None):
+    """Route the full model at one margin, every check within the total where given."""
     model, solver = solved_model(problem, margin, rlimit)
     assumptions = list(model.trackers)
     spent = []
+    room = Room(solver, spent, total)
 
-    result = checked(solver, spent, *assumptions)
+    result = solve(model, solver, spent, assumptions, room, rlimit)
     if result == z3.unknown:
-        raise RoutingError(f"cell {problem.cell}: routing undecided within rlimit {rlimit} "
-                           f"({solver.reason_unknown()})")
+        reason = solver.reason_unknown() if spent else "no rlimit left"
+        raise Undecided(f"cell {problem.cell}: routing undecided within rlimit "
+                        f"{room.left(rlimit) if not spent else rlimit} ({reason})", sum(spent))
     if result == z3.unsat:
-        kinds, span = narrowed(model, solver, spent, solver.unsat_core())
+        kinds, span = core_span(model, solver.unsat_core())
         reach = "the whole cell" if margin is None else f"margin {margin}"
         raise Unroutable(f"cell {problem.cell}: routing is unsat at {reach}; the core holds "
                          f"{', '.join(kinds)}" + (f" in columns {span[0]}..{span[1]}" if span else ""),
-                         kinds, span)
+                         kinds, span, sum(spent))
     best = model.read(solver.model())
     checks = 1
-    decided = list(spent)
-    solver.set("rlimit", min(rlimit, IMPROVE_RLIMIT))
 
-    # fewest Metal2 nodes first, proved, then the shortest wiring while that count holds
-    while best["metal2"]:
-        if checks > METAL2_STEPS:
-            raise RoutingError(f"cell {problem.cell}: the fewest Metal2 nodes were not "
-                               f"proved within {METAL2_STEPS} checks")
-        result = bounded(solver, spent, assumptions,
+    # fewer Metal2 nodes first, then the shortest wiring while that count holds;
+    # a check that is undecided ends the search for fewer with the count unproved
+    fewest = not best["metal2"]
+    while best["metal2"] and checks <= METAL2_STEPS:
+        result = bounded(model, solver, spent, assumptions, room, min(rlimit, IMPROVE_RLIMIT),
                          z3.PbLe(model.upper_terms, len(best["metal2"]) - 1))
         checks += 1
-        if result is not False:
-            decided.append(spent[-1])
         if result is None:
+            fewest = True
             break
         if result is False:
-            raise RoutingError(f"cell {problem.cell}: the fewest Metal2 nodes undecided "
-                               f"within rlimit {rlimit}")
+            break
         best = model.read(result)
     upper = [z3.PbLe(model.upper_terms, len(best["metal2"]))] if model.upper_terms else []
-    start = len(spent)
-    best, made, optimal, undecided = shortened(model, solver, spent, best, lambda _: assumptions,
-                                               improve, *upper)
+    best, made, optimal, _ = shortened(model, solver, spent, best, lambda _: assumptions,
+                                       improve, *upper, room=room,
+                                       limit=min(rlimit, IMPROVE_RLIMIT))
     checks += made
-    decided += spent[start:len(spent) - undecided]
     return Routing(problem.cell, problem.columns, problem.tracks, problem.nets, best["node"],
                    best["shape"], best["loose"], best["pads"], best["pins"], best["poly"],
                    best["jumpers"], best["metal2"], dict(problem.levels), margin,
-                   len(best["node"]), rlimit, max(decided), checks, optimal)
+                   len(best["node"]), rlimit, max(spent), checks, optimal, spent=sum(spent),
+                   fewest_metal2=fewest)
 
 
 class Rejected(RoutingError):
@@ -196,10 +214,10 @@ def decide(problem, found, rlimit=RLIMIT, improve=IMPROVE_STEPS, total=None):
     answers = []
     accepted = False
     for name, assumptions in (("fixed", fixed), ("forced", forced)):
-        if not room.set(rlimit):
+        if room.left(rlimit) <= 0:
             answers.append(f"{name} not run within the cell's rlimit")
             break
-        result = checked(solver, spent, *trackers, *assumptions)
+        result = solve(model, solver, spent, trackers + assumptions, room, rlimit)
         answers.append(f"{name} {result}")
         if result == z3.sat:
             accepted = True
@@ -282,20 +300,40 @@ def _inside_literals(model, best):
 
 
 class Room:
-    """What a total rlimit leaves for the next check, set as its limit."""
+    """What a total rlimit leaves for the next check."""
 
     def __init__(self, solver, spent, total):
         self.solver = solver
         self.spent = spent
         self.total = total
 
-    def set(self, limit):
+    def left(self, limit):
         if self.total is not None:
             limit = min(limit, self.total - sum(self.spent))
-        if limit <= 0:
-            return False
-        self.solver.set("rlimit", limit)
-        return True
+        return limit
+
+
+def solve(model, solver, spent, assumptions, room, limit):
+    """One decision: checks under the assumptions, each sat answer followed
+    by the cuts that join its pieces, until an answer needs none.
+
+    The checks share the limit and what the room leaves, and the decision
+    is unknown once that is spent. Cuts stay in the solver.
+    """
+    first = len(spent)
+    while True:
+        left = room.left(limit - sum(spent[first:]))
+        if left <= 0:
+            return z3.unknown
+        solver.set("rlimit", left)
+        result = checked(solver, spent, *assumptions)
+        if result != z3.sat:
+            return result
+        cuts = model.cuts(solver.model())
+        if not cuts:
+            return result
+        for cut in cuts:
+            solver.add(cut)
 
 
 def shortened(model, solver, spent, best, assumptions, steps, *bounds, room=None, limit=None):
@@ -306,10 +344,11 @@ def shortened(model, solver, spent, best, assumptions, steps, *bounds, room=None
     room, each check takes the limit or what the room leaves, and none is
     made once it is spent.
     """
+    room = room or Room(solver, spent, None)
     for made in range(1, steps + 1):
-        if room is not None and not room.set(limit):
+        if room.left(limit) <= 0:
             return best, made - 1, False, 0
-        result = bounded(solver, spent, assumptions(best),
+        result = bounded(model, solver, spent, assumptions(best), room, limit,
                          model.bound_length(best["length"] - 1), *bounds)
         if result is None:
             return best, made, True, 0
@@ -319,45 +358,10 @@ def shortened(model, solver, spent, best, assumptions, steps, *bounds, room=None
     return best, steps, False, 0
 
 
-def narrowed(model, solver, spent, core):
-    """Kinds and the narrowest column span of an unsat core.
-
-    Each side of the core's span is moved inward by bisection for as long
-    as the constraints of the columns left, with those of no column, stay
-    unsat; a check that is undecided keeps the side where it was.
-    """
+def core_span(model, core):
+    """Kinds and the column span of an unsat core, read from the core alone."""
     kinds, columns = model.explain(core)
-    if not columns:
-        return kinds, None
-    anywhere = [t for (kind, column), t in model.tracker_names.items() if column is None]
-
-    def unsat_within(first, last):
-        inside = [t for (kind, column), t in model.tracker_names.items()
-                  if column is not None and first <= column <= last]
-        return checked(solver, spent, *anywhere, *inside) == z3.unsat
-
-    solver.set("rlimit", NARROW_RLIMIT)
-    low, high = min(columns), max(columns)
-    left, right = low, high
-    while left < right:
-        middle = (left + right + 1) // 2
-        if unsat_within(middle, high):
-            left = middle
-        else:
-            right = middle - 1
-    first = left
-    left, right = first, high
-    while left < right:
-        middle = (left + right) // 2
-        if unsat_within(first, middle):
-            right = middle
-        else:
-            left = middle + 1
-    last = left
-    if not unsat_within(first, last):
-        return kinds, (low, high)
-    kinds, columns = model.explain(solver.unsat_core())
-    return kinds, (first, last)
+    return kinds, (min(columns), max(columns)) if columns else None
 
 
 def checked(solver, spent, *assumptions):
@@ -368,19 +372,21 @@ def checked(solver, spent, *assumptions):
     return result
 
 
-def bounded(solver, spent, assumptions, *bounds):
-    """Model under extra bounds; None when unsat, False when undecided."""
-    solver.push()
-    for bound in bounds:
-        solver.add(bound)
-    result = checked(solver, spent, *assumptions)
-    model = solver.model() if result == z3.sat else None
-    solver.pop()
+def bounded(model, solver, spent, assumptions, room, limit, *bounds):
+    """Model under extra bounds; None when unsat, False when undecided.
+
+    The bounds hold under a fresh literal that is assumed, not in a pushed
+    scope, so the cuts learnt under them stay valid and stay in the solver.
+    """
+    model.guards += 1
+    guard = z3.Bool(f"bound_{model.guards}", model.ctx)
+    solver.add(z3.Implies(guard, z3.And(*bounds)))
+    result = solve(model, solver, spent, list(assumptions) + [guard], room, limit)
     if result == z3.unsat:
         return None
     if result == z3.unknown:
         return False
-    return model
+    return solver.model()
 
 
 def rlimit_count(solver, required=True):

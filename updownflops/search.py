@@ -8,7 +8,8 @@ from dataclasses import dataclass, field
 
 from .cdl import SUPPLIES
 from .errors import RoutingError
-from .routemodel import close, contact_span
+from .routemodel import contact_span, pad_clearance
+from .routeshapes import close
 
 ROUNDS = 40                  # rip-up rounds of one search
 PRESENT_START = 0.5          # weight of a node that another net holds, first round
@@ -119,6 +120,7 @@ class Search:
         self.rounds = rounds
         self.graph = Graph(problem)
         self.spacing = Spacing(problem)
+        self.apart, self.beside = pad_clearance(problem)
         self.signals = [n for n in problem.nets if n not in SUPPLIES]
         self._terminals()
         self.history = {}
@@ -194,8 +196,8 @@ class Search:
         crowd = self._others(resource, net)
         if kind == "pad":
             for other in (t - 1, t + 1):
-                crowd += len(self._holders(("pad", c, other)))
-                crowd += self._others(("p", c, other), net)
+                crowd += 0 if self.apart else len(self._holders(("pad", c, other)))
+                crowd += 0 if self.beside else self._others(("p", c, other), net)
             for d in (c - 1, c + 1):
                 crowd += self.facing * self._others(("m", d, t), net)
         return (base + self.history.get(resource, 0.0)) * (1.0 + present * crowd)
@@ -421,11 +423,11 @@ class Search:
 
         # pads apart and clear of other poly
         for (c, t), net in sorted(pads.items()):
-            if (c, t + 1) in pads:
+            if (c, t + 1) in pads and not self.apart:
                 found.append(f"pads ({c}, {t}) and ({c}, {t + 1}) are neighbours")
                 blame.update({("pad", c, t), ("pad", c, t + 1)})
             for other in (t - 1, t + 1):
-                if poly.get((c, other), net) != net:
+                if not self.beside and poly.get((c, other), net) != net:
                     found.append(f"pad ({c}, {t}) of {net} beside poly of {poly[c, other]}")
                     blame.update({("pad", c, t), ("p", c, other)})
 

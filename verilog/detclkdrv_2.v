@@ -20,9 +20,9 @@ module detclkdrv_2 (CLK, CLK_N, CLK_P, CLKD_N, CLKD_P);
 
   specify
     (CLK => CLK_N)       = (0.0927, 0.0848);
-    (CLK => CLK_P)       = (0.1695, 0.1796);
-    (CLK => CLKD_N)      = (0.2431, 0.2360);
-    (CLK => CLKD_P)      = (0.2825, 0.2887);
+    (CLK => CLK_P)       = (0.1693, 0.1795);
+    (CLK => CLKD_N)      = (0.2428, 0.2357);
+    (CLK => CLKD_P)      = (0.2822, 0.2884);
   endspecify
 endmodule
 `endcelldefine

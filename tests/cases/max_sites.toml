@@ -81,3 +81,7 @@ basis = "sg13g2_dlhq_1, 17 sites"
 [msff_reset]
 sites = 44
 basis = "sg13g2_dfrbp_1, 29 sites"
+
+[tgate_latch_narrow]
+sites = 26
+basis = "sg13g2_dlhq_1, 17 sites"

@@ -11,7 +11,8 @@ sg13g2_stdcell and abut the kit's cells. Every cell is generated from a CDL
 schematic by the package in `updownflops/`: a transistor placer (OR-Tools
 CP-SAT) that proposes placement candidates at each width, a Metal1 and poly
 router in which a negotiated-congestion search finds the wiring and z3
-decides it, a drawing step (klayout.db), an independent checker and a LEF
+decides it (with Metal2 on marked crossings where every search of a width
+fails), a drawing step (klayout.db), an independent checker and a LEF
 writer that reads the drawn layout back. The characteriser in `updownflops/char/`
 simulates the netlist that `signoff extract` writes in ngspice and writes
 the Liberty and Verilog views from the results.
