@@ -676,7 +676,7 @@ The faults, their fixes and their covers are listed below.
        width and candidate.
      - ``test_width_without_routing_widens``,
        ``test_maximum_width_below_the_routing_fails``,
-       ``test_spent_rlimit_fails_the_build`` and
+       ``test_small_rlimit_fails_the_build`` and
        ``test_search_with_conflicts_moves_on``. The maximum widths are in
        ``cells/max_sites.toml`` and ``tests/cases/max_sites.toml``.
    * - I3
@@ -691,7 +691,7 @@ The faults, their fixes and their covers are listed below.
      - ``test_crossing_with_one_pad_level_takes_metal2_at_its_width``,
        ``test_width_without_routing_widens`` (the full model's line before
        each width that widens) and
-       ``test_undecided_full_model_fails_the_build``. tgate_latch and
+       ``test_small_rlimit_fails_the_build`` (its full-model case). tgate_latch and
        tgate_latch_narrow route at 15 sites with Metal2 and pass the kit's
        DRC, LVS and LEF in ``signoff run signoff/cases.toml`` (Router,
        section 6).

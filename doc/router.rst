@@ -206,16 +206,13 @@ name each candidate, its rating (search rounds, conflicts) and its result.
 ==========
 
 The cells and cases below were built by ``make check`` in ``.ci/run`` on a
-clean clone of commit 706c38e, one build after another on one core of an
-8-core machine. The commit after it changed reports and limits but no
-routing. Its records are the same but for the conflict counts of three
-failed tgate_latch candidates, where two neighbouring pads had counted
-twice. Every one is drawn in Metal1 and
-poly and passes the kit's DRC, LVS and LEF in
-``signoff run signoff/cases.toml --only drc,lvs,lef`` (detclkdrv_2 in
-``signoff/updownflops.toml``). The rlimit is the sum over the z3 checks of
-the cell, against its total of 150,000,000, and the seconds are the build's
-processor time.
+clean clone of commit 4e447cb, one build after another on one core of an
+8-core machine. The commit after it changed the wording of one attempt
+line, tests and documents, and no routing. Every one passes the kit's DRC,
+LVS and LEF in ``signoff run signoff/cases.toml --only drc,lvs,lef``
+(detclkdrv_2 in ``signoff/updownflops.toml``). The rlimit is the sum over
+the z3 checks of the cell, against its total of 400,000,000, and the
+seconds are the build's processor time.
 
 .. list-table::
    :header-rows: 1
@@ -224,105 +221,132 @@ processor time.
      - Width (sites)
      - Kit peer (sites)
      - Candidates
-     - Search rounds
+     - Routed by
+     - Metal2 nodes
      - rlimit
      - Seconds
    * - detclkdrv_2 (library)
      - 9
      - four inverters (14)
      - 1
-     - 4
-     - 557,213
-     - 4.0
+     - search, 4 rounds
+     - 0
+     - 1,325,210
+     - 3.9
    * - det_slice
      - 14
      - none
      - 24
-     - 20
-     - 1,042,111
-     - 35.1
+     - search, 20 rounds
+     - 0
+     - 39,455,615
+     - 62.8
+   * - tgate_latch
+     - 15
+     - sg13g2_dlhq_1 (17)
+     - 36
+     - full model
+     - 18
+     - 158,009,420
+     - 153.6
+   * - tgate_latch_narrow
+     - 15
+     - sg13g2_dlhq_1 (17)
+     - 36
+     - full model
+     - 16
+     - 149,198,511
+     - 150.3
    * - tgate_mux
      - 7
      - sg13g2_mux2_1 (10)
      - 12
-     - 17
-     - 605,902
-     - 4.5
+     - search, 17 rounds
+     - 0
+     - 18,515,635
+     - 15.1
    * - tgate_mux_narrow
      - 6
      - sg13g2_mux2_1 (10)
      - 3
-     - 4
-     - 575,327
-     - 3.1
+     - search, 4 rounds
+     - 0
+     - 12,450,036
+     - 7.9
    * - inverter_quad
      - 8
      - four sg13g2_inv_1 (12)
      - 9
-     - 1
-     - 318,468
-     - 4.7
+     - search, 1 round
+     - 0
+     - 2,018,436
+     - 8.9
    * - tgate_pair
      - 6
      - none
      - 5
-     - 2
-     - 416,413
-     - 2.2
+     - search, 2 rounds
+     - 0
+     - 2,397,827
+     - 6.9
    * - clocked_inverter
      - 5
      - sg13g2_einvn_2 (9)
      - 2
-     - 4
-     - 283,203
-     - 1.3
+     - search, 4 rounds
+     - 0
+     - 1,039,579
+     - 3.5
    * - nand2
      - 4
      - sg13g2_nand2_1 (4)
      - 1
-     - 1
-     - 164,405
-     - 0.7
+     - search, 1 round
+     - 0
+     - 349,184
+     - 1.0
    * - inverter
      - 3
      - sg13g2_inv_1 (3)
      - 1
-     - 1
-     - 68,052
-     - 0.3
+     - search, 1 round
+     - 0
+     - 133,821
+     - 0.5
    * - inverter_ng16
      - 19
      - sg13g2_inv_16 (19)
      - 1
-     - 1
-     - 1,531,427
-     - 30.1
-   * - tgate_latch
-     - 24
-     - sg13g2_dlhq_1 (17)
-     - 102
-     - 27
-     - 2,861,588
-     - 188
+     - search, 1 round
+     - 0
+     - 3,078,690
+     - 32.2
 
-Candidates count every candidate of every width tried, and search rounds
-are those of the candidate that routed. det_slice failed the search on every
-candidate at 11, 12 and 13 sites (2, 8 and 8 candidates) and routed with the
-sixth candidate at 14, a variant with two empty slots at the crossing of X
-and DN. With the earlier z3 router every crossing case ended undecided or
-unsat and inverter_quad took 9 sites. detclkdrv_2 took 9 sites there, and
-11 with the trunk router before it.
+Candidates count every candidate of every width tried. A cell routed by the
+search was decided by z3 with every found node fixed, and the rounds are
+those of the search that found it. det_slice routed with the sixth
+candidate at 14 sites, a variant with two empty slots at the crossing of X
+and DN, as before the Boolean model. At 11, 12 and 13 sites every search
+ended with conflicts, and the full model with Metal2 on DN, X and XB was
+unsat with the margin in its core (10 to 16 M rlimit each).
 
-tgate_latch routed with the second candidate at 24 sites. Its gate columns
-of 720 and 1080 nm devices hold one pad level, and the search ended with
-conflicts on every candidate from 11 to 23 sites.
+tgate_latch and tgate_latch_narrow route at 15 sites with Metal2 on their
+crossings, where the search alone routed tgate_latch at 24 sites before.
+Their gate columns beside 720 and 1080 nm devices hold one pad level, and
+every search from 11 to 15 sites ends with conflicts. The full model was
+unsat at 11 to 14 sites (2 to 56 M rlimit each), with the margin in its core
+but at 11 sites for tgate_latch, and sat at 15 sites in 66 and 67 M rlimit.
+Fewer Metal2 nodes were not ruled out there, since each check that lowers
+the count is undecided within 4,000,000 rlimit. Every Metal2 shape is
+covered by an OBS of the LEF.
 
 Two cases still do not route, each with its row in ``signoff/pending``.
-xor2 has five or six crossing pairs, no placement with a free gate column at
-each of them fits below 10 sites, and the search ended with conflicts on all
-24 candidates at 10 to 12 sites (20 s). For msff_reset (28 devices) the
-placer's first solves ended UNKNOWN within their limit at 17 to 26, 28 and
-42 to 44 sites. At the other widths from 27 to 41 sites it found one to
-three candidates with 22 to 37 crossing pairs, and every search ended with
-45 to 69 conflicts (444 s). Both were built alone with
-``python -m updownflops.build`` at the commit after 706c38e.
+xor2 has five or six crossing pairs, and no placement with a free gate
+column at each of them fits below 10 sites. At 10, 11 and 12 sites every
+search ends with conflicts and the full model is unsat with the margin in
+its core (66 s). Given 16 sites, the full model is undecided at 13 sites,
+which fails the build. For msff_reset (28 devices) the placer's first
+solves end UNKNOWN within their limit at 16 to 26 and 28 sites, the full
+model of the one candidate at 27 sites is unsat with the margin in its
+core, and at 29 sites the full model is undecided (197 s). Both were built
+alone with ``python -m updownflops.build`` on the tree of commit 4e447cb.

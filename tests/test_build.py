@@ -42,9 +42,10 @@ def builds(tmp_path_factory):
     return root
 
 
-def scripted_build(script, cell, build):
-    """A build of one case in a process that the script has patched first."""
-    return subprocess.run([sys.executable, "-c", script, cell, "--build", str(build),
+def scripted_build(script, cell, build, *words):
+    """A build of one case in a process that the script has patched first;
+    the script reads its own words first."""
+    return subprocess.run([sys.executable, "-c", script, *words, cell, "--build", str(build),
                            "--schematic", str(CASES / f"{cell}.cdl")],
                           cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                           capture_output=True, text=True)
@@ -228,40 +229,29 @@ def test_rejected_candidate_moves_to_the_next(tmp_path, script, marker):
     assert " z3 " in lines[-2] and "rejects" not in lines[-2]
 
 
-SMALL_BUDGET = """
+PATCHED_LIMIT = """
 import sys
 from updownflops import build
-build.TOTAL_RLIMIT = 10
+setattr(build, sys.argv.pop(1), 10)
 sys.exit(build.main(sys.argv[1:]))
 """
 
 
-def test_spent_rlimit_fails_the_build(tmp_path):
+@pytest.mark.parametrize("limit, cell, messages", [
     # a cell budget far below any routing leaves each z3 check unknown, which
     # passes nothing, and the build stops once the budget is spent
-    result = scripted_build(SMALL_BUDGET, "inverter", tmp_path)
-    assert result.returncode != 0
-    assert "z3 rejects (fixed unknown" in result.stderr
-    assert "the total rlimit 10 is spent" in result.stderr
-    assert not any(path.exists() for path in outputs(tmp_path, "inverter"))
-
-
-UNDECIDED_FULL_MODEL = """
-import sys
-from updownflops import build
-build.METAL2_RLIMIT = 10
-sys.exit(build.main(sys.argv[1:]))
-"""
-
-
-def test_undecided_full_model_fails_the_build(tmp_path):
+    ("TOTAL_RLIMIT", "inverter", ["z3 rejects (fixed unknown", "the total rlimit 10 is spent"]),
     # at 4 sites every search of tgate_mux_narrow ends with conflicts, and the
     # full model that then decides the width has too little rlimit to do so
-    result = scripted_build(UNDECIDED_FULL_MODEL, "tgate_mux_narrow", tmp_path)
+    ("METAL2_RLIMIT", "tgate_mux_narrow", ["routing undecided within rlimit 10",
+                                           "sites 4 try 0", "full model"]),
+], ids=["spent_total", "undecided_full_model"])
+def test_small_rlimit_fails_the_build(tmp_path, limit, cell, messages):
+    result = scripted_build(PATCHED_LIMIT, cell, tmp_path, limit)
     assert result.returncode != 0
-    assert "routing undecided within rlimit 10" in result.stderr
-    assert "sites 4 try 0" in result.stderr and "full model" in result.stderr
-    assert not any(path.exists() for path in outputs(tmp_path, "tgate_mux_narrow"))
+    for message in messages:
+        assert message in result.stderr
+    assert not any(path.exists() for path in outputs(tmp_path, cell))
 
 
 @pytest.mark.parametrize("cell", ["inverter_narrow", "inverter_widest", "inverter_pair_step",
@@ -281,3 +271,18 @@ def test_width_outside_the_kit_is_refused(tmp_path, cell, width):
     assert f"cell {cell}: finger MP1 is {width} nm wide" in result.stderr
     assert "420 to 1120 nm" in result.stderr
     assert not any(path.exists() for path in outputs(tmp_path, cell))
+
+
+def test_metal2_columns_follow_the_marked_crossings():
+    # within 4 columns of a reserved gate column, clipped at the cell's
+    # edges, and everywhere for a pair with no reserved column
+    from types import SimpleNamespace
+
+    from updownflops.build import crossings
+
+    placement = SimpleNamespace(notes=["candidate 1 crossings 2 cuts 0 reserved 3",
+                                       "crossing X DN reserved 3", "crossing A B reserved -"])
+    allowed = crossings(placement, 12)
+    assert allowed["X"] == allowed["DN"] == list(range(0, 8))
+    assert allowed["A"] == allowed["B"] == list(range(12))
+    assert crossings(SimpleNamespace(notes=["candidate 1 crossings 0 cuts 0 reserved -"]), 12) == {}

@@ -645,6 +645,16 @@ def jumper_width(c, step):
     return [("GatPoly.drawing", cut(db.Box(x - 50, top - step, x + 50, top)))]
 
 
+def metal2_beside_pin(c, step):
+    # a Metal2 run whose edge meets the side of the pin of A, then one step over it
+    f = c.frame
+    band = c.polygon("pin", c.label("A")).bbox()
+    y = c.geometry.y[0]
+    box = db.Box(band.right - step, y - f.metal2_width // 2, band.right - step + 3 * f.metal2_width,
+                 y + f.metal2_width // 2)
+    return [("Metal2.drawing", add(box))]
+
+
 def pad_beside(c, step):
     # a poly square beside a pad, Gat.b from it; the first pad and side with
     # no other poly within Gat.b of the square
@@ -826,6 +836,7 @@ CASES_BY_KIND = [
     ("pin",              "inverter",      pin_size(True)),
     ("pin",              "inverter",      pin_band(False)),
     ("pin",              "inverter",      pin_band(True)),
+    ("pin",              "inverter",      metal2_beside_pin),
     ("min_area",         "inverter",      area),
     ("min_area",         "inverter",      narrow),
     ("poly",             SPLIT,           poly_space),

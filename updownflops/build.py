@@ -111,8 +111,8 @@ def _build_cell(cell, kit, paths, log, most=None):
         if routing is not None:
             break
         attempts.append(f"sites {sites} not proved unroutable: none of {len(placements)} "
-                        f"candidates routed, {sum(proved)} unsat with Metal2 on their "
-                        "crossings and no margin in the core")
+                        f"candidates routed, the full model found {len(proved)} unsat, "
+                        f"{sum(proved)} with no margin in its core")
     else:
         raise GeneratorError(f"cell {cell}: no routing up to its maximum of {most} sites "
                              f"({'; '.join(attempts)})")
