@@ -437,10 +437,10 @@ class Model(Shapes):
         for net in sorted(self.links):
             links = self.links[net]
             held = {key for key, on in self.held[net].items() if not z3.is_false(on) and true(on)}
-            pin = None
+            pin = None      # the chosen pin's literal and nodes
             for (name, c, t), choice in sorted(self.pin_choice.items()):
                 if name == net and true(choice):
-                    pin = ((name, c, t), choice, {("m", c, t), ("m", c, t + 1)})
+                    pin = (choice, {("m", c, t), ("m", c, t + 1)})
             terminals = set(self.terminal_nodes[net])
             if len(terminals) == 1 and pin is None:
                 continue
@@ -449,8 +449,9 @@ class Model(Shapes):
                 neighbours.setdefault(a, []).append((b, use))
                 neighbours.setdefault(b, []).append((a, use))
             pieces = []
+            seen = set()
             for start in sorted(held):
-                if any(start in piece for piece in pieces):
+                if start in seen:
                     continue
                 piece = {start}
                 stack = [start]
@@ -461,9 +462,10 @@ class Model(Shapes):
                             piece.add(other)
                             stack.append(other)
                 pieces.append(piece)
+                seen |= piece
             for piece in pieces:
                 has_terminal = bool(piece & terminals)
-                has_pin = pin is not None and bool(piece & pin[2])
+                has_pin = pin is not None and bool(piece & pin[1])
                 if not has_terminal and not has_pin:
                     continue
                 if terminals <= piece and (pin is None or has_pin):
@@ -487,7 +489,7 @@ class Model(Shapes):
                                     sorted(self.pin_choice.items())
                                     if name == net and region & {("m", c, t), ("m", c, t + 1)}]
                     elif not has_terminal:
-                        leaving.append(z3.Not(pin[1]))
+                        leaving.append(z3.Not(pin[0]))
                     cut = self.any_of(leaving)
                     columns = [key[1] for key in piece
                                if ("connect", key[1]) in self.tracker_names]

@@ -145,13 +145,13 @@ def route_within(problem, margin, rlimit=RLIMIT, improve=IMPROVE_STEPS, total=No
     model, solver = solved_model(problem, margin, rlimit)
     assumptions = list(model.trackers)
     spent = []
-    room = Room(solver, spent, total)
+    room = Room(spent, total)
 
     result = solve(model, solver, spent, assumptions, room, rlimit)
     if result == z3.unknown:
-        reason = solver.reason_unknown() if spent else "no rlimit left"
-        raise Undecided(f"cell {problem.cell}: routing undecided within rlimit "
-                        f"{room.left(rlimit) if not spent else rlimit} ({reason})", sum(spent))
+        reason = solver.reason_unknown() if spent else "no rlimit left for a check"
+        raise Undecided(f"cell {problem.cell}: routing undecided within rlimit {rlimit} "
+                        f"({reason})", sum(spent))
     if result == z3.unsat:
         kinds, span = core_span(model, solver.unsat_core())
         reach = "the whole cell" if margin is None else f"margin {margin}"
@@ -175,9 +175,8 @@ def route_within(problem, margin, rlimit=RLIMIT, improve=IMPROVE_STEPS, total=No
             break
         best = model.read(result)
     upper = [z3.PbLe(model.upper_terms, len(best["metal2"]))] if model.upper_terms else []
-    best, made, optimal, _ = shortened(model, solver, spent, best, lambda _: assumptions,
-                                       improve, *upper, room=room,
-                                       limit=min(rlimit, IMPROVE_RLIMIT))
+    best, made, optimal = shortened(model, solver, spent, best, lambda _: assumptions, improve,
+                                    room, min(rlimit, IMPROVE_RLIMIT), *upper)
     checks += made
     return Routing(problem.cell, problem.columns, problem.tracks, problem.nets, best["node"],
                    best["shape"], best["loose"], best["pads"], best["pins"], best["poly"],
@@ -209,7 +208,7 @@ def decide(problem, found, rlimit=RLIMIT, improve=IMPROVE_STEPS, total=None):
     trackers = list(model.trackers)
     fixed, forced = _found_literals(model, found)
     spent = []
-    room = Room(solver, spent, total)
+    room = Room(spent, total)
 
     answers = []
     accepted = False
@@ -228,9 +227,9 @@ def decide(problem, found, rlimit=RLIMIT, improve=IMPROVE_STEPS, total=None):
     best = model.read(solver.model())
 
     # shorter wiring on the nodes of the answer alone
-    best, made, optimal, _ = shortened(model, solver, spent, best,
-                                       lambda last: trackers + _inside_literals(model, last),
-                                       improve, room=room, limit=min(rlimit, IMPROVE_RLIMIT))
+    best, made, optimal = shortened(model, solver, spent, best,
+                                    lambda last: trackers + _inside_literals(model, last),
+                                    improve, room, min(rlimit, IMPROVE_RLIMIT))
     return Routing(problem.cell, problem.columns, problem.tracks, problem.nets, best["node"],
                    best["shape"], best["loose"], best["pads"], best["pins"], best["poly"],
                    best["jumpers"], best["metal2"], dict(problem.levels), margin,
@@ -302,8 +301,7 @@ def _inside_literals(model, best):
 class Room:
     """What a total rlimit leaves for the next check."""
 
-    def __init__(self, solver, spent, total):
-        self.solver = solver
+    def __init__(self, spent, total):
         self.spent = spent
         self.total = total
 
@@ -336,26 +334,24 @@ def solve(model, solver, spent, assumptions, room, limit):
             solver.add(cut)
 
 
-def shortened(model, solver, spent, best, assumptions, steps, *bounds, room=None, limit=None):
-    """Shorter wiring, one check a step, each under assumptions(best).
+def shortened(model, solver, spent, best, assumptions, steps, room, limit, *bounds):
+    """Shorter wiring, one check a step, each under assumptions(best) and
+    within the limit or what the room leaves; none is made once it is spent.
 
-    Gives the best routing, the checks made, whether the last one proved it
-    shortest, and 1 when the last check was undecided (0 otherwise). With a
-    room, each check takes the limit or what the room leaves, and none is
-    made once it is spent.
+    Gives the best routing, the checks made and whether the last one proved
+    it shortest.
     """
-    room = room or Room(solver, spent, None)
     for made in range(1, steps + 1):
         if room.left(limit) <= 0:
-            return best, made - 1, False, 0
+            return best, made - 1, False
         result = bounded(model, solver, spent, assumptions(best), room, limit,
                          model.bound_length(best["length"] - 1), *bounds)
         if result is None:
-            return best, made, True, 0
+            return best, made, True
         if result is False:
-            return best, made, False, 1
+            return best, made, False
         best = model.read(result)
-    return best, steps, False, 0
+    return best, steps, False
 
 
 def core_span(model, core):

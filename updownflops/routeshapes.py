@@ -197,27 +197,23 @@ class Shapes:
                         self.add("spacing_v", c, z3.Implies(pattern, z3.Not(z3.Or(*bad))))
 
         # the Metal1 of a via node is a piece of its own where Metal2 joins the
-        # net, so it takes a neighbour of its net whose link makes up the area
-        landing = sizes["via"][0] * sizes["via"][1]
+        # net, so it takes a neighbour of its net whose link, at the tightest
+        # pitch and the narrow width, makes up the minimum area
+        via_width, via_height = sizes["via"]
+        narrow = sizes["narrow"][0]
+        landing = via_width * via_height + narrow * narrow
         for v in cells:
-            if z3.is_false(via[v]) or landing >= p.metal_area:
+            if z3.is_false(via[v]) or via_width * via_height >= p.metal_area:
                 continue
             c, t = v
-            held = []
-            for w, along, across_size in (((c, t + 1), pitch_t, sizes["via"][0]),
-                                          ((c, t - 1), pitch_t, sizes["via"][0]),
-                                          ((c + 1, t), p.tight[c] if c + 1 < C else 0,
-                                           sizes["narrow"][1]),
-                                          ((c - 1, t), p.tight[c - 1] if c > 0 else 0,
-                                           sizes["narrow"][1])):
-                if w not in occupied:
-                    continue
-                narrow = sizes["narrow"]
-                gap = along - (sizes["via"][1] + narrow[1]) / 2 if w[0] == c else \
-                    along - (sizes["via"][0] + narrow[0]) / 2
-                piece = landing + narrow[0] * narrow[1] + max(gap, 0) * min(across_size, narrow[0])
-                if piece >= p.metal_area:
-                    held.append(joined(v, w))
+            apart = [((c, t + 1), pitch_t - (via_height + narrow) / 2),
+                     ((c, t - 1), pitch_t - (via_height + narrow) / 2)]
+            if c + 1 < C:
+                apart.append(((c + 1, t), p.tight[c] - (via_width + narrow) / 2))
+            if c > 0:
+                apart.append(((c - 1, t), p.tight[c - 1] - (via_width + narrow) / 2))
+            held = [joined(v, w) for w, gap in apart
+                    if w in occupied and landing + max(gap, 0) * narrow >= p.metal_area]
             self.add("min_area", c, z3.Implies(via[v], self.any_of(held)))
 
         # Metal1 area of every signal net: node shapes plus the links outside them
