@@ -51,7 +51,7 @@ row in ``signoff/pending``.
        ``drop_spacing_h`` applies ``tests/faults/drop_spacing_h.patch`` to a
        copy, builds that case with ``make case`` held to the 8 sites at
        which it routes clean, and must print the kind ``spacing_h`` from the
-       independent checker (``updownflops/checker.py``) and fail.
+       independent checker (``updownflops/check/``) and fail.
    * - L3
      - A write of 0 to the latch node is weakest at mos_sf and a write of 1
        at mos_fs, which the logic check at tt and ss never simulates.

@@ -11,12 +11,12 @@ Router
 ================
 
 The router connects every net of a placed cell on one graph, which a
-negotiated-congestion search (``updownflops/search.py``) routes and z3
-(``updownflops/routemodel.py`` with the shapes of ``routeshapes.py``, driven
-by ``updownflops/router.py``)
-decides. The graph has a Metal1 node at every column and track, a GatPoly
-node at every level of a gate column, a poly jumper between the same level
-of two neighbouring gate columns, a poly contact (pad) at every level that
+negotiated-congestion search (``updownflops/layout/search.py``) routes and
+z3 (``updownflops/layout/routemodel.py`` with the shapes of
+``routeshapes.py``, driven by ``updownflops/layout/router.py``) decides.
+The graph has a Metal1 node at every column and track, a GatPoly node at
+every level of a gate column, a poly jumper between the same level of two
+neighbouring gate columns, a poly contact (pad) at every level that
 clears the Activ for one, and, where Metal2 is allowed, a Metal2 node at
 every column and track with a Via1 to the Metal1 node below. The search
 uses Metal1 and poly alone. Metal2 enters a width only through the full
@@ -118,7 +118,7 @@ search fails (section 5).
 =======================
 
 At each width the placer proposes up to 8 candidates
-(``updownflops/candidates.py``), each placed in a CP-SAT model of exactly the
+(``updownflops/layout/candidates.py``), each placed in a CP-SAT model of exactly the
 sites given. The rows are ordered independently, so a gate column can pair
 an nMOS and a pMOS of different branches on one gate net. The candidates
 are ranked as follows:

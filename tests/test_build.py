@@ -119,7 +119,7 @@ def test_missing_maximum_width_is_refused(tmp_path):
 REJECTED_FIRST = """
 import sys
 from updownflops import build
-from updownflops.search import search
+from updownflops.layout.search import search
 
 calls = []
 

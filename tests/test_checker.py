@@ -16,10 +16,12 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT, run_build
-from updownflops import checker, checkread, checkroute, kinds, routemodel
-from updownflops.checker import Check, check_cell
-from updownflops.checkread import CheckerError, read_schematic
+from updownflops import kinds
+from updownflops.check import checker, checkread, checkroute
+from updownflops.check.checker import Check, check_cell
+from updownflops.check.checkread import CheckerError, read_schematic
 from updownflops.kit import Kit
+from updownflops.layout import routemodel
 
 STEP = checkread.nm(Kit().rule("grid"))
 CELLS = {
@@ -174,7 +176,8 @@ pin Y 0 6
 
 def drawn_cell(kit, build, cell, placement, routing, schematic, ports):
     """A cell drawn by the generator from records given in this file."""
-    from updownflops import draw, geometry, records
+    from updownflops import geometry, records
+    from updownflops.layout import draw
 
     grid = geometry.load_grid(kit)
     folder = build / "cells" / cell
@@ -347,25 +350,49 @@ def test_kinds_are_the_generator_kinds():
     assert sorted(checked) == sorted(checker.KINDS)
 
 
-@pytest.mark.parametrize("module", ["checker", "checkread", "checkroute", "checkcell"])
-def test_checker_imports_nothing_of_the_generator(module):
-    allowed = {"updownflops.kinds", "updownflops.kit", "updownflops.kit_template",
-               "updownflops.errors", "updownflops.checkread", "updownflops.checkroute",
-               "updownflops.checkcell", "klayout.db"}
-    tree = ast.parse((ROOT / "updownflops" / f"{module}.py").read_text())
+CHECKER_MODULES = sorted(path.stem for path in (ROOT / "updownflops" / "check").glob("*.py"))
+
+
+def imported_modules(path, package):
+    """Every module that a source file imports, relative imports resolved
+    against its package."""
     imported = set()
-    for node in ast.walk(tree):
+    for node in ast.walk(ast.parse(path.read_text())):
         if isinstance(node, ast.Import):
             imported |= {alias.name for alias in node.names}
         elif isinstance(node, ast.ImportFrom):
-            base = "updownflops." * (node.level > 0) + (node.module or "")
+            base = node.module or ""
+            if node.level:
+                parent = package.split(".")[:len(package.split(".")) - node.level + 1]
+                base = ".".join(parent + ([node.module] if node.module else []))
             if node.module is None:
-                imported |= {f"updownflops.{alias.name}" for alias in node.names}
+                imported |= {f"{base}.{alias.name}" for alias in node.names}
             else:
                 imported.add(base)
+    return imported
+
+
+@pytest.mark.parametrize("module", CHECKER_MODULES)
+def test_checker_imports_nothing_of_the_generator(module):
+    # the kinds and the kit's rule values, and the checker's own modules
+    allowed = {"updownflops.kinds", "updownflops.kit", "updownflops.kit_template",
+               "updownflops.errors", "klayout.db"}
+    imported = imported_modules(ROOT / "updownflops" / "check" / f"{module}.py",
+                                "updownflops.check")
+    assert not {name for name in imported if name.startswith("updownflops.layout")}
     foreign = {name for name in imported
-               if name not in allowed and name.split(".")[0] not in sys.stdlib_module_names}
+               if name not in allowed and not name.startswith("updownflops.check.")
+               and name.split(".")[0] not in sys.stdlib_module_names}
     assert not foreign, foreign
+
+
+def test_relative_imports_resolve_to_their_package(tmp_path):
+    source = tmp_path / "module.py"
+    source.write_text("from ..layout import draw\nfrom ..kit import Kit\nfrom .checkread import at\n"
+                      "from . import checkroute\n")
+    assert imported_modules(source, "updownflops.check") == {
+        "updownflops.layout", "updownflops.kit", "updownflops.check.checkread",
+        "updownflops.check.checkroute"}
 
 
 # ----------------------------------------------------------------------------
@@ -1237,7 +1264,7 @@ def test_bad_schematic_is_an_error(tmp_path, text, message):
 
 def run_checker(*arguments):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "updownflops.checker", *arguments], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "updownflops.check.checker", *arguments], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 

@@ -11,11 +11,11 @@ import pytest
 
 from conftest import CASES, ROOT
 from updownflops.cdl import read_cdl, stack_nets
-from updownflops.cellplan import least_sites
+from updownflops.layout.cellplan import least_sites
 from updownflops.errors import PlacementError
 from updownflops.kit import Kit
-from updownflops.candidates import candidates, crossing_nets, mirror_key, placement_key
-from updownflops.placer import first_placement, place
+from updownflops.layout.candidates import candidates, crossing_nets, mirror_key, placement_key
+from updownflops.layout.placer import first_placement, place
 
 
 def test_one_site_too_narrow_is_infeasible(grid, schematic):
@@ -180,7 +180,7 @@ def test_candidates_repeat_in_a_new_process(grid, schematic):
         "from updownflops.cdl import kit_models, read_cdl\n"
         "from updownflops.geometry import load_grid\n"
         "from updownflops.kit import Kit\n"
-        "from updownflops.candidates import candidates\n"
+        "from updownflops.layout.candidates import candidates\n"
         "kit = Kit('ihp-sg13g2')\n"
         "models = kit_models(kit.path('cell_cdl').read_text())\n"
         f"cell = read_cdl(Path({str(CASES / 'tgate_mux.cdl')!r}), 'tgate_mux', models,\n"

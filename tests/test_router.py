@@ -7,8 +7,8 @@ import pytest
 import z3
 
 from updownflops.errors import RoutingError
-from updownflops.router import Problem, Terminal, Unroutable, route
-from updownflops.routemodel import Model
+from updownflops.layout.router import Problem, Terminal, Unroutable, route
+from updownflops.layout.routemodel import Model
 
 WIDTHS = {"narrow": 160, "wide": 260, "pitch": 340, "space": 180, "via": (210, 290), "pad": 300,
           "poly": 130, "poly_space": 180}
@@ -133,8 +133,8 @@ def test_pad_beside_another_net_only_where_gat_b_holds():
 def test_unsat_core_names_the_binding_kind(grid, schematic):
     # at its least width the quad needs looser pitches than the cell holds;
     # without the horizontal spacing kind the same problem is sat
-    from updownflops.cellplan import least_sites, routing_problem
-    from updownflops.placer import place
+    from updownflops.layout.cellplan import least_sites, routing_problem
+    from updownflops.layout.placer import place
 
     cell = schematic("inverter_quad")
     placement = place("inverter_quad", cell.fingers(), grid, cell.ports)
@@ -233,8 +233,8 @@ def test_crossing_with_one_pad_level_takes_metal2_at_its_width():
 def test_width_one_site_too_narrow_is_proved_unsat(grid, schematic):
     # tgate_mux routes at 7 sites; the full model over the whole cell proves
     # its first candidate at 6 unroutable
-    from updownflops.candidates import candidates
-    from updownflops.cellplan import routing_problem
+    from updownflops.layout.candidates import candidates
+    from updownflops.layout.cellplan import routing_problem
 
     cell = schematic("tgate_mux")
     placement = candidates("tgate_mux", cell.fingers(), grid, cell.ports, 6, 1)[0]

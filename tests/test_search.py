@@ -5,8 +5,8 @@
 
 from test_router import crossing, problem
 
-from updownflops.router import Terminal, decide
-from updownflops.search import search
+from updownflops.layout.router import Terminal, decide
+from updownflops.layout.search import search
 
 
 def test_crossing_needs_the_free_gate_column():

@@ -14,16 +14,16 @@ import z3
 
 from . import records
 from .cdl import kit_models, read_cdl
-from .checker import check_cell
-from .cellplan import check_sizes, column_positions, routing_problem
-from .draw import draw
+from .check.checker import check_cell
 from .errors import GeneratorError, RoutingError
 from .geometry import load_grid
 from .kit import Kit
-from .lef import write_lef
-from .candidates import candidates
-from .router import Rejected, Undecided, Unroutable, decide, route
-from .search import search
+from .layout.candidates import candidates
+from .layout.cellplan import check_sizes, column_positions, routing_problem
+from .layout.draw import draw
+from .layout.lef import write_lef
+from .layout.router import Rejected, Undecided, Unroutable, decide, route
+from .layout.search import search
 from .textio import remove, write_atomic
 
 CANDIDATES = 8                  # placements rated by the search at each width

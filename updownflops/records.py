@@ -6,8 +6,8 @@
 from pathlib import Path
 
 from .errors import RecordError
-from .placer import Placement, PlacedDevice, Stage
-from .router import Routing, margin_name
+from .layout.placer import Placement, PlacedDevice, Stage
+from .layout.router import Routing, margin_name
 from .textio import write_atomic
 
 

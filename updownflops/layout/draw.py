@@ -8,9 +8,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .cdl import SUPPLIES
+from ..cdl import SUPPLIES
+from ..errors import GeneratorError
 from .cellplan import diffusions, gates
-from .errors import GeneratorError
 
 LAYERS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing",
           "Metal1.pin", "Metal1.text", "Via1.drawing", "Metal2.drawing", "NWell.drawing",

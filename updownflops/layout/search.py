@@ -6,8 +6,8 @@
 import heapq
 from dataclasses import dataclass, field
 
-from .cdl import SUPPLIES
-from .errors import RoutingError
+from ..cdl import SUPPLIES
+from ..errors import RoutingError
 from .routemodel import contact_span, pad_clearance
 from .routeshapes import close
 

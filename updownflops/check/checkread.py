@@ -12,9 +12,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .errors import GeneratorError
-from .kinds import ALL
-from .kit_template import TEMPLATE
+from ..errors import GeneratorError
+from ..kinds import ALL
+from ..kit_template import TEMPLATE
 
 KINDS = ALL
 SUPPLIES = ("VDD", "VSS")

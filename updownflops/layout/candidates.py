@@ -5,9 +5,9 @@
 
 from ortools.sat.python import cp_model
 
-from .cdl import SUPPLIES, stack_nets
+from ..cdl import SUPPLIES, stack_nets
+from ..errors import PlacementError
 from .cellplan import least_sites, placed_sides
-from .errors import PlacementError
 from .placer import (ACCEPTED, CROSSING_WEIGHT, ROWS, SEED, STATUS_NAMES, PlacedDevice, Placement,
                      PlacerProblem, Stage, first_placement, unique)
 

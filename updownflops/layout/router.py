@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 
 import z3
 
-from .cdl import SUPPLIES
-from .errors import RoutingError
+from ..cdl import SUPPLIES
+from ..errors import RoutingError
 from .routemodel import Model
 
 SEED = 1

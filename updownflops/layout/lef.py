@@ -7,8 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .cdl import SUPPLIES
-from .errors import GeneratorError
+from ..cdl import SUPPLIES
+from ..errors import GeneratorError
 
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..errors import GeneratorError
+from ..kit import Kit
 from .checkcell import (check_connectivity, check_demand, check_gate_space, check_grid,
                         check_rails, check_shared_diffusion, check_ties, check_wells,
                         check_width)
@@ -23,8 +25,6 @@ from .checkroute import (check_connect, check_cut, check_endcap, check_jumper, c
                          check_metal2, check_min_area, check_notch, check_overlap,
                          check_pad_beside, check_pin, check_poly, check_spacing,
                          check_terminal)
-from .errors import GeneratorError
-from .kit import Kit
 
 
 # ----------------------------------------------------------------------------
@@ -244,7 +244,7 @@ def check_cell(kit, cell, gds, placement, routing, schematic):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m updownflops.checker",
+    parser = argparse.ArgumentParser(prog="python -m updownflops.check.checker",
                                      description="re-check drawn cells against their records")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--kit", default="ihp-sg13g2")

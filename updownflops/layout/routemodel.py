@@ -5,9 +5,9 @@
 
 import z3
 
-from .cdl import SUPPLIES
-from .errors import RoutingError
-from .kinds import ROUTER
+from ..cdl import SUPPLIES
+from ..errors import RoutingError
+from ..kinds import ROUTER
 from .routeshapes import Shapes
 
 # constraint kinds, each tracked on its own so that an unsat core names it

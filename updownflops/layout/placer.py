@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from .cdl import SUPPLIES, stack_nets
-from .errors import PlacementError
+from ..cdl import SUPPLIES, stack_nets
+from ..errors import PlacementError
 
 SEED = 1
 DETERMINISTIC_LIMIT = 20.0     # CP-SAT work units a solve, not seconds

@@ -5,8 +5,8 @@
 
 from dataclasses import dataclass
 
-from .cdl import SUPPLIES, stack_nets
-from .errors import PlacementError
+from ..cdl import SUPPLIES, stack_nets
+from ..errors import PlacementError
 from .router import Problem, Terminal
 
 

@@ -29,7 +29,7 @@ environment in `.venv/` on first use, with the pinned packages of
 | `make`       | measures the cell template from the kit, builds every cell, extracts and characterises it, and writes its Liberty and Verilog into `build/` |
 | `make check` | builds, runs the tests, compares the Liberty tables with ngspice between grid points, runs `signoff run signoff/updownflops.toml` whole, runs the generator cases of `signoff/cases.toml` and the plain-driver case of `signoff/plain_driver.toml` with `--only`, and prints `signoff/pending` |
 
-Each cell build ends with the independent checker (`updownflops/checker.py`),
+Each cell build ends with the independent checker (`updownflops/check/`),
 which reads the drawn layout back and re-verifies every constraint kind that
 placement and routing were given; a finding fails the build.
 
@@ -70,7 +70,9 @@ after review (`make accept`).
 
 | Path | Contents |
 |------|----------|
-| `updownflops/` | template measurement, placer, router, drawing, independent checker, LEF writer |
+| `updownflops/` | kit readers, template measurement, constraint kinds and the build command |
+| `updownflops/layout/` | placer, placement candidates, routing search, z3 routing model, drawing, LEF writer |
+| `updownflops/check/` | the independent checker with its own readers |
 | `updownflops/char/` | characterisation driver, waveform measures, Liberty and Verilog writers |
 | `cells/` | CDL schematics, and the widest each cell may grow (`max_sites.toml`) |
 | `benches/` | ngspice benches of the project's own spec rows |
