@@ -668,15 +668,20 @@ The faults, their fixes and their covers are listed below.
    * - I2
      - At the narrowest width every candidate can fail the search, and
        the full model cannot prove that width unroutable either, so the
-       build fails on every run.
+       build fails on every run. The first code of this fix widened after
+       an unsat full model but failed the build after an undecided one.
      - high
      - A width on which every candidate fails is recorded as not proved
-       unroutable and the cell widens by one site. Each cell has one total
-       rlimit and a maximum width, past which the build fails naming every
-       width and candidate.
+       unroutable and the cell widens by one site, whether the full model
+       ends unsat or undecided; an undecided width is recorded as such.
+       Each cell has one total rlimit and a maximum width, past which the
+       build fails naming every width and candidate.
      - ``test_width_without_routing_widens``,
+       ``test_undecided_width_widens`` (the full model of two widths
+       undecided within a small rlimit, and the next width routes),
+       ``test_undecided_width_at_the_maximum_fails``,
        ``test_maximum_width_below_the_routing_fails``,
-       ``test_small_rlimit_fails_the_build`` and
+       ``test_small_total_rlimit_fails_the_build`` and
        ``test_search_with_conflicts_moves_on``. The maximum widths are in
        ``cells/max_sites.toml`` and ``tests/cases/max_sites.toml``.
    * - I3
@@ -686,12 +691,12 @@ The faults, their fixes and their covers are listed below.
        model decides the least-conflicted candidate with Metal2 on the
        nets of the crossings that placement marks, within 4 columns of
        each reserved gate column, before the cell widens. An undecided
-       full model fails the build. The LEF covers every Metal2 shape with
-       an OBS.
+       full model widens the cell as an unsat one does (I2). The LEF covers
+       every Metal2 shape with an OBS.
      - ``test_crossing_with_one_pad_level_takes_metal2_at_its_width``,
        ``test_width_without_routing_widens`` (the full model's line before
        each width that widens) and
-       ``test_small_rlimit_fails_the_build`` (its full-model case). tgate_latch and
+       ``test_undecided_width_widens`` (its full-model lines). tgate_latch and
        tgate_latch_narrow route at 15 sites with Metal2 and pass the kit's
        DRC, LVS and LEF in ``signoff run signoff/cases.toml`` (Router,
        section 6).

@@ -193,13 +193,18 @@ it is sat, the count of Metal2 nodes is lowered one check of 4,000,000
 rlimit at a time, until a check is unsat (the fewest, proved) or undecided
 (recorded as fewer not ruled out), and the wiring is then shortened as in
 section 4. If it is unsat, the width is recorded as not proved unroutable,
-with the kinds of the core, and the cell widens by one site; the record
-counts the widths whose core leaves the margin out. If it is undecided, the
-build fails. Each cell has one total rlimit for every z3 check
-(400,000,000) and a maximum width, given in ``cells/max_sites.toml``
-and ``tests/cases/max_sites.toml`` as the width of the kit's cells of the
-same function and a half, where the kit has one. Past that width the build fails and names every
-width and candidate that it tried. The attempt lines of the routing record
+with the kinds of the core, and the cell widens by one site. If it is
+undecided, the width is recorded as undecided and the cell widens in the
+same way, because an undecided answer proves nothing either way. The last
+line of each width counts the full model's unsat answers, those whose core
+leaves the margin out, and its undecided ones. No undecided answer passes
+anything: the wider width must still route, and the independent checker
+judges the drawn cell. Only two limits fail the build. Each cell has one
+total rlimit for every z3 check (400,000,000) and a maximum width, given in
+``cells/max_sites.toml`` and ``tests/cases/max_sites.toml`` as the width of
+the kit's cells of the same function and a half, where the kit has one.
+Past that width, or once the total is spent, the build fails and names
+every width and candidate that it tried. The attempt lines of the routing record
 name each candidate, its rating (search rounds, conflicts) and its result.
 
 6. Results

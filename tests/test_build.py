@@ -42,11 +42,11 @@ def builds(tmp_path_factory):
     return root
 
 
-def scripted_build(script, cell, build, *words):
+def scripted_build(script, cell, build, *words, options=()):
     """A build of one case in a process that the script has patched first;
     the script reads its own words first."""
     return subprocess.run([sys.executable, "-c", script, *words, cell, "--build", str(build),
-                           "--schematic", str(CASES / f"{cell}.cdl")],
+                           "--schematic", str(CASES / f"{cell}.cdl"), *options],
                           cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                           capture_output=True, text=True)
 
@@ -237,21 +237,40 @@ sys.exit(build.main(sys.argv[1:]))
 """
 
 
-@pytest.mark.parametrize("limit, cell, messages", [
+def test_small_total_rlimit_fails_the_build(tmp_path):
     # a cell budget far below any routing leaves each z3 check unknown, which
     # passes nothing, and the build stops once the budget is spent
-    ("TOTAL_RLIMIT", "inverter", ["z3 rejects (fixed unknown", "the total rlimit 10 is spent"]),
-    # at 4 sites every search of tgate_mux_narrow ends with conflicts, and the
-    # full model that then decides the width has too little rlimit to do so
-    ("METAL2_RLIMIT", "tgate_mux_narrow", ["routing undecided within rlimit 10",
-                                           "sites 4 try 0", "full model"]),
-], ids=["spent_total", "undecided_full_model"])
-def test_small_rlimit_fails_the_build(tmp_path, limit, cell, messages):
-    result = scripted_build(PATCHED_LIMIT, cell, tmp_path, limit)
+    result = scripted_build(PATCHED_LIMIT, "inverter", tmp_path, "TOTAL_RLIMIT")
     assert result.returncode != 0
-    for message in messages:
+    for message in ["z3 rejects (fixed unknown", "the total rlimit 10 is spent"]:
         assert message in result.stderr
-    assert not any(path.exists() for path in outputs(tmp_path, cell))
+    assert not any(path.exists() for path in outputs(tmp_path, "inverter"))
+
+
+def test_undecided_width_widens(tmp_path):
+    # at 4 and 5 sites every search of tgate_mux_narrow ends with conflicts,
+    # and the full model that then takes each width has too little rlimit to
+    # decide it; both widths are recorded as undecided, and 6 sites routes
+    result = scripted_build(PATCHED_LIMIT, "tgate_mux_narrow", tmp_path, "METAL2_RLIMIT")
+    assert result.returncode == 0, result.stderr
+    lines = attempts(tmp_path, "tgate_mux_narrow")
+    for sites in (4, 5):
+        width = [line for line in lines if line.split()[1] == str(sites)]
+        assert " full model, Metal2 on " in width[-2] and " undecided (" in width[-2]
+        assert width[-1].startswith(f"sites {sites} not proved unroutable")
+        assert width[-1].endswith(", 1 undecided")
+    assert lines[-2].startswith("sites 6 ") and " z3 " in lines[-2] and "rejects" not in lines[-2]
+    assert all(path.exists() for path in outputs(tmp_path, "tgate_mux_narrow"))
+
+
+def test_undecided_width_at_the_maximum_fails(tmp_path):
+    # the same build held to 5 sites: undecided widths pass nothing
+    result = scripted_build(PATCHED_LIMIT, "tgate_mux_narrow", tmp_path, "METAL2_RLIMIT",
+                            options=("--max-sites", "5"))
+    assert result.returncode != 0
+    assert "no routing up to its maximum of 5 sites" in result.stderr
+    assert "sites 5 try 0" in result.stderr and " undecided (" in result.stderr
+    assert not any(path.exists() for path in outputs(tmp_path, "tgate_mux_narrow"))
 
 
 @pytest.mark.parametrize("cell", ["inverter_narrow", "inverter_widest", "inverter_pair_step",

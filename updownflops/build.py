@@ -100,19 +100,21 @@ def _build_cell(cell, kit, paths, log, most=None):
             break
 
         # the full model, with Metal2 on the crossings that placement marked
-        proved = []
+        verdicts = []
         ranked = sorted(range(len(placements)), key=lambda n: (conflicts[n], n))
         for number in ranked[:METAL2_CANDIDATES]:
             routing = _candidate(cell, kit, grid, placements[number], ports, schematic.directions,
                                  paths, placer_name, router_name, sites, number, budget, attempts,
-                                 log, full=True, proved=proved)
+                                 log, full=True, verdicts=verdicts)
             if routing is not None:
                 break
         if routing is not None:
             break
         attempts.append(f"sites {sites} not proved unroutable: none of {len(placements)} "
-                        f"candidates routed, the full model found {len(proved)} unsat, "
-                        f"{sum(proved)} with no margin in its core")
+                        f"candidates routed, the full model found "
+                        f"{len(verdicts) - verdicts.count('undecided')} unsat, "
+                        f"{verdicts.count('unsat, no margin')} with no margin in its core, "
+                        f"{verdicts.count('undecided')} undecided")
     else:
         raise GeneratorError(f"cell {cell}: no routing up to its maximum of {most} sites "
                              f"({'; '.join(attempts)})")
@@ -141,7 +143,7 @@ class Budget:
 
 
 def _candidate(cell, kit, grid, placement, ports, directions, paths, placer_name, router_name,
-               sites, number, budget, attempts, log, full=False, conflicts=None, proved=None):
+               sites, number, budget, attempts, log, full=False, conflicts=None, verdicts=None):
     """One placement: search and z3, or the full model alone, then drawing
     and checker; the routing, or None to go on."""
     records.write(paths.placement, records.format_placement(placement, paths.schematic.as_posix(),
@@ -163,12 +165,14 @@ def _candidate(cell, kit, grid, placement, ports, directions, paths, placer_name
         except Unroutable as error:
             budget.take(error.spent)
             attempts.append(f"{described} unsat ({', '.join(error.kinds)}) rlimit {error.spent}")
-            proved.append("margin" not in error.kinds)
+            verdicts.append("unsat" if "margin" in error.kinds else "unsat, no margin")
             return None
         except Undecided as error:
+            # an undecided width widens like an unsat one; the wider one must still route
             budget.take(error.spent)
-            raise RoutingError(f"cell {cell}: {error}; attempts: "
-                               f"{'; '.join(attempts + [described])}") from None
+            attempts.append(f"{described} undecided ({error.reason}) rlimit {error.spent}")
+            verdicts.append("undecided")
+            return None
         budget.take(routing.spent)
         described += (f" sat, {len(routing.metal2)} Metal2 nodes"
                       f"{'' if routing.fewest_metal2 else ' (fewer not ruled out)'}, "

@@ -100,9 +100,10 @@ class Unroutable(RoutingError):
 
 
 class Undecided(RoutingError):
-    def __init__(self, message, spent=0):
+    def __init__(self, message, spent=0, reason=""):
         super().__init__(message)
         self.spent = spent
+        self.reason = reason
 
 
 def route(problem, rlimit=None, improve=IMPROVE_STEPS, margins=MARGINS, total=None):
@@ -151,7 +152,7 @@ def route_within(problem, margin, rlimit=RLIMIT, improve=IMPROVE_STEPS, total=No
     if result == z3.unknown:
         reason = solver.reason_unknown() if spent else "no rlimit left for a check"
         raise Undecided(f"cell {problem.cell}: routing undecided within rlimit {rlimit} "
-                        f"({reason})", sum(spent))
+                        f"({reason})", sum(spent), reason)
     if result == z3.unsat:
         kinds, span = core_span(model, solver.unsat_core())
         reach = "the whole cell" if margin is None else f"margin {margin}"
