@@ -20,7 +20,7 @@ def _line(*words):
 # ----------------------------------------------------------------------------
 
 def format_placement(placement, schematic, solver):
-    lines = [f"# placement of {placement.cell}, written by updownflops.placer",
+    lines = [f"# placement of {placement.cell}, written by updownflops.layout.placer",
              _line("cell", placement.cell),
              _line("schematic", schematic),
              _line("solver", solver, "workers 1 seed", placement.seed,
@@ -93,7 +93,7 @@ def read_placement(path):
 # ----------------------------------------------------------------------------
 
 def format_routing(routing, sites, solver, attempts):
-    lines = [f"# routing of {routing.cell}, written by updownflops.router",
+    lines = [f"# routing of {routing.cell}, written by updownflops.layout.router",
              _line("cell", routing.cell),
              _line("solver", solver, "seed 1"),
              _line("rlimit", routing.rlimit, "used", routing.used, "margin",
