@@ -85,3 +85,7 @@ basis = "sg13g2_dfrbp_1, 29 sites"
 [tgate_latch_narrow]
 sites = 26
 basis = "sg13g2_dlhq_1, 17 sites"
+
+[mux2]
+sites = 15
+basis = "sg13g2_mux2_1, 10 sites"
