@@ -345,13 +345,65 @@ Fewer Metal2 nodes were not ruled out there, since each check that lowers
 the count is undecided within 4,000,000 rlimit. Every Metal2 shape is
 covered by an OBS of the LEF.
 
-Two cases still do not route, each with its row in ``signoff/pending``.
-xor2 has five or six crossing pairs, and no placement with a free gate
-column at each of them fits below 10 sites. At 10, 11 and 12 sites every
-search ends with conflicts and the full model is unsat with the margin in
-its core (66 s). Given 16 sites, the full model is undecided at 13 sites,
-which fails the build. For msff_reset (28 devices) the placer's first
-solves end UNKNOWN within their limit at 16 to 26 and 28 sites, the full
-model of the one candidate at 27 sites is unsat with the margin in its
-core, and at 29 sites the full model is undecided (197 s). Both were built
-alone with ``python -m updownflops.build`` on the tree of commit 4e447cb.
+An undecided full model now widens the cell as an unsat one does. The
+builds below show what that changes. Each was run alone with
+``python -m updownflops.build``, one process a case on an 8-core machine,
+on the tree of commit 0747f13 (mux2) and 3a8e223 (the others, whose code
+is the same). The seconds are processor time for the build that routed and
+wall time for the builds that failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+     - Kit peer (sites)
+     - Full model at each width tried
+     - rlimit
+     - Seconds
+   * - mux2
+     - 14 sites, 21 Metal2 nodes
+     - sg13g2_mux2_1 (10)
+     - no placement fits at 8 and 9; unsat at 10 to 13 (8.3 to 11.3 M
+       each); sat at 14 (22.4 M)
+     - 61,280,677
+     - 89.3
+   * - xor2, at most 12 sites
+     - no route
+     - sg13g2_xor2_1 (8)
+     - no placement fits at 7 to 9; unsat at 10, 11 and 12 (57.9, 44.8
+       and 39.8 M)
+     - 142,512,482
+     - 70
+   * - xor2, at most 16 sites
+     - no route
+     - sg13g2_xor2_1 (8)
+     - as above to 12; undecided at 13 and 14 (100 M each) and at 15 (the
+       57.5 M left); the total is spent at 16
+     - 400,000,000
+     - 171
+   * - msff_reset
+     - no route
+     - sg13g2_dfrbp_1 (29)
+     - placer UNKNOWN at 16 to 26 and 28; unsat at 27 (40.8 M); undecided
+       at 29, 30 and 31 (100 M each) and at 32 (the 59.2 M left); the total
+       is spent at 33
+     - 400,000,000
+     - 474
+
+mux2 is a 12-device 2:1 mux with its own select inverter and buffered
+inputs, every pMOS 1.12 um and every nMOS 740 nm, the drive-1 sizes of the
+kit's cells. It has no undecided width, since every full model up to its
+routed width is unsat, and it passes the kit's DRC, LVS and LEF in
+``signoff/cases.toml``. Every gate column of its devices holds poly on
+tracks 3 and 4 and a pad on track 3 alone, so its crossings take Metal2,
+as those of tgate_latch do.
+
+xor2 and msff_reset still do not route, each with its row in
+``signoff/pending``. Before this change both builds failed at their first
+undecided width (13 and 29 sites); they now widen there and fail once the
+cell's total rlimit is spent. xor2 has five or six crossing pairs, and no
+placement with a free gate column at each of them fits below 10 sites.
+For msff_reset (28 devices) the placer's first solves end UNKNOWN within
+their limit at most widths, so only one candidate reaches the full model
+at each width that places.
