@@ -356,6 +356,7 @@ CHECKER_MODULES = sorted(path.stem for path in (ROOT / "updownflops" / "check").
 def imported_modules(path, package):
     """Every module that a source file imports, relative imports resolved
     against its package."""
+    parts = package.split(".")
     imported = set()
     for node in ast.walk(ast.parse(path.read_text())):
         if isinstance(node, ast.Import):
@@ -363,7 +364,7 @@ def imported_modules(path, package):
         elif isinstance(node, ast.ImportFrom):
             base = node.module or ""
             if node.level:
-                parent = package.split(".")[:len(package.split(".")) - node.level + 1]
+                parent = parts[:len(parts) - node.level + 1]
                 base = ".".join(parent + ([node.module] if node.module else []))
             if node.module is None:
                 imported |= {f"{base}.{alias.name}" for alias in node.names}
