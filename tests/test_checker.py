@@ -34,6 +34,7 @@ CELLS = {
     "clocked_inverter":  CASES / "clocked_inverter.cdl",
     "inverter_quad":     CASES / "inverter_quad.cdl",
     "inverter_pair_step": CASES / "inverter_pair_step.cdl",
+    "delay_stage":       CASES / "delay_stage.cdl",
 }
 LIFTED = "inverter_pair_metal2"
 SPLIT = "split_gate"
@@ -941,6 +942,33 @@ def test_gate_contact_sits_on_a_pad_of_the_record(built, tmp_path):
                    [("routing", lambda text: text.replace(f"\npad {column} {track}\n", "\n"))])
     messages = [f.message for f in cell.findings(**paths) if f.kind == "terminal"]
     assert any(m.startswith("gate contact at ") and m.endswith("is on no pad of the record")
+               for m in messages), messages
+
+
+def gate_fill(c, column, grow=0):
+    """Fill between the n gate of a column and the pad on its next level,
+    grown sideways by 'grow'."""
+    f, x, y = c.frame, c.geometry.x[column], c.geometry.y
+    gate, pad = c.geometry.routing.levels[column][:2]
+    assert (column, pad) in c.geometry.routing.pads
+    device = next(d for d in c.geometry.placement.devices
+                  if d.kind == "n" and 2 * d.slot + 1 == column)
+    across = min(device.length, f.pad) // 2 + grow
+    return db.Box(x - across, y[gate] + f.poly_width // 2, x + across, y[pad] - f.pad // 2)
+
+
+def test_long_gate_without_its_fill_leaves_a_poly_notch(built, tmp_path):
+    cell = built["delay_stage"]
+    paths = edited(cell, tmp_path, "unfilled", [("GatPoly.drawing", cut(gate_fill(cell, 1)))])
+    messages = [f.message for f in cell.findings(**paths) if f.kind == "poly"]
+    assert any(m.startswith("GatPoly space") for m in messages), messages
+
+
+def test_fill_wider_than_gate_and_pad_is_unexplained(built, tmp_path):
+    cell = built["delay_stage"]
+    paths = edited(cell, tmp_path, "wide", [("GatPoly.drawing", add(gate_fill(cell, 1, STEP)))])
+    messages = [f.message for f in cell.findings(**paths) if f.kind == "poly"]
+    assert any("is no node, stem, jumper, pad or gate of the record" in m
                for m in messages), messages
 
 

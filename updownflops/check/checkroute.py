@@ -223,6 +223,19 @@ def check_poly(check):
             else:
                 explained.insert(db.Box(left, y[track] - half, right, box.top + f.poly_endcap))
 
+            # a long gate and its own net's pad on the next level leave a
+            # notch narrower than Gat.b, which the drawing fills between them
+            if levels and len(levels) > 1 and device.length > f.poly_width:
+                beside = levels[1] if kind == "n" else levels[-2]
+                if (column, beside) in routing.pads and \
+                        routing.poly.get((column, beside)) == device.gate:
+                    edge = y[track] + (half if kind == "n" else -half)
+                    face = y[beside] + (-f.pad // 2 if kind == "n" else f.pad // 2)
+                    if 0 < abs(face - edge) < f.poly_space:
+                        across = min(device.length, f.pad) // 2
+                        explained.insert(db.Box(x[column] - across, min(edge, face),
+                                                x[column] + across, max(edge, face)))
+
     # poly that the record does not explain; a jumper of the pad's own net on
     # the next level leaves a notch that the drawing fills on the jumper's side
     for column, track in routing.pads:

@@ -110,6 +110,8 @@ def draw(kit, grid, placement, routing, sites, ports, out_path):
             canvas.box("GatPoly.drawing", x[column] - gate.p_length // 2,
                        y[levels[-1]] - half_poly, x[column] + gate.p_length // 2,
                        g.p_activ_top + g.poly_endcap)
+        for left, low, right, high in gate_fills(g, gate, levels, routing, x[column], y):
+            canvas.box("GatPoly.drawing", left, low, right, high)
 
     # poly nodes, stems between the levels of one net, jumpers and pads
     for (column, track), net in sorted(poly.items()):
@@ -199,6 +201,29 @@ def draw(kit, grid, placement, routing, sites, ports, out_path):
 
     canvas.merge()
     write_gds(canvas.layout, out_path)
+
+
+def gate_fills(g, gate, levels, routing, x, y):
+    """Poly between a gate longer than the poly width and its own net's pad
+    on the next level, where the two would face each other across a notch
+    narrower than Gat.b; the fill is as wide as the narrower of the two."""
+    half_poly = g.poly_width // 2
+    fills = []
+    if len(levels) < 2:
+        return fills
+    for net, length, end, beside in ((gate.n_net, gate.n_length, levels[0], levels[1]),
+                                     (gate.p_net, gate.p_length, levels[-1], levels[-2])):
+        if length <= g.poly_width or (gate.column, beside) not in routing.pads or \
+                routing.poly.get((gate.column, beside)) != net:
+            continue
+        gap = abs(y[beside] - y[end]) - half_poly - g.pad // 2
+        if gap <= 0 or gap >= g.poly_space:
+            continue
+        across = min(length, g.pad) // 2
+        low, high = sorted((y[end] + (half_poly if beside > end else -half_poly),
+                            y[beside] + (-g.pad // 2 if beside > end else g.pad // 2)))
+        fills.append((x - across, low, x + across, high))
+    return fills
 
 
 def write_gds(layout, out_path):
