@@ -105,3 +105,32 @@ def test_error_names_a_net_with_a_vertical_bar(read, tmp_path, kit, models):
     file.write_text(text)
     with pytest.raises(SchematicError, match=re.escape("net f|loat reaches only gates")):
         read_cdl(file, "pipe_nets", models, kit.manufacturing_grid())
+
+
+# named stages
+def test_stages_are_read_in_their_order(read):
+    schematic = read("stage_chain")
+    assert schematic.stages == {"last": ["MN3", "MP3"], "first": ["MN1", "MP1"],
+                                "middle": ["MN2", "MP2"]}
+
+
+def test_schematic_without_stages_has_none(read):
+    assert read("inverter_pair").stages == {}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*.STAGE middle MN2 MP2", "*.STAGE first MN2 MP2", "line 11: stage first is named twice"),
+    ("*.STAGE middle MN2 MP2", "*.STAGE middle MN2 MP2 MN9",
+     "line 11: stage middle names the unknown device MN9"),
+    ("*.STAGE middle MN2 MP2", "*.STAGE middle MN2 MP2 MN1",
+     "line 11: device MN1 of stage middle is already in stage first"),
+    ("*.STAGE middle MN2 MP2", "*.STAGE middle MN2", "line 16: device MP2 is in no stage"),
+    ("*.STAGE middle MN2 MP2", "*.STAGE middle", "line 11: \\*.STAGE needs a name and at least"),
+], ids=["named_twice", "unknown_device", "in_two_stages", "in_no_stage", "empty"])
+def test_bad_stage_fails_naming_its_line(tmp_path, kit, models, old, new, message):
+    text = (CASES / "stage_chain.cdl").read_text()
+    assert old in text
+    file = tmp_path / "stage_chain.cdl"
+    file.write_text(text.replace(old, new))
+    with pytest.raises(SchematicError, match=message):
+        read_cdl(file, "stage_chain", models, kit.manufacturing_grid())

@@ -18,12 +18,14 @@ from .check.checker import check_cell
 from .errors import GeneratorError, RoutingError
 from .geometry import load_grid
 from .kit import Kit
-from .layout.candidates import candidates
-from .layout.cellplan import check_sizes, column_positions, routing_problem
+from .layout.candidates import Candidates, candidates
+from .layout.cellplan import (check_sizes, column_positions, least_sites, least_width,
+                              routing_problem)
 from .layout.draw import draw
 from .layout.lef import write_lef
 from .layout.router import Rejected, Undecided, Unroutable, decide, route
 from .layout.search import search
+from .layout.stages import staged_candidates, staged_placement
 from .textio import remove, write_atomic
 
 CANDIDATES = 8                  # placements rated by the search at each width
@@ -80,8 +82,19 @@ def _build_cell(cell, kit, paths, log, most=None):
     attempts = []
     budget = Budget(TOTAL_RLIMIT)
     tried = 0
-    for sites in range(least_width(fingers, grid), most + 1):
-        placements = candidates(cell, fingers, grid, ports, sites, CANDIDATES)
+    if schematic.stages:
+        # stages placed one by one; their best joins are the candidates
+        joined = staged_placement(cell, schematic, fingers, grid, ports, log)
+        first = min(least_sites(placement, grid) for placement in joined)
+        attempts.append(f"{len(joined)} joins of its stages, {first} sites at the least")
+    else:
+        first = least_width(fingers, grid)
+    for sites in range(first, most + 1):
+        if schematic.stages:
+            placements = staged_candidates(joined, grid, sites, CANDIDATES)
+            placements = Candidates(placements, "FOUND" if placements else "INFEASIBLE")
+        else:
+            placements = candidates(cell, fingers, grid, ports, sites, CANDIDATES)
         if not placements:
             attempts.append(f"sites {sites} no placement fits" if placements.status == "INFEASIBLE"
                             else f"sites {sites} no placement found ({placements.status})")
@@ -98,6 +111,21 @@ def _build_cell(cell, kit, paths, log, most=None):
 
         if routing is not None:
             break
+
+        if schematic.stages:
+            # Metal2 on the crossings of each candidate, found by the search;
+            # the full model is out of reach at the size of a staged cell
+            for number, placement in enumerate(placements):
+                routing = _candidate(cell, kit, grid, placement, ports, schematic.directions,
+                                     paths, placer_name, router_name, sites, number, budget,
+                                     attempts, log, metal2=True)
+                if routing is not None:
+                    break
+            if routing is not None:
+                break
+            attempts.append(f"sites {sites} not proved unroutable: none of {len(placements)} "
+                            f"candidates routed, in Metal1 and poly or with Metal2")
+            continue
 
         # the full model, with Metal2 on the crossings that placement marked
         verdicts = []
@@ -143,9 +171,11 @@ class Budget:
 
 
 def _candidate(cell, kit, grid, placement, ports, directions, paths, placer_name, router_name,
-               sites, number, budget, attempts, log, full=False, conflicts=None, verdicts=None):
-    """One placement: search and z3, or the full model alone, then drawing
-    and checker; the routing, or None to go on."""
+               sites, number, budget, attempts, log, full=False, conflicts=None, verdicts=None,
+               metal2=False):
+    """One placement: search and z3, with Metal2 on its crossings where
+    asked, or the full model alone, then drawing and checker; the routing,
+    or None to go on."""
     records.write(paths.placement, records.format_placement(placement, paths.schematic.as_posix(),
                                                             placer_name))
     placement = records.read_placement(paths.placement)
@@ -178,6 +208,10 @@ def _candidate(cell, kit, grid, placement, ports, directions, paths, placer_name
                       f"{'' if routing.fewest_metal2 else ' (fewer not ruled out)'}, "
                       f"rlimit {routing.spent}")
     else:
+        if metal2:
+            problem.metal2 = True
+            problem.metal2_columns = crossings(placement, problem.columns)
+            described += f" Metal2 on {' '.join(problem.metal2_columns) or 'no net'}"
         found = search(problem)
         described += f" search {found.rounds} rounds"
         if conflicts is not None:
@@ -234,15 +268,6 @@ def crossings(placement, columns):
         for net in words[1:3]:
             allowed.setdefault(net, set()).update(near)
     return {net: sorted(allowed[net]) for net in sorted(allowed)}
-
-
-def least_width(fingers, grid):
-    """Sites of the fewest slots that the rows allow, every pitch tight."""
-    rows = {}
-    for finger in fingers:
-        rows[finger.kind] = rows.get(finger.kind, 0) + 1
-    pitch = grid.tight_pitch(min(f.length for f in fingers))
-    return grid.sites_for(2 * grid.margin + 2 * max(rows.values()) * pitch)
 
 
 def max_sites(cell, schematic):

@@ -46,6 +46,7 @@ class Schematic:
     ports: list
     directions: dict
     devices: list = field(default_factory=list)
+    stages: dict = field(default_factory=dict)    # stage name: device names, as given
 
     def fingers(self):
         result = []
@@ -99,6 +100,8 @@ def read_cdl(path, cell, models, manufacturing_grid):
     schematic = None
     pininfo = None
     current = None
+    stage_lines = []
+    device_lines = {}
     for number, line in logical_lines(path.read_text()):
         stripped = line.strip()
         if not stripped:
@@ -116,6 +119,18 @@ def read_cdl(path, cell, models, manufacturing_grid):
                 raise SchematicError(f"{where} line {number}: second *.PININFO in "
                                      f"subcircuit {cell}")
             pininfo = read_pininfo(stripped, f"{where} line {number}")
+            continue
+
+        # named stages of the wanted subcircuit, for the placer
+        if upper.startswith("*.STAGE"):
+            if current is None:
+                raise SchematicError(f"{where} line {number}: *.STAGE outside a subcircuit")
+            if inside:
+                words = stripped.split()
+                if len(words) < 3:
+                    raise SchematicError(f"{where} line {number}: *.STAGE needs a name and "
+                                         "at least one device")
+                stage_lines.append((number, words[1], words[2:]))
             continue
         if stripped.startswith("*"):
             continue
@@ -141,6 +156,7 @@ def read_cdl(path, cell, models, manufacturing_grid):
         if upper.startswith("M"):
             schematic.devices.append(read_device(words, models, manufacturing_grid,
                                                  f"{where} line {number}"))
+            device_lines[words[0]] = number
             continue
         raise SchematicError(f"{where} line {number}: cannot read '{stripped[:40]}'")
 
@@ -150,7 +166,31 @@ def read_cdl(path, cell, models, manufacturing_grid):
         raise SchematicError(f"{where}: subcircuit {cell} has no .ENDS")
     check_ports(schematic, pininfo, where)
     check_gates(schematic, where)
+    schematic.stages = read_stages(stage_lines, device_lines, where)
     return schematic
+
+
+def read_stages(stage_lines, device_lines, where):
+    """Named stages: every device in exactly one, each name once; none at all is allowed."""
+    stages = {}
+    owner = {}
+    for number, name, devices in stage_lines:
+        if name in stages:
+            raise SchematicError(f"{where} line {number}: stage {name} is named twice")
+        for device in devices:
+            if device not in device_lines:
+                raise SchematicError(f"{where} line {number}: stage {name} names the unknown "
+                                     f"device {device}")
+            if device in owner:
+                raise SchematicError(f"{where} line {number}: device {device} of stage {name} "
+                                     f"is already in stage {owner[device]}")
+            owner[device] = name
+        stages[name] = list(devices)
+    if stages:
+        for device, number in device_lines.items():
+            if device not in owner:
+                raise SchematicError(f"{where} line {number}: device {device} is in no stage")
+    return stages
 
 
 def read_pininfo(line, where):

@@ -89,3 +89,11 @@ basis = "sg13g2_dlhq_1, 17 sites"
 [mux2]
 sites = 15
 basis = "sg13g2_mux2_1, 10 sites"
+
+[delay_stage]
+sites = 12
+basis = "no kit cell; sg13g2_dlygate4sd1_1, 8 sites, the kit's delay cell, and a half"
+
+[keeper_leg]
+sites = 24
+basis = "no kit cell; one and a half times the 16 sites of its four gate columns at the widest pitch (2 um)"

@@ -4,6 +4,11 @@
 * ----------------------------------------------------------------------------
 .SUBCKT msff_reset D CK RN Q QN VDD VSS
 *.PININFO D:I CK:I RN:I Q:O QN:O VDD:B VSS:B
+* Stages that the layout generator places one by one and then orders.
+*.STAGE clock MN1 MP1 MN2 MP2
+*.STAGE master MN3 MP3 MN4 MN5 MP4 MP5 MN6 MP6 MN7 MP7
+*.STAGE slave MN8 MP8 MN9 MP9 MN10 MN11 MP10 MP11 MN12 MP12
+*.STAGE output MN13 MP13 MN14 MP14
 
 * clock buffer
 MN1 CKN CK VSS VSS sg13_lv_nmos w=520n l=130n ng=1

@@ -95,6 +95,15 @@ def pitches(placement, grid):
     return tight, loose, wider
 
 
+def least_width(fingers, grid):
+    """Sites of the fewest slots that the rows allow, every pitch tight."""
+    rows = {}
+    for finger in fingers:
+        rows[finger.kind] = rows.get(finger.kind, 0) + 1
+    pitch = grid.tight_pitch(min(f.length for f in fingers))
+    return grid.sites_for(2 * grid.margin + 2 * max(rows.values()) * pitch)
+
+
 def least_sites(placement, grid):
     tight, _, _ = pitches(placement, grid)
     return grid.sites_for(2 * grid.margin + sum(tight))

@@ -251,6 +251,7 @@ def found_margin(problem, found):
     used += [(c, net) for (c, _), net in found.poly.items()]
     used += [(c + 2, net) for (c, _), net in found.jumpers.items()]
     used += [(c, net) for net, (c, _) in found.pins.items()]
+    used += [(c, net) for (c, _), net in found.metal2.items()]
     margin = 0
     for c, net in used:
         if net in SUPPLIES:
@@ -275,8 +276,14 @@ def _held(model, node, poly, jumpers):
     return chosen
 
 
-def _metal2_off(model):
-    return [z3.Not(on) for (v, net), on in sorted(model.u.items()) if not z3.is_false(on)]
+def _metal2_held(model, metal2, vias=None):
+    """(literal, wanted) for every Metal2 node and, where vias are given, every via."""
+    chosen = [(on, metal2.get(v) == net) for (v, net), on in sorted(model.u.items())
+              if not z3.is_false(on)]
+    if vias is not None:
+        chosen += [(on, vias.get(v) == net) for (v, net), on in sorted(model.vian.items())
+                   if not z3.is_false(on)]
+    return chosen
 
 
 def _found_literals(model, found):
@@ -288,7 +295,8 @@ def _found_literals(model, found):
             chosen.append((on, found.pads.get(v) == net))
     for key, on in sorted(model.pin_choice.items()):
         chosen.append((on, key in pins))
-    fixed = [on if want else z3.Not(on) for on, want in chosen] + _metal2_off(model)
+    chosen += _metal2_held(model, found.metal2, found.vias)
+    fixed = [on if want else z3.Not(on) for on, want in chosen]
     forced = [on for on, want in chosen if want]
     return fixed, forced
 
@@ -296,7 +304,8 @@ def _found_literals(model, found):
 def _inside_literals(model, best):
     """Everything that the answer does not hold stays off."""
     held = _held(model, best["node"], best["poly"], best["jumpers"])
-    return [z3.Not(on) for on, want in held if not want] + _metal2_off(model)
+    held += _metal2_held(model, best["metal2"])
+    return [z3.Not(on) for on, want in held if not want]
 
 
 class Room:

@@ -21,6 +21,11 @@ FACING_STEP = 0.05           # its rise after a round whose pitches overrun the 
 POLY_COST = 1.2              # a poly node against 1 for Metal1
 PAD_COST = 2.0               # a poly contact, which also asks for a wide or tall node
 JUMPER_COST = 1.5
+METAL2_COST = 3.0            # a Metal2 node, where the problem allows Metal2
+VIA_COST = 4.0               # a Via1, which also asks for a landing in Metal1
+METAL2_RUN = 3               # columns of the shortest Metal2 run
+NEAR_METAL2_COST = 10.0      # a Metal2 node beside a pin column or beside the
+                             # net's own Metal2 on a neighbouring track
 BLOCKED = float("inf")
 
 
@@ -35,6 +40,8 @@ class Found:
     pins: dict                # net -> (column, lower track)
     rounds: int
     conflicts: list = field(default_factory=list)   # descriptions of what is left
+    metal2: dict = field(default_factory=dict)      # (column, track) -> net
+    vias: dict = field(default_factory=dict)        # (column, track) -> net
 
     @property
     def routed(self):
@@ -79,7 +86,9 @@ class Spacing:
 
 class Graph:
     """Metal1 nodes ('m', column, track) and poly nodes ('p', column, level),
-    with jumpers and pads as edges that hold a resource of their own."""
+    with jumpers and pads as edges that hold a resource of their own; where
+    Metal2 is allowed, Metal2 nodes ('u', column, track) along each track,
+    each with a Via1 to the Metal1 node below."""
 
     def __init__(self, problem):
         C, T = problem.columns, problem.tracks
@@ -108,6 +117,14 @@ class Graph:
                     join(("p", c, t), ("p", c + 2, t), ("j", c, t))
             for t in self.pad_levels[c]:
                 join(("m", c, t), ("p", c, t), ("pad", c, t))
+        if problem.metal2:
+            # every other track, so that no two Metal2 runs are neighbours
+            for c in range(C):
+                for t in range(1, T, 2):
+                    self.edges.setdefault(("u", c, t), [])
+                    if c + 1 < C:
+                        join(("u", c, t), ("u", c + 1, t), None)
+                    join(("m", c, t), ("u", c, t), ("v", c, t))
 
 
 # ----------------------------------------------------------------------------
@@ -170,7 +187,10 @@ class Search:
         return sum(1 for n in self._holders(key) if n != net)
 
     def _enter(self, key, net, present):
-        """Cost for net of taking node key."""
+        """Cost for net of taking node key; a Metal2 node's cost depends on
+        the tree grown so far, so it is never kept."""
+        if key[0] == "u":
+            return self._entering(key, net, present)
         known = self.known.get(key)
         if known is None:
             known = self.known[key] = self._entering(key, net, present)
@@ -182,16 +202,43 @@ class Search:
             return BLOCKED
         if key[0] == "m" and (key[1], key[2]) in self.problem.blocked:
             return BLOCKED
+        if key[0] == "u":
+            return self._entering_metal2(key, net, present)
         base = POLY_COST if key[0] == "p" else 1.0
         crowd = self._others(key, net)
         if key[0] == "m":
             _, c, t = key
             for d in (c - 1, c + 1):
                 crowd += self.facing * self._others(("m", d, t), net)
+            crowd += sum(self._others(("v", c, t + d), net) for d in (-1, 1))
         return (base + self.history.get(key, 0.0)) * (1.0 + present * crowd)
+
+    def _entering_metal2(self, key, net, present):
+        """Metal2 where the net may take it; another net on this node or any
+        of the eight around it is charged, since Metal2 keeps them all apart."""
+        _, c, t = key
+        allowed = self.problem.metal2_columns
+        if allowed is not None and c not in allowed.get(net, ()):
+            return BLOCKED
+        crowd = sum(self._others(("u", c + dc, t + dt), net)
+                    for dc in (-1, 0, 1) for dt in (-1, 0, 1))
+
+        # a pin beside the column, or the net's own Metal2 on a neighbouring
+        # track, is a conflict that no later round may part, so it costs in
+        # full at once
+        near = sum(1 for column in self.pin_columns.values() if abs(column - c) <= 1)
+        near += sum(1 for dc in (-1, 0, 1) for dt in (-1, 1) if ("u", c + dc, t + dt) in self.growing)
+        return (METAL2_COST + self.history.get(key, 0.0)) * (1.0 + present * crowd) + \
+            NEAR_METAL2_COST * near
 
     def _use(self, resource, net, present):
         kind, c, t = resource
+        if kind == "v":
+            # the landing is taller and wider than a wire
+            crowd = self._others(resource, net)
+            crowd += sum(self._others(("m", c, t + dt), net) for dt in (-1, 1))
+            crowd += self.facing * sum(self._others(("m", c + dc, t), net) for dc in (-1, 1))
+            return (VIA_COST + self.history.get(resource, 0.0)) * (1.0 + present * crowd)
         base = JUMPER_COST if kind == "j" else PAD_COST
         crowd = self._others(resource, net)
         if kind == "pad":
@@ -241,6 +288,7 @@ class Search:
         self.known = {}
         groups = self.groups[net]
         tree = set(groups[0])
+        self.growing = tree
         resources = set()
         pending = [g for g in groups[1:] if not g <= tree]
         while pending:
@@ -261,7 +309,50 @@ class Search:
             if pin is None:
                 return None
         self._trim(net, tree, resources, pin)
+        self._lengthen(net, tree, resources)
         return tree, resources, pin
+
+    def _lengthen(self, net, tree, resources):
+        """Each Metal2 run of the net grown to the shortest run that the
+        rules allow, to the right first, and each via landing given a
+        Metal1 neighbour of its net for the minimum area, on nodes that
+        nothing else holds."""
+        for kind, c, t in sorted(resources):
+            if kind != "v" or any(("m", c + dc, t + dt) in tree
+                                  for dc, dt in ((-1, 0), (1, 0), (0, -1), (0, 1))):
+                continue
+            for dc, dt in ((0, 1), (0, -1), (1, 0), (-1, 0)):
+                key = ("m", c + dc, t + dt)
+                if 0 <= key[1] < self.problem.columns and 0 <= key[2] < self.problem.tracks and \
+                        not self._holders(key) and self._entering(key, net, 0.0) != BLOCKED:
+                    tree.add(key)
+                    break
+        runs = {}
+        for layer, c, t in sorted(tree):
+            if layer == "u":
+                runs.setdefault(t, []).append(c)
+        for t, columns in sorted(runs.items()):
+            pieces = []
+            for c in columns:
+                if pieces and c == pieces[-1][-1] + 1:
+                    pieces[-1].append(c)
+                else:
+                    pieces.append([c])
+            for piece in pieces:
+                while len(piece) < METAL2_RUN:
+                    free = [c for c in (piece[-1] + 1, piece[0] - 1)
+                            if 0 <= c < self.problem.columns and
+                            not self._holders(("u", c, t)) and
+                            not any(("u", c + dc, t + dt) in tree
+                                    for dc in (-1, 0, 1) for dt in (-1, 1)) and
+                            self._entering(("u", c, t), net, 0.0) != BLOCKED]
+                    if not free:
+                        break
+                    tree.add(("u", free[0], t))
+                    if free[0] > piece[-1]:
+                        piece.append(free[0])
+                    else:
+                        piece.insert(0, free[0])
 
     def _trim(self, net, tree, resources, pin):
         """Drop each pad, jumper and node that the net's terminals and pin do not need."""
@@ -289,7 +380,8 @@ class Search:
             if joined(tree - {key}, resources):
                 tree.discard(key)
         for kind, c, t in sorted(resources):
-            ends = [("m", c, t), ("p", c, t)] if kind == "pad" else [("p", c, t), ("p", c + 2, t)]
+            ends = {"pad": [("m", c, t), ("p", c, t)], "j": [("p", c, t), ("p", c + 2, t)],
+                    "v": [("m", c, t), ("u", c, t)]}[kind]
             if not all(end in tree for end in ends):
                 resources.discard((kind, c, t))
 
@@ -309,9 +401,15 @@ class Search:
                 for key in (("m", c, t), ("m", c, t + 1)):
                     pairs.setdefault(key, []).append((c, t))
 
+        upper = {}
+        for key, holders in self.owner.items():
+            if key[0] == "u" and holders:
+                upper[key[1]] = upper.get(key[1], 0) + 1
+
         def penalty(key):
             c, t = key[1], key[2]
             beside = self.facing * sum(self._others(("m", d, t), net) for d in (c - 1, c + 1))
+            beside += sum(upper.get(d, 0) for d in (c - 1, c, c + 1))
             return (self.history.get(key, 0.0) + beside) * (1.0 + present)
 
         best = {key: 0.0 for key in tree}
@@ -350,6 +448,7 @@ class Search:
         present = PRESENT_START
         self.facing = FACING
         self.owner = {}
+        self.pin_columns = {}
         routes = {}
         order = sorted(self.signals, key=lambda n: (-len(self.groups[n]), n))
         for key, net in self.fixed.items():
@@ -378,7 +477,9 @@ class Search:
         return self._found(routes, rounds, conflicts)
 
     def _hold(self, net, found):
-        tree, resources, _ = found
+        tree, resources, pin = found
+        if pin is not None:
+            self.pin_columns[net] = pin[0]
         for key in sorted(tree | resources):
             if self.fixed.get(key) == net:
                 continue
@@ -386,6 +487,7 @@ class Search:
 
     def _release(self, net, found):
         tree, resources, _ = found
+        self.pin_columns.pop(net, None)
         for key in tree | resources:
             if self.fixed.get(key) == net:
                 continue
@@ -407,19 +509,53 @@ class Search:
         node = {}
         poly = {}
         pads = {}
+        metal2 = {}
+        vias = {}
         pin_nodes = set()
         for key, holders in self.owner.items():
             if not holders:
                 continue
-            if key[0] == "m":
-                node[key[1], key[2]] = holders[0]
-            elif key[0] == "p":
-                poly[key[1], key[2]] = holders[0]
-            elif key[0] == "pad":
-                pads[key[1], key[2]] = holders[0]
+            table = {"m": node, "p": poly, "pad": pads, "u": metal2, "v": vias}.get(key[0])
+            if table is not None:
+                table[key[1], key[2]] = holders[0]
+        pins_at = []
         for _, _, pin in routes.values():
             if pin is not None:
                 pin_nodes.update({(pin[0], pin[1]), (pin[0], pin[1] + 1)})
+                pins_at.append(pin)
+
+        # Metal2 runs: long enough, apart from every other run, clear of pins
+        for (c, t), net in sorted(metal2.items()):
+            run = 1 + sum(1 for step in (-1, 1) for d in (1, 2)
+                          if all(metal2.get((c + step * e, t)) == net for e in range(1, d + 1)))
+            if run < METAL2_RUN:
+                found.append(f"Metal2 ({c}, {t}) of {net} in a run shorter than {METAL2_RUN}")
+                blame.add(("u", c, t))
+            for dc in (-1, 0, 1):
+                other = metal2.get((c + dc, t + 1))
+                if other is not None:
+                    found.append(f"Metal2 ({c}, {t}) of {net} beside ({c + dc}, {t + 1}) "
+                                 f"of {other}")
+                    blame.update({("u", c, t), ("u", c + dc, t + 1)})
+            if (c + 1, t) in metal2 and metal2[c + 1, t] != net:
+                found.append(f"Metal2 ({c}, {t}) of {net} beside ({c + 1}, {t}) "
+                             f"of {metal2[c + 1, t]}")
+                blame.update({("u", c, t), ("u", c + 1, t)})
+            for pin in pins_at:
+                if abs(c - pin[0]) <= 1:
+                    found.append(f"Metal2 ({c}, {t}) of {net} beside the pin column {pin[0]}")
+                    blame.update({("u", c, t), ("m", pin[0], pin[1]), ("m", pin[0], pin[1] + 1)})
+
+        # a via landing is a piece of Metal1 of its own, never a pin, and
+        # takes a neighbour of its net for the minimum area
+        for (c, t), net in sorted(vias.items()):
+            if (c, t) in pin_nodes:
+                found.append(f"via ({c}, {t}) of {net} on a pin node")
+                blame.add(("v", c, t))
+            if not any(node.get(w) == net for w in ((c - 1, t), (c + 1, t), (c, t - 1),
+                                                   (c, t + 1))):
+                found.append(f"via ({c}, {t}) of {net} has no Metal1 neighbour of its net")
+                blame.add(("v", c, t))
 
         # pads apart and clear of other poly
         for (c, t), net in sorted(pads.items()):
@@ -437,6 +573,8 @@ class Search:
         for v in sorted(node):
             if v in pin_nodes:
                 shape[v] = "wide" if v in contacts else "pin"
+            elif v in vias:
+                shape[v] = "via"
             elif v in contacts:
                 shape[v] = "wide"
             else:
@@ -481,6 +619,7 @@ class Search:
                 if differs(u, v) and self.spacing.above(shape[u], shape[v]):
                     found.append(f"Metal1 ({c}, {t}) and ({c}, {t + 1}) too close")
                     blame.update({("m", c, t), ("m", c, t + 1)})
+                    blame.update(("v",) + w for w in (u, v) if w in vias)
         extra = 0
         for c in range(C - 1):
             if need[c] == 3:
@@ -501,22 +640,19 @@ class Search:
         return found, sorted(blame)
 
     def _found(self, routes, rounds, conflicts):
-        node, poly, jumpers, pads, pins = {}, {}, {}, {}, {}
+        node, poly, jumpers, pads, pins, metal2, vias = {}, {}, {}, {}, {}, {}, {}
         for net in sorted(routes):
             tree, resources, pin = routes[net]
-            for key in sorted(tree):
-                if key[0] == "m":
-                    node[key[1], key[2]] = net
-                else:
-                    poly[key[1], key[2]] = net
+            for layer, c, t in sorted(tree):
+                {"m": node, "p": poly, "u": metal2}[layer][c, t] = net
             for kind, c, t in sorted(resources):
-                (jumpers if kind == "j" else pads)[c, t] = net
+                {"j": jumpers, "pad": pads, "v": vias}[kind][c, t] = net
             if pin is not None:
                 pins[net] = pin
         for key, net in sorted(self.fixed.items()):
             if net in SUPPLIES and key[0] == "m":
                 node[key[1], key[2]] = net
-        return Found(node, poly, jumpers, pads, pins, rounds, list(conflicts))
+        return Found(node, poly, jumpers, pads, pins, rounds, list(conflicts), metal2, vias)
 
 
 def search(problem, rounds=ROUNDS):
