@@ -3,14 +3,16 @@
 # Library build, tests and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON_HOST ?= python3
-VENV        := .venv
-PYTHON      := $(VENV)/bin/python
-BUILD       := build
-CELLS       := detclkdrv_2
-# cells with a schematic so far, and no layout or Liberty yet
-SCHEMATIC_CELLS := detffq_1
-KIT         := ihp-sg13g2
+PYTHON_HOST   ?= python3
+VENV          := .venv
+PYTHON        := $(VENV)/bin/python
+BUILD         := build
+# cells drawn, extracted and given a LEF; of them, those characterised into
+# Liberty, and those with an untimed Verilog model until their timing lands
+CELLS         := detclkdrv_2 detffq_1
+TIMED_CELLS   := detclkdrv_2
+UNTIMED_CELLS := detffq_1
+KIT           := ihp-sg13g2
 
 # A fixed hash seed keeps set and dict order, and so every solver model built
 # from them, the same from run to run.
@@ -61,21 +63,24 @@ extract:
 
 # ---- characterisation: one ngspice session a cell and corner, one a core ---
 characterise: $(VENV)/ready
-	$(PYTHON) -m updownflops.char.driver --config signoff/updownflops.toml --build $(BUILD) $(CELLS)
+	$(PYTHON) -m updownflops.char.driver --config signoff/updownflops.toml --build $(BUILD) \
+	    $(TIMED_CELLS)
 
 # ---- views from the raw results --------------------------------------------
 views: liberty verilog
 
 liberty: $(VENV)/ready
-	$(PYTHON) -m updownflops.char.liberty --config signoff/updownflops.toml --build $(BUILD) $(CELLS)
+	$(PYTHON) -m updownflops.char.liberty --config signoff/updownflops.toml --build $(BUILD) \
+	    $(TIMED_CELLS)
 
 verilog: liberty
-	$(PYTHON) -m updownflops.char.verilog --config signoff/updownflops.toml --build $(BUILD) $(CELLS) \
-	    --untimed $(SCHEMATIC_CELLS)
+	$(PYTHON) -m updownflops.char.verilog --config signoff/updownflops.toml --build $(BUILD) \
+	    $(TIMED_CELLS) --untimed $(UNTIMED_CELLS)
 
 # tables against ngspice at the centre of every grid square
 between: $(VENV)/ready
-	$(PYTHON) -m updownflops.char.between --config signoff/updownflops.toml --build $(BUILD) $(CELLS)
+	$(PYTHON) -m updownflops.char.between --config signoff/updownflops.toml --build $(BUILD) \
+	    $(TIMED_CELLS)
 
 # ---- generator cases of tests/cases, drawn and checked ---------------------
 cases: $(VENV)/ready
@@ -111,7 +116,7 @@ accept:
 	cp $(BUILD)/template/kit_template.py updownflops/kit_template.py
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 	cp $(BUILD)/lib/*.lib lib/
-	cp $(foreach cell,$(CELLS) $(SCHEMATIC_CELLS),$(BUILD)/verilog/$(cell).v) verilog/
+	cp $(foreach cell,$(TIMED_CELLS) $(UNTIMED_CELLS),$(BUILD)/verilog/$(cell).v) verilog/
 
 clean:
 	rm -rf $(BUILD)
