@@ -177,9 +177,12 @@ row in ``signoff/pending``.
        fixed; FEASIBLE at the limit is accepted as in L5; large cells carry
        named stages.
      - The width, span and order stages of every placement record, and
-       ``tests/test_placer.py::test_latch_and_chain_place``; named stages come
-       with the larger cells (pending rows ``cell:detffeq_1``,
-       ``cell:detsaff_1``, ``cell:cgdetsaff_1``, ``cell:sffq4_1``).
+       ``tests/test_placer.py::test_latch_and_chain_place``. Named stages
+       place detffq_1 (30 devices, four stages), whose first solves ended
+       UNKNOWN at every width without them; ``tests/test_stages.py`` and the
+       stage rows of ``tests/test_cdl.py`` cover the reader and the joins.
+       msff_reset (28 devices) is placed in stages but does not route
+       (pending row ``generator:msff_reset``).
    * - B5
      - At ss one stage driving 16 slices or one slice leaves the window with
        no margin over the time to overwrite x.
@@ -691,9 +694,15 @@ The faults, their fixes and their covers are listed below.
        model decides the least-conflicted candidate with Metal2 on the
        nets of the crossings that placement marks, within 4 columns of
        each reserved gate column, before the cell widens. An undecided
-       full model widens the cell as an unsat one does (I2). The LEF covers
-       every Metal2 shape with an OBS.
+       full model widens the cell as an unsat one does (I2). A cell with
+       named stages, too large for the full model, has every candidate
+       searched again with Metal2 instead. The LEF covers every Metal2 shape
+       with an OBS.
      - ``test_crossing_with_one_pad_level_takes_metal2_at_its_width``,
+       ``test_metal2_routes_what_metal1_and_poly_cannot`` and
+       ``test_metal2_rule_one_step_past_its_limit`` (the search with Metal2,
+       which a cell with named stages takes in place of the full model;
+       detffq_1 routes so with 60 Metal2 nodes),
        ``test_width_without_routing_widens`` (the full model's line before
        each width that widens) and
        ``test_undecided_width_widens`` (its full-model lines). tgate_latch and

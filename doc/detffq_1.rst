@@ -106,14 +106,14 @@ listed below by role, with width over length in um.
    * - stage 1
      - MN1 MP1
      - 0.64/0.13, 0.96/0.13
-     - drives stage 2, 1.05 um² of delay-inverter gate and two pass gates
+     - drives stage 2, 1.26 um² of delay-inverter gate and two pass gates
    * - stage 2
      - MN2 MP2
      - 0.52/0.13, 0.78/0.13
      - opens both short windows; small, so CLK_P follows CLK_N closely
    * - stage 3, delay inverter
      - MN3 MP3
-     - 0.42/2, 0.42/0.5
+     - 0.42/2.5, 0.42/0.5
      - the nMOS sets the falling short window, the pMOS the rising one
    * - stage 3, restoring inverter
      - MN4 MP4
@@ -159,11 +159,12 @@ listed below by role, with width over length in um.
      - 0.64/0.13, 0.96/0.13
      - Q drive
 
-The cell has 30 devices and 4.73 um² of gate, against 34 devices and
+The cell has 30 devices and 4.94 um² of gate, against 34 devices and
 2.75 um² in the kit's sg13g2_dfrbp_1, which captures at one edge and has a
-reset. Four long channels make up 2.31 um² of it. CLK drives 1.6 um of gate
-width, against 1.86 um in sg13g2_dfrbp_1. The width in sites, the delays and
-the energy next to the kit's cell come with the layout and the Liberty.
+reset. Four long channels make up 2.52 um² of it. CLK drives 1.6 um of gate
+width, against 1.86 um in sg13g2_dfrbp_1. The width in sites is given in
+section 5; the delays and the energy next to the kit's cell come with the
+Liberty.
 
 3. Window bench
 ===============
@@ -211,9 +212,11 @@ pMOS) and writing 1 at fs_cold. The short window of each of these writes
 also shrinks at that corner, because the device of the delay inverter that
 sets it has the other polarity and is fast there.
 
-The figures at each corner and CLK slew are listed below, as margin over
-window in ps. They come from ``signoff run signoff/updownflops.toml --only
-spec`` on the schematic at this revision, and every capture was 1.
+The margins at each corner and CLK slew are listed below in ps, on the
+schematic and on the netlist that ``signoff extract`` writes from the drawn
+cell (section 5). Both columns come from ``signoff run --only spec`` at this
+revision, the schematic one with the cell's layout left out, and every
+capture was 1 in both.
 
 .. list-table::
    :header-rows: 1
@@ -227,67 +230,65 @@ spec`` on the schematic at this revision, and every capture was 1.
      - fall, D = 0
    * - tt
      - 18.6 ps
-     - 202 / 266
-     - 231 / 355
-     - 251 / 352
-     - 151 / 249
+     - 244 / 234
+     - 272 / 262
+     - 319 / 329
+     - 214 / 210
    * - tt
      - 2.51 ns
-     - 186 / 277
-     - 197 / 447
-     - 252 / 463
-     - 152 / 283
+     - 221 / 209
+     - 230 / 215
+     - 334 / 328
+     - 227 / 210
    * - ss
      - 18.6 ps
-     - 311 / 414
-     - 371 / 558
-     - 448 / 608
-     - 290 / 436
+     - 373 / 363
+     - 433 / 424
+     - 570 / 604
+     - 405 / 413
    * - ss
      - 2.51 ns
-     - 271 / 408
-     - 321 / 659
-     - 442 / 745
-     - 284 / 467
+     - 328 / 311
+     - 377 / 363
+     - 574 / 586
+     - 406 / 394
    * - sf_hot
      - 18.6 ps
-     - 270 / 358
-     - 337 / 465
-     - 374 / 507
-     - 273 / 369
+     - 323 / 315
+     - 391 / 386
+     - 476 / 499
+     - 369 / 377
    * - sf_hot
      - 2.51 ns
-     - 264 / 390
-     - 330 / 553
-     - 373 / 634
-     - 269 / 391
+     - 315 / 301
+     - 379 / 365
+     - 486 / 489
+     - 374 / 368
    * - fs_cold
      - 18.6 ps
-     - 151 / 200
-     - 157 / 273
-     - 181 / 261
-     - 90 / 184
+     - 184 / 175
+     - 189 / 177
+     - 230 / 235
+     - 136 / 128
    * - fs_cold
      - 2.51 ns
-     - 137 / 209
-     - 122 / 365
-     - 174 / 339
-     - 84 / 215
+     - 163 / 153
+     - 142 / 132
+     - 241 / 231
+     - 144 / 123
 
-The least margin is 84 ps, a write of 1 at the falling edge at fs_cold and
-2.51 ns CLK slew. The write times at tt and 18.6 ps are 64, 124, 101 and 98 ps
-in the order of the table.
-
-The mismatch rows take 20 samples with fixed seeds at fs_cold, sf_hot and
-ss, at both CLK slews, on the two short windows. In the same run the least
-margin over all samples was 72 ps for the falling write of 1 (fs_cold,
-sample 6) and 128 ps for the rising write of 0 (fs_cold, sample 15), and
-every sample captured.
+The least margin is 136 ps on the schematic and 123 ps extracted, both a
+write of 1 at the falling edge at fs_cold. The mismatch rows take 20 samples
+with fixed seeds at fs_cold, sf_hot and ss, at both CLK slews, on the two
+short windows. The least margin over all samples was 131 ps on the schematic
+and 103 ps extracted for the falling write of 1 (fs_cold, 2.51 ns), and 153
+and 142 ps for the rising write of 0, and every sample captured.
 
 The long window of an edge closes later than the short one, and D must not
-change before it closes. The close after CLK is listed below. It bounds the
-hold time from above and is not the hold time itself, which the timing
-views will give for each edge.
+change before it closes. The close after CLK is listed below in ps, on the
+schematic and extracted, from the same runs. It bounds the hold time from
+above and is not the hold time itself, which the timing views will give for
+each edge.
 
 .. list-table::
    :header-rows: 1
@@ -295,33 +296,45 @@ views will give for each edge.
 
    * - Corner
      - CLK slew
-     - closed, rise (ps)
-     - closed, fall (ps)
+     - closed, rise
+     - closed, fall
    * - tt
      - 18.6 ps
-     - 401
-     - 403
+     - 447 / 482
+     - 478 / 528
    * - tt
      - 2.51 ns
-     - 904
-     - 848
+     - 967 / 1039
+     - 954 / 1033
    * - ss
      - 18.6 ps
-     - 627
-     - 681
+     - 696 / 764
+     - 813 / 916
    * - ss
      - 2.51 ns
-     - 1274
-     - 1283
+     - 1364 / 1478
+     - 1446 / 1585
+   * - sf_hot
+     - 18.6 ps
+     - 588 / 635
+     - 670 / 745
+   * - sf_hot
+     - 2.51 ns
+     - 1259 / 1343
+     - 1023 / 1125
    * - fs_cold
      - 18.6 ps
-     - 309
-     - 308
+     - 345 / 372
+     - 363 / 399
+   * - fs_cold
+     - 2.51 ns
+     - 727 / 786
+     - 868 / 930
 
 The schematic trial of the updownflops architecture (section 3.1) saw hold
 of 190 to 300 ps at tt. This
-circuit keeps its long windows open about 400 ps after a fast CLK edge at
-tt, so its hold is expected to be longer, and near 1.3 ns at ss with a slow
+circuit keeps its long windows open about 500 ps after a fast CLK edge at
+tt, so its hold is expected to be longer, and near 1.6 ns at ss with a slow
 CLK. Every row holds at the largest CLK slew of the grid at ss, so that slew,
 2.5074 ns, is the CLK max_transition for the Liberty.
 
@@ -344,8 +357,14 @@ fs_cold X rose to 0.85 V (VDD 1.32 V) and fell back. A second small inverter
 (MN12 MP12) now drives the limiters, and XB drives only the devices on X.
 
 The delay stage sets the short windows and so the hold. The length of its
-nMOS was chosen so that the falling write of 1 at fs_cold keeps about 85 ps
-of margin (L = 2 um). At L = 1.3 um that write failed its rows in 16 of 20
+nMOS was first chosen so that the falling write of 1 at fs_cold kept about
+85 ps of margin on the schematic (L = 2 um). The first drawn cell, at 37
+sites, held 4.3 fF of wiring on X and 3.8 fF on CLK_N, and its extracted
+netlist wrote that case 878 ps into a 213 ps window at 2.51 ns CLK slew
+(margin -665 ps), and missed both mismatch rows at fs_cold. With that
+wiring lumped onto the schematic as capacitance to VSS, L = 2.5 um brought
+every row back above 84 ps, where a stronger stage 2 or a keeper limiter of
+L = 3 um alone did not, so the nMOS is now 2.5 um long. At L = 1.3 um that write failed its rows in 16 of 20
 mismatch samples at 18.6 ps CLK slew (6 never captured and 10 settled only
 about 1 ns after the window closed) and in all 20 at 2.51 ns. A restoring inverter with a wider nMOS than pMOS moved margin from
 the rising to the falling short window. A keeper limiter of L = 1.2 um left
@@ -358,12 +377,76 @@ long windows 88 to 307 ps over the corners and slews above. X never leaves
 its first value, so no case is captured at any corner, and the miss is
 listed in ``signoff/pending`` (``plain_driver:spec:*``).
 
-5. Run budget
+5. Layout
+=========
+
+The generator draws the cell from ``cells/detffq_1.cdl`` with no placement
+given to it. The schematic names four stages, which are placed on their own
+and then joined (Router, section 3). The cell is routed in Metal1, poly and
+Metal2, and passes the kit's DRC, LVS and LEF and the abutment, pex and
+original checks of ``signoff/updownflops.toml``. Its figures are listed
+below, from ``make cells`` at this revision on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - width
+     - 39 sites (18.72 um), against 27 for sg13g2_dfrbpq_1 and 29 for
+       sg13g2_dfrbp_1
+   * - area
+     - 70.76 um², against 48.99 and 52.62 um²
+   * - transistors
+     - 30, against 34 in sg13g2_dfrbp_1
+   * - slots
+     - 21, with one empty slot between driver and branches
+   * - Metal2 nodes
+     - 60, on CLK_N, CLK_P, CLKD_N, CLKD_P, CLKM, DN, X, XB and XS
+   * - generator time
+     - 209 s of processor time, 56 candidates over 33 to 39 sites
+   * - z3 rlimit
+     - 37,300,177 of 400,000,000
+
+The stages are listed below in their order in the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Stage
+     - Devices
+     - Slots
+     - Alone (sites)
+   * - driver
+     - MN1 to MN5, MP1 to MP5
+     - 0 to 6
+     - 14
+   * - branches
+     - MN6 to MN10, MP6 to MP10
+     - 8 to 13, mirrored
+     - 9
+   * - keeper
+     - MN11 to MN14, MP11 to MP14
+     - 14 to 19
+     - 12
+   * - output
+     - MN15 MP15
+     - 20, mirrored
+     - 3
+
+The cell is 10 sites wider than sg13g2_dfrbp_1, and narrowing it is an
+open item.
+
+6. Run budget
 =============
 
 Each bench run is one transient. Run one at a time on this machine, a run
 took 2.3 to 2.4 s at 18.6 ps CLK slew and 3.9 to 4.2 s at 2.51 ns, at every
-corner. The runs of each CI are listed below.
+corner on the schematic. The rows now run on the extracted netlist, and
+the whole spec check took 90 s of wall time with 8 cores. The runs of each
+CI are listed below, with the two builds of the layout.
 
 .. list-table::
    :header-rows: 1
@@ -384,14 +467,19 @@ corner. The runs of each CI are listed below.
    * - ``tests/test_window.py`` (one run at 0.5 ps step)
      - 11
      - 29
+   * - layout, ``make cells`` and ``tests/test_drawn.py``
+     - 2
+     - 440
 
-That is about 460 core-seconds, under 4 minutes on 2 cores.
+That is about 900 core-seconds. The two builds run one after the other,
+so on 2 cores this part takes about 11 minutes.
 
-6. Open items
+7. Open items
 =============
 
 The parts below are not built yet, each with its row in ``signoff/pending``:
-the layout and every drawn check of the cell, the window rows on its
-extracted netlist, the Liberty with per-edge setup, hold and pulse widths,
-the specify values of ``verilog/detffq_1.v`` (zero until that Liberty
-exists) and the cut and relabel faults.
+the Liberty with per-edge setup, hold and pulse widths, and with it the
+logic, liberty and arcs checks on the extracted netlist, the specify values
+of ``verilog/detffq_1.v`` (zero until that Liberty exists), the cut and
+relabel faults, the routed block that uses the cell, and a width nearer the
+kit's flip-flops.

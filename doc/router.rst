@@ -19,8 +19,10 @@ every level of a gate column, a poly jumper between the same level of two
 neighbouring gate columns, a poly contact (pad) at every level that
 clears the Activ for one, and, where Metal2 is allowed, a Metal2 node at
 every column and track with a Via1 to the Metal1 node below. The search
-uses Metal1 and poly alone. Metal2 enters a width only through the full
-model of section 5, on the nets of the crossings that the placement marks.
+uses Metal1 and poly alone, except for a cell with named stages (section
+3), which it routes with Metal2 once Metal1 and poly fail at a width. In any
+other cell Metal2 enters a width only through the full model of section 5,
+on the nets of the crossings that the placement marks.
 A gate column whose nMOS and pMOS take different nets is cut between two of
 its levels. Metal1 nodes of one net on neighbouring places are always joined,
 as the drawing joins them; poly nodes are joined along a column and by a
@@ -47,6 +49,16 @@ gives the levels for the device widths of the test cases.
    * - 520 and 780
      - 2 to 5
      - 2 to 4
+
+A device longer than the poly width has its gate drawn as long as its
+channel from its Activ to the end level of its column, and as a 130 nm stem
+above that level. The pitch of the column is set by the longer of its two
+gates, so the n and p gates of one column may differ in length (the delay
+inverter of detffq_1 pairs 2 um with 0.5 um). Where such a gate ends on the
+level next to a pad of its own net, the edge of the gate and the edge of the
+pad face each other 125 nm apart at the kit's 340 nm track pitch, a notch
+under Gat.b. The drawing fills it with poly as wide as the narrower of gate
+and pad, and the independent checker explains that fill from the records.
 
 2. Constraints
 ==============
@@ -139,6 +151,31 @@ mirror image, and is followed by up to two variants with one more empty slot
 beside a reserved one. The notes of the placement record name the
 candidate, its crossings and the gate columns it reserves.
 
+A cell of more than about 24 devices is too large for these solves, which
+end UNKNOWN at every width for msff_reset (28 devices) and detffq_1 (30).
+Such a cell names its stages in its schematic, one comment line a stage
+(``*.STAGE name device ...``), and every device must be in exactly one
+(``updownflops/layout/stages.py``). Each stage is placed on its own as
+above, with the nets it shares with other stages as pins, from its
+narrowest width up to 12 sites wider. Every candidate that the search
+routes at the first width where one does is kept, or else the one whose
+search ended with the fewest conflicts.
+
+The stages are then joined side by side in every choice of kept candidate,
+order and mirror image, up to 6 stages and 200,000 joins. Neighbouring
+stages share their edge diffusion where both rows hold one net there, and
+are otherwise kept apart by an empty slot. A join costs the summed span of
+the nets that run between stages plus 20 columns for each terminal of a
+cell port that lies inside one of those spans, because a pin keeps Metal2
+off its column and the one on each side, so a crossing must pass it in
+Metal1 or poly. Joins are ranked by that cost, then by slots, stage names,
+mirrors and candidates, so the order of the ``*.STAGE`` lines does not
+matter. The best 24 joins that the placer's model accepts with every device
+fixed, which also gives their column demand, are the candidates of the
+cell, and each width takes the first 8 that fit. The placement record names
+the join and, for each stage, its slots, its mirror image and the candidate
+it came from.
+
 4. Search and decision
 ======================
 
@@ -170,6 +207,23 @@ the width. The limits of the search are given below.
    * - Metal1 node, poly node, jumper, pad
      - 1.0, 1.2, 1.5, 2.0
 
+For a cell with named stages, every candidate of a width that Metal1 and
+poly fail is searched again with Metal2 on the nets of its crossing pairs,
+anywhere in the cell. Metal2 nodes lie on every other track (1, 3, 5 and 7),
+so that no two runs are neighbours, and cost 3.0 a node and 4.0 a via. A
+Metal2 node charges the present cost for another net's Metal2 on it or on
+any of the eight places around it, and a fixed 10.0 for each pin within one
+column and for the net's own Metal2 on a neighbouring track, since no later
+round can part those. A via landing charges for other nets' Metal1 above,
+below and beside it. Once a net is routed, each of its Metal2 runs is grown
+to three columns and each via landing is given a Metal1 neighbour of its net
+for the minimum area, on nodes that nothing else holds. The conflicts then
+also cover the rules of section 2 on Metal2: runs shorter than three
+columns, Metal2 of another net beside, of the same net on the next track,
+Metal2 within a column of a pin, and a via on a pin node or without a Metal1
+neighbour. z3 decides a routing found with Metal2 as any other, with every
+Metal2 node and via as an assumption.
+
 A search that ends with conflicts proves nothing and moves the build to the
 next candidate. A topology without conflicts goes to z3 in a context of its
 own, with each net kept to the fewest columns past its terminals that hold
@@ -199,7 +253,10 @@ same way, because an undecided answer proves nothing either way. The last
 line of each width counts the full model's unsat answers, those whose core
 leaves the margin out, and its undecided ones. No undecided answer passes
 anything: the wider width must still route, and the independent checker
-judges the drawn cell. Only two limits fail the build. Each cell has one
+judges the drawn cell. A cell with named stages skips the full model, which
+was undecided within 100,000,000 rlimit at every width of detffq_1 and
+msff_reset tried (21 to 24 slots), and widens once every candidate has
+failed with Metal2 as well. Only two limits fail the build. Each cell has one
 total rlimit for every z3 check (400,000,000) and a maximum width, given in
 ``cells/max_sites.toml`` and ``tests/cases/max_sites.toml`` as the width of
 the kit's cells of the same function and a half, where the kit has one.
@@ -407,3 +464,69 @@ placement with a free gate column at each of them fits below 10 sites.
 For msff_reset (28 devices) the placer's first solves end UNKNOWN within
 their limit at most widths, so only one candidate reaches the full model
 at each width that places.
+
+The long-channel cases and the cells with named stages below were built on
+the tree of this revision with ``python -m updownflops.build``, one process
+a cell on an 8-core machine (detffq_1 also by ``make cells``, after
+detclkdrv_2, with byte-equal records, GDS and LEF). The seconds are
+processor time for a build that routed and wall time for one that failed.
+delay_stage, keeper_leg and detffq_1 pass the kit's DRC, LVS and LEF;
+detffq_1 also passes abutment, pex and original in
+``signoff/updownflops.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (sites)
+     - Kit peer (sites)
+     - Routed by
+     - Metal2 nodes
+     - rlimit
+     - Seconds
+   * - delay_stage
+     - 9
+     - none
+     - search, 1st candidate
+     - 0
+     - 352,513
+     - 0.8
+   * - keeper_leg
+     - 12
+     - none
+     - search, 1st candidate
+     - 0
+     - 1,253,240
+     - 4.1
+   * - detffq_1 (library)
+     - 39
+     - sg13g2_dfrbpq_1 (27)
+     - search with Metal2, 3rd join at 39 sites, z3 forced
+     - 60
+     - 37,300,177
+     - 204.4
+
+delay_stage pairs an nMOS of L = 2.5 um with a pMOS of 0.5 um on one gate
+column, and keeper_leg an nMOS of 2 um with a pMOS of 1 um. Both need the
+fill between a long gate and its pad of section 1. Without it delay_stage
+routed one site wider, after the checker had rejected two candidates with
+GatPoly notches of 125 nm.
+
+detffq_1 is placed in four stages: driver (10 devices, 7 slots, 8 kept
+candidates), branches with the input inverter (10 devices, 6 slots, one
+candidate whose search alone ended with 1 conflict), keeper (8 devices, 6
+slots, 8 candidates) and output (2 devices, 1 slot). Its 24 joins start at
+33 sites. Every candidate from 33 to 38 sites failed in Metal1 and poly
+and again with Metal2. Without stages every first solve of the placer ended
+UNKNOWN from 25 to 41 sites. With one candidate a stage and the span alone
+as the cost, the best join crossed the four clock phases over the CLK pin,
+and its searches ended with 14 to 25 conflicts in Metal1 and poly at every
+width up to 41 sites.
+
+msff_reset, given four stages (clock, master, slave and output, one kept
+candidate each), still does not route. Its 24 joins start at 27 sites, and
+from 27 sites to its maximum of 44 every search of the 8 candidates of a
+width ended with conflicts, in Metal1 and poly and again with Metal2 (288
+searches, fewest 9 conflicts), so no width reached z3. The build took about
+12 minutes of wall time on a loaded machine. Its master and slave stages
+each kept a single candidate, which leaves the joins little choice.

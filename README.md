@@ -71,7 +71,7 @@ after review (`make accept`).
 | Path | Contents |
 |------|----------|
 | `updownflops/` | kit readers, template measurement, constraint kinds and the build command |
-| `updownflops/layout/` | placer, placement candidates, routing search, z3 routing model, drawing, LEF writer |
+| `updownflops/layout/` | placer, placement candidates, named stages, routing search, z3 routing model, drawing, LEF writer |
 | `updownflops/check/` | the independent checker with its own readers |
 | `updownflops/char/` | characterisation driver, waveform measures, Liberty and Verilog writers |
 | `cells/` | CDL schematics, and the widest each cell may grow (`max_sites.toml`) |
