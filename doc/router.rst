@@ -213,8 +213,7 @@ anywhere in the cell. Metal2 nodes lie on every other track (1, 3, 5 and 7),
 so that no two runs are neighbours, and cost 3.0 a node and 4.0 a via. A
 Metal2 node charges the present cost for another net's Metal2 on it or on
 any of the eight places around it, and a fixed 10.0 for each pin within one
-column and for the net's own Metal2 on a neighbouring track, since no later
-round can part those. A via landing charges for other nets' Metal1 above,
+column, since no later round can part those. A via landing charges for other nets' Metal1 above,
 below and beside it. Once a net is routed, each of its Metal2 runs is grown
 to three columns and each via landing is given a Metal1 neighbour of its net
 for the minimum area, on nodes that nothing else holds. The conflicts then

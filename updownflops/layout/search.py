@@ -24,8 +24,7 @@ JUMPER_COST = 1.5
 METAL2_COST = 3.0            # a Metal2 node, where the problem allows Metal2
 VIA_COST = 4.0               # a Via1, which also asks for a landing in Metal1
 METAL2_RUN = 3               # columns of the shortest Metal2 run
-NEAR_METAL2_COST = 10.0      # a Metal2 node beside a pin column or beside the
-                             # net's own Metal2 on a neighbouring track
+NEAR_METAL2_COST = 10.0      # a Metal2 node within a column of a pin
 BLOCKED = float("inf")
 
 
@@ -187,10 +186,7 @@ class Search:
         return sum(1 for n in self._holders(key) if n != net)
 
     def _enter(self, key, net, present):
-        """Cost for net of taking node key; a Metal2 node's cost depends on
-        the tree grown so far, so it is never kept."""
-        if key[0] == "u":
-            return self._entering(key, net, present)
+        """Cost for net of taking node key."""
         known = self.known.get(key)
         if known is None:
             known = self.known[key] = self._entering(key, net, present)
@@ -223,11 +219,9 @@ class Search:
         crowd = sum(self._others(("u", c + dc, t + dt), net)
                     for dc in (-1, 0, 1) for dt in (-1, 0, 1))
 
-        # a pin beside the column, or the net's own Metal2 on a neighbouring
-        # track, is a conflict that no later round may part, so it costs in
-        # full at once
+        # a pin within a column is a conflict that no later round may part,
+        # so it costs in full at once
         near = sum(1 for column in self.pin_columns.values() if abs(column - c) <= 1)
-        near += sum(1 for dc in (-1, 0, 1) for dt in (-1, 1) if ("u", c + dc, t + dt) in self.growing)
         return (METAL2_COST + self.history.get(key, 0.0)) * (1.0 + present * crowd) + \
             NEAR_METAL2_COST * near
 
@@ -288,7 +282,6 @@ class Search:
         self.known = {}
         groups = self.groups[net]
         tree = set(groups[0])
-        self.growing = tree
         resources = set()
         pending = [g for g in groups[1:] if not g <= tree]
         while pending:
@@ -343,8 +336,6 @@ class Search:
                     free = [c for c in (piece[-1] + 1, piece[0] - 1)
                             if 0 <= c < self.problem.columns and
                             not self._holders(("u", c, t)) and
-                            not any(("u", c + dc, t + dt) in tree
-                                    for dc in (-1, 0, 1) for dt in (-1, 1)) and
                             self._entering(("u", c, t), net, 0.0) != BLOCKED]
                     if not free:
                         break
