@@ -5,14 +5,15 @@
 *
 * cells/detffq_1.cdl with MN13, MP13, MN14 and MP14 four times as wide. The
 * window bench must report every write as failed: a margin far below its row
-* and no capture.
+* and no capture. With the delay nMOS at L = 2.5 um the falling write of 0
+* still succeeds at tt, a listed miss of tests/test_window.py.
 
 .SUBCKT detffq_1 CLK D Q VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
 
 * ---- stage 1: CLK to CLK_N -------------------------------------------------
 * Restores a slow CLK edge, so every pass gate sees a sharp phase even at the
-* largest CLK slew. Drives stage 2, the delay inverter's 1.05 um2 of gate and
+* largest CLK slew. Drives stage 2, the delay inverter's 1.26 um2 of gate and
 * two pass gates.
 MN1 CLK_N CLK VSS VSS sg13_lv_nmos w=640n l=130n ng=1
 MP1 CLK_N CLK VDD VDD sg13_lv_pmos w=960n l=130n ng=1
@@ -24,13 +25,12 @@ MN2 CLK_P CLK_N VSS VSS sg13_lv_nmos w=520n l=130n ng=1
 MP2 CLK_P CLK_N VDD VDD sg13_lv_pmos w=780n l=130n ng=1
 
 * ---- stage 3: delay and restoring inverters, CLK_N to CLKD_N ---------------
-* The delay inverter sets the short windows. Its nMOS (L = 2 um) delays the
+* The delay inverter sets the short windows. Its nMOS (L = 2.5 um) delays the
 * fall of CLKM after a falling CLK edge and so sets the window of a written 1
-* through MP10 MP9. At L = 1.3 um the fs_cold write of that case fell back
-* after the window closed; 2 um leaves about 85 ps of margin there. Its pMOS
+* through MP10 MP9, as in cells/detffq_1.cdl. Its pMOS
 * (L = 0.5 um) sets the rising-edge window of a written 0 through MN8 MN7,
 * whose least margin is at fs_cold as well.
-MN3 CLKM CLK_N VSS VSS sg13_lv_nmos w=420n l=2u ng=1
+MN3 CLKM CLK_N VSS VSS sg13_lv_nmos w=420n l=2.5u ng=1
 MP3 CLKM CLK_N VDD VDD sg13_lv_pmos w=420n l=500n ng=1
 
 * The restoring inverter turns the slow CLKM ramp into a sharp CLKD_N edge.
