@@ -119,11 +119,18 @@ STRONG_KEEPER_MISS = ("since the delay nMOS went from L = 2 um to 2.5 um, the lo
                       "at tt; a listed miss of this case")
 
 
+@pytest.fixture(scope="module")
+def strong_keeper(tmp_path_factory, tt):
+    """One run of the bench on the schematic with the keeper four times too strong."""
+    return bench(tmp_path_factory.mktemp("strong_keeper"), tt,
+                 schematic=CASES / "detffq_1_strong_keeper.cdl")
+
+
 @pytest.mark.parametrize("case", [
     pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=STRONG_KEEPER_MISS))
     if case == "fall_d1" else case for case in CASE_NAMES])
-def test_a_keeper_four_times_too_strong_fails_every_write(tmp_path, tt, case):
-    found = bench(tmp_path, tt, schematic=CASES / "detffq_1_strong_keeper.cdl")
+def test_a_keeper_four_times_too_strong_fails_every_write(strong_keeper, case):
+    found = strong_keeper
     assert found[f"capture_{case}"] == 0, case
     assert found[f"margin_{case}"] < -1000, case
 
