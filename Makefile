@@ -10,8 +10,8 @@ BUILD         := build
 # cells drawn, extracted and given a LEF; of them, those characterised into
 # Liberty, and those with an untimed Verilog model until their timing lands
 CELLS         := detclkdrv_2 detffq_1
-TIMED_CELLS   := detclkdrv_2
-UNTIMED_CELLS := detffq_1
+TIMED_CELLS   := detclkdrv_2 detffq_1
+UNTIMED_CELLS :=
 KIT           := ihp-sg13g2
 
 # A fixed hash seed keeps set and dict order, and so every solver model built
@@ -75,7 +75,7 @@ liberty: $(VENV)/ready
 
 verilog: liberty
 	$(PYTHON) -m updownflops.char.verilog --config signoff/updownflops.toml --build $(BUILD) \
-	    $(TIMED_CELLS) --untimed $(UNTIMED_CELLS)
+	    $(TIMED_CELLS) $(if $(UNTIMED_CELLS),--untimed $(UNTIMED_CELLS))
 
 # tables against ngspice at the centre of every grid square
 between: $(VENV)/ready

@@ -100,7 +100,7 @@ Each session also simulates the centre of every grid square, 56 points
 beside the 72 grid points. ``make check`` compares every delay and slew
 table, interpolated bilinearly as a timer reads it, with ngspice at these
 centres (``updownflops/char/between.py``). The bar is the specification's
-5 % or 2 ps. The largest errors in the run of section 5 are given in the
+5 % or 2 ps. The largest errors in the run of section 6 are given in the
 table below. Every centre is also within 5 % without the 2 ps floor.
 
 .. list-table::
@@ -123,14 +123,174 @@ table below. Every centre is also within 5 % without the 2 ps floor.
      - 0.67
      - 3.4 %
 
-3. Accuracy
+3. Edge-triggered cells
+=======================
+
+A cell's job follows from its Liberty function in ``updownflops/char/cells.py``.
+For a combinational cell every input is swept once for each state of the
+other inputs under which an output follows it, those inputs held, and each
+table is the slowest of these states. For detffq_1 the job names CLK, D, Q
+and the storage node x (which holds the complement of the stored bit).
+
+3.1 Delay, energy and capacitance
+---------------------------------
+
+Each point of the delay grid is one transient of seven CLK edges at the
+point's slew, with D moving at the same slew between them. The table below
+gives the edges. D settles 0.5 ns before CLK starts to move, and after each
+CLK edge Q has the settling time of section 1, so every capture is relaxed.
+The time step is that of section 1 but never below 5 ps. At three points
+5 ps moved every delay and slew by 0.2 ps at most against the 1.55 ps of the
+fastest slew, in half the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 18 46
+
+   * - Step
+     - CLK
+     - D
+     - Q
+     - Figures
+   * - 0
+     - rise
+     - 0
+     - to 0
+     - none, sets the latch
+   * - 1
+     - fall
+     - 1
+     - 0 to 1
+     - falling_edge cell_rise and rise_transition, D rise energy
+   * - 2
+     - rise
+     - 1
+     - holds 1
+     - CLK rise energy
+   * - 3
+     - fall
+     - 0
+     - 1 to 0
+     - falling_edge cell_fall and fall_transition, D fall energy
+   * - 4
+     - rise
+     - 1
+     - 0 to 1
+     - rising_edge cell_rise and rise_transition, D rise energy
+   * - 5
+     - fall
+     - 1
+     - holds 1
+     - CLK fall energy
+   * - 6
+     - rise
+     - 0
+     - 1 to 0
+     - rising_edge cell_fall and fall_transition, D fall energy
+
+Clock to Q is taken at Q's last 50 % crossing in the step. Every capture
+must also meet the criterion of section 3.2 with its own delay as the
+relaxed one, Q must not move while D does, and Q must end each step within
+1 % of its rail. The energy of Q from CLK is that of the steps in which Q
+changes, the mean of the two CLK edges. The CLK pin carries the energy of
+the steps in which Q holds, and the D pin that of D's own moves, the mean
+over the loads, as a table by slew. Leakage is taken at an operating point
+with a copy of the cell in each of the eight states of CLK, D and Q, each
+with its own supply and a nodeset on x that puts the latch on the side of
+its Q.
+
+3.2 Capture criterion
+---------------------
+
+A capture is judged on Q alone, from the 50 % point of the CLK edge to the
+next edge or the end of the transient. The three parts of the criterion are
+listed below. The test cases in ``tests/cases/criterion_*.txt`` hold a clean
+capture, a dip below 80 % after an unchanged crossing, a glitch to 30 %
+where Q must hold, and crossings 9 % and 11 % late.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Requirement
+   * - value
+     - Q ends beyond the 80 % level (a 1) or below the 20 % level (a 0)
+   * - delay
+     - clock to Q at the last 50 % crossing towards the new value is no
+       more than 10 % above the relaxed clock to Q of the same edge, value
+       and CLK slew
+   * - clean output
+     - after that crossing, Q reaches the 80 % or 20 % level and never
+       leaves it again; where Q must not change, it never leaves that
+       level at all
+
+3.3 Setup, hold and pulse width
+-------------------------------
+
+Each limit is found by bisection on the criterion, with Q loaded by 12 fF.
+A probe is one short transient that starts from an initial condition on x,
+so the latch holds the Q ahead of the judged edge with CLK and D still. The
+probes are defined below. Offsets are taken between the 50 % points of D and
+CLK, and a pulse width between the 50 % points of its two edges. A pulse
+narrower than the CLK ramp turns back before it reaches the rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Limit
+     - Probe
+   * - setup
+     - D moves to the new value ahead of the edge by the offset, and the
+       edge must capture it. The rise_constraint is D rising.
+   * - hold
+     - D holds the old value from the start and leaves it after the edge by
+       the offset, and the edge must capture the old value. The
+       rise_constraint is D rising after the edge.
+   * - pulse, leading capture
+     - D holds the new value from the start, and the pulse's leading edge
+       must capture it and the trailing edge keep it.
+   * - pulse, trailing capture
+     - D holds the old value at the leading edge, which must leave Q where it
+       is, and moves to the new value at the leading edge's hold, measured at
+       the same CLK slew. The trailing edge must capture it.
+
+The min_pulse_width rise_constraint (a high pulse) is the largest of both
+captured values and both captures, and likewise the fall_constraint. The
+trailing capture puts R4 of the design review into a probe: a pulse that
+ends before the delayed phase has switched loses the trailing edge's bit.
+
+The searches of one CLK edge at one corner run as one job. Every search
+goes in waves over its grid, and each wave's probes run as one ngspice
+session for each starting Q. The first search of a family brackets -1 to
+1.5 ns (5 ps to 2.5 ns for a pulse) and every later one starts from a guess
+taken from the finished searches beside it, 16 ps on either side. A bracket
+that misses the limit moves past its end and doubles, at most five times.
+Bisection ends within 1 ps, and the limit is the passing end. The probes use
+a time step of 10 ps. On the first twelve searches of the rising edge at tt
+it moved no limit by more than 1.4 ps against 5 ps. A probe that ngspice
+stops with a time step too small runs again alone at 0.8 of the step, at most
+twice.
+
+When every limit is found, a change just inside each (5 % or 2 ps inside,
+whichever is larger) runs once. All of them must fail the criterion, and
+the Liberty writer refuses a cell for which one passes. The results record
+each limit with its inside probe. signoff does not simulate the constraints
+of a cell with ``clocked_on_also``, so these runs are the only proof of them.
+
+4. Accuracy
 ===========
 
 ``signoff run`` re-simulates the delay and slew tables at grid points, the
-pin capacitance, leakage and the energy of every arc, and passes all 48 items
-of detclkdrv_2 at tt and ss. The figures below are checked once more by the
-project's own tests in ``tests/test_char.py``; the values are those of the
-tests on the build of section 5.
+pin capacitance, leakage and the energy of every arc. It passes all 48 items
+of detclkdrv_2 and all 34 of detffq_1 at tt and ss in the run of
+``signoff run signoff/updownflops.toml --only arcs`` on the Liberty of
+section 6. It does not simulate the setup, hold and pulse widths of a cell
+with ``clocked_on_also``. The figures below are checked once more by the
+project's own tests in ``tests/test_char.py`` and
+``tests/test_sequential.py``; the values are those of the tests on the
+build of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +329,21 @@ tests on the build of section 5.
        ramp, thresholds and timing senses
      - 16 figures
      - all within 0.5 %
+   * - detffq_1 setup, falling edge, D rising, tt, D and CLK slew 18.6 ps
+     - the same search at a time step of 1 ps, started 8 ps either side
+     - -94.85 ps, and -99.12 ps for the rising edge
+     - -94.85 ps
+   * - detffq_1 hold, same point
+     - the same
+     - 401.98 ps, and 325.07 ps for the rising edge
+     - 401.98 ps
+   * - A and B of a NAND2 (``tests/cases/char_nand2.spice``), tt, slew
+       96.6 ps, 1 fF
+     - ngspice's ``meas`` on the test's own deck, each input toggled with
+       the other held high
+     - within 3 % or 2 ps of the job's figures
+     - job's figures, not in a Liberty: A 45.1 and 53.8 ps, B 53.6 and
+       59.2 ps (rise, fall)
 
 The oxide figure leaves out depletion over the swing, which lowers the
 capacitance, and overlap, Miller and wiring, which raise it, so the test
@@ -180,7 +355,14 @@ also checks the timing sense of every arc against the levels of the
 phases with CLK high. Leakage over a window is 0.03 fJ at most, so
 no test can see whether it is taken off.
 
-4. detclkdrv_2 against the kit's cells
+The limits of detffq_1 are held within 3 ps of the finer search, and both
+lie further than that from the rising edge's and from twice their value,
+so a swapped edge or a factor of 2 would fail. The finer search found each
+limit on the passing side of the same 1 ps step. The NAND2's two inputs
+differ by more than twice their bar at this point, so a job that swept B in
+place of A fails the test.
+
+5. detclkdrv_2 against the kit's cells
 ======================================
 
 The driver is compared below with the kit's inverters at tt, input slew
@@ -230,45 +412,83 @@ The four kit inverters give 17.1 fJ of internal energy, and the gates of the
 three inner nets (2.87, 5.67 and 5.67 fF) add 20.5 fJ, 37.6 fJ in all. Its
 leakage is 337 pW in both CLK states.
 
-5. Run table and budget
+6. Run table and budget
 =======================
 
-The run table below is the log of ``.ci/run`` on a clean clone of commit
-5deb2d1, on a machine with 8 cores. A transient simulates both edges of one
-point. The two sessions ran side by side, and the whole ``.ci/run``,
-including the install of the virtual environment, took 305 s.
+The run table below is the log of ``make characterise`` on this revision,
+on a machine with 8 cores. The six jobs of detffq_1 ran side by side with
+two cell builds, and detclkdrv_2 ran apart with two jobs. A delay point is
+one transient, and a probe one short transient of a search.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 16 18 18 16
+   :widths: 16 8 24 16 18 18
 
    * - Cell
      - Corner
+     - Job
      - Transients
-     - Session (s)
-     - Per transient (s)
-     - Cores used
+     - Sessions
+     - Seconds
    * - detclkdrv_2
      - tt
+     - delay points
      - 128
-     - 29.5
-     - 0.230
      - 1
+     - 42.4
    * - detclkdrv_2
      - ss
+     - delay points
      - 128
-     - 26.9
-     - 0.210
      - 1
+     - 43.5
+   * - detffq_1
+     - tt
+     - delay points
+     - 128
+     - 2
+     - 244.3
+   * - detffq_1
+     - tt
+     - rising-edge searches
+     - 810
+     - 82
+     - 198.5
+   * - detffq_1
+     - tt
+     - falling-edge searches
+     - 793
+     - 78
+     - 194.9
+   * - detffq_1
+     - ss
+     - delay points
+     - 128
+     - 2
+     - 240.7
+   * - detffq_1
+     - ss
+     - rising-edge searches
+     - 819
+     - 81
+     - 209.4
+   * - detffq_1
+     - ss
+     - falling-edge searches
+     - 796
+     - 81
+     - 201.5
 
-The projection below for the ten cells assumes device counts from the plan's
-circuits, not yet drawn, and a time per transient that grows with the device
-count from the measured 0.22 s for the 12 devices of detclkdrv_2. A
-sequential cell's delay point carries both CLK edges and both data values,
-twice the events of the driver's, and its setup, hold and pulse-width
-searches take 360 transients (four constraints on the 4x4 grid and two pulse
-widths on its 4 points, five bracketing steps each, every search started
-from its neighbour's result).
+detffq_1 takes about 640 core-seconds a corner: 1.9 s a delay point and
+0.25 s a probe, with about 100 probes for each of its 160 searches and
+their checks just inside. An idle core runs faster than the loaded ones of
+this table.
+
+The projection below for the ten cells scales the core-seconds of detffq_1
+by the device count of the plan's circuits (21 core-seconds a device and
+corner), since every sequential cell has searches of the same kinds. The
+device counts of the cells not built are those of the plan.
+detclkdrv_2 is measured.
 
 .. list-table::
    :header-rows: 1
@@ -280,33 +500,35 @@ from its neighbour's result).
      - Basis
    * - detclkdrv_2
      - 12
-     - 28
+     - 43
      - measured
-   * - detffq_1, detffq_2
-     - 26, 28
-     - 294, 317
+   * - detffq_1
+     - 30
+     - 645
+     - measured
+   * - detffq_2
+     - 28
+     - 600
      - projected
    * - detffrq_1, detffeq_1
      - 32, 36
-     - 362, 407
+     - 690, 775
      - projected
    * - mdetffq2_1, mdetffq4_1
      - 40, 72
-     - 452, 814
+     - 860, 1,550
      - projected
    * - detsaff_1, cgdetsaff_1
      - 30, 36
-     - 339, 407
+     - 645, 775
      - projected
    * - sffq4_1
      - 96
-     - 1,086
+     - 2,065
      - projected
 
-The whole library then takes about 4,500 core-seconds a corner. The table
-below turns that into wall time against the 60 minutes of CI. On 8 cores
-the total shared over eight jobs sets the wall time, and the longest single
-job (sffq4_1 at one corner, 18 minutes) only just fits under it.
+The whole library then takes about 8,650 core-seconds a corner. The table
+below turns that into wall time against the 60 minutes of CI.
 
 .. list-table::
    :header-rows: 1
@@ -316,27 +538,27 @@ job (sffq4_1 at one corner, 18 minutes) only just fits under it.
      - 2 cores (min)
      - 8 cores (min)
    * - tt and ss
-     - 75
-     - 18.8
+     - 144
+     - 36
    * - tt, ss and ff
-     - 113
-     - 28.2
+     - 216
+     - 54
 
-On the 2-core machine of the project's kind the characterisation alone would
-take longer than the whole CI, so the budget is on the pending list
-(``budget:characterisation``). The grids, the search steps, the time step
-and the share of transients per point are the parts to cut.
+On the 2-core machine of the project's kind the characterisation alone
+would take more than twice the whole CI, so the budget stays on the pending
+list (``budget:characterisation``). Today's two cells take about 1,380
+core-seconds for tt and ss, about 12 minutes on 2 cores. The parts to cut
+are the search grids (four D slews by four CLK slews for every limit), the
+probes a search takes, and the settling time of each delay point.
 
-6. Not characterised yet
+7. Not characterised yet
 ========================
 
-The job descriptions carry clocked arcs (rising_edge, falling_edge, setup and
-hold per edge and min_pulse_width) and the constraint grid above, but the
-driver has no deck for setup, hold and pulse-width searches yet. It refuses
-a cell with such arcs rather than write a partial library. These come with
-the arcs of detffq_1 (pending row ``char:constraint_searches``).
+The ff corner is not characterised (pending row ``corner:ff``). Recovery,
+removal and a reset pulse width have probes of no kind yet, and come with
+detffrq_1.
 
-7. Known limits
+8. Known limits
 ===============
 
 The limits below are known and stated rather than mended.
@@ -356,6 +578,21 @@ The limits below are known and stated rather than mended.
    * - ``capacitance`` is the larger of the rise and fall means
      - the kit's cells give the mean of the two; the two differ by under
        0.1 % here
+   * - the CLK pin carries the energy of an edge that leaves Q, and Q the
+       whole energy of an edge that changes it
+     - this is the split that signoff's arcs check measures. A power
+       analysis that adds the CLK pin's energy on an edge that changes Q
+       counts the clock's share twice (about 34 fJ an edge at tt and
+       18.6 ps); the CLK pin has no ``when`` that would leave it out
+   * - the energy of an edge that leaves Q is taken with Q at 1 and D at 1
+     - the same figure stands for Q at 0
+   * - setup and hold are searched with Q changing at the edge
+     - a late D change that leaves Q where it was is judged only in the
+       trailing pulse capture, at the leading edge's hold
+   * - the pulse width's trailing capture moves D at the leading edge's
+       hold for D's fastest slew
+     - the width covers that hold and the trailing edge's setup, so it is
+       at least their sum
    * - the tests of the Liberty and Verilog writers read the raw results
        of the last ``make characterise``
      - the views under test are written afresh by the writers in the test

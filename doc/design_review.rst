@@ -37,8 +37,11 @@ row in ``signoff/pending``.
      - The relabel patch takes the delay table whose rising and falling
        values differ most and names that point; where none differs by more
        than the tolerance, the fault stays and is listed as a miss.
-     - Later part: the Liberty of detffq_1 and its ``[[fault]]`` entry
-       (pending row ``fault:relabel_falling_arc``).
+     - ``[[fault]]`` relabel_falling_arc of ``signoff/updownflops.toml``:
+       ``tests/faults/relabel_falling_arc.patch`` writes the falling_edge arc
+       of detffq_1 as a second rising_edge arc, and the arcs check must fail
+       at the Q fall tables, where the two edges differ by 14 % at tt
+       (174 ps CLK slew, 108 fF).
    * - L2
      - A router constraint kind dropped by the planted fault changes nothing
        on detclkdrv_2, so the checker has nothing to report.
@@ -143,10 +146,12 @@ row in ``signoff/pending``.
      - high
      - A run table with measured seconds per transient; searches start from
        the neighbour's result; one transient serves every bit and both edges.
-     - The run table and projection of the Characterisation datasheet, from the
-       measured detclkdrv_2 sessions. The searches themselves come with the
-       arcs of detffq_1 (pending row ``char:constraint_searches``), and the
-       projection for two cores is pending (``budget:characterisation``).
+     - The run table and projection of the Characterisation datasheet
+       (section 6), from the measured sessions of detclkdrv_2 and detffq_1:
+       about 800 probes for each CLK edge and corner of detffq_1, each
+       search started from a guess taken from its neighbours. The
+       projection for two cores is over the CI budget and pending
+       (``budget:characterisation``).
    * - O5, B4
      - Routing is unsat in the congested columns, and a site added at the
        edge leaves those columns as they were.
@@ -158,7 +163,10 @@ row in ``signoff/pending``.
        the ``demand`` kind of the independent checker compares the tracks
        drawn in every column with the placement's count
        (``tests/test_checker.py``); the attempt lines of
-       ``build/cells/detclkdrv_2/routing.txt``.
+       ``build/cells/detclkdrv_2/routing.txt``. Metal2 that crosses a column
+       with no via there counts in its demand: without it the checker
+       refused every routing of the cut detffq_1 for columns crossed in
+       Metal2 (``test_metal2_that_crosses_a_column_counts_in_its_demand``).
    * - B2
      - A long ngspice session keeps every transient plot and runs out of
        memory.
@@ -384,8 +392,11 @@ The cases, their fixes and their covers are listed below.
      - Clock-to-Q is taken at the last 50 % crossing, after which Q must stay
        beyond the 20 % or 80 % level. Where Q must not change it never
        leaves those levels.
-     - Later part: the characteriser of detffq_1, with a test of a dip that
-       must fail (pending row ``rule:hold_criterion``).
+     - ``updownflops/char/criterion.py``, used by every probe and delay
+       point of detffq_1. ``tests/test_sequential.py`` runs it on the
+       waveforms of ``tests/cases/criterion_*.txt``: a dip below 80 % with
+       unchanged crossings, a glitch to 30 % where Q holds and a crossing
+       11 % late must fail, a clean capture and one 9 % late must pass.
    * - R4
      - The driver chain takes 300 ps at ss and a distorted clock gives a
        200 ps high pulse. The delayed phase has not risen when CLK falls, the
@@ -396,8 +407,11 @@ The cases, their fixes and their covers are listed below.
      - Every sequential cell carries minimum CLK high and low widths,
        characterised with correct capture on both edges of the pulse, as
        min_pulse_width in Liberty and as $width in the Verilog model.
-     - Later part: the characteriser, for detffq_1 and every later
-       sequential cell (pending row ``rule:min_pulse_width``).
+     - The pulse searches of the characteriser (Characterisation, section
+       3.3), whose trailing capture moves D once the leading edge's hold has
+       passed, in the min_pulse_width of detffq_1's Liberty and the $width
+       checks of ``verilog/detffq_1.v``. Every later sequential cell takes
+       the same searches.
    * - R5
      - A slice whose D charges x through pass devices takes that energy from
        the D source (7.2 fJ for a 0 to 1 capture on 5 fF at 1.2 V, plus the
@@ -490,9 +504,12 @@ The faults, their fixes and their covers are listed below.
        and the fault's build redraws and re-extracts the cell only, keeping
        the clean Liberty and Verilog.
      - ``tests/test_cdl.py::test_floating_gate_fails`` shows that a schematic
-       with a floating gate net is refused when read. Later part: the timing
-       of detffq_1 and its ``[[fault]]`` entry (pending row
-       ``fault:cut_falling_clock_node``).
+       with a floating gate net is refused when read.
+       ``[[fault]]`` cut_falling_clock_node of ``signoff/updownflops.toml``:
+       ``tests/faults/cut_falling_clock_node.patch`` moves the X terminals
+       of MN9 and MP9 to a net of their own, and the fault's build redraws
+       and re-extracts detffq_1 alone (40 sites), keeping the clean Liberty
+       and Verilog. The logic check of detffq_1 must fail.
    * - C5
      - With one tracking literal per constraint kind, the core of an unsat
        detffq_1 names only connect, overlap and spacing, so the placer cannot
@@ -666,8 +683,12 @@ The faults, their fixes and their covers are listed below.
      - One Liberty file per corner holds cells from two stages.
      - medium
      - One Liberty file per configuration and corner.
-     - Later part: the timing of detffq_1 (pending row
-       ``updownflops:liberty:detffq_1/*``).
+     - The Liberty writer takes the cells of one configuration and writes
+       its file for each corner. detffq_1 moved to
+       ``signoff/updownflops.toml`` with its layout, so today one
+       configuration holds both cells in ``lib/updownflops_*.lib``, and the
+       run of ``signoff run signoff/updownflops.toml`` in CI lists every cell
+       of those files.
    * - I2
      - At the narrowest width every candidate can fail the search, and
        the full model cannot prove that width unroutable either, so the

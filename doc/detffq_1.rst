@@ -1,6 +1,6 @@
 .. ---------------------------------------------------------------------------
 .. detffq_1.rst
-.. Datasheet of the single-latch DET flip-flop, schematic stage
+.. Datasheet of the single-latch DET flip-flop
 .. ---------------------------------------------------------------------------
 
 ========
@@ -163,8 +163,8 @@ The cell has 30 devices and 4.94 um² of gate, against 34 devices and
 2.75 um² in the kit's sg13g2_dfrbp_1, which captures at one edge and has a
 reset. Four long channels make up 2.52 um² of it. CLK drives 1.6 um of gate
 width, against 1.86 um in sg13g2_dfrbp_1. The width in sites is given in
-section 5; the delays and the energy next to the kit's cell come with the
-Liberty.
+section 5, and the delays and the energy next to the kit's cell in
+section 6.
 
 3. Window bench
 ===============
@@ -439,7 +439,123 @@ The stages are listed below in their order in the cell.
 The cell is 10 sites wider than sg13g2_dfrbp_1, and narrowing it is an
 open item.
 
-6. Run budget
+6. Timing and power
+===================
+
+The cell is characterised on its extracted netlist at tt and ss by the
+method of Characterisation, section 3, and its Liberty is that of
+``lib/``. Each edge has its own arcs and limits. The first table compares
+the Liberty of ``make characterise`` at this revision with the kit's
+sg13g2_dfrbp_1 at tt (1.20 V, 25 C), from ``sg13g2_stdcell_typ_1p20V_25C``.
+Delays and slews are at 96.6 ps CLK slew and 23.4 fF on Q, and setup, hold
+and pulse widths at 18.6 ps on D and CLK. A negative setup lets D change
+after the edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - detffq_1, rising edge
+     - detffq_1, falling edge
+     - sg13g2_dfrbp_1
+   * - CLK to Q, Q rising (ps)
+     - 399.8
+     - 409.0
+     - 286.6
+   * - CLK to Q, Q falling (ps)
+     - 455.7
+     - 476.5
+     - 261.6
+   * - Q rise and fall transition (ps)
+     - 153.3, 148.2
+     - 156.0, 159.9
+     - 103.3, 79.0
+   * - setup, D rising and falling (ps)
+     - -99.1, -72.3
+     - -94.8, -110.1
+     - 112.5, 114.9
+   * - hold, D rising and falling (ps)
+     - 325.1, 335.4
+     - 402.0, 312.3
+     - -56.2, -31.8
+   * - least CLK pulse led by the edge, high and low (ps)
+     - 327.2
+     - 333.9
+     - 111.8, 131.1
+
+The same figures at ss (1.08 V, 125 C) are compared below with
+``sg13g2_stdcell_slow_1p08V_125C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - detffq_1, rising edge
+     - detffq_1, falling edge
+     - sg13g2_dfrbp_1
+   * - CLK to Q, Q rising (ps)
+     - 628.0
+     - 637.3
+     - 429.1
+   * - CLK to Q, Q falling (ps)
+     - 701.2
+     - 730.0
+     - 398.3
+   * - Q rise and fall transition (ps)
+     - 243.2, 239.5
+     - 245.6, 238.2
+     - 160.1, 130.1
+   * - setup, D rising and falling (ps)
+     - -160.2, -111.9
+     - -140.0, -174.8
+     - 188.3, 183.4
+   * - hold, D rising and falling (ps)
+     - 513.1, 537.5
+     - 684.6, 521.6
+     - -92.9, -46.5
+   * - least CLK pulse led by the edge, high and low (ps)
+     - 505.7
+     - 617.2
+     - 175.9, 214.4
+
+Pin capacitance, leakage and energy are listed below at tt, energies at
+96.6 ps CLK slew and 23.4 fF. The CLK energy is that of a rising and a
+falling edge that leave Q. For a data rate equal to the kit's cell, the DET
+cell sees half the CLK edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - detffq_1
+     - sg13g2_dfrbp_1
+   * - CLK capacitance (fF)
+     - 3.01
+     - 2.80
+   * - D capacitance (fF)
+     - 5.20
+     - 1.55
+   * - leakage, mean of states (pW)
+     - 1,184
+     - 567
+   * - CLK energy, rise plus fall, Q held (fJ)
+     - 68.3
+     - 31.0
+   * - energy of a capture, Q rising and falling (fJ)
+     - 65.4, 62.5
+     - 46.6, 47.3
+
+The cell is slower than the kit's flip-flop by 40 to 80 %, and its hold is
+long, because each edge writes x through a pass pair for the length of its
+window, which closes on the delayed phase. D may change up to about 100 ps
+after the edge and must then stay for 300 to 400 ps at tt. The pulse width
+covers the leading edge's hold and the trailing edge's setup, so CLK must
+stay high and low for about 330 ps each at tt.
+
+7. Run budget
 =============
 
 Each bench run is one transient. Run one at a time on this machine, a run
@@ -474,12 +590,9 @@ CI are listed below, with the two builds of the layout.
 That is about 900 core-seconds. The two builds run one after the other,
 so on 2 cores this part takes about 11 minutes.
 
-7. Open items
+8. Open items
 =============
 
 The parts below are not built yet, each with its row in ``signoff/pending``:
-the Liberty with per-edge setup, hold and pulse widths, and with it the
-logic, liberty and arcs checks on the extracted netlist, the specify values
-of ``verilog/detffq_1.v`` (zero until that Liberty exists), the cut and
-relabel faults, the routed block that uses the cell, and a width nearer the
-kit's flip-flops.
+the routed block that uses the cell, a width nearer the kit's flip-flops
+and the ff corner.

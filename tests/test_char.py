@@ -15,7 +15,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from updownflops.char import between, driver, liberty, verilog
-from updownflops.char.cells import cell_job
+from updownflops.char.cells import cell_job, combinational
 from updownflops.char.deck import deck, model_lines, pdk_root, spice_init
 from updownflops.char.driver import run_session
 from updownflops.char.job import (LOAD_INDEX, SLEW_INDEX, Corner, Point, check_point, corners,
@@ -54,6 +54,15 @@ def test_library_names_follow_the_kit():
     assert Corner("tt", "tt", 1.2, 25).library_name() == "updownflops_tt_1p20V_25C"
     assert Corner("ss", "ss", 1.08, 125).library_name() == "updownflops_ss_1p08V_125C"
     assert Corner("ff", "ff", 1.32, -40).library_name() == "updownflops_ff_1p32V_m40C"
+
+
+def test_each_configuration_names_its_own_liberty(tmp_path):
+    other = tmp_path / "central.toml"
+    other.write_text(CONFIG.read_text())
+    assert [corner.library_name() for corner in corners(other)] == \
+        ["central_tt_1p20V_25C", "central_ss_1p08V_125C"]
+    assert [corner.library_name() for corner in corners(CONFIG)] == \
+        ["updownflops_tt_1p20V_25C", "updownflops_ss_1p08V_125C"]
 
 
 def test_corners_come_from_the_signoff_configuration():
@@ -95,12 +104,12 @@ def test_the_sweep_holds_every_grid_point_and_every_square_centre():
     assert len(sweep) - len(on_grid) == (len(SLEW_INDEX) - 1) * (len(LOAD_INDEX) - 1)
 
 
-def test_constraint_arcs_are_described_for_both_edges_but_not_yet_swept():
+def test_a_sequential_cell_is_refused_by_the_combinational_deck():
     job = cell_job("detffq_1")
     kinds = {arc.kind for arc in job.arcs}
     assert {"rising_edge", "falling_edge", "setup_rising", "hold_rising", "setup_falling",
-            "hold_falling"} <= kinds
-    with pytest.raises(CharacterisationError, match="no deck yet"):
+            "hold_falling", "min_pulse_width"} <= kinds
+    with pytest.raises(CharacterisationError, match="its own deck"):
         deck(job, TT, built(EXTRACTED), pdk_root())
 
 
@@ -270,8 +279,8 @@ def test_pin_capacitance_is_the_larger_of_rise_and_fall(tmp_path, rise, fall):
     raw = _copy_results(tmp_path)
     vdd = raw["corner"]["vdd"]
     for point in raw["points"]:
-        point["measures"]["q_in_r"] = -rise * vdd
-        point["measures"]["q_in_f"] = fall * vdd
+        point["measures"]["q_in_clk_r"] = -rise * vdd
+        point["measures"]["q_in_clk_f"] = fall * vdd
     text = "\n".join(liberty.header(TT) + liberty.cell_lines(DRIVER, raw, 20.0) + ["}"]) + "\n"
     pin = liberty.read_liberty(text).child("cell", "detclkdrv_2").child("pin", "CLK")
     assert float(pin.attributes["capacitance"]) == pytest.approx(max(rise, fall) * 1e12)
@@ -335,10 +344,10 @@ def test_a_value_that_is_no_number_is_refused(tmp_path):
     def garble(build):
         path = build / "char/detclkdrv_2/tt/results.json"
         raw = json.loads(path.read_text())
-        raw["points"][3]["measures"]["d_clk_n_fall"] = "fast"
+        raw["points"][3]["measures"]["d_clk_clk_n_fall"] = "fast"
         path.write_text(json.dumps(raw))
     build = _write_inputs(tmp_path, garble)
-    with pytest.raises(CharacterisationError, match="d_clk_n_fall"):
+    with pytest.raises(CharacterisationError, match="d_clk_clk_n_fall"):
         read_results(build / "char/detclkdrv_2/tt/results.json")
 
 
@@ -696,8 +705,8 @@ def test_an_untimed_model_has_every_arc_and_check_at_zero():
     for name in verilog.EDGE_SPECPARAMS:
         assert re.search(rf"specparam {name}\s+= 0\.0;", text), name
     for line in ("(posedge CLK => (Q +: D))", "(negedge CLK => (Q +: D))",
-                 "$setup(D, posedge CLK", "$hold(posedge CLK, D", "$setup(D, negedge CLK",
-                 "$hold(negedge CLK, D", "$width(posedge CLK", "$width(negedge CLK"):
+                 "$setuphold(posedge CLK, D", "$setuphold(negedge CLK, D",
+                 "$width(posedge CLK", "$width(negedge CLK"):
         assert line in text
     assert "holds no detffq_1 yet" in text
 
@@ -719,5 +728,67 @@ def test_an_edge_cell_is_refused_as_a_timed_cell_before_its_liberty_exists(fresh
     assert capsys.readouterr().err
 
 
-def test_the_committed_untimed_model_is_the_writers():
-    assert (ROOT / "verilog" / "detffq_1.v").read_text() == verilog.untimed_module(SINGLE_LATCH)
+# ---- jobs from a cell's function -------------------------------------------------
+
+NAND2 = combinational("nand2", ("A", "B"), {"Y": "!(A&B)"})
+
+
+def test_a_two_input_job_holds_the_other_input_at_its_non_controlling_level():
+    arcs = {arc.related: arc for arc in NAND2.delay_arcs()}
+    assert sorted(arcs) == ["A", "B"]
+    assert arcs["A"].side == (("B", 1),) and arcs["B"].side == (("A", 1),)
+    assert {arc.sense for arc in arcs.values()} == {"negative_unate"}
+    assert NAND2.states == ("!A&!B", "!A&B", "A&!B", "A&B")
+
+
+def test_an_exclusive_or_has_two_side_states_and_no_single_sense():
+    job = combinational("xor2", ("A", "B"), {"X": "A^B"})
+    assert sorted((arc.related, arc.side) for arc in job.delay_arcs()) == \
+        [("A", (("B", 0),)), ("A", (("B", 1),)), ("B", (("A", 0),)), ("B", (("A", 1),))]
+    assert {arc.sense for arc in job.delay_arcs()} == {"non_unate"}
+
+
+@pytest.mark.parametrize("function", ["!(A&B", "A&", "A#B", "C"])
+def test_a_garbled_function_is_refused(function):
+    with pytest.raises(CharacterisationError, match="function"):
+        combinational("broken", ("A", "B"), {"Y": function})
+
+
+def test_each_input_of_a_nand2_is_swept_on_its_own(tmp_path):
+    """A and B of the NAND2 against ngspice's meas on the test's own deck.
+
+    A drives the device next to Y and B the one at VSS, so at this point
+    their delays differ by more than twice the 3 % or 2 ps held here; a job
+    that swept B in place of A would fail. The test's deck starts from an
+    operating point, where the stack node holds more charge than after the
+    job's settling window, so B's fall comes about 2 ps later in it.
+    """
+    netlist = CASES / "char_nand2.spice"
+    slew, load = SLEW_INDEX[2], LOAD_INDEX[0]
+    raw = run_session(tmp_path / "run", NAND2, TT, netlist, pdk_root(),
+                      one_point(slew, load), say=lambda text: None)
+    measures = raw["points"][0]["measures"]
+
+    ramp = slew * 1e-9 / 0.6
+    lines = ["* nand2, each input in turn", *model_lines(pdk_root(), TT), ".temp 25",
+             f".include {netlist}", "xdut a b y vdd vss nand2", "vvdd vdd 0 1.2", "vvss vss 0 0",
+             f"cy y 0 {load}p"]
+    for pin, other in (("a", "b"), ("b", "a")):
+        lines.append(f"v{pin} {pin} 0 pwl(0 0 1n 0 {1e-9 + ramp} 1.2 4n 1.2 {4e-9 + ramp} 0)")
+    # A and B each toggle in a deck of their own, the other input held high
+    figures = {}
+    for pin, other in (("a", "b"), ("b", "a")):
+        deck = [line for line in lines if not line.startswith(f"v{other} ")]
+        deck += [f"v{other} {other} 0 dc 1.2", ".control", "tran 0.1p 8n 0 0.5p",
+                 f"meas tran fall trig v({pin}) val=0.6 rise=1 targ v(y) val=0.6 fall=1",
+                 f"meas tran rise trig v({pin}) val=0.6 fall=1 targ v(y) val=0.6 rise=1",
+                 'echo "fall $&fall"', 'echo "rise $&rise"', "quit", ".endc", ".end"]
+        output = _run_deck(tmp_path / pin, deck)
+        figures[pin] = {edge: _figure(output, edge) for edge in ("rise", "fall")}
+
+    for pin in ("a", "b"):
+        for edge in ("rise", "fall"):
+            assert measures[f"d_{pin}_y_{edge}"] == pytest.approx(figures[pin][edge], rel=0.03,
+                                                                  abs=2e-12), f"{pin} {edge}"
+    assert any(abs(figures["a"][edge] - figures["b"][edge])
+               > 2 * max(0.03 * figures["a"][edge], 2e-12) for edge in ("rise", "fall")), figures

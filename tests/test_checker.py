@@ -1316,3 +1316,37 @@ def test_command_line(built, tmp_path):
     result = run_checker("inverter", "--build", str(copy), "--schematic", str(cell.schematic))
     assert result.returncode != 0
     assert "inverter.gds is missing" in result.stderr
+
+
+def _demand_used(c, column):
+    f = c.frame
+    metal, metal2 = 0, 0
+    for y in c.geometry.y:
+        spot = checkread.box_at(c.geometry.x[column], y, f.narrow, f.narrow)
+        metal += checkread.covered(c.drawing.metal, spot)
+        metal2 += checkread.covered(c.drawing.metal2, spot) and \
+            (c.drawing.via & db.Region(spot)).is_empty()
+    tracks = c.geometry.routing.levels.get(column, []) if column % 2 else \
+        range(len(c.geometry.y))
+    poly = sum(checkread.covered(c.drawing.poly, checkread.box_at(
+        c.geometry.x[column], c.geometry.y[track], f.poly_width, f.poly_width)) for track in tracks)
+    return metal + poly, metal2
+
+
+@pytest.mark.parametrize("extra, found", [(0, False), (1, True)])
+def test_metal2_that_crosses_a_column_counts_in_its_demand(built, tmp_path, extra, found):
+    c = built[LIFTED]
+    columns = [column for column in range(len(c.geometry.x)) if _demand_used(c, column)[1]]
+    assert columns, "no column is crossed in Metal2 without a via"
+    column = columns[0]
+    lower, crossing = _demand_used(c, column)
+
+    def record(text):
+        line = next(line for line in text.splitlines() if line.startswith("demand "))
+        values = line.split()
+        values[1 + column] = str(lower + crossing + extra)
+        return text.replace(line, " ".join(values))
+
+    paths = edited(c, tmp_path, LIFTED, [("placement", record)])
+    messages = [f.message for f in c.findings(**paths) if f.kind == "demand"]
+    assert bool(messages) == found, messages

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from ..errors import CharacterisationError
 from .cells import cell_job
+from .deck import group_windows, measure_name, output_edge
 from .job import command_line, corners, library_path, netlist_path, results_path
 from .liberty import read_liberty, table_values
 from .results import read_results
@@ -19,8 +20,8 @@ from .results import read_results
 RELATIVE = 0.05
 ABSOLUTE = 2e-3
 
-TABLES = {"cell_rise": "d_{pin}_rise", "rise_transition": "s_{pin}_rise",
-          "cell_fall": "d_{pin}_fall", "fall_transition": "s_{pin}_fall"}
+TABLES = {"cell_rise": ("d", "rise"), "rise_transition": ("s", "rise"),
+          "cell_fall": ("d", "fall"), "fall_transition": ("s", "fall")}
 
 
 @dataclass(frozen=True)
@@ -61,23 +62,46 @@ def compare(library, results, job):
         raise CharacterisationError(f"{job.name}: the raw results hold no point between grid "
                                     f"points")
     found = []
+    firsts = {}
     for arc in job.delay_arcs():
+        firsts.setdefault((arc.pin, arc.related, arc.kind), arc)
+    for arc in firsts.values():
         timing = [group for group in cell.child("pin", arc.pin).children("timing")
-                  if group.attributes.get("related_pin") == arc.related]
+                  if group.attributes.get("related_pin") == arc.related
+                  and group.attributes.get("timing_type") == arc.kind]
         if len(timing) != 1:
-            raise CharacterisationError(f"{job.name}: {len(timing)} timing groups from "
-                                        f"{arc.related} to {arc.pin}")
-        for kind, measure in TABLES.items():
+            raise CharacterisationError(f"{job.name}: {len(timing)} {arc.kind} timing groups "
+                                        f"from {arc.related} to {arc.pin}")
+        for kind, (measure, edge) in TABLES.items():
             index_1, index_2, rows = table_values(timing[0].child(kind))
-            name = measure.format(pin=arc.pin.lower())
+            names = [name for other in job.delay_arcs()
+                     if (other.pin, other.related, other.kind) == (arc.pin, arc.related, arc.kind)
+                     for name in measure_names(job, other, measure, edge)]
             for point in between:
-                if name not in point["measures"]:
+                missing = [name for name in names if name not in point["measures"]]
+                if missing:
                     raise CharacterisationError(f"{job.name}: point {point['index']} has no "
-                                                f"{name}")
+                                                f"{missing[0]}")
                 value = interpolate(index_1, index_2, rows, point["slew"], point["load"])
-                found.append(Miss(f"{arc.pin} {kind}", point["slew"], point["load"], value,
-                                  point["measures"][name] * 1e9))
+                simulated = max(point["measures"][name] for name in names)
+                found.append(Miss(f"{arc.pin} {arc.kind} {kind}", point["slew"], point["load"],
+                                  value, simulated * 1e9))
     return found
+
+
+def measure_names(job, arc, measure, edge):
+    """Names of the figures of one arc and output edge, one for each side
+    state; the table holds the largest."""
+    if job.sequential():
+        return [f"{measure}_{'rise' if arc.kind == 'rising_edge' else 'fall'}_{edge}"]
+    names = []
+    for related, side, rise, fall in group_windows(job):
+        if (related, side) != (arc.related, arc.side):
+            continue
+        for window_name, rises in ((rise, True), (fall, False)):
+            if output_edge(job, arc, rises) == edge:
+                names.append(measure_name(measure, arc, edge, window_name))
+    return names
 
 
 def worst(comparisons):

@@ -14,8 +14,6 @@ from .job import check_point, points, ramp, timing
 MODEL_FOLDER = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI_FOLDER  = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
-# ngspice lowercases every name
-WINDOWS = ("r", "f")
 
 
 def model_lines(pdk_root, corner):
@@ -62,12 +60,50 @@ def subcircuit_ports(netlist, cell):
     return match.group(1).split()
 
 
-def output_edge(arc, window_name):
-    """The output's edge when the related input rises (r) or falls (f)."""
-    rises = window_name == "r"
-    if arc.sense == "negative_unate":
-        rises = not rises
-    return "rise" if rises else "fall"
+def output_edge(job, arc, rises):
+    """The output's edge when the related input rises (rises true) or falls."""
+    from .cells import evaluate
+    side = dict(arc.side)
+    high = evaluate(job.outputs[arc.pin], {**side, arc.related: 1})
+    low = evaluate(job.outputs[arc.pin], {**side, arc.related: 0})
+    if high == low:
+        raise CharacterisationError(f"{job.name}: {arc.pin} does not follow {arc.related} "
+                                    f"with {side or 'no side inputs'}")
+    return "rise" if (high > low) == rises else "fall"
+
+
+def window_names(job):
+    """Rise and fall windows of every group, named after its input and,
+    where an input has several side states, their number."""
+    names = []
+    for related, side in job.groups():
+        count = sum(1 for other, _ in job.groups() if other == related)
+        number = sum(1 for other, _ in names if other == related) // 2
+        stem = related.lower() if count == 1 else f"{related.lower()}{number}"
+        names += [(related, f"{stem}_r"), (related, f"{stem}_f")]
+    return [name for _, name in names]
+
+
+def group_windows(job):
+    """(related, side, rise window, fall window) of every group."""
+    names = window_names(job)
+    return [(related, side, names[2 * k], names[2 * k + 1])
+            for k, (related, side) in enumerate(job.groups())]
+
+
+def window_starts(job, slew, load):
+    """Start of every window by name, with the groups' own starts under
+    "groups", the window length, stop time and time step."""
+    groups, length, stop, step = timing(slew, load, len(job.groups()))
+    starts = {"groups": [group for group, _, _ in groups]}
+    for (_, _, rise, fall), (_, rise_start, fall_start) in zip(group_windows(job), groups):
+        starts[rise], starts[fall] = rise_start, fall_start
+    return starts, length, stop, step
+
+
+def measure_name(kind, arc, edge, window):
+    """Name of a delay (d) or slew (s) figure of one arc in one window."""
+    return f"{kind}_{window[:-2]}_{arc.pin.lower()}_{edge}"
 
 
 def waveform_name(point):
@@ -97,17 +133,11 @@ def _pwl(pairs):
 
 
 def deck(job, corner, netlist, pdk_root, sweep=None):
-    """The deck text of one cell at one corner, and the points it sweeps (default: all)."""
-    if job.constraint_arcs():
-        kinds = sorted({arc.kind for arc in job.constraint_arcs()})
-        raise CharacterisationError(f"{job.name}: constraint arcs ({', '.join(kinds)}) have "
-                                    f"no deck yet; only delay, slew, energy, capacitance and "
-                                    f"leakage are characterised")
-    related = {arc.related for arc in job.delay_arcs()}
-    if len(related) != 1 or job.delay_arcs()[0].kind != "combinational":
-        raise CharacterisationError(f"{job.name}: only combinational arcs from one input "
-                                    f"are swept so far")
-    (input_pin,) = related
+    """The deck text of one combinational cell at one corner, and the points
+    it sweeps (default: all)."""
+    if job.sequential() or job.constraint_arcs():
+        raise CharacterisationError(f"{job.name}: a sequential cell is swept by its own "
+                                    f"deck, not the combinational one")
     vdd = corner.vdd
     ports = subcircuit_ports(netlist, job.name)
     for pin in (*job.inputs, *job.outputs, "VDD", "VSS"):
@@ -135,28 +165,28 @@ def deck(job, corner, netlist, pdk_root, sweep=None):
         lines.append(f"c{pin.lower()} {pin.lower()} 0 1f")
 
     # sweep
-    source = f"v{input_pin.lower()}"
     probes = [f"v({pin.lower()})" for pin in (*job.inputs, *job.outputs)]
-    probes += ["i(vvdd)", f"i({source})"]
+    probes += ["i(vvdd)"] + [f"i(v{pin.lower()})" for pin in job.inputs]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes)]
 
     for index, state in enumerate(job.states):
-        level = _state_levels(job, state, vdd)[input_pin]
-        lines += [f"alter @{source}[pwl] = {_pwl([(0, level), (1, level)])}",
-                  "op",
-                  f"let p_leak_{index} = -(i(vvdd) * {vdd:g} + i({source}) * {level:g})",
+        levels = _state_levels(job, state, vdd)
+        lines += [f"alter @v{pin.lower()}[pwl] = {_pwl([(0, levels[pin]), (1, levels[pin])])}"
+                  for pin in job.inputs]
+        inputs = " + ".join(f"i(v{pin.lower()}) * {levels[pin]:g}" for pin in job.inputs)
+        lines += ["op",
+                  f"let p_leak_{index} = -(i(vvdd) * {vdd:g} + {inputs})",
                   f"let p_vdd_{index} = -i(vvdd) * {vdd:g}",
                   f'echo "leak {index} p_leak_{index} $&p_leak_{index}"',
                   f'echo "leak {index} p_vdd_{index} $&p_vdd_{index}"',
                   "destroy all"]
 
     for point in sweep:
-        starts, length, stop, step = timing(point.slew, point.load)
-        full = ramp(point.slew)
-        wave = [(0, 0), (starts["r"], 0), (starts["r"] + full, vdd), (starts["f"], vdd),
-                (starts["f"] + full, 0), (stop + 1e-9, 0)]
-        lines += [f'echo "point {point.index} begin"',
-                  f"alter @{source}[pwl] = {_pwl(wave)}"]
+        starts, length, stop, step = window_starts(job, point.slew, point.load)
+        lines += [f'echo "point {point.index} begin"']
+        for pin in job.inputs:
+            wave = input_wave(job, pin, starts, point.slew, vdd, stop)
+            lines.append(f"alter @v{pin.lower()}[pwl] = {_pwl(wave)}")
         lines += [f"alter c{pin.lower()} = {point.load * 1e-12:.6g}" for pin in job.outputs]
         lines += [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
                   f"wrdata {waveform_name(point)} " + " ".join(probes),
@@ -167,10 +197,41 @@ def deck(job, corner, netlist, pdk_root, sweep=None):
     return "\n".join(lines) + "\n", sweep
 
 
+def input_wave(job, pin, starts, slew, vdd, stop):
+    """Breakpoints of one input over every group's windows.
+
+    In its own group an input ramps up at the rise window and down at the
+    fall window; elsewhere it holds the level that the group's side state
+    gives it, or 0. Side levels change at the start of their group, a settle
+    window ahead of its rise window.
+    """
+    full = ramp(slew)
+    wave = [(0, 0.0)]
+    level = 0.0
+    for (related, side, rise, fall), group_start in zip(group_windows(job), starts["groups"]):
+        held = dict(side)
+        if pin == related:
+            target = 0.0
+        else:
+            target = vdd * held.get(pin, 0)
+        if target != level:
+            wave += [(group_start, level), (group_start + full, target)]
+            level = target
+        if pin == related:
+            wave += [(starts[rise], 0.0), (starts[rise] + full, vdd),
+                     (starts[fall], vdd), (starts[fall] + full, 0.0)]
+    wave.append((stop + 1e-9, level))
+    return wave
+
+
 def write_run_folder(folder, job, corner, netlist, pdk_root, sweep=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text, sweep = deck(job, corner, netlist, pdk_root, sweep)
+    if job.sequential():
+        from .sequential import sweep_deck
+        text, sweep = sweep_deck(job, corner, netlist, pdk_root, sweep)
+    else:
+        text, sweep = deck(job, corner, netlist, pdk_root, sweep)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(spice_init(pdk_root))
     return folder / "deck.sp", sweep

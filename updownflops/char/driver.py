@@ -15,8 +15,10 @@ from pathlib import Path
 from ..errors import CharacterisationError, GeneratorError
 from .cells import cell_job
 from .deck import pdk_root, waveform_name, write_run_folder
-from .job import command_line, corners, netlist_path, run_folder
+from .constraints import search_edge
+from .job import command_line, constraints_path, corners, netlist_path, run_folder
 from .results import collect, write_results
+from .sequential import leakage_deck
 
 
 def run_session(folder, job, corner, netlist, root, sweep=None, say=print):
@@ -27,23 +29,22 @@ def run_session(folder, job, corner, netlist, root, sweep=None, say=print):
     for stale in folder.glob("wave_*.txt"):
         stale.unlink()
     deck, sweep = write_run_folder(folder, job, corner, netlist, root, sweep)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CharacterisationError("ngspice is not on the PATH")
+    leak = None
+    if job.sequential():
+        leak = folder / "leak.sp"
+        leak.write_text(leakage_deck(job, corner, netlist, root))
 
     say(f"char: {job.name} {corner.name} start, {len(sweep)} points")
     start = time.monotonic()
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment,
-                                 stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - start
     try:
-        if process.returncode != 0:
-            raise CharacterisationError(f"{folder / 'run.log'}: ngspice exited with "
-                                        f"{process.returncode}")
-        raw = collect(folder, job, corner, sweep, netlist)
+        if leak is not None:
+            run_ngspice(folder, leak.name, "leak.log")
+        run_ngspice(folder, deck.name, "run.log")
+        seconds = time.monotonic() - start
+        raw = collect(folder, job, corner, sweep, netlist,
+                      leak_name=None if leak is None else "leak.log")
     except CharacterisationError:
+        seconds = time.monotonic() - start
         say(f"char: {job.name} {corner.name} failed, {len(sweep)} points, {seconds:.1f} s")
         raise
     raw["seconds"] = round(seconds, 2)
@@ -56,6 +57,32 @@ def run_session(folder, job, corner, netlist, root, sweep=None, say=print):
     return raw
 
 
+def run_searches(build, job, corner, netlist, root, edge, say=print):
+    """The setup, hold and pulse-width searches led by one CLK edge, with
+    their raw results written only when every search ended."""
+    out = constraints_path(build, job.name, corner, edge)
+    out.unlink(missing_ok=True)
+    say(f"char: {job.name} {corner.name} {edge}-edge constraints start")
+    raw = search_edge(out.parent / edge, job, corner, netlist, root, edge, say)
+    write_results(out, raw)
+    return raw
+
+
+def run_ngspice(folder, deck_name, log_name):
+    """One batch run of ngspice in folder, which holds its .spiceinit."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise CharacterisationError("ngspice is not on the PATH")
+    folder = Path(folder)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
+    with open(folder / log_name, "w") as log:
+        process = subprocess.run([ngspice, "-b", deck_name], cwd=folder, env=environment,
+                                 stdout=log, stderr=subprocess.STDOUT)
+    if process.returncode != 0:
+        raise CharacterisationError(f"{folder / log_name}: ngspice exited with "
+                                    f"{process.returncode}")
+
+
 def main(arguments=None):
     parser = command_line("ngspice characterisation of library cells")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
@@ -63,8 +90,15 @@ def main(arguments=None):
 
     try:
         root = pdk_root()
-        work = [(cell_job(cell), corner) for cell in options.cells
-                for corner in corners(options.config)]
+        work = []
+        for cell in options.cells:
+            job = cell_job(cell)
+            parts = ("sweep", "rise", "fall") if job.sequential() else ("sweep",)
+            work += [(job, corner, part) for corner in corners(options.config)
+                     for part in parts]
+
+        # the longest sessions start first
+        work.sort(key=lambda item: (not item[0].sequential(), item[2] == "sweep"))
     except GeneratorError as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
@@ -77,13 +111,17 @@ def main(arguments=None):
             print(text, flush=True)
 
     def one(item):
-        job, corner = item
+        job, corner, part = item
+        folder = run_folder(options.build, job.name, corner)
+        netlist = netlist_path(options.build, job.name)
         try:
-            run_session(run_folder(options.build, job.name, corner), job, corner,
-                        netlist_path(options.build, job.name), root, say=say)
+            if part == "sweep":
+                run_session(folder, job, corner, netlist, root, say=say)
+            else:
+                run_searches(options.build, job, corner, netlist, root, part, say)
             return None
         except CharacterisationError as error:
-            return f"{job.name} {corner.name}: {error}"
+            return f"{job.name} {corner.name} {part}: {error}"
 
     with ThreadPoolExecutor(max_workers=max(1, min(options.jobs, len(work)))) as pool:
         failures = [failure for failure in pool.map(one, work) if failure]

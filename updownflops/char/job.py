@@ -47,6 +47,7 @@ class Arc:
     related: str
     pin: str
     sense: str = ""
+    side: tuple = ()
 
     def __post_init__(self):
         if self.kind not in KINDS:
@@ -65,12 +66,25 @@ class CellJob:
     outputs: dict
     arcs: tuple
     states: tuple
+    clock: str = ""
+    storage: tuple = ()
 
     def delay_arcs(self):
         return [arc for arc in self.arcs if arc.kind in DELAY_KINDS]
 
     def constraint_arcs(self):
         return [arc for arc in self.arcs if arc.kind in CONSTRAINT_KINDS]
+
+    def sequential(self):
+        return bool(self.clock)
+
+    def groups(self):
+        """Each input that switches with the side inputs held for it, in arc order."""
+        found = []
+        for arc in self.delay_arcs():
+            if (arc.related, arc.side) not in found:
+                found.append((arc.related, arc.side))
+        return found
 
 
 @dataclass(frozen=True)
@@ -82,11 +96,14 @@ class Corner:
     res: str = "typ"
     cap: str = "typ"
     hbt: str = "typ"
+    library: str = "updownflops"
 
     def library_name(self):
+        """Name of the Liberty file of the corner's configuration; each
+        configuration has its own."""
         volts = f"{self.vdd:.2f}".replace(".", "p")
         temp = f"{self.temp:g}".replace("-", "m")
-        return f"updownflops_{self.name}_{volts}V_{temp}C"
+        return f"{self.library}_{self.name}_{volts}V_{temp}C"
 
 
 @dataclass(frozen=True)
@@ -106,6 +123,11 @@ def run_folder(build, cell, corner):
 
 def results_path(build, cell, corner):
     return run_folder(build, cell, corner) / "results.json"
+
+
+def constraints_path(build, cell, corner, edge):
+    """Raw results of the setup, hold and pulse searches led by one CLK edge."""
+    return run_folder(build, cell, corner) / f"constraints_{edge}.json"
 
 
 def netlist_path(build, cell):
@@ -141,7 +163,7 @@ def every_corner(config):
         try:
             corner = Corner(entry["name"], entry["process"], float(entry["vdd"]),
                             float(entry["temp"]), entry.get("res", "typ"),
-                            entry.get("cap", "typ"), entry.get("hbt", "typ"))
+                            entry.get("cap", "typ"), entry.get("hbt", "typ"), path.stem)
         except (KeyError, TypeError, ValueError) as error:
             raise CharacterisationError(f"{path}: corner {entry.get('name', '?')} lacks "
                                         f"name, process, vdd or temp ({error})") from None
@@ -191,9 +213,19 @@ def window(slew, load):
     return ramp(slew) + SETTLE_BASE + SETTLE_PER_LOAD * load * 1e-12
 
 
-def timing(slew, load):
-    """Start of each edge window, window length, stop time and time step, all in s."""
+def timing(slew, load, groups=1):
+    """Start of each group and of its rise and fall windows, window length,
+    stop time and time step, all in s.
+
+    The first group opens after LEAD. Every later group first holds a whole
+    window for its side inputs to change and the outputs to settle.
+    """
     length = window(slew, load)
-    starts = {"r": LEAD, "f": LEAD + length}
+    starts = []
+    group_start, rise = 0.0, LEAD
+    for _ in range(groups):
+        starts.append((group_start, rise, rise + length))
+        group_start = rise + 2 * length
+        rise = group_start + length
     step = min(ramp(slew) / 20, length / 500)
-    return starts, length, LEAD + 2 * length + step, step
+    return starts, length, starts[-1][2] + length + step, step

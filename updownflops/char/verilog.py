@@ -9,7 +9,7 @@ from pathlib import Path
 from ..errors import CharacterisationError
 from ..textio import write_atomic
 from .cells import cell_job
-from .job import command_line, corners, library_path
+from .job import CONSTRAINT_INDEX, DELAY_KINDS, command_line, corners, library_path
 from .liberty import read_liberty, table_values
 
 
@@ -27,18 +27,46 @@ def table_point(group, slew, load):
     return rows[index_1.index(slew)][index_2.index(load)], rows
 
 
+def point_delay(table, slew=SPECIFY_SLEW, load=SPECIFY_LOAD):
+    """One delay table at the specify point, checked to lie in the table."""
+    value, rows = table_point(table, slew, load)
+    rounded = round(value, 4)
+    values = [entry for row in rows for entry in row]
+    if not min(values) <= rounded <= max(values):
+        raise CharacterisationError(f"{table.kind} {rounded} ns lies outside its table "
+                                    f"({min(values)} to {max(values)} ns)")
+    return rounded
+
+
 def specify_delay(timing, slew=SPECIFY_SLEW, load=SPECIFY_LOAD):
     """Rise and fall delays of one timing group, each checked to lie in its table."""
-    delays = []
-    for kind in ("cell_rise", "cell_fall"):
-        value, rows = table_point(timing.child(kind), slew, load)
-        rounded = round(value, 4)
-        values = [entry for row in rows for entry in row]
-        if not min(values) <= rounded <= max(values):
-            raise CharacterisationError(f"{kind} {rounded} ns lies outside its table "
-                                        f"({min(values)} to {max(values)} ns)")
-        delays.append(rounded)
-    return tuple(delays)
+    return tuple(point_delay(timing.child(kind), slew, load)
+                 for kind in ("cell_rise", "cell_fall"))
+
+
+def constraint_values(table, dimensions):
+    """Every value of a constraint table (2 indices) or pulse table (1 index)."""
+    if dimensions == 2:
+        index_1, index_2, rows = table_values(table)
+        indices = (index_1, index_2)
+    else:
+        if "index_2" in table.attributes:
+            raise CharacterisationError(f"table {table.kind}: index_2 in a pulse table")
+        try:
+            index_1 = [float(value) for value in ",".join(table.attributes["index_1"]).split(",")]
+            rows = [[float(value) for value in row.split(",")]
+                    for row in table.attributes["values"]]
+        except (KeyError, ValueError) as error:
+            raise CharacterisationError(f"table {table.kind}: unreadable ({error})") from None
+        if len(rows) != 1 or len(rows[0]) != len(index_1):
+            raise CharacterisationError(f"table {table.kind}: {len(rows)} rows do not fit one "
+                                        f"row of {len(index_1)}")
+        indices = (index_1,)
+    for index in indices:
+        if index != list(CONSTRAINT_INDEX):
+            raise CharacterisationError(f"table {table.kind}: index {index} is not the "
+                                        f"constraint grid {list(CONSTRAINT_INDEX)}")
+    return [value for row in rows for value in row]
 
 
 def _edge_arcs(job):
@@ -81,24 +109,68 @@ def _edge_body(job):
             f"  buf output_stage ({output}, IQ);"]
 
 
-# specparams of an edge-triggered cell, in Liberty order: delays of the rising
-# and the falling edge, setup and hold of each edge, CLK pulse widths
-EDGE_SPECPARAMS = ("rise_to_q_rise", "rise_to_q_fall", "fall_to_q_rise", "fall_to_q_fall",
-                   "setup_rise", "hold_rise", "setup_fall", "hold_fall",
-                   "width_high", "width_low")
+# specparams by Liberty timing type and the tables they are read from
+EDGE_SPECPARAMS = {
+    "rise_to_q_rise": ("rising_edge",     "cell_rise"),
+    "rise_to_q_fall": ("rising_edge",     "cell_fall"),
+    "fall_to_q_rise": ("falling_edge",    "cell_rise"),
+    "fall_to_q_fall": ("falling_edge",    "cell_fall"),
+    "setup_rise":     ("setup_rising",    "rise_constraint", "fall_constraint"),
+    "hold_rise":      ("hold_rising",     "rise_constraint", "fall_constraint"),
+    "setup_fall":     ("setup_falling",   "rise_constraint", "fall_constraint"),
+    "hold_fall":      ("hold_falling",    "rise_constraint", "fall_constraint"),
+    "width_high":     ("min_pulse_width", "rise_constraint"),
+    "width_low":      ("min_pulse_width", "fall_constraint"),
+}
 
 
-def _edge_specify(job):
+def _arc_timing(job, cell, arc):
+    found = [timing for pin in cell.children("pin") if pin.name == arc.pin
+             for timing in pin.children("timing")
+             if timing.attributes.get("timing_type") == arc.kind
+             and timing.attributes.get("related_pin") == arc.related]
+    if len(found) != 1:
+        raise CharacterisationError(f"{job.name} pin {arc.pin}: {len(found)} {arc.kind} timing "
+                                    f"groups related to {arc.related}, one expected")
+    return found[0]
+
+
+def edge_specparams(job, cell):
+    """Specparam values in ns of an edge-triggered cell from its Liberty cell group.
+
+    A timing check holds one limit for every slew, so it takes the largest
+    value of its tables. Negative setup or hold is written as it is.
+    """
+    arcs = {arc.kind: arc for arc in job.arcs}
+    values = {}
+    for name, (kind, *tables) in EDGE_SPECPARAMS.items():
+        arc = arcs[kind]
+        timing = _arc_timing(job, cell, arc)
+        dimensions = 1 if kind == "min_pulse_width" else 2
+        try:
+            if kind in DELAY_KINDS:
+                value = point_delay(timing.child(tables[0]))
+            else:
+                value = max(max(constraint_values(timing.child(table), dimensions))
+                            for table in tables)
+        except CharacterisationError as error:
+            raise CharacterisationError(f"{job.name} pin {arc.pin}, {kind} timing: "
+                                        f"{error}") from None
+
+        # Adding 0.0 turns a rounded -0.0 into 0.0, which would print as -0.0000.
+        values[name] = round(value, 4) + 0.0
+    return values
+
+
+def _edge_specify(job, values):
     clock, pin, output = _edge_pins(job)
     width = max(len(name) for name in EDGE_SPECPARAMS)
-    lines = [f"    specparam {name:<{width}} = 0.0;" for name in EDGE_SPECPARAMS]
+    lines = [f"    specparam {name:<{width}} = {values[name]};" for name in EDGE_SPECPARAMS]
     lines += ["",
               f"    (posedge {clock} => ({output} +: {pin})) = (rise_to_q_rise, rise_to_q_fall);",
               f"    (negedge {clock} => ({output} +: {pin})) = (fall_to_q_rise, fall_to_q_fall);",
-              f"    $setup({pin}, posedge {clock}, setup_rise);",
-              f"    $hold(posedge {clock}, {pin}, hold_rise);",
-              f"    $setup({pin}, negedge {clock}, setup_fall);",
-              f"    $hold(negedge {clock}, {pin}, hold_fall);",
+              f"    $setuphold(posedge {clock}, {pin}, setup_rise, hold_rise);",
+              f"    $setuphold(negedge {clock}, {pin}, setup_fall, hold_fall);",
               f"    $width(posedge {clock}, width_high);",
               f"    $width(negedge {clock}, width_low);"]
     return lines
@@ -128,21 +200,28 @@ def untimed_module(job):
     lines = _opening(job, ", untimed",
                      [f"The typical Liberty holds no {job.name} yet, so every specparam is "
                       f"zero.", "They are written from that Liberty once it exists."])
-    lines += _edge_specify(job)
+    lines += _edge_specify(job, dict.fromkeys(EDGE_SPECPARAMS, "0.0"))
     lines += ["  endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
 def module(job, library):
-    if _edge_arcs(job):
-        raise CharacterisationError(f"{job.name}: specify values of an edge-triggered cell "
-                                    f"are not read from Liberty yet")
+    """The timed model of one cell from the typical Liberty."""
     cell = library.child("cell", job.name)
+    notes = [f"Specify delays are the Liberty's at input slew {SPECIFY_SLEW * 1e3:g} ps "
+             f"and load {SPECIFY_LOAD * 1e3:g} fF."]
+    if _edge_arcs(job):
+        values = {name: f"{value:.4f}" for name, value in edge_specparams(job, cell).items()}
+        lines = _opening(job, " from the typical Liberty",
+                         notes + ["Setup, hold and width are the largest values of their "
+                                  "tables."])
+        lines += _edge_specify(job, values)
+        lines += ["  endspecify", "endmodule", "`endcelldefine"]
+        return "\n".join(lines) + "\n"
+
     ports = [*job.outputs, *job.inputs]
     width = max(len(pin) for pin in ports)
-    lines = _opening(job, " from the typical Liberty",
-                     [f"Specify delays are the Liberty's at input slew {SPECIFY_SLEW * 1e3:g} ps "
-                      f"and load {SPECIFY_LOAD * 1e3:g} fF."])
+    lines = _opening(job, " from the typical Liberty", notes)
     for pin in job.outputs:
         for timing in cell.child("pin", pin).children("timing"):
             related = timing.attributes.get("related_pin")

@@ -130,11 +130,16 @@ def check_grid(check):
 
 
 def check_demand(check):
-    # a net may pass a gate column in poly and a diffusion column on a jumper,
-    # so the poly drawn at its levels or tracks counts
+    # A net may pass a gate column in poly and a diffusion column on a jumper,
+    # so the poly drawn at its levels or tracks counts. Metal2 counts on a
+    # track where it does not land on the Metal1 below through a via.
     f, p, d = check.frame, check.placement, check.drawing
     for column, need in enumerate(p.demand):
-        used = sum(covered(d.metal, box_at(check.x[column], y, f.narrow, f.narrow)) for y in check.y)
+        used = 0
+        for y in check.y:
+            spot = box_at(check.x[column], y, f.narrow, f.narrow)
+            used += covered(d.metal, spot)
+            used += covered(d.metal2, spot) and (d.via & db.Region(spot)).is_empty()
         tracks = check.routing.levels.get(column, []) if column % 2 else range(len(check.y))
         used += sum(covered(d.poly, box_at(check.x[column], check.y[track], f.poly_width,
                                            f.poly_width))

@@ -61,7 +61,9 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in
 The build writes the layout to `build/gds/`, the placement and routing
 records to `build/cells/CELL/`, the LEF abstract to `build/lef/`, the
 extracted netlist to `build/extracted/`, one run folder a cell and corner
-with its deck, log and raw results to `build/char/CELL/CORNER/`, the
+with its deck, log and raw results to `build/char/CELL/CORNER/` (with a
+folder of its own for the setup, hold and pulse-width searches of each CLK
+edge of a flip-flop), the
 Liberty to `build/lib/` and the Verilog models to `build/verilog/`. The
 committed LEF, Liberty and Verilog in `lef/`, `lib/` and `verilog/` and the
 template record in `updownflops/kit_template.py` are compared with the
@@ -73,7 +75,7 @@ after review (`make accept`).
 | `updownflops/` | kit readers, template measurement, constraint kinds and the build command |
 | `updownflops/layout/` | placer, placement candidates, named stages, routing search, z3 routing model, drawing, LEF writer |
 | `updownflops/check/` | the independent checker with its own readers |
-| `updownflops/char/` | characterisation driver, waveform measures, Liberty and Verilog writers |
+| `updownflops/char/` | characterisation jobs and driver, sweeps, the capture criterion, setup, hold and pulse-width searches, Liberty and Verilog writers |
 | `cells/` | CDL schematics, and the widest each cell may grow (`max_sites.toml`) |
 | `benches/` | ngspice benches of the project's own spec rows |
 | `lef/`, `lib/`, `verilog/` | committed views |
