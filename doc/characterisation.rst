@@ -101,27 +101,42 @@ beside the 72 grid points. ``make check`` compares every delay and slew
 table, interpolated bilinearly as a timer reads it, with ngspice at these
 centres (``updownflops/char/between.py``). The bar is the specification's
 5 % or 2 ps. The largest errors in the run of section 6 are given in the
-table below. Every centre is also within 5 % without the 2 ps floor.
+table below, 896 figures a corner for detclkdrv_2 and 448 for detffq_1. Every centre is also within 5 % without the 2 ps floor.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 38 22 15 15
+   :widths: 14 8 34 20 12 12
 
-   * - Corner
+   * - Cell
+     - Corner
      - Worst table and point
      - Table, ngspice
      - Share of the bar
      - Largest error
-   * - tt
+   * - detclkdrv_2
+     - tt
      - CLK_N cell_rise, slew 1885 ps, load 3.5 fF
-     - 216.62 ps, 223.86 ps
+     - 216.64 ps, 223.87 ps
      - 0.65
-     - 4.1 %
-   * - ss
+     - 4.7 %
+   * - detclkdrv_2
+     - ss
      - CLK_N fall_transition, slew 73.3 ps, load 3.5 fF
-     - 43.37 ps, 41.96 ps
+     - 43.44 ps, 42.03 ps
      - 0.67
      - 3.4 %
+   * - detffq_1
+     - tt
+     - Q falling_edge fall_transition, slew 485 ps, load 17.7 fF
+     - 134.84 ps, 130.27 ps
+     - 0.70
+     - 3.5 %
+   * - detffq_1
+     - ss
+     - Q rising_edge rise_transition, slew 1885 ps, load 17.7 fF
+     - 207.33 ps, 202.46 ps
+     - 0.48
+     - 2.4 %
 
 3. Edge-triggered cells
 =======================
@@ -206,7 +221,8 @@ A capture is judged on Q alone, from the 50 % point of the CLK edge to the
 next edge or the end of the transient. The three parts of the criterion are
 listed below. The test cases in ``tests/cases/criterion_*.txt`` hold a clean
 capture, a dip below 80 % after an unchanged crossing, a glitch to 30 %
-where Q must hold, and crossings 9 % and 11 % late.
+and dips to 79 % and 81 % where Q must hold, and crossings 9 % and 11 %
+late.
 
 .. list-table::
    :header-rows: 1
@@ -285,8 +301,8 @@ of a cell with ``clocked_on_also``, so these runs are the only proof of them.
 ``signoff run`` re-simulates the delay and slew tables at grid points, the
 pin capacitance, leakage and the energy of every arc. It passes all 48 items
 of detclkdrv_2 and all 34 of detffq_1 at tt and ss in the run of
-``signoff run signoff/updownflops.toml --only arcs`` on the Liberty of
-section 6. It does not simulate the setup, hold and pulse widths of a cell
+``signoff run signoff/updownflops.toml`` in the CI run of section 6. It
+does not simulate the setup, hold and pulse widths of a cell
 with ``clocked_on_also``. The figures below are checked once more by the
 project's own tests in ``tests/test_char.py`` and
 ``tests/test_sequential.py``; the values are those of the tests on the
@@ -415,10 +431,13 @@ leakage is 337 pW in both CLK states.
 6. Run table and budget
 =======================
 
-The run table below is the log of ``make characterise`` on this revision,
-on a machine with 8 cores. The six jobs of detffq_1 ran side by side with
-two cell builds, and detclkdrv_2 ran apart with two jobs. A delay point is
-one transient, and a probe one short transient of a search.
+The run table below is the log of ``.ci/run`` on a clean clone of commit
+4062bb7, on a machine with 8 cores, where the eight jobs of the two cells
+ran side by side. A delay point is
+one transient, and a probe one short transient of a search. The delay
+points of a cell and corner take one session (and one more for the
+leakage of a flip-flop), and a round of the searches takes one session for
+each Q that its probes start from.
 
 .. list-table::
    :header-rows: 1
@@ -428,64 +447,63 @@ one transient, and a probe one short transient of a search.
      - Corner
      - Job
      - Transients
-     - Sessions
+     - Sessions or rounds
      - Seconds
    * - detclkdrv_2
      - tt
      - delay points
      - 128
      - 1
-     - 42.4
+     - 40.5
    * - detclkdrv_2
      - ss
      - delay points
      - 128
      - 1
-     - 43.5
+     - 36.0
    * - detffq_1
      - tt
      - delay points
      - 128
      - 2
-     - 244.3
+     - 277.5
    * - detffq_1
      - tt
      - rising-edge searches
      - 810
      - 82
-     - 198.5
+     - 241.8
    * - detffq_1
      - tt
      - falling-edge searches
      - 793
      - 78
-     - 194.9
+     - 220.2
    * - detffq_1
      - ss
      - delay points
      - 128
      - 2
-     - 240.7
+     - 273.5
    * - detffq_1
      - ss
      - rising-edge searches
      - 819
      - 81
-     - 209.4
+     - 251.9
    * - detffq_1
      - ss
      - falling-edge searches
      - 796
      - 81
-     - 201.5
+     - 239.7
 
-detffq_1 takes about 640 core-seconds a corner: 1.9 s a delay point and
-0.25 s a probe, with about 100 probes for each of its 160 searches and
-their checks just inside. An idle core runs faster than the loaded ones of
-this table.
+detffq_1 takes about 750 core-seconds a corner: 2.2 s a delay point and
+0.3 s a probe, with about 10 probes for each of its 160 searches and
+their checks just inside.
 
 The projection below for the ten cells scales the core-seconds of detffq_1
-by the device count of the plan's circuits (21 core-seconds a device and
+by the device count of the plan's circuits (25 core-seconds a device and
 corner), since every sequential cell has searches of the same kinds. The
 device counts of the cells not built are those of the plan.
 detclkdrv_2 is measured.
@@ -500,34 +518,34 @@ detclkdrv_2 is measured.
      - Basis
    * - detclkdrv_2
      - 12
-     - 43
+     - 40
      - measured
    * - detffq_1
      - 30
-     - 645
+     - 750
      - measured
    * - detffq_2
      - 28
-     - 600
+     - 700
      - projected
    * - detffrq_1, detffeq_1
      - 32, 36
-     - 690, 775
+     - 800, 900
      - projected
    * - mdetffq2_1, mdetffq4_1
      - 40, 72
-     - 860, 1,550
+     - 1,000, 1,800
      - projected
    * - detsaff_1, cgdetsaff_1
      - 30, 36
-     - 645, 775
+     - 750, 900
      - projected
    * - sffq4_1
      - 96
-     - 2,065
+     - 2,400
      - projected
 
-The whole library then takes about 8,650 core-seconds a corner. The table
+The whole library then takes about 10,000 core-seconds a corner. The table
 below turns that into wall time against the 60 minutes of CI.
 
 .. list-table::
@@ -538,16 +556,17 @@ below turns that into wall time against the 60 minutes of CI.
      - 2 cores (min)
      - 8 cores (min)
    * - tt and ss
-     - 144
-     - 36
+     - 167
+     - 42
    * - tt, ss and ff
-     - 216
-     - 54
+     - 251
+     - 63
 
 On the 2-core machine of the project's kind the characterisation alone
 would take more than twice the whole CI, so the budget stays on the pending
-list (``budget:characterisation``). Today's two cells take about 1,380
-core-seconds for tt and ss, about 12 minutes on 2 cores. The parts to cut
+list (``budget:characterisation``). Today's two cells take 1,581
+core-seconds for tt and ss, about 13 minutes on 2 cores, of the 2,397 s
+that the whole ``.ci/run`` took on 8 cores. The parts to cut
 are the search grids (four D slews by four CLK slews for every limit), the
 probes a search takes, and the settling time of each delay point.
 

@@ -43,7 +43,8 @@ def _judge(name, before, expected):
 
 
 @pytest.mark.parametrize("name, before, expected", [
-    ("clean", 0, 1), ("fall_clean", 1, 0), ("late_9", 0, 1), ("held_clean", 1, 1)])
+    ("clean", 0, 1), ("fall_clean", 1, 0), ("late_9", 0, 1), ("held_clean", 1, 1),
+    ("held_81", 1, 1)])
 def test_a_clean_capture_passes(name, before, expected):
     verdict = _judge(name, before, expected)
     assert verdict.passed, verdict.reason
@@ -53,6 +54,7 @@ def test_a_clean_capture_passes(name, before, expected):
     # the first and the last crossing are those of the clean case
     ("dip", 0, 1, "falls back to 67%"),
     ("held_glitch", 1, 1, "must hold 1 and reaches 30%"),
+    ("held_79", 1, 1, "must hold 1 and reaches 79%"),
     ("late_11", 0, 1, "more than 10% above"),
     ("recross", 0, 1, "more than 10% above"),
     ("short", 0, 1, "ends at 75%"),
@@ -205,6 +207,28 @@ def test_a_garbled_probe_output_fails_naming_cell_corner_and_point(tmp_path, mon
                        match=r"detffq_1 tt: setup fall D fall .* at 200\.0 ps: .*fields"):
         constraints.run_batch(tmp_path, "one", LATCH, TT, built(EXTRACTED), pdk_root(),
                               [entry], {("fall", 0, 0): 400e-12})
+
+
+def test_a_probe_stopped_at_every_time_step_fails(tmp_path, monkeypatch):
+    from updownflops.char import driver
+    real = driver.run_ngspice
+    runs = []
+
+    def stuck(folder, deck, log):
+        real(folder, deck, log)
+        runs.append(deck)
+        path = Path(folder) / log
+        text = path.read_text().replace("probe 0 end", "doAnalyses: TRAN:  Timestep too small\n"
+                                                       "probe 0 end")
+        path.write_text(text)
+
+    monkeypatch.setattr(driver, "run_ngspice", stuck)
+    key = constraints.Key("setup", "fall", "fall", 0, 0)
+    entry = constraints.plan(constraints.Probe(key, 200e-12), TT.vdd)
+    with pytest.raises(CharacterisationError, match="time step too small at 3 time steps"):
+        constraints.run_batch(tmp_path, "one", LATCH, TT, built(EXTRACTED), pdk_root(),
+                              [entry], {("fall", 0, 0): 400e-12})
+    assert len(runs) == constraints.RETRIES + 1
 
 
 # ---- raw results and the writer ------------------------------------------------

@@ -3,14 +3,12 @@
 # Setup, hold and pulse-width searches of edge-triggered cells
 # ----------------------------------------------------------------------------
 
-import json
 import math
 import time as clock_time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..errors import CharacterisationError
-from ..textio import write_atomic
 from .criterion import judge
 from .deck import _pwl, model_lines, spice_init, subcircuit_ports
 from .job import CONSTRAINT_INDEX, DELAY_THRESHOLD, LEAD, SETTLE_BASE, SETTLE_PER_LOAD, ramp
@@ -34,12 +32,12 @@ RETRY   = 0.8
 RETRIES = 2
 
 # the first search of a family brackets this range; every later one starts
-# from its neighbour's result, WARM on either side
+# from a guess taken from the finished searches beside it, WARM on either side
 FIRST = {"setup": (-1.0e-9, 1.5e-9), "hold": (-1.0e-9, 1.5e-9), "pulse": (5e-12, 2.5e-9)}
+WARM  = 16e-12
 
 # no pulse narrower than this is tried
 NARROWEST = 5e-12
-WARM = 16e-12
 
 # bisection ends within this width, and the limit is its passing end
 RESOLUTION = 1e-12
@@ -51,7 +49,6 @@ EXPANSIONS = 5
 INSIDE_SHARE = 0.05
 INSIDE_FLOOR = 2e-12
 
-FAMILIES = ("setup", "hold", "pulse")
 EDGES = ("rise", "fall")
 
 
@@ -82,7 +79,6 @@ class Key:
 class Probe:
     key: Key
     offset: float
-    purpose: str = "search"
 
 
 @dataclass
@@ -519,13 +515,16 @@ def hold_key(key):
 def search_edge(folder, job, corner, netlist, pdk_root, edge, say=print):
     """Every search led by one CLK edge at one corner; returns the raw results."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (*folder.glob("*.sp"), *folder.glob("*.log")):
+        stale.unlink()
     vdd = corner.vdd
     start = clock_time.monotonic()
-    sessions = probes_run = 0
+    rounds = probes_run = 0
 
     def batch(name, entries):
-        nonlocal sessions, probes_run
-        sessions += 1
+        nonlocal rounds, probes_run
+        rounds += 1
         probes_run += len(entries)
         return run_batch(folder, name, job, corner, netlist, pdk_root, entries,
                          relaxed if name != "relaxed" else None)
@@ -534,8 +533,8 @@ def search_edge(folder, job, corner, netlist, pdk_root, edge, say=print):
     relaxed = {}
     references = [(clock, captured, j) for clock in EDGES for captured in (0, 1)
                   for j in range(len(CONSTRAINT_INDEX))]
-    plans = [plan(Probe(Key("setup", clock, "rise" if captured else "fall", 0, j), RELAXED,
-                        "relaxed"), vdd) for clock, captured, j in references]
+    plans = [plan(Probe(Key("setup", clock, "rise" if captured else "fall", 0, j), RELAXED), vdd)
+             for clock, captured, j in references]
     for reference, entry, verdict in zip(references, plans, batch("relaxed", plans)):
         if not verdict.passed or verdict.delay is None:
             raise CharacterisationError(f"{job.name} {corner.name}: relaxed capture "
@@ -580,12 +579,13 @@ def search_edge(folder, job, corner, netlist, pdk_root, edge, say=print):
 
     # a change just inside every limit must fail
     order = list(done)
-    plans = [plan(Probe(key, inside(done[key]), "inside"), vdd, holds) for key in order]
+    plans = [plan(Probe(key, inside(done[key])), vdd, holds) for key in order]
     verdicts = batch("inside", plans)
     passed_inside = [key for key, verdict in zip(order, verdicts) if verdict.passed]
     seconds = clock_time.monotonic() - start
-    say(f"char: {job.name} {corner.name} {edge}-edge constraints done, {sessions} sessions, "
-        f"{probes_run} probes, {seconds:.1f} s")
+    sessions = len(list(folder.glob("*.log")))
+    say(f"char: {job.name} {corner.name} {edge}-edge constraints done, {rounds} rounds, "
+        f"{sessions} sessions, {probes_run} probes, {seconds:.1f} s")
     from .results import CONSTRAINT_FORMAT, netlist_digest
     return {"format": CONSTRAINT_FORMAT,
             "cell": job.name,
@@ -600,6 +600,7 @@ def search_edge(folder, job, corner, netlist, pdk_root, edge, say=print):
                         "i": key.i, "j": key.j, "case": key.case, "limit": done[key],
                         "inside": inside(done[key]),
                         "inside_passed": key in passed_inside} for key in order],
+            "rounds": rounds,
             "sessions": sessions,
             "probes": probes_run,
             "seconds": round(seconds, 2)}
