@@ -21,7 +21,7 @@ export PYTHONHASHSEED := 0
 
 # kit and flow locations come from the environment only
 KIT_GOALS := all template cells extract characterise views liberty verilog between cases case \
-             check test signoff signoff-cases signoff-plain-driver
+             check test signoff signoff-cases signoff-plain-driver block block-sta
 ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds the $(KIT) kit)
@@ -37,7 +37,7 @@ CASES       := $(shell $(PYTHON_HOST) -c 'import tomllib; print(" ".join(tomllib
 .NOTPARALLEL:
 
 .PHONY: all template cells extract characterise views liberty verilog between cases case check \
-        test signoff signoff-cases signoff-plain-driver pending accept clean
+        test signoff signoff-cases signoff-plain-driver block block-sta pending accept clean
 
 all: template cells extract characterise views
 
@@ -91,8 +91,40 @@ case: $(VENV)/ready
 	$(PYTHON) -m updownflops.build $(CASE) --schematic tests/cases/$(CASE).cdl --build $(BUILD)/cases \
 	    $(if $(MAX_SITES),--max-sites $(MAX_SITES))
 
+# ---- routed block: central, placed and routed by OpenROAD-flow-scripts -----
+# The flow writes only under build/block/central; its log is kept beside it.
+BLOCK_RUN     := $(BUILD)/block/central
+BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/central/base
+
+block: $(VENV)/ready
+	$(PYTHON) -m updownflops.block uses block/central/block.v signoff/updownflops.toml
+	rm -rf $(BLOCK_RUN)
+	mkdir -p $(BLOCK_RUN)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/central/config.mk VIEWS_HOME=$(CURDIR)/$(BUILD) \
+	    > $(BUILD)/block/central_flow.log 2>&1 \
+	    || { tail -40 $(BUILD)/block/central_flow.log; exit 1; }
+	test -f $(BLOCK_RESULTS)/6_final.odb && test -f $(BLOCK_RESULTS)/6_final.gds
+	@echo "block: central routed, results in $(BLOCK_RESULTS)"
+
+# slow-corner timing of the routed block, with the kit's and the library's Liberty
+block-sta: $(VENV)/ready
+	PDK_ROOT=$(PDK_ROOT) RESULTS=$(CURDIR)/$(BLOCK_RESULTS) VIEWS=$(CURDIR)/$(BUILD) \
+	    sta -no_init -exit block/central/sta_ss.tcl > $(BUILD)/block/sta_ss.rpt 2>&1 \
+	    || { tail -40 $(BUILD)/block/sta_ss.rpt; exit 1; }
+	$(PYTHON) -m updownflops.block $(BUILD)/block/sta_ss.rpt
+
 # ---- tests and sign-off ----------------------------------------------------
-check: all cases test between signoff signoff-cases signoff-plain-driver pending
+# Each stage prints its own time, for the run table of the CI stages.
+STAGES := all cases test between block block-sta signoff signoff-cases signoff-plain-driver
+
+check:
+	@for stage in $(STAGES); do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
+	@$(MAKE) --no-print-directory pending
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q

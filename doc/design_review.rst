@@ -740,4 +740,7 @@ The faults, their fixes and their covers are listed below.
      - medium
      - The central cells' rows stand in one configuration, and a run table
        counts every stage of CI.
-     - Later part: the routed block (pending row ``block:central``).
+     - ``signoff/updownflops.toml`` is the one configuration, with
+       block/central in its ``[routed]`` table, so no bench runs twice. The
+       table of CI stages is section 7 of the Characterisation datasheet,
+       from the times that ``make check`` prints for each stage.

@@ -1,0 +1,168 @@
+.. ---------------------------------------------------------------------------
+.. block.rst
+.. Datasheet of the routed block central
+.. ---------------------------------------------------------------------------
+
+=============
+block/central
+=============
+
+1. Design
+=========
+
+central is a small block of kit cells and the library's row cells, placed
+and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform. signoff's
+routed check takes its final database and GDS, so the library's pins,
+rails, LEF and GDS are shown to work in a real block. The netlist
+(``block/central/block.v``) instantiates its cells, because Yosys maps no
+DET flip-flop. ``make block`` first checks that it holds every cell listed
+in ``signoff/updownflops.toml``.
+
+The block has four lanes. In each lane a detclkdrv_2 takes the primary
+clock, and its four phases clock kit flip-flops (sg13g2_dfrbp_1), kit
+latches (sg13g2_dlhq_1) and the detffq_1 of its own lane and of the lanes
+beside it. Kit NAND, XOR, XNOR, inverter and buffer cells lie between the
+registers and mix bits across lanes, so the library's pins are reached
+from several sides. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 55
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - clock of every detclkdrv_2
+   * - rst_n
+     - input
+     - 1
+     - reset of the kit flip-flops, active low
+   * - din
+     - input
+     - 8
+     - two bits into each lane
+   * - dout
+     - output
+     - 8
+     - two bits out of each lane
+   * - flag
+     - output
+     - 4
+     - one bit out of each lane
+
+The netlist holds the cells below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Cell
+     - Count
+     - Clocked by
+   * - detclkdrv_2
+     - 4
+     - clk
+   * - detffq_1
+     - 12
+     - CLK_P, CLKD_P and CLK_N
+   * - sg13g2_dfrbp_1
+     - 12
+     - CLK_P, CLK_N and CLKD_N
+   * - sg13g2_dlhq_1
+     - 8
+     - CLKD_P and CLKD_N
+   * - kit logic cells
+     - 44
+     -
+
+``block/central/constraint.sdc`` sets a clock of 5 ns on clk with 0.1 ns of
+uncertainty, and 1 ns of external delay on every input and output.
+
+2. Flow
+=======
+
+``make block`` runs the ORFS Makefile of ``$FLOW_HOME`` with
+``block/central/config.mk``. The run folder is ``build/block/central``, the
+flow's log is ``build/block/central_flow.log``, and nothing is written into
+the ORFS tree. The flow reads the LEF, the typical Liberty and the GDS of
+the library as built in ``build/``. Synthesis is skipped, because the
+netlist is already one of cells.
+
+ORFS has no variable that keeps its optimiser away from given cells, so
+two step hooks do it. ``dont_touch.tcl`` runs after synthesis and marks the
+library's instances and the signal nets on their pins as dont_touch, which
+the database keeps for every later stage. global_connect skips such
+instances, so the hook joins their VDD and VSS pins first. CTS does not
+honour dont_touch on nets and stops with ODB-0370 on a frozen clock pin, so
+``cts_skip.tcl`` names the same nets to CTS as nets to skip. The clock
+therefore reaches every register through the detclkdrv_2 cells alone, and
+the flow fixes hold with kit buffers on the kit cells' side.
+
+3. Results
+==========
+
+The figures below come from ``make block`` and ``make block-sta`` on this
+revision, on a machine with 8 cores and the flow set to 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - instances
+     - 114, and 398 with fill and decoupling cells
+   * - cell area
+     - 2,591 um²
+   * - core area, die area
+     - 5,343 um², 12,046 um²
+   * - utilisation
+     - 48.5 %
+   * - flow time
+     - 155 s of wall time, 243 s of processor time
+   * - routed check
+     - both library cells used as drawn, LVS 1,830 devices match, KLayout
+       DRC no violation (``signoff run signoff/updownflops.toml --only
+       routed``)
+
+The project's own OpenSTA run (``block/central/sta_ss.tcl``) reads the
+routed netlist and its SPEF with the ss Liberty of the kit
+(sg13g2_stdcell_slow_1p08V_125C) and of the library
+(updownflops_ss_1p08V_125C). ``updownflops/block.py`` reads its report and
+fails on a negative slack. Its worst paths are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Check
+     - Slack (ns)
+     - Path
+   * - setup
+     - 0.000
+     - u_rise_3 to the latch u_hi_3, which borrows 0.5 ns
+   * - setup at edge-triggered ends
+     - 0.371
+     - u_det_out_1 (detffq_1) to dout[3]
+   * - recovery
+     - 0.435
+     - rst_n to u_fall_3
+   * - hold
+     - 0.042
+     - the latch u_lo_1 through a hold buffer to u_det_mid_1 (detffq_1)
+
+The hold of detffq_1 (0.4 to 0.7 ns on its worst paths) leaves the least
+margin. The flow fixes hold at tt, and the slack above is the margin left
+at ss.
+
+4. Open items
+=============
+
+block/central holds the two cells drawn so far. The other central cells
+enter it as they are drawn (pending row ``block:central``), and block/full
+comes with all ten cells (``block:full``). Antennas and density are not
+checked by the routed check.

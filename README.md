@@ -27,7 +27,7 @@ environment in `.venv/` on first use, with the pinned packages of
 | Command      | What it does |
 |--------------|--------------|
 | `make`       | measures the cell template from the kit, builds every cell, extracts and characterises it, and writes its Liberty and Verilog into `build/` |
-| `make check` | builds, runs the tests, compares the Liberty tables with ngspice between grid points, runs `signoff run signoff/updownflops.toml` whole, runs the generator cases of `signoff/cases.toml` and the plain-driver case of `signoff/plain_driver.toml` with `--only`, and prints `signoff/pending` |
+| `make check` | builds, runs the tests, compares the Liberty tables with ngspice between grid points, places and routes `block/central` with OpenROAD-flow-scripts and times it with OpenSTA at ss, runs `signoff run signoff/updownflops.toml` whole, runs the generator cases of `signoff/cases.toml` and the plain-driver case of `signoff/plain_driver.toml` with `--only`, and prints `signoff/pending`; each stage prints its time |
 
 Each cell build ends with the independent checker (`updownflops/check/`),
 which reads the drawn layout back and re-verifies every constraint kind that
@@ -46,7 +46,8 @@ The project needs these tools on the machine:
 | Icarus Verilog | a test of the Verilog models |
 | Python 3.11 | the generator, with ortools, z3-solver, klayout and pytest from PyPI |
 | the IHP SG13G2 kit under `PDK_ROOT` | cell LEF and GDS, layer map, DRC rule table, device models and corner libraries |
-| OpenROAD-flow-scripts under `FLOW_HOME` | the ihp-sg13g2 platform's track definitions |
+| OpenROAD-flow-scripts under `FLOW_HOME` | the ihp-sg13g2 platform's track definitions, and the flow that places and routes `block/central` |
+| OpenSTA (`sta`), Yosys, OpenROAD, KLayout | timing of the routed block, and the tools of the flow |
 
 PDK_ROOT and FLOW_HOME must be set in the environment. Neither has a default,
 so `make`, `make check` and `.ci/run` stop with an error that names the
@@ -78,6 +79,7 @@ after review (`make accept`).
 | `updownflops/char/` | characterisation jobs and driver, sweeps, the capture criterion, setup, hold and pulse-width searches, Liberty and Verilog writers |
 | `cells/` | CDL schematics, and the widest each cell may grow (`max_sites.toml`) |
 | `benches/` | ngspice benches of the project's own spec rows |
+| `block/central/` | netlist, constraints, flow configuration and timing script of the routed block |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | sign-off configurations and the pending list |
 | `doc/` | design review, router, characterisation, cell datasheets |
