@@ -106,7 +106,9 @@ the flow fixes hold with kit buffers on the kit cells' side.
 ==========
 
 The figures below come from ``make block`` and ``make block-sta`` on this
-revision, on a machine with 8 cores and the flow set to 2.
+revision, on a machine with 8 cores and the flow set to 2. The CI run of
+commit d347e58 routed the same block in 132 s, with the same slacks and the
+routed check passing.
 
 .. list-table::
    :header-rows: 1

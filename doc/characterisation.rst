@@ -570,14 +570,74 @@ that the whole ``.ci/run`` took on 8 cores. The parts to cut
 are the search grids (four D slews by four CLK slews for every limit), the
 probes a search takes, and the settling time of each delay point.
 
-7. Not characterised yet
+7. CI stages
+============
+
+``make check`` prints the time of each of its stages. The table below is
+the log of ``.ci/run`` on a clean clone of commit d347e58, on a machine with
+8 cores, and a projection of each stage for a machine with 2 cores. The
+characterisation's jobs and signoff's runs spread over the cores, while the
+cell builds, the generator cases and the flow (set to 2 cores) do not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 19 19
+
+   * - Stage
+     - Contents
+     - 8 cores (s)
+     - 2 cores (s), projected
+   * - all
+     - virtual environment, template, two cell builds, extraction,
+       characterisation (1,309 core-seconds), Liberty and Verilog
+     - 491
+     - 910
+   * - cases
+     - the 21 generator cases, built one after the other
+     - 543
+     - 545
+   * - test
+     - pytest, 436 tests
+     - 684
+     - 820
+   * - between
+     - tables against ngspice between grid points
+     - 0
+     - 0
+   * - block
+     - block/central through OpenROAD-flow-scripts
+     - 132
+     - 132
+   * - block-sta
+     - OpenSTA of the routed block at ss
+     - 0
+     - 0
+   * - signoff
+     - ``signoff run signoff/updownflops.toml`` whole, with its spec
+       benches (about 400 core-seconds) and three faults (about 250 s)
+     - 322
+     - 620
+   * - signoff-cases, signoff-plain-driver
+     - the cases' drawn checks and the plain driver's window rows
+     - 13
+     - 40
+
+The whole ``.ci/run`` took 2,186 s on 8 cores. The stages sum to about
+3,070 s, 51 minutes, on 2 cores, within the 60 minutes of CI. The
+projection scales the characterisation by its core-seconds, the tests by
+a fifth for their two-way builds and ngspice runs, and signoff by its
+spec runs; it is not measured. The ten cells would add the characterisation
+of section 6 and the cells' builds, and take CI over its 60 minutes
+(``budget:characterisation``).
+
+8. Not characterised yet
 ========================
 
 The ff corner is not characterised (pending row ``corner:ff``). Recovery,
 removal and a reset pulse width have probes of no kind yet, and come with
 detffrq_1.
 
-8. Known limits
+9. Known limits
 ===============
 
 The limits below are known and stated rather than mended.
