@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from updownflops.char import between, driver, liberty, verilog
+from updownflops.char import between, driver, liberty, measure, verilog
 from updownflops.char.cells import cell_job, combinational
 from updownflops.char.deck import deck, model_lines, pdk_root, spice_init
 from updownflops.char.driver import run_session
@@ -188,6 +188,17 @@ def test_crossings_levels_and_charges_by_hand():
     assert value_at(time, ramp_up, 1.25) == pytest.approx(0.25)
     assert integral(time, ramp_up, 0.0, 4.0) == pytest.approx(2.5)
     assert integral(time, ramp_up, 1.5, 2.5) == pytest.approx(0.875)
+
+
+def test_every_crossing_and_the_last_by_hand():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    bounce = [0.0, 1.0, 0.0, 1.0, 1.0, 0.0]
+    assert measure.crossings(time, bounce, 0.5, "rise", 0.0, 5.0) == pytest.approx([0.5, 2.5])
+    assert measure.crossings(time, bounce, 0.5, "fall", 0.0, 5.0) == pytest.approx([1.5, 4.5])
+    assert measure.last_crossing(time, bounce, 0.5, "rise", 0.0, 5.0) == pytest.approx(2.5)
+    assert measure.last_crossing(time, bounce, 0.5, "rise", 0.0, 2.0) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        measure.last_crossing(time, bounce, 0.5, "rise", 3.0, 5.0)
 
 
 def test_a_crossing_outside_its_window_or_of_the_other_sense_fails():

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from ..errors import CharacterisationError
 from .job import DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER
-from .measure import value_at
+from .measure import crossings, value_at
 
 
 # clock to Q may exceed its value with relaxed data by this share
@@ -19,23 +19,6 @@ class Verdict:
     passed: bool
     reason: str
     delay: float = None
-
-
-def _crossings(time, values, level, start, end):
-    """Every crossing of level inside [start, end], as (moment, rising)."""
-    found = []
-    for k in range(1, len(time)):
-        if time[k] < start:
-            continue
-        if time[k - 1] > end:
-            break
-        previous, now = values[k - 1], values[k]
-        if (previous < level) == (now < level):
-            continue
-        moment = time[k - 1] + (level - previous) / (now - previous) * (time[k] - time[k - 1])
-        if start <= moment <= end:
-            found.append((moment, now > previous))
-    return found
 
 
 def _span(time, values, start, end):
@@ -84,8 +67,7 @@ def judge(time, values, vdd, edge, end, before, expected, relaxed=None):
         return Verdict(False, f"Q ends at {final / vdd:.0%} of VDD, not {expected}")
 
     # delay at the last crossing towards the new value
-    towards = [moment for moment, rising in _crossings(time, values, middle, edge, end)
-               if rising == bool(expected)]
+    towards = crossings(time, values, middle, "rise" if expected else "fall", edge, end)
     if not towards:
         return Verdict(False, f"Q never crosses 50 % towards {expected}")
     last = towards[-1]

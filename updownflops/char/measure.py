@@ -59,6 +59,30 @@ def crossing(time, values, level, edge, after, before):
     raise MeasureError(f"no {edge} through {level:g} V from {after:.4g} to {before:.4g} s")
 
 
+def crossings(time, values, level, edge, after, before):
+    """Times of every crossing of level in the direction of edge inside a window."""
+    found = []
+    for k in range(1, len(time)):
+        if time[k] < after:
+            continue
+        if time[k - 1] > before:
+            break
+        previous, now = values[k - 1], values[k]
+        if edge == "rise" and previous < level <= now or edge == "fall" and previous > level >= now:
+            moment = time[k - 1] + (level - previous) / (now - previous) * (time[k] - time[k - 1])
+            if after <= moment <= before:
+                found.append(moment)
+    return found
+
+
+def last_crossing(time, values, level, edge, after, before):
+    """Time of the last crossing of level in the direction of edge inside a window."""
+    found = crossings(time, values, level, edge, after, before)
+    if not found:
+        raise MeasureError(f"no {edge} through {level:g} V from {after:.4g} to {before:.4g} s")
+    return found[-1]
+
+
 def value_at(time, values, moment):
     if not time[0] <= moment <= time[-1]:
         raise MeasureError(f"{moment:.4g} s lies outside the waveform")

@@ -11,7 +11,7 @@ from .criterion import judge
 from .deck import _pwl, model_lines, subcircuit_ports, waveform_name
 from .job import (DELAY_THRESHOLD, LEAD, SETTLE_BASE, SETTLE_PER_LOAD, SETTLED, SLEW_LOWER,
                   SLEW_UPPER, check_point, points, ramp)
-from .measure import MeasureError, crossing, integral, read_waveforms, value_at
+from .measure import MeasureError, crossing, integral, last_crossing, read_waveforms, value_at
 
 
 # D is set up this long after its own ramp ends and before CLK starts to move
@@ -254,10 +254,10 @@ def measure_point(path, job, corner, point):
             elif step.number:
                 edge = "rise" if step.after else "fall"
                 first, second = (low, high) if edge == "rise" else (high, low)
-                towards = crossing_last(time, q, middle, edge, at.clock, at.end)
+                towards = last_crossing(time, q, middle, edge, at.clock, at.end)
                 figures[f"d_{step.clock}_{edge}"] = towards - launch
-                slew = (crossing_last(time, q, second, edge, at.clock, at.end)
-                        - crossing_last(time, q, first, edge, at.clock, at.end))
+                slew = (last_crossing(time, q, second, edge, at.clock, at.end)
+                        - last_crossing(time, q, first, edge, at.clock, at.end))
                 if slew <= 0:
                     raise MeasureError(f"Q passes {second:g} V before {first:g} V")
                 figures[f"s_{step.clock}_{edge}"] = slew
@@ -278,22 +278,6 @@ def measure_point(path, job, corner, point):
             figures[f"q_clock_c{step.number}"] = integral(time, columns[f"i(v{clock})"],
                                                           at.clock, at.end)
     return figures
-
-
-def crossing_last(time, values, level, edge, after, before):
-    """Time of the last crossing of level in the direction of edge inside a window."""
-    found = None
-    start = after
-    while True:
-        try:
-            moment = crossing(time, values, level, edge, start, before)
-        except MeasureError:
-            break
-        found = moment
-        start = moment + 1e-18
-    if found is None:
-        raise MeasureError(f"no {edge} through {level:g} V from {after:.4g} to {before:.4g} s")
-    return found
 
 
 def step_windows(point):
