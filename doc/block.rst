@@ -93,14 +93,22 @@ the library as built in ``build/``. Synthesis is skipped, because the
 netlist is already one of cells.
 
 ORFS has no variable that keeps its optimiser away from given cells, so
-two step hooks do it. ``dont_touch.tcl`` runs after synthesis and marks the
-library's instances and the signal nets on their pins as dont_touch, which
-the database keeps for every later stage. global_connect skips such
-instances, so the hook joins their VDD and VSS pins first. CTS does not
-honour dont_touch on nets and stops with ODB-0370 on a frozen clock pin, so
-``cts_skip.tcl`` names the same nets to CTS as nets to skip. The clock
-therefore reaches every register through the detclkdrv_2 cells alone, and
-the flow fixes hold with kit buffers on the kit cells' side.
+two step hooks do it. ``dont_touch.tcl`` runs after synthesis and marks as
+dont_touch the detclkdrv_2 instances, every signal net on their pins and the
+CLK net of each detffq_1; the database keeps the flag for every later stage.
+The detffq_1 instances and their D and Q nets stay free, because the
+resizer cannot buffer a pin of a frozen instance and hold is repaired on
+those nets; no kit cell has the function of detffq_1, so the resizer has
+nothing to swap it for. global_connect skips frozen instances, so the hook
+joins their VDD and VSS pins first. CTS does not honour dont_touch on nets
+and stops with ODB-0370 on a frozen clock pin, so ``cts_skip.tcl`` names
+the same nets to CTS as nets to skip. The clock therefore reaches every
+register through the detclkdrv_2 cells alone.
+
+The flow repairs hold with the typical Liberty. At the fastest slews the
+hold of detffq_1 grows from 464 and 559 ps at tt to 720 and 978 ps at ss
+(rising and falling edge), more than a kit buffer slows, so ``config.mk``
+sets a hold margin of 0.1 ns (HOLD_SLACK_MARGIN).
 
 3. Results
 ==========

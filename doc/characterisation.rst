@@ -347,12 +347,12 @@ build of section 6.
      - all within 0.5 %
    * - detffq_1 setup, falling edge, D rising, tt, D and CLK slew 18.6 ps
      - the same search at a time step of 1 ps, started 8 ps either side
-     - -94.85 ps, and -99.12 ps for the rising edge
-     - -94.85 ps
+     - -117.43 ps, and -103.39 ps for the rising edge
+     - -117.43 ps
    * - detffq_1 hold, same point
      - the same
-     - 401.98 ps, and 325.07 ps for the rising edge
-     - 401.98 ps
+     - 559.45 ps, and 464.23 ps for the rising edge
+     - 559.45 ps
    * - A and B of a NAND2 (``tests/cases/char_nand2.spice``), tt, slew
        96.6 ps, 1 fF
      - ngspice's ``meas`` on the test's own deck, each input toggled with

@@ -65,11 +65,11 @@ row in ``signoff/pending``.
        signoff/updownflops.toml`` at tt, ss, sf_hot (mos_sf, 1.08 V, 125 C)
        and fs_cold (mos_fs, 1.32 V, -40 C). The sign-off took the skewed
        corners as ``[[corner]]`` entries with no Liberty in the same
-       configuration, so no second one was needed. On the schematic every
-       margin row holds at all four corners; the least margin, 84 ps, is a
-       write of 1 into x at the falling edge at fs_cold (detffq_1
-       datasheet, section 3). The same rows on the extracted netlist wait
-       for the layout (pending rows ``updownflops:spec:*``).
+       configuration, so no second one was needed. The bench also runs
+       cold at 1.08 V (ss, tt, ff) and at 1.2 V (ss), where the write of 1
+       is nearest to falling back (D5). On the extracted netlist every row
+       holds at all eight corners; the least margin is 233 ps (detffq_1
+       datasheet, section 3).
    * - L4
      - detffrq_1 forces x low, yet a clock edge during reset opens the window
        and D fights the reset; recovery, removal and pulse widths are missing.
@@ -507,9 +507,10 @@ The faults, their fixes and their covers are listed below.
        with a floating gate net is refused when read.
        ``[[fault]]`` cut_falling_clock_node of ``signoff/updownflops.toml``:
        ``tests/faults/cut_falling_clock_node.patch`` moves the X terminals
-       of MN9 and MP9 to a net of their own, and the fault's build redraws
-       and re-extracts detffq_1 alone (40 sites), keeping the clean Liberty
-       and Verilog. The logic check of detffq_1 must fail.
+       of MN9 and MP9 onto their own series nodes, so no net is added, and
+       the fault's build redraws and re-extracts detffq_1 alone (41 sites),
+       keeping the clean Liberty and Verilog. The logic check of detffq_1
+       must fail.
    * - C5
      - With one tracking literal per constraint kind, the core of an unsat
        detffq_1 names only connect, overlap and spacing, so the placer cannot
@@ -585,9 +586,10 @@ The faults, their fixes and their covers are listed below.
        count, and every sample must hold.
      - The rows ``margin_rise_d1_mismatch``, ``capture_rise_d1_mismatch``,
        ``margin_fall_d0_mismatch`` and ``capture_fall_d0_mismatch`` take 20
-       samples each at fs_cold, sf_hot and ss at both CLK slews. Every
-       sample holds on the schematic; the least margin is 72 ps (falling
-       edge, D = 0, fs_cold).
+       samples each at fs_cold, sf_hot and ss at both CLK slews, and the
+       capture rows also at ss_1p20_m40 and tt_1p08_m40. Every sample holds
+       on the extracted netlist; the least margin is 232 ps (falling edge,
+       D = 0, fs_cold).
    * - D4
      - The flow reads the typical Liberty and the routed check is DRC and
        LVS. A direct Q to D path is buffered for 190 to 300 ps of hold at
@@ -599,6 +601,12 @@ The faults, their fixes and their covers are listed below.
        Liberty and bounds setup and hold slack at zero. A miss becomes a
        pending row.
      - Later part: the routed central block (pending row ``block:central``).
+   * - D5
+     - Cold at 1.08 V, and under mismatch at 1.2 V, the falling write of 1
+       fell back after its window.
+     - high
+     - Longer delay channels, earlier CLK_P, earlier keeper release.
+     - Window rows at four cold corners; cold mismatch captures.
 
 6. Review of the router search
 ==============================

@@ -16,8 +16,7 @@ clock driver, after the single-latch circuit of Strollo, Napoli and Cimino
 Letters, 1999). Each CLK edge opens two series pass branches from the output
 DN of an input inverter to the latch node X for a few stage delays. X holds
 the complement of D, a weak keeper holds it between edges, and Q is X
-inverted. The schematic is ``cells/detffq_1.cdl``. The layout, Liberty and
-timing checks come later, so every figure here is taken on the schematic.
+inverted. The schematic is ``cells/detffq_1.cdl``.
 
 The pins are listed below.
 
@@ -106,18 +105,22 @@ listed below by role, with width over length in um.
    * - stage 1
      - MN1 MP1
      - 0.64/0.13, 0.96/0.13
-     - drives stage 2, 1.26 um² of delay-inverter gate and two pass gates
+     - drives stage 2, 1.66 um² of delay-inverter gate and two pass gates
    * - stage 2
      - MN2 MP2
-     - 0.52/0.13, 0.78/0.13
-     - opens both short windows; small, so CLK_P follows CLK_N closely
+     - 0.64/0.13, 0.96/0.13
+     - opens both short windows, which are the longer the sooner CLK_P
+       follows a slow CLK_N; wider devices leave the cell unroutable in
+       41 sites
    * - stage 3, delay inverter
      - MN3 MP3
-     - 0.42/2.5, 0.42/0.5
-     - the nMOS sets the falling short window, the pMOS the rising one
+     - 0.42/3.25, 0.42/0.7
+     - the nMOS sets the falling short window, the pMOS the rising one;
+       both are set for ss at 1.08 V and -40 C, and a 3.5 um nMOS does not
+       route in 41 sites
    * - stage 3, restoring inverter
      - MN4 MP4
-     - 0.74/0.13, 0.64/0.13
+     - 0.74/0.13, 0.42/0.13
      - sharp CLKD_N edge; a low switching point moves margin to the
        falling write of 1
    * - stage 4
@@ -138,9 +141,10 @@ listed below by role, with width over length in um.
      - as the rising branch
    * - keeper, fast inverter
      - MN11 MP11
-     - 0.42/0.13, 0.42/0.13
+     - 0.74/0.13, 0.42/0.13
      - XB carries only two small gates, so the keeper stops fighting a write
-       soon after X passes its trip point
+       soon after X passes its trip point; the wide nMOS turns the
+       pull-down leg off early in a write of 1
    * - keeper, slow inverter
      - MN12 MP12
      - 0.42/0.13, 0.42/0.13
@@ -159,9 +163,9 @@ listed below by role, with width over length in um.
      - 0.64/0.13, 0.96/0.13
      - Q drive
 
-The cell has 30 devices and 4.94 um² of gate, against 34 devices and
+The cell has 30 devices and 5.39 um² of gate, against 34 devices and
 2.75 um² in the kit's sg13g2_dfrbp_1, which captures at one edge and has a
-reset. Four long channels make up 2.52 um² of it. CLK drives 1.6 um of gate
+reset. Four long channels make up 2.92 um² of it. CLK drives 1.6 um of gate
 width, against 1.86 um in sg13g2_dfrbp_1. The width in sites is given in
 section 5, and the delays and the energy next to the kit's cell in
 section 6.
@@ -200,17 +204,63 @@ bench integrates with Gear's method at a 5 ps largest step. At 2 ps and below
 ngspice stopped at some source breakpoints with "timestep too small"; where
 both ran, 5 ps agreed with 2 ps within 0.2 ps.
 
+The corners of the bench are listed below. The cells are designed for VDD
+from 1.08 to 1.32 V and -40 to 125 C, so the bench runs at the kit's
+Liberty corners, at the two skewed ones and cold at the low and the nominal
+supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 14
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+   * - tt
+     - mos_tt
+     - 1.20
+     - 25
+   * - ss
+     - mos_ss
+     - 1.08
+     - 125
+   * - sf_hot
+     - mos_sf
+     - 1.08
+     - 125
+   * - fs_cold
+     - mos_fs
+     - 1.32
+     - -40
+   * - ss_1p08_m40
+     - mos_ss
+     - 1.08
+     - -40
+   * - tt_1p08_m40
+     - mos_tt
+     - 1.08
+     - -40
+   * - ff_1p08_m40
+     - mos_ff
+     - 1.08
+     - -40
+   * - ss_1p20_m40
+     - mos_ss
+     - 1.20
+     - -40
+
 The ``[[spec]]`` rows of ``signoff/updownflops.toml`` require every margin to
-be at least 50 ps and every capture to be 1 at tt, ss, sf_hot (mos_sf,
-1.08 V, 125 C) and fs_cold (mos_fs, 1.32 V, -40 C), at the smallest and the
-largest CLK slew of the Liberty grid (18.6 ps and 2.5074 ns) and at its
-largest Q load (300 fF). The 50 ps bound lies above the point where a write
-fails. With the delay nMOS at L = 1.3 um, writes at fs_cold with 32 to 37 ps
-of margin still captured while others in the same mismatch run fell back.
-Writing 0 into X is weakest at sf_hot (slow nMOS pass pair, fast keeper
-pMOS) and writing 1 at fs_cold. The short window of each of these writes
-also shrinks at that corner, because the device of the delay inverter that
-sets it has the other polarity and is fast there.
+be at least 50 ps and every capture to be 1 at each of these corners, at the
+smallest and the largest CLK slew of the Liberty grid (18.6 ps and
+2.5074 ns) and at its largest Q load (300 fF). The margin takes the last
+crossing of VDD/2 by X as the end of the write, but X can cross VDD/2 inside
+its window and still fall back before the keeper turns, so a margin alone
+does not show a lost write, and the capture rows are the binding ones. Of
+the corners run, the least margins lie at fs_cold. The write of 1 into X,
+through the pMOS pairs, is nearest to falling back cold at 1.08 V with slow
+and typical transistors (ss_1p08_m40, tt_1p08_m40), where the pMOS pass
+pair has little overdrive while the long nMOS of the delay inverter is fast.
 
 The margins at each corner and CLK slew are listed below in ps, on the
 schematic and on the netlist that ``signoff extract`` writes from the drawn
@@ -220,7 +270,7 @@ capture was 1 in both.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 18 18 18 18
+   :widths: 20 12 17 17 17 17
 
    * - Corner
      - CLK slew
@@ -230,65 +280,115 @@ capture was 1 in both.
      - fall, D = 0
    * - tt
      - 18.6 ps
-     - 244 / 234
-     - 272 / 262
-     - 319 / 329
-     - 214 / 210
+     - 398 / 409
+     - 424 / 432
+     - 464 / 502
+     - 350 / 371
    * - tt
      - 2.51 ns
-     - 221 / 209
-     - 230 / 215
-     - 334 / 328
-     - 227 / 210
+     - 358 / 363
+     - 359 / 360
+     - 494 / 509
+     - 384 / 385
    * - ss
      - 18.6 ps
-     - 373 / 363
-     - 433 / 424
-     - 570 / 604
-     - 405 / 413
+     - 596 / 638
+     - 655 / 696
+     - 828 / 922
+     - 647 / 710
    * - ss
      - 2.51 ns
-     - 328 / 311
-     - 377 / 363
-     - 574 / 586
-     - 406 / 394
+     - 554 / 568
+     - 593 / 609
+     - 843 / 902
+     - 668 / 697
    * - sf_hot
      - 18.6 ps
-     - 323 / 315
-     - 391 / 386
-     - 476 / 499
-     - 369 / 377
+     - 518 / 548
+     - 586 / 618
+     - 691 / 764
+     - 573 / 628
    * - sf_hot
      - 2.51 ns
-     - 315 / 301
-     - 379 / 365
-     - 486 / 489
-     - 374 / 368
+     - 512 / 520
+     - 567 / 574
+     - 713 / 753
+     - 596 / 625
    * - fs_cold
      - 18.6 ps
-     - 184 / 175
-     - 189 / 177
-     - 230 / 235
-     - 136 / 128
+     - 300 / 307
+     - 303 / 304
+     - 336 / 359
+     - 234 / 242
    * - fs_cold
      - 2.51 ns
-     - 163 / 153
-     - 142 / 132
-     - 241 / 231
-     - 144 / 123
+     - 263 / 266
+     - 237 / 233
+     - 366 / 371
+     - 267 / 258
+   * - ss_1p08_m40
+     - 18.6 ps
+     - 381 / 388
+     - 398 / 393
+     - 515 / 549
+     - 301 / 302
+   * - ss_1p08_m40
+     - 2.51 ns
+     - 296 / 298
+     - 295 / 296
+     - 503 / 518
+     - 301 / 280
+   * - tt_1p08_m40
+     - 18.6 ps
+     - 366 / 373
+     - 392 / 393
+     - 436 / 460
+     - 282 / 285
+   * - tt_1p08_m40
+     - 2.51 ns
+     - 302 / 301
+     - 299 / 297
+     - 433 / 437
+     - 295 / 276
+   * - ff_1p08_m40
+     - 18.6 ps
+     - 345 / 350
+     - 377 / 379
+     - 374 / 392
+     - 267 / 272
+   * - ff_1p08_m40
+     - 2.51 ns
+     - 305 / 304
+     - 303 / 301
+     - 385 / 384
+     - 292 / 279
+   * - ss_1p20_m40
+     - 18.6 ps
+     - 331 / 338
+     - 344 / 344
+     - 428 / 461
+     - 274 / 283
+   * - ss_1p20_m40
+     - 2.51 ns
+     - 269 / 270
+     - 255 / 255
+     - 430 / 443
+     - 292 / 277
 
-The least margin is 136 ps on the schematic and 123 ps extracted, both a
-write of 1 at the falling edge at fs_cold. The mismatch rows take 20 samples
-with fixed seeds at fs_cold, sf_hot and ss, at both CLK slews, on the two
-short windows. The least margin over all samples was 131 ps on the schematic
-and 103 ps extracted for the falling write of 1 (fs_cold, 2.51 ns), and 153
-and 142 ps for the rising write of 0, and every sample captured.
+The least margin is 234 ps on the schematic (fall, D = 0, fs_cold,
+18.6 ps) and 233 ps extracted (rise, D = 0, fs_cold, 2.51 ns). The mismatch
+rows take 20 samples with fixed seeds at fs_cold, sf_hot and ss, at both
+CLK slews, on the two short windows, and their capture rows also at
+ss_1p20_m40 and tt_1p08_m40. The least margin over all samples was 227 ps
+on the schematic and 232 ps extracted for the falling write of 1 (fs_cold,
+18.6 ps), and 251 and 259 ps for the rising write of 0 (fs_cold, 2.51 ns),
+and every sample captured.
 
 The long window of an edge closes later than the short one, and D must not
 change before it closes. The close after CLK is listed below in ps, on the
-schematic and extracted, from the same runs. It bounds the hold time from
-above and is not the hold time itself, which the timing views will give for
-each edge.
+schematic and extracted, from runs of the same bench through
+``updownflops/bench.py`` at this revision. It bounds the hold time from
+above and is not the hold time itself, which section 6 gives for each edge.
 
 .. list-table::
    :header-rows: 1
@@ -300,43 +400,73 @@ each edge.
      - closed, fall
    * - tt
      - 18.6 ps
-     - 447 / 482
-     - 478 / 528
+     - 612 / 670
+     - 643 / 724
    * - tt
      - 2.51 ns
-     - 967 / 1039
-     - 954 / 1033
+     - 1146 / 1237
+     - 1176 / 1279
    * - ss
      - 18.6 ps
-     - 696 / 764
-     - 813 / 916
+     - 940 / 1063
+     - 1100 / 1269
    * - ss
      - 2.51 ns
-     - 1364 / 1478
-     - 1446 / 1585
+     - 1641 / 1790
+     - 1796 / 1984
    * - sf_hot
      - 18.6 ps
-     - 588 / 635
-     - 670 / 745
+     - 801 / 889
+     - 907 / 1035
    * - sf_hot
      - 2.51 ns
-     - 1259 / 1343
-     - 1023 / 1125
+     - 1497 / 1606
+     - 1317 / 1458
    * - fs_cold
      - 18.6 ps
-     - 345 / 372
-     - 363 / 399
+     - 469 / 512
+     - 485 / 542
    * - fs_cold
      - 2.51 ns
-     - 727 / 786
-     - 868 / 930
+     - 868 / 941
+     - 1050 / 1128
+   * - ss_1p08_m40
+     - 18.6 ps
+     - 723 / 814
+     - 792 / 901
+   * - ss_1p08_m40
+     - 2.51 ns
+     - 1677 / 1808
+     - 1732 / 1872
+   * - tt_1p08_m40
+     - 18.6 ps
+     - 642 / 711
+     - 662 / 743
+   * - tt_1p08_m40
+     - 2.51 ns
+     - 1435 / 1541
+     - 1390 / 1502
+   * - ff_1p08_m40
+     - 18.6 ps
+     - 568 / 618
+     - 556 / 615
+   * - ff_1p08_m40
+     - 2.51 ns
+     - 1203 / 1285
+     - 1117 / 1201
+   * - ss_1p20_m40
+     - 18.6 ps
+     - 584 / 652
+     - 637 / 725
+   * - ss_1p20_m40
+     - 2.51 ns
+     - 1337 / 1444
+     - 1374 / 1493
 
-The schematic trial of the updownflops architecture (section 3.1) saw hold
-of 190 to 300 ps at tt. This
-circuit keeps its long windows open about 500 ps after a fast CLK edge at
-tt, so its hold is expected to be longer, and near 1.6 ns at ss with a slow
-CLK. Every row holds at the largest CLK slew of the grid at ss, so that slew,
-2.5074 ns, is the CLK max_transition for the Liberty.
+The long windows stay open about 0.7 ns after a fast CLK edge at tt and
+1.1 to 1.3 ns at ss, and near 2 ns at ss with the slowest CLK. Every row
+holds at the largest CLK slew of the grid at ss, so that slew, 2.5074 ns,
+is the CLK max_transition of the Liberty.
 
 4. Sizing
 =========
@@ -356,24 +486,25 @@ that the keeper was still pulling against X when a short window closed. At
 fs_cold X rose to 0.85 V (VDD 1.32 V) and fell back. A second small inverter
 (MN12 MP12) now drives the limiters, and XB drives only the devices on X.
 
-The delay stage sets the short windows and so the hold. The length of its
-nMOS was first chosen so that the falling write of 1 at fs_cold kept about
-85 ps of margin on the schematic (L = 2 um). The first drawn cell, at 37
-sites, held 4.3 fF of wiring on X and 3.8 fF on CLK_N, and its extracted
-netlist wrote that case 878 ps into a 213 ps window at 2.51 ns CLK slew
-(margin -665 ps), and missed both mismatch rows at fs_cold. With that
-wiring lumped onto the schematic as capacitance to VSS, L = 2.5 um brought
-every row back above 84 ps, where a stronger stage 2 or a keeper limiter of
-L = 3 um alone did not, so the nMOS is now 2.5 um long. At L = 1.3 um that write failed its rows in 16 of 20
-mismatch samples at 18.6 ps CLK slew (6 never captured and 10 settled only
-about 1 ns after the window closed) and in all 20 at 2.51 ns. A restoring inverter with a wider nMOS than pMOS moved margin from
-the rising to the falling short window. A keeper limiter of L = 1.2 um left
-60 ps at fs_cold, so the limiter stays at 2 um.
+The delay stage sets the short windows and so the hold. Its channel
+lengths are set for the write of 1 at ss_1p08_m40, where the pMOS pass pair
+has the least overdrive while the long nMOS of the delay inverter is fast,
+so that every capture of the bench holds there and under mismatch at
+ss_1p20_m40 and tt_1p08_m40. Each length trades hold time for that margin.
+The cell's width bounds the rest: a second finger on the pMOS pass pairs or
+on the input inverter, a delay nMOS of 3.5 um or a wider stage 2 leaves the
+cell unroutable within its 41 sites. Within that width, three choices add
+margin without longer channels. Stage 2 is wider than the stages around it,
+so CLK_P follows a slow CLK_N closely and both short windows open earlier.
+The restoring inverter has the narrowest pMOS of the row, which lowers its
+switching point and lengthens the falling window. MN11 is wider than MP11,
+so the keeper's pull-down leg lets go of X early in a write of 1.
 
 The same slice on the letter's plain chain of four inverters
 (``tests/cases/detffq_1_plain_driver.cdl``) runs through the same bench in
-``signoff/plain_driver.toml``. Its short windows are 32 to 89 ps and its
-long windows 88 to 307 ps over the corners and slews above. X never leaves
+``signoff/plain_driver.toml`` at tt, ss, sf_hot and fs_cold. Its short
+windows are 31 to 87 ps and its long windows 85 to 292 ps over those corners
+and both CLK slews. X never leaves
 its first value, so no case is captured at any corner, and the miss is
 listed in ``signoff/pending`` (``plain_driver:spec:*``).
 
@@ -394,20 +525,20 @@ below, from ``make cells`` at this revision on one core.
    * - Figure
      - Value
    * - width
-     - 39 sites (18.72 um), against 27 for sg13g2_dfrbpq_1 and 29 for
+     - 40 sites (19.20 um), against 27 for sg13g2_dfrbpq_1 and 29 for
        sg13g2_dfrbp_1
    * - area
-     - 70.76 um², against 48.99 and 52.62 um²
+     - 72.58 um², against 48.99 and 52.62 um²
    * - transistors
      - 30, against 34 in sg13g2_dfrbp_1
    * - slots
      - 21, with one empty slot between driver and branches
    * - Metal2 nodes
-     - 60, on CLK_N, CLK_P, CLKD_N, CLKD_P, CLKM, DN, X, XB and XS
+     - 57, on CLK_N, CLK_P, CLKD_P, DN, X and XB
    * - generator time
-     - 209 s of processor time, 56 candidates over 33 to 39 sites
+     - 438 s of processor time, 48 candidates over 35 to 40 sites
    * - z3 rlimit
-     - 37,300,177 of 400,000,000
+     - 30,350,878 of 400,000,000
 
 The stages are listed below in their order in the cell.
 
@@ -422,7 +553,7 @@ The stages are listed below in their order in the cell.
    * - driver
      - MN1 to MN5, MP1 to MP5
      - 0 to 6
-     - 14
+     - 16
    * - branches
      - MN6 to MN10, MP6 to MP10
      - 8 to 13, mirrored
@@ -436,8 +567,8 @@ The stages are listed below in their order in the cell.
      - 20, mirrored
      - 3
 
-The cell is 10 sites wider than sg13g2_dfrbp_1, and narrowing it is an
-open item.
+The cell is 11 sites wider than sg13g2_dfrbp_1, and narrowing it is an
+open item. It is one site from its maximum of 41 sites.
 
 6. Timing and power
 ===================
@@ -460,28 +591,28 @@ after the edge.
      - detffq_1, falling edge
      - sg13g2_dfrbp_1
    * - CLK to Q, Q rising (ps)
-     - 399.8
-     - 409.0
+     - 415.4
+     - 438.9
      - 286.6
    * - CLK to Q, Q falling (ps)
-     - 455.7
-     - 476.5
+     - 478.4
+     - 501.4
      - 261.6
    * - Q rise and fall transition (ps)
-     - 153.3, 148.2
-     - 156.0, 159.9
+     - 157.9, 146.9
+     - 160.1, 145.8
      - 103.3, 79.0
    * - setup, D rising and falling (ps)
-     - -99.1, -72.3
-     - -94.8, -110.1
+     - -103.4, -86.3
+     - -117.4, -124.8
      - 112.5, 114.9
    * - hold, D rising and falling (ps)
-     - 325.1, 335.4
-     - 402.0, 312.3
+     - 464.2, 482.5
+     - 559.4, 426.4
      - -56.2, -31.8
    * - least CLK pulse led by the edge, high and low (ps)
-     - 327.2
-     - 333.9
+     - 413.7
+     - 452.7
      - 111.8, 131.1
 
 The same figures at ss (1.08 V, 125 C) are compared below with
@@ -496,28 +627,28 @@ The same figures at ss (1.08 V, 125 C) are compared below with
      - detffq_1, falling edge
      - sg13g2_dfrbp_1
    * - CLK to Q, Q rising (ps)
-     - 628.0
-     - 637.3
+     - 656.0
+     - 685.0
      - 429.1
    * - CLK to Q, Q falling (ps)
-     - 701.2
-     - 730.0
+     - 739.0
+     - 769.3
      - 398.3
    * - Q rise and fall transition (ps)
-     - 243.2, 239.5
-     - 245.6, 238.2
+     - 249.1, 237.1
+     - 252.8, 235.7
      - 160.1, 130.1
    * - setup, D rising and falling (ps)
-     - -160.2, -111.9
-     - -140.0, -174.8
+     - -168.7, -137.6
+     - -177.9, -194.3
      - 188.3, 183.4
    * - hold, D rising and falling (ps)
-     - 513.1, 537.5
-     - 684.6, 521.6
+     - 720.0, 774.3
+     - 977.5, 739.5
      - -92.9, -46.5
    * - least CLK pulse led by the edge, high and low (ps)
-     - 505.7
-     - 617.2
+     - 670.8
+     - 801.7
      - 175.9, 214.4
 
 Pin capacitance, leakage and energy are listed below at tt, energies at
@@ -533,27 +664,28 @@ cell sees half the CLK edges.
      - detffq_1
      - sg13g2_dfrbp_1
    * - CLK capacitance (fF)
-     - 3.01
+     - 3.03
      - 2.80
    * - D capacitance (fF)
-     - 5.20
+     - 5.02
      - 1.55
    * - leakage, mean of states (pW)
-     - 1,184
+     - 1,300
      - 567
    * - CLK energy, rise plus fall, Q held (fJ)
-     - 68.3
+     - 76.1
      - 31.0
    * - energy of a capture, Q rising and falling (fJ)
-     - 65.4, 62.5
+     - 70.6, 68.1
      - 46.6, 47.3
 
-The cell is slower than the kit's flip-flop by 40 to 80 %, and its hold is
+The cell is slower than the kit's flip-flop by 45 to 90 %, and its hold is
 long, because each edge writes x through a pass pair for the length of its
-window, which closes on the delayed phase. D may change up to about 100 ps
-after the edge and must then stay for 300 to 400 ps at tt. The pulse width
-covers the leading edge's hold and the trailing edge's setup, so CLK must
-stay high and low for about 330 ps each at tt.
+window, which closes on the delayed phase. The windows are long enough for
+the write of 1 cold at 1.08 V (section 4). D may change up to about 85 to
+125 ps after the edge and must then stay for 430 to 560 ps at tt. The pulse
+width covers the leading edge's hold and the trailing edge's setup, so CLK
+must stay high for about 410 ps and low for about 450 ps at tt.
 
 7. Run budget
 =============
@@ -594,5 +726,6 @@ so on 2 cores this part takes about 11 minutes.
 =============
 
 The parts below are not built yet, each with its row in ``signoff/pending``:
-the routed block that uses the cell, a width nearer the kit's flip-flops
-and the ff corner.
+a width nearer the kit's flip-flops and a generator time nearer its aim
+(``generator:detffq_1_width``), and the ff corner of the Liberty
+(``corner:ff``).

@@ -54,7 +54,7 @@ A device longer than the poly width has its gate drawn as long as its
 channel from its Activ to the end level of its column, and as a 130 nm stem
 above that level. The pitch of the column is set by the longer of its two
 gates, so the n and p gates of one column may differ in length (the delay
-inverter of detffq_1 pairs 2 um with 0.5 um). Where such a gate ends on the
+inverter of detffq_1 pairs 3.25 um with 0.7 um). Where such a gate ends on the
 level next to a pad of its own net, the edge of the gate and the edge of the
 pad face each other 125 nm apart at the kit's 340 nm track pitch, a notch
 under Gat.b. The drawing fills it with poly as wide as the narrower of gate
@@ -498,12 +498,12 @@ detffq_1 also passes abutment, pex and original in
      - 1,253,240
      - 4.1
    * - detffq_1 (library)
-     - 39
+     - 40
      - sg13g2_dfrbpq_1 (27)
-     - search with Metal2, 3rd join at 39 sites, z3 forced
-     - 60
-     - 37,300,177
-     - 204.4
+     - search with Metal2, 2nd join at 40 sites, z3 forced
+     - 57
+     - 30,350,878
+     - 438
 
 delay_stage pairs an nMOS of L = 2.5 um with a pMOS of 0.5 um on one gate
 column, and keeper_leg an nMOS of 2 um with a pMOS of 1 um. Both need the
@@ -511,11 +511,11 @@ fill between a long gate and its pad of section 1. Without it delay_stage
 routed one site wider, after the checker had rejected two candidates with
 GatPoly notches of 125 nm.
 
-detffq_1 is placed in four stages: driver (10 devices, 7 slots, 8 kept
+detffq_1 is placed in four stages: driver (10 devices, 7 slots, 6 kept
 candidates), branches with the input inverter (10 devices, 6 slots, one
 candidate whose search alone ended with 1 conflict), keeper (8 devices, 6
 slots, 8 candidates) and output (2 devices, 1 slot). Its 24 joins start at
-33 sites. Every candidate from 33 to 38 sites failed in Metal1 and poly
+35 sites. Every candidate from 35 to 39 sites failed in Metal1 and poly
 and again with Metal2. Without stages every first solve of the placer ended
 UNKNOWN from 25 to 41 sites. With one candidate a stage and the span alone
 as the cost, the best join crossed the four clock phases over the CLK pin,

@@ -114,9 +114,9 @@ def test_q_must_settle_within_10_percent_of_its_rail(tmp_path, tt, level, captur
 
 # ---- writes that must fail ------------------------------------------------------
 
-STRONG_KEEPER_MISS = ("since the delay nMOS went from L = 2 um to 2.5 um, the longer falling "
-                      "window lets the nMOS pair write 0 past the keeper four times too strong "
-                      "at tt; a listed miss of this case")
+STRONG_KEEPER_MISS = ("the long falling window of the delay nMOS (L = 3.25 um) lets the nMOS "
+                      "pair write 0 past the keeper four times too strong at tt; a listed miss "
+                      "of this case")
 
 
 @pytest.fixture(scope="module")

@@ -20,16 +20,16 @@ module detffq_1 (CLK, D, Q);
   buf output_stage (Q, IQ);
 
   specify
-    specparam rise_to_q_rise = 0.3487;
-    specparam rise_to_q_fall = 0.4053;
-    specparam fall_to_q_rise = 0.3573;
-    specparam fall_to_q_fall = 0.4261;
-    specparam setup_rise     = 1.1291;
-    specparam hold_rise      = 1.6641;
-    specparam setup_fall     = 1.1046;
-    specparam hold_fall      = 1.7130;
-    specparam width_high     = 1.1814;
-    specparam width_low      = 0.9729;
+    specparam rise_to_q_rise = 0.3616;
+    specparam rise_to_q_fall = 0.4275;
+    specparam fall_to_q_rise = 0.3843;
+    specparam fall_to_q_fall = 0.4509;
+    specparam setup_rise     = 1.1130;
+    specparam hold_rise      = 1.6692;
+    specparam setup_fall     = 1.0692;
+    specparam hold_fall      = 1.7161;
+    specparam width_high     = 1.2608;
+    specparam width_low      = 1.0647;
 
     (posedge CLK => (Q +: D)) = (rise_to_q_rise, rise_to_q_fall);
     (negedge CLK => (Q +: D)) = (fall_to_q_rise, fall_to_q_fall);

@@ -36,6 +36,11 @@ export NUM_CORES           = 2
 export CORE_UTILIZATION    = 40
 export CORE_ASPECT_RATIO   = 1
 export PLACE_DENSITY       = 0.60
+
+# hold is repaired with the typical Liberty, and the hold of detffq_1 grows
+# faster from tt to ss than a kit buffer slows, so each hold path is repaired
+# with a margin that covers the growth at ss
+export HOLD_SLACK_MARGIN   = 0.1
 export USE_FILL            = 1
 
 # frozen library instances

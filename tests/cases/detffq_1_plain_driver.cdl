@@ -19,8 +19,8 @@ MP1 CLK_N CLK VDD VDD sg13_lv_pmos w=960n l=130n ng=1
 
 * ---- stage 2: CLK_N to CLK_P -----------------------------------------------
 * Opens both short windows, which stage 3 closes one stage later.
-MN2 CLK_P CLK_N VSS VSS sg13_lv_nmos w=520n l=130n ng=1
-MP2 CLK_P CLK_N VDD VDD sg13_lv_pmos w=780n l=130n ng=1
+MN2 CLK_P CLK_N VSS VSS sg13_lv_nmos w=640n l=130n ng=1
+MP2 CLK_P CLK_N VDD VDD sg13_lv_pmos w=960n l=130n ng=1
 
 * ---- stage 3: CLK_P to CLKD_N, the letter's third inverter -----------------
 MN3 CLKD_N CLK_P VSS VSS sg13_lv_nmos w=520n l=130n ng=1
@@ -59,8 +59,9 @@ MP10 FP CLKD_N DN VDD sg13_lv_pmos w=1.12u l=130n ng=1
 * the keeper stops fighting a write as soon as X passes the trip point of
 * MN11 MP11. The limiters are gated by XS from a second inverter, because
 * their 1.3 um2 of gate on XB held the keeper on until after the window
-* closed and X fell back at fs_cold.
-MN11 XB X VSS VSS sg13_lv_nmos w=420n l=130n ng=1
+* closed and X fell back at fs_cold. MN11 is wider than MP11, so XB falls
+* and the pull-down leg lets go early in a write of 1, the slower write.
+MN11 XB X VSS VSS sg13_lv_nmos w=740n l=130n ng=1
 MP11 XB X VDD VDD sg13_lv_pmos w=420n l=130n ng=1
 MN12 XS X VSS VSS sg13_lv_nmos w=420n l=130n ng=1
 MP12 XS X VDD VDD sg13_lv_pmos w=420n l=130n ng=1
