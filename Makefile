@@ -13,6 +13,9 @@ CELLS         := detclkdrv_2 detffq_1
 TIMED_CELLS   := detclkdrv_2 detffq_1
 UNTIMED_CELLS :=
 KIT           := ihp-sg13g2
+# cores of this machine; the generator cases and the test files spread
+# over them
+JOBS          := $(shell nproc)
 
 # A fixed hash seed keeps set and dict order, and so every solver model built
 # from them, the same from run to run.
@@ -83,9 +86,11 @@ between: $(VENV)/ready
 	    $(TIMED_CELLS)
 
 # ---- generator cases of tests/cases, drawn and checked ---------------------
+# One process a case and one case a core; each writes only its own files
+# under build/cases, and xargs fails if any build fails.
 cases: $(VENV)/ready
-	$(foreach case,$(CASES),$(PYTHON) -m updownflops.build $(case) \
-	    --schematic tests/cases/$(case).cdl --build $(BUILD)/cases &&) true
+	printf '%s\n' $(CASES) | xargs -P $(JOBS) -I CASE \
+	    $(PYTHON) -m updownflops.build CASE --schematic tests/cases/CASE.cdl --build $(BUILD)/cases
 
 case: $(VENV)/ready
 	$(PYTHON) -m updownflops.build $(CASE) --schematic tests/cases/$(CASE).cdl --build $(BUILD)/cases \
@@ -126,8 +131,10 @@ check:
 	done
 	@$(MAKE) --no-print-directory pending
 
+# the test files spread over the cores, each file whole on one worker, so
+# that a module's shared builds are made once
 test: $(VENV)/ready
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile
 
 signoff:
 	signoff run signoff/updownflops.toml

@@ -44,7 +44,7 @@ The project needs these tools on the machine:
 | `signoff` | the sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, models and rebuilt views |
 | ngspice 45 | characterisation and the benches, with the kit's compiled device models |
 | Icarus Verilog | a test of the Verilog models |
-| Python 3.11 | the generator, with ortools, z3-solver, klayout and pytest from PyPI |
+| Python 3.11 | the generator, with ortools, z3-solver, klayout, pytest and pytest-xdist from PyPI |
 | the IHP SG13G2 kit under `PDK_ROOT` | cell LEF and GDS, layer map, DRC rule table, device models and corner libraries |
 | OpenROAD-flow-scripts under `FLOW_HOME` | the ihp-sg13g2 platform's track definitions, and the flow that places and routes `block/central` |
 | OpenSTA (`sta`), Yosys, OpenROAD, KLayout | timing of the routed block, and the tools of the flow |
