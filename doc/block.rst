@@ -113,10 +113,10 @@ sets a hold margin of 0.1 ns (HOLD_SLACK_MARGIN).
 3. Results
 ==========
 
-The figures below come from ``make block`` and ``make block-sta`` on this
-revision, on a machine with 8 cores and the flow set to 2. The CI run of
-commit d347e58 routed the same block in 132 s, with the same slacks and the
-routed check passing.
+The figures below come from ``make block`` and ``make block-sta`` in the CI
+run of commit 674f0f9 on a clean clone, held to 2 cores of a machine with 8
+(Characterisation, section 7), with the flow set to 2 cores and the routed
+check passing.
 
 .. list-table::
    :header-rows: 1
@@ -125,19 +125,19 @@ routed check passing.
    * - Figure
      - Value
    * - instances
-     - 114, and 398 with fill and decoupling cells
+     - 114, of which 46 buffers of the flow's timing repair (20 for hold),
+       and 400 with fill and decoupling cells
    * - cell area
-     - 2,591 um²
+     - 2,678 um²
    * - core area, die area
-     - 5,343 um², 12,046 um²
+     - 5,343 um², 12,126 um²
    * - utilisation
-     - 48.5 %
+     - 50.1 %
    * - flow time
-     - 155 s of wall time, 243 s of processor time
+     - 167 s of wall time; the flow's steps log 205 s of processor time
    * - routed check
-     - both library cells used as drawn, LVS 1,830 devices match, KLayout
-       DRC no violation (``signoff run signoff/updownflops.toml --only
-       routed``)
+     - both library cells used as drawn, LVS 1,848 devices match, KLayout
+       DRC no violation (``signoff run signoff/updownflops.toml``)
 
 The project's own OpenSTA run (``block/central/sta_ss.tcl``) reads the
 routed netlist and its SPEF with the ss Liberty of the kit
@@ -154,20 +154,23 @@ fails on a negative slack. Its worst paths are listed below.
      - Path
    * - setup
      - 0.000
-     - u_rise_3 to the latch u_hi_3, which borrows 0.5 ns
+     - u_rise_3 to the latch u_hi_3, which borrows 0.562 ns
    * - setup at edge-triggered ends
-     - 0.371
-     - u_det_out_1 (detffq_1) to dout[3]
+     - 0.277
+     - u_det_mid_2 to u_det_out_2 (both detffq_1), through two hold
+       buffers
    * - recovery
-     - 0.435
-     - rst_n to u_fall_3
+     - 0.475
+     - rst_n to u_fall_1
    * - hold
-     - 0.042
-     - the latch u_lo_1 through a hold buffer to u_det_mid_1 (detffq_1)
+     - 0.057
+     - din[7] through an input buffer and an XOR to u_det_in_3 (detffq_1),
+       whose hold is 0.826 ns there
 
-The hold of detffq_1 (0.4 to 0.7 ns on its worst paths) leaves the least
-margin. The flow fixes hold at tt, and the slack above is the margin left
-at ss.
+The hold of detffq_1 leaves the least margin, and its hold buffers lie on
+the path of the least setup slack at an edge-triggered end. The flow fixes
+hold at tt with the margin of section 2, and the slack above is the margin
+left at ss.
 
 4. Open items
 =============

@@ -100,8 +100,9 @@ Each session also simulates the centre of every grid square, 56 points
 beside the 72 grid points. ``make check`` compares every delay and slew
 table, interpolated bilinearly as a timer reads it, with ngspice at these
 centres (``updownflops/char/between.py``). The bar is the specification's
-5 % or 2 ps. The largest errors in the run of section 6 are given in the
-table below, 896 figures a corner for detclkdrv_2 and 448 for detffq_1. Every centre is also within 5 % without the 2 ps floor.
+5 % or 2 ps. The largest errors in the CI run of section 7 are given in the
+table below, 896 figures a corner for detclkdrv_2 and 448 for detffq_1.
+Every centre is also within 5 % without the 2 ps floor.
 
 .. list-table::
    :header-rows: 1
@@ -127,16 +128,16 @@ table below, 896 figures a corner for detclkdrv_2 and 448 for detffq_1. Every ce
      - 3.4 %
    * - detffq_1
      - tt
-     - Q falling_edge fall_transition, slew 485 ps, load 17.7 fF
-     - 134.84 ps, 130.27 ps
-     - 0.70
-     - 3.5 %
+     - Q falling_edge fall_transition, slew 485 ps, load 3.5 fF
+     - 70.31 ps, 72.65 ps
+     - 0.65
+     - 3.2 %
    * - detffq_1
      - ss
-     - Q rising_edge rise_transition, slew 1885 ps, load 17.7 fF
-     - 207.33 ps, 202.46 ps
-     - 0.48
-     - 2.4 %
+     - Q falling_edge fall_transition, slew 1885 ps, load 3.5 fF
+     - 111.91 ps, 115.70 ps
+     - 0.65
+     - 3.3 %
 
 3. Edge-triggered cells
 =======================
@@ -301,12 +302,12 @@ of a cell with ``clocked_on_also``, so these runs are the only proof of them.
 ``signoff run`` re-simulates the delay and slew tables at grid points, the
 pin capacitance, leakage and the energy of every arc. It passes all 48 items
 of detclkdrv_2 and all 34 of detffq_1 at tt and ss in the run of
-``signoff run signoff/updownflops.toml`` in the CI run of section 6. It
+``signoff run signoff/updownflops.toml`` in the CI run of section 7. It
 does not simulate the setup, hold and pulse widths of a cell
 with ``clocked_on_also``. The figures below are checked once more by the
 project's own tests in ``tests/test_char.py`` and
-``tests/test_sequential.py``; the values are those of the tests on the
-build of section 6.
+``tests/test_sequential.py``; the values are those of the tests on a
+build of commit f478404.
 
 .. list-table::
    :header-rows: 1
@@ -431,13 +432,13 @@ leakage is 337 pW in both CLK states.
 6. Run table and budget
 =======================
 
-The run table below is the log of ``.ci/run`` on a clean clone of commit
-4062bb7, on a machine with 8 cores, where the eight jobs of the two cells
-ran side by side. A delay point is
-one transient, and a probe one short transient of a search. The delay
-points of a cell and corner take one session (and one more for the
-leakage of a flip-flop), and a round of the searches takes one session for
-each Q that its probes start from.
+The run table below is the log of ``make characterise`` on commit f478404,
+run alone with six jobs (``--jobs 6``) on six cores of a machine with 8
+cores, so that each job had a core to itself. A delay point is one
+transient, and a probe one short transient of a search. The delay points of
+a cell and corner take one session (and one more for the leakage of a
+flip-flop), and a round of the searches takes one session for each Q that
+its probes start from.
 
 .. list-table::
    :header-rows: 1
@@ -454,56 +455,56 @@ each Q that its probes start from.
      - delay points
      - 128
      - 1
-     - 40.5
+     - 55.8
    * - detclkdrv_2
      - ss
      - delay points
      - 128
      - 1
-     - 36.0
+     - 54.5
    * - detffq_1
      - tt
      - delay points
      - 128
      - 2
-     - 277.5
+     - 429.2
    * - detffq_1
      - tt
      - rising-edge searches
-     - 810
-     - 82
-     - 241.8
+     - 802
+     - 83
+     - 343.8
    * - detffq_1
      - tt
      - falling-edge searches
-     - 793
-     - 78
-     - 220.2
+     - 797
+     - 81
+     - 334.1
    * - detffq_1
      - ss
      - delay points
      - 128
      - 2
-     - 273.5
+     - 465.6
    * - detffq_1
      - ss
      - rising-edge searches
-     - 819
-     - 81
-     - 251.9
+     - 830
+     - 87
+     - 359.3
    * - detffq_1
      - ss
      - falling-edge searches
-     - 796
-     - 81
-     - 239.7
+     - 820
+     - 85
+     - 373.1
 
-detffq_1 takes about 750 core-seconds a corner: 2.2 s a delay point and
-0.3 s a probe, with about 10 probes for each of its 160 searches and
+detffq_1 takes about 1,150 core-seconds a corner: 3.5 s a delay point and
+0.43 s a probe, with about 10 probes for each of its 160 searches and
 their checks just inside.
 
 The projection below for the ten cells scales the core-seconds of detffq_1
-by the device count of the plan's circuits (25 core-seconds a device and
+by the device count of the plan's circuits (38 core-seconds a device and
 corner), since every sequential cell has searches of the same kinds. The
 device counts of the cells not built are those of the plan.
 detclkdrv_2 is measured.
@@ -518,34 +519,34 @@ detclkdrv_2 is measured.
      - Basis
    * - detclkdrv_2
      - 12
-     - 40
+     - 55
      - measured
    * - detffq_1
      - 30
-     - 750
+     - 1,150
      - measured
    * - detffq_2
      - 28
-     - 700
+     - 1,060
      - projected
    * - detffrq_1, detffeq_1
      - 32, 36
-     - 800, 900
+     - 1,220, 1,370
      - projected
    * - mdetffq2_1, mdetffq4_1
      - 40, 72
-     - 1,000, 1,800
+     - 1,520, 2,740
      - projected
    * - detsaff_1, cgdetsaff_1
      - 30, 36
-     - 750, 900
+     - 1,140, 1,370
      - projected
    * - sffq4_1
      - 96
-     - 2,400
+     - 3,650
      - projected
 
-The whole library then takes about 10,000 core-seconds a corner. The table
+The whole library then takes about 15,000 core-seconds a corner. The table
 below turns that into wall time against the 60 minutes of CI.
 
 .. list-table::
@@ -556,17 +557,16 @@ below turns that into wall time against the 60 minutes of CI.
      - 2 cores (min)
      - 8 cores (min)
    * - tt and ss
-     - 167
-     - 42
+     - 255
+     - 64
    * - tt, ss and ff
-     - 251
-     - 63
+     - 382
+     - 95
 
 On the 2-core machine of the project's kind the characterisation alone
-would take more than twice the whole CI, so the budget stays on the pending
-list (``budget:characterisation``). Today's two cells take 1,581
-core-seconds for tt and ss, about 13 minutes on 2 cores, of the 2,397 s
-that the whole ``.ci/run`` took on 8 cores. The parts to cut
+would take more than four times the whole CI, so the budget stays on the
+pending list (``budget:characterisation``). Today's two cells take 2,416
+core-seconds for tt and ss, about 20 minutes on 2 cores. The parts to cut
 are the search grids (four D slews by four CLK slews for every limit), the
 probes a search takes, and the settling time of each delay point.
 
@@ -574,61 +574,55 @@ probes a search takes, and the settling time of each delay point.
 ============
 
 ``make check`` prints the time of each of its stages. The table below is
-the log of ``.ci/run`` on a clean clone of commit d347e58, on a machine with
-8 cores, and a projection of each stage for a machine with 2 cores. The
-characterisation's jobs and signoff's runs spread over the cores, while the
-cell builds, the generator cases and the flow (set to 2 cores) do not.
+the log of ``.ci/run`` on a clean clone of commit 674f0f9, held to 2 cores
+of a machine with 8 (``taskset -c 0,1``, so that ``nproc`` gives 2). The
+characterisation's jobs, signoff's runs, the generator cases (one process a
+case) and the test files (pytest-xdist, one file whole on a worker) spread
+over the cores; a single cell build does not, and the flow is set to 2
+cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 40 19 19
+   :widths: 22 58 20
 
    * - Stage
      - Contents
-     - 8 cores (s)
-     - 2 cores (s), projected
+     - 2 cores (s)
    * - all
-     - virtual environment, template, two cell builds, extraction,
-       characterisation (1,309 core-seconds), Liberty and Verilog
-     - 491
-     - 910
+     - virtual environment, template, two cell builds (detffq_1 289 s),
+       extraction, characterisation (2,416 core-seconds), Liberty and
+       Verilog
+     - 1,606
    * - cases
-     - the 21 generator cases, built one after the other
-     - 543
-     - 545
+     - the 21 generator cases, two at a time (971 s of processor time)
+     - 534
    * - test
-     - pytest, 436 tests
-     - 684
-     - 820
+     - pytest, 452 tests on two workers
+     - 719
    * - between
-     - tables against ngspice between grid points
-     - 0
-     - 0
+     - tables against ngspice between grid points, read from the
+       characterisation's runs
+     - 1
    * - block
      - block/central through OpenROAD-flow-scripts
-     - 132
-     - 132
+     - 167
    * - block-sta
      - OpenSTA of the routed block at ss
-     - 0
-     - 0
+     - 1
    * - signoff
-     - ``signoff run signoff/updownflops.toml`` whole, with its spec
-       benches (about 400 core-seconds) and three faults (about 250 s)
-     - 322
-     - 620
+     - ``signoff run signoff/updownflops.toml`` whole: spec 1,068 s (216
+       bench runs), faults 510 s, arcs 231 s and logic 250 s among its
+       checks
+     - 1,580
    * - signoff-cases, signoff-plain-driver
      - the cases' drawn checks and the plain driver's window rows
-     - 13
-     - 40
+     - 75
 
-The whole ``.ci/run`` took 2,186 s on 8 cores. The stages sum to about
-3,070 s, 51 minutes, on 2 cores, within the 60 minutes of CI. The
-projection scales the characterisation by its core-seconds, the tests by
-a fifth for their two-way builds and ngspice runs, and signoff by its
-spec runs; it is not measured. The ten cells would add the characterisation
-of section 6 and the cells' builds, and take CI over its 60 minutes
-(``budget:characterisation``).
+The whole ``.ci/run`` took 4,683 s, 78 minutes, on 2 cores, over the 60
+minutes of CI (pending row ``budget:ci``). The characterisation, the
+window bench's 216 runs and the faults' rebuild of detffq_1 are the largest
+parts. The ten cells would add the characterisation of section 6 and the
+cells' builds (``budget:characterisation``).
 
 8. Not characterised yet
 ========================

@@ -536,7 +536,7 @@ below, from ``make cells`` at this revision on one core.
    * - Metal2 nodes
      - 57, on CLK_N, CLK_P, CLKD_P, DN, X and XB
    * - generator time
-     - 438 s of processor time, 48 candidates over 35 to 40 sites
+     - 289 s of processor time, 48 candidates over 35 to 40 sites
    * - z3 rlimit
      - 30,350,878 of 400,000,000
 
@@ -690,37 +690,36 @@ must stay high for about 410 ps and low for about 450 ps at tt.
 7. Run budget
 =============
 
-Each bench run is one transient. Run one at a time on this machine, a run
-took 2.3 to 2.4 s at 18.6 ps CLK slew and 3.9 to 4.2 s at 2.51 ns, at every
-corner on the schematic. The rows now run on the extracted netlist, and
-the whole spec check took 90 s of wall time with 8 cores. The runs of each
-CI are listed below, with the two builds of the layout.
+Each bench run is one transient of the extracted cell, and the rows of a
+corner, CLK slew and mismatch sample share one run. The runs of each CI are
+listed below, with their wall time in the CI run of commit 674f0f9 on a
+clean clone held to 2 cores (Characterisation, section 7).
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 50 20 30
 
    * - Runs
      - Count
-     - Core-seconds
-   * - window rows, 4 corners and 2 slews
+     - Wall time on 2 cores
+   * - window rows, 8 corners and 2 slews
+     - 16
+     - 1,068 s for the spec check, both kinds together
+   * - mismatch rows, 20 samples, 5 corners and 2 slews
+     - 200
+     -
+   * - plain driver on the schematic, 4 corners and 2 slews
      - 8
-     - 25
-   * - mismatch rows, 20 samples, 3 corners and 2 slews
-     - 120
-     - 385
-   * - plain driver, 4 corners and 2 slews
-     - 8
-     - 25
+     - 42 s
    * - ``tests/test_window.py`` (one run at 0.5 ps step)
      - 11
-     - 29
-   * - layout, ``make cells`` and ``tests/test_drawn.py``
-     - 2
-     - 440
+     - within the 719 s of the tests
+   * - layout, ``make cells``, ``tests/test_drawn.py`` and the
+       cut_falling_clock_node fault
+     - 3
+     - 289 s of processor time in ``make cells``
 
-That is about 900 core-seconds. The two builds run one after the other,
-so on 2 cores this part takes about 11 minutes.
+The mismatch rows take 200 of the bench's 216 runs.
 
 8. Open items
 =============

@@ -503,7 +503,7 @@ detffq_1 also passes abutment, pex and original in
      - search with Metal2, 2nd join at 40 sites, z3 forced
      - 57
      - 30,350,878
-     - 438
+     - 289
 
 delay_stage pairs an nMOS of L = 2.5 um with a pMOS of 0.5 um on one gate
 column, and keeper_leg an nMOS of 2 um with a pMOS of 1 um. Both need the
