@@ -432,9 +432,10 @@ leakage is 337 pW in both CLK states.
 6. Run table and budget
 =======================
 
-The run table below is the log of ``make characterise`` on commit f478404,
-run alone with six jobs (``--jobs 6``) on six cores of a machine with 8
-cores, so that each job had a core to itself. A delay point is one
+The run table below is the log of the characteriser's command in
+``make characterise`` on commit f478404, given ``--jobs 6`` and held to six
+cores of a machine with 8, run alone, so that each job had a core to
+itself. A delay point is one
 transient, and a probe one short transient of a search. The delay points of
 a cell and corner take one session (and one more for the leakage of a
 flip-flop), and a round of the searches takes one session for each Q that

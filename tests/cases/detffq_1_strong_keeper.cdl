@@ -59,8 +59,8 @@ MP6 DN D VDD VDD sg13_lv_pmos w=1.12u l=130n ng=1
 * The device gated by the opening phase faces X and the one gated by the
 * closing phase faces DN, so the series node already holds DN when the window
 * opens. The pMOS pairs are at the widest single finger because a written 1
-* against the keeper is the slowest write, cold at 1.08 V. The nMOS pairs pass a 0
-* in about two thirds of that time at tt and need no more width.
+* against the keeper is the slowest write, cold at 1.08 V. The nMOS pairs
+* pass a 0 in about two thirds of that time at tt and need no more width.
 MN7 X CLK_P RN VSS sg13_lv_nmos w=640n l=130n ng=1
 MN8 RN CLKD_N DN VSS sg13_lv_nmos w=640n l=130n ng=1
 MP7 X CLK_N RP VDD sg13_lv_pmos w=1.12u l=130n ng=1
