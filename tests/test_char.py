@@ -18,8 +18,8 @@ from updownflops.char import between, driver, liberty, measure, verilog
 from updownflops.char.cells import cell_job, combinational
 from updownflops.char.deck import deck, model_lines, pdk_root, spice_init
 from updownflops.char.driver import run_session
-from updownflops.char.job import (LOAD_INDEX, SLEW_INDEX, Corner, Point, check_point, corners,
-                                  points)
+from updownflops.char.job import (EDGE_MARGIN, EDGE_STEPS, LOAD_INDEX, SLEW_INDEX, Corner, Point,
+                                  check_point, corners, points, resolving_step, timing)
 from updownflops.char.measure import (MeasureError, crossing, integral, read_waveforms,
                                       value_at)
 from updownflops.char.results import parse_log, read_results
@@ -115,6 +115,48 @@ def test_a_sequential_cell_is_refused_by_the_combinational_deck():
 
 def test_every_session_runs_on_one_thread():
     assert spice_init(pdk_root()).splitlines()[0] == "set num_threads=1"
+
+
+# ---- time step -----------------------------------------------------------------
+
+def test_an_edge_of_five_steps_stands_and_one_just_shorter_runs_again():
+    step = 4e-12
+    assert resolving_step([EDGE_STEPS * step * 1.001], step) is None
+    shorter = EDGE_STEPS * step * 0.999
+    assert resolving_step([shorter], step) == pytest.approx(shorter / (EDGE_STEPS * EDGE_MARGIN))
+
+
+def test_the_shortest_transition_sets_the_step_in_both_orders():
+    for transitions in ([12e-12, 30e-12], [30e-12, 12e-12]):
+        assert resolving_step(transitions, 10e-12) == \
+            pytest.approx(12e-12 / (EDGE_STEPS * EDGE_MARGIN))
+
+
+@pytest.mark.parametrize("transitions", [[], [0.0], [15e-12, -1e-12]])
+def test_a_point_with_no_transition_or_one_not_positive_is_refused(transitions):
+    with pytest.raises(CharacterisationError, match="transition"):
+        resolving_step(transitions, 1e-12)
+
+
+SLOW_LIGHT = dict(slew=SLEW_INDEX[-1], load=LOAD_INDEX[0])
+
+
+def test_a_slow_input_at_a_light_load_runs_again_until_its_edge_is_resolved(tmp_path):
+    window_step = timing(SLEW_INDEX[-1], LOAD_INDEX[0])[3]
+    raw = session(tmp_path, built(EXTRACTED), one_point(**SLOW_LIGHT))
+    (point,) = raw["points"]
+    shortest = min(value for name, value in point["measures"].items() if name.startswith("s_"))
+    assert EDGE_STEPS * window_step > shortest
+    assert EDGE_STEPS * point["step"] <= shortest
+    assert (tmp_path / "run" / "edge_1.sp").is_file()
+    assert not list((tmp_path / "run").glob("wave_*"))
+
+
+def test_an_edge_unresolved_after_the_last_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(driver, "EDGE_RUNS", 1)
+    with pytest.raises(CharacterisationError, match="shorter than its step allows"):
+        session(tmp_path, built(EXTRACTED), one_point(**SLOW_LIGHT))
+    assert not (tmp_path / "run" / "results.json").exists()
 
 
 # ---- session failures ----------------------------------------------------------
@@ -341,8 +383,10 @@ def test_the_writer_writes_both_corners(tmp_path):
     lambda build: _edit_results(build, "ss", lambda raw: raw["leakage"].update(CLK="3e-10")),
     lambda build: _edit_results(build, "ss", lambda raw: raw["leakage"].update(CLK=-3e-10)),
     lambda build: _edit_results(build, "ss", lambda raw: raw["points"][0].update(position=[1, 0])),
+    lambda build: _edit_results(build, "ss", lambda raw: raw["points"][5].pop("step")),
+    lambda build: _edit_results(build, "ss", lambda raw: raw["points"][5].update(step=0)),
 ], ids=["truncated", "not_results", "missing", "lef_without_size", "other_netlist",
-        "leakage_text", "leakage_negative", "point_misplaced"])
+        "leakage_text", "leakage_negative", "point_misplaced", "step_missing", "step_zero"])
 def test_a_garbled_or_missing_input_writes_no_liberty(tmp_path, garble):
     build = _write_inputs(tmp_path, garble)
     (build / "lib").mkdir()

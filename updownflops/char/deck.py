@@ -91,10 +91,10 @@ def group_windows(job):
             for k, (related, side) in enumerate(job.groups())]
 
 
-def window_starts(job, slew, load):
+def window_starts(job, slew, load, step=None):
     """Start of every window by name, with the groups' own starts under
     "groups", the window length, stop time and time step."""
-    groups, length, stop, step = timing(slew, load, len(job.groups()))
+    groups, length, stop, step = timing(slew, load, len(job.groups()), step)
     starts = {"groups": [group for group, _, _ in groups]}
     for (_, _, rise, fall), (_, rise_start, fall_start) in zip(group_windows(job), groups):
         starts[rise], starts[fall] = rise_start, fall_start
@@ -182,7 +182,7 @@ def deck(job, corner, netlist, pdk_root, sweep=None):
                   "destroy all"]
 
     for point in sweep:
-        starts, length, stop, step = window_starts(job, point.slew, point.load)
+        starts, length, stop, step = window_starts(job, point.slew, point.load, point.step)
         lines += [f'echo "point {point.index} begin"']
         for pin in job.inputs:
             wave = input_wave(job, pin, starts, point.slew, vdd, stop)
@@ -224,7 +224,7 @@ def input_wave(job, pin, starts, slew, vdd, stop):
     return wave
 
 
-def write_run_folder(folder, job, corner, netlist, pdk_root, sweep=None):
+def write_run_folder(folder, job, corner, netlist, pdk_root, sweep=None, name="deck.sp"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if job.sequential():
@@ -232,9 +232,9 @@ def write_run_folder(folder, job, corner, netlist, pdk_root, sweep=None):
         text, sweep = sweep_deck(job, corner, netlist, pdk_root, sweep)
     else:
         text, sweep = deck(job, corner, netlist, pdk_root, sweep)
-    (folder / "deck.sp").write_text(text)
+    (folder / name).write_text(text)
     (folder / ".spiceinit").write_text(spice_init(pdk_root))
-    return folder / "deck.sp", sweep
+    return folder / name, sweep
 
 
 def pdk_root():

@@ -10,13 +10,15 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 from ..errors import CharacterisationError, GeneratorError
 from .cells import cell_job
 from .deck import pdk_root, waveform_name, write_run_folder
 from .constraints import search_edge
-from .job import command_line, constraints_path, corners, netlist_path, run_folder
+from .job import (EDGE_RUNS, command_line, constraints_path, corners, netlist_path,
+                  resolving_step, run_folder)
 from .results import collect, write_results
 from .sequential import leakage_deck
 
@@ -26,7 +28,7 @@ def run_session(folder, job, corner, netlist, root, sweep=None, say=print):
     folder = Path(folder)
     results = folder / "results.json"
     results.unlink(missing_ok=True)
-    for stale in folder.glob("wave_*.txt"):
+    for stale in (*folder.glob("wave_*.txt"), *folder.glob("edge_*")):
         stale.unlink()
     deck, sweep = write_run_folder(folder, job, corner, netlist, root, sweep)
     leak = None
@@ -40,21 +42,60 @@ def run_session(folder, job, corner, netlist, root, sweep=None, say=print):
         if leak is not None:
             run_ngspice(folder, leak.name, "leak.log")
         run_ngspice(folder, deck.name, "run.log")
-        seconds = time.monotonic() - start
         raw = collect(folder, job, corner, sweep, netlist,
                       leak_name=None if leak is None else "leak.log")
+        _delete_waveforms(folder, sweep)
+        _resolve_edges(folder, job, corner, netlist, root, sweep, raw, leak, say)
+        seconds = time.monotonic() - start
     except CharacterisationError:
         seconds = time.monotonic() - start
         say(f"char: {job.name} {corner.name} failed, {len(sweep)} points, {seconds:.1f} s")
         raise
     raw["seconds"] = round(seconds, 2)
     write_results(results, raw)
-
-    # waveforms are measured; only the figures are kept
-    for point in sweep:
-        (folder / waveform_name(point)).unlink()
     say(f"char: {job.name} {corner.name} done, {len(sweep)} points, {seconds:.1f} s")
     return raw
+
+
+def _delete_waveforms(folder, sweep):
+    # waveforms are measured; only the figures are kept
+    for point in sweep:
+        (Path(folder) / waveform_name(point)).unlink(missing_ok=True)
+
+
+def _resolve_edges(folder, job, corner, netlist, root, sweep, raw, leak, say):
+    """Run again, at a finer step, every point whose output edge spans too few
+    time steps, until each is resolved; the raw results take the new figures."""
+    entries = {entry["index"]: entry for entry in raw["points"]}
+    points = {point.index: point for point in sweep}
+    for run in range(1, EDGE_RUNS + 1):
+        again = []
+        for index, point in points.items():
+            entry = entries[index]
+            transitions = [value for name, value in entry["measures"].items()
+                           if name.startswith("s_")]
+            step = resolving_step(transitions, entry["step"])
+            if step is not None:
+                again.append(replace(point, step=step))
+        if not again:
+            return
+        if run == EDGE_RUNS:
+            point = again[0]
+            raise CharacterisationError(f"{job.name} {corner.name}: point {point.index} (slew "
+                                        f"{point.slew * 1e3:g} ps, load {point.load * 1e3:g} "
+                                        f"fF) has an output edge shorter than its step allows "
+                                        f"after {EDGE_RUNS - 1} finer runs")
+        say(f"char: {job.name} {corner.name} {len(again)} points again at a step that "
+            f"resolves their output edge")
+        deck, _ = write_run_folder(folder, job, corner, netlist, root, again,
+                                   name=f"edge_{run}.sp")
+        run_ngspice(folder, deck.name, f"edge_{run}.log")
+        finer = collect(folder, job, corner, again, netlist, f"edge_{run}.log",
+                        leak_name=None if leak is None else "leak.log")
+        _delete_waveforms(folder, again)
+        for entry, point in zip(finer["points"], again):
+            entries[point.index].update(step=entry["step"], measures=entry["measures"])
+            points[point.index] = point
 
 
 def run_searches(build, job, corner, netlist, root, edge, say=print):

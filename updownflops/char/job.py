@@ -40,6 +40,16 @@ SETTLE_PER_LOAD = 40.0e-9 / 1.0e-12
 SETTLED         = 0.01
 LEAD            = 0.2e-9
 
+# ---- time step -----------------------------------------------------------------
+# A point's time step follows from its input ramp and window, so at a slow
+# input and a light load it is as long as the output edge. Every output
+# transition (20 to 80 %) must span EDGE_STEPS steps. A point whose shortest
+# transition does not runs again at that transition over EDGE_STEPS *
+# EDGE_MARGIN; the margin allows for the finer run finding a shorter edge.
+EDGE_STEPS  = 5
+EDGE_MARGIN = 1.5
+EDGE_RUNS   = 3
+
 
 @dataclass(frozen=True)
 class Arc:
@@ -108,12 +118,14 @@ class Corner:
 
 @dataclass(frozen=True)
 class Point:
-    """One transient: an input slew and an output load, at a grid point or between."""
+    """One transient: an input slew and an output load, at a grid point or between,
+    with its largest time step in s where the window's own is too long."""
     index: int
     slew: float
     load: float
     on_grid: bool
     position: tuple
+    step: float | None = None
 
 
 def run_folder(build, cell, corner):
@@ -213,12 +225,13 @@ def window(slew, load):
     return ramp(slew) + SETTLE_BASE + SETTLE_PER_LOAD * load * 1e-12
 
 
-def timing(slew, load, groups=1):
+def timing(slew, load, groups=1, step=None):
     """Start of each group and of its rise and fall windows, window length,
     stop time and time step, all in s.
 
     The first group opens after LEAD. Every later group first holds a whole
-    window for its side inputs to change and the outputs to settle.
+    window for its side inputs to change and the outputs to settle. A step
+    given replaces the window's own.
     """
     length = window(slew, load)
     starts = []
@@ -227,5 +240,19 @@ def timing(slew, load, groups=1):
         starts.append((group_start, rise, rise + length))
         group_start = rise + 2 * length
         rise = group_start + length
-    step = min(ramp(slew) / 20, length / 500)
+    if step is None:
+        step = min(ramp(slew) / 20, length / 500)
     return starts, length, starts[-1][2] + length + step, step
+
+
+def resolving_step(transitions, step):
+    """The step at which a point runs again so that its output edges are
+    resolved, or None where step already resolves the shortest of them."""
+    if not transitions:
+        raise CharacterisationError("a point with no output transition")
+    shortest = min(transitions)
+    if shortest <= 0:
+        raise CharacterisationError(f"an output transition of {shortest:g} s")
+    if EDGE_STEPS * step <= shortest:
+        return None
+    return shortest / (EDGE_STEPS * EDGE_MARGIN)

@@ -18,7 +18,7 @@ from .job import (DELAY_THRESHOLD, LOAD_INDEX, SETTLED, SLEW_INDEX, SLEW_LOWER, 
 from .measure import MeasureError, crossing, integral, read_waveforms, value_at
 
 
-FORMAT = "updownflops-char-2"
+FORMAT = "updownflops-char-3"
 
 # any of these in a session's output voids it
 FAILURES = re.compile(r"error|timestep too small|aborted|singular matrix|no convergence|"
@@ -98,7 +98,7 @@ def measure_point(path, job, corner, point):
     if absent:
         raise CharacterisationError(f"{path}: no column {', '.join(absent)}")
     time = columns["time"]
-    starts, length, _, step = window_starts(job, point.slew, point.load)
+    starts, length, _, step = window_starts(job, point.slew, point.load, point.step)
     vdd = corner.vdd
     low, middle, high = SLEW_LOWER * vdd, DELAY_THRESHOLD * vdd, SLEW_UPPER * vdd
 
@@ -181,12 +181,21 @@ def collect(folder, job, corner, sweep, netlist, log_name="run.log", leak_name=N
              "points": [{"index": point.index, "slew": point.slew, "load": point.load,
                          "on_grid": point.on_grid, "position": list(point.position),
                          "window": window(point.slew, point.load),
+                         "step": time_step(job, point),
                          "measures": measures[point.index]} for point in sweep]}
     if step_windows is not None:
         for entry, point in zip(found["points"], sweep):
             entry["steps"] = {str(number): list(lengths)
                               for number, lengths in step_windows(point).items()}
     return found
+
+
+def time_step(job, point):
+    """Largest time step in s of a point's transient."""
+    if job.sequential():
+        from .sequential import sweep_timing
+        return sweep_timing(point.slew, point.load, point.step)[2]
+    return window_starts(job, point.slew, point.load, point.step)[3]
 
 
 def _check_states(job, corner, leakage, where):
@@ -238,6 +247,9 @@ def read_results(path, netlist=None):
         for point in results["points"]:
             for key in ("index", "slew", "load", "on_grid", "position", "window", "measures"):
                 point[key]
+            if not _finite(point["step"]) or point["step"] <= 0:
+                raise CharacterisationError(f"{path}: point {point['index']}: step is "
+                                            f"{point['step']!r}")
             for name, value in point["measures"].items():
                 if not _finite(value) or name.startswith("s_") and value <= 0:
                     raise CharacterisationError(f"{path}: point {point['index']}: {name} is "

@@ -74,8 +74,9 @@ class StepTimes:
     end: float
 
 
-def sweep_timing(slew, load):
-    """Times of every step, stop time and time step of one point, all in s."""
+def sweep_timing(slew, load, time_step=None):
+    """Times of every step, stop time and time step of one point, all in s;
+    a time step given replaces the sweep's own."""
     full = ramp(slew)
     settle = SETTLE_BASE + SETTLE_PER_LOAD * load * 1e-12
     times = [StepTimes(0.0, LEAD, LEAD + full + settle)]
@@ -83,14 +84,15 @@ def sweep_timing(slew, load):
         data = times[-1].end
         clock = data + full + D_SETTLE
         times.append(StepTimes(data, clock, clock + full + settle))
-    step = max(min(full / 20, (full + settle) / 500), STEP_FLOOR)
-    return times, times[-1].end + step, step
+    if time_step is None:
+        time_step = max(min(full / 20, (full + settle) / 500), STEP_FLOOR)
+    return times, times[-1].end + time_step, time_step
 
 
-def waves(slew, load, vdd):
+def waves(slew, load, vdd, time_step=None):
     """Breakpoints of CLK and D over the whole sweep of one point."""
     full = ramp(slew)
-    times, stop, _ = sweep_timing(slew, load)
+    times, stop, _ = sweep_timing(slew, load, time_step)
     clock, data = [(0, 0.0)], [(0, 0.0)]
     clock_level, data_level = 0.0, 0.0
     for step, at in zip(STEPS, times):
@@ -154,8 +156,8 @@ def sweep_deck(job, corner, netlist, pdk_root, sweep=None):
               ".control", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(probes(job))]
     for point in sweep:
-        clock_wave, data_wave = waves(point.slew, point.load, vdd)
-        _, stop, step = sweep_timing(point.slew, point.load)
+        clock_wave, data_wave = waves(point.slew, point.load, vdd, point.step)
+        _, stop, step = sweep_timing(point.slew, point.load, point.step)
         lines += [f'echo "point {point.index} begin"',
                   f"alter @v{clock.lower()}[pwl] = {_pwl(clock_wave)}",
                   f"alter @v{data.lower()}[pwl] = {_pwl(data_wave)}",
@@ -226,7 +228,7 @@ def measure_point(path, job, corner, point):
     q = columns[f"v({output})"]
     vdd = corner.vdd
     low, middle, high = SLEW_LOWER * vdd, DELAY_THRESHOLD * vdd, SLEW_UPPER * vdd
-    times, _, step_size = sweep_timing(point.slew, point.load)
+    times, _, step_size = sweep_timing(point.slew, point.load, point.step)
 
     figures = {}
     for step, at in zip(STEPS, times):
