@@ -29,12 +29,17 @@ trial deck.
 
 Each point is one transient with a straight input ramp up and then down.
 Each edge has its own window, which holds the whole ramp and then 1 ns plus
-40 ns/pF of output load for settling. The largest time step is 1/500 of a
-window. In a trial sweep at 1/200, the 20 ps output edges that follow a
-slow input were resolved to a few picoseconds, which put centres of the grid
-over 5 %. Every output must end its window within 1 % of the rail it is
-driven to, and the point fails otherwise. The thresholds are the kit's, as
-the table below gives them.
+40 ns/pF of output load for settling. The largest time step is a twentieth
+of the ramp or 1/500 of a window, whichever is shorter. By the edge rule,
+every output transition must also span at least five time steps. At a slow
+input and a light load the window is long and the restored output edge
+short: at 2.5074 ns input slew and 1 fF the step is 10.4 ps against the
+12 ps edge of CLKD_P. A point whose shortest output transition is under five
+steps therefore runs again at a step of that transition over 7.5, and once
+more if the finer run finds an edge shorter still. The raw results record
+the step of every point. Every output must end its window within 1 % of the
+rail it is driven to, and the point fails otherwise. The thresholds are the
+kit's, as the table below gives them.
 
 .. list-table::
    :header-rows: 1
@@ -65,9 +70,10 @@ of the two.
 
 The driver fails, and no raw results are written, on any ngspice error or
 non-converged point, a waveform file that is missing or garbled, a crossing
-that is not found in its window, a slew that is not positive, or an output
-that does not settle. The raw results record a digest of the netlist they
-were taken on. The Liberty writer reads the raw results of every cell and
+that is not found in its window, a slew that is not positive, an output
+that does not settle, or an output edge still under five steps after two
+finer runs. The raw results record a digest of the netlist they were taken
+on. The Liberty writer reads the raw results of every cell and
 corner first, refuses results taken on another netlist than the one in
 ``build/extracted/``, and writes no library when any of them is missing or
 garbled.
@@ -100,9 +106,10 @@ Each session also simulates the centre of every grid square, 56 points
 beside the 72 grid points. ``make check`` compares every delay and slew
 table, interpolated bilinearly as a timer reads it, with ngspice at these
 centres (``updownflops/char/between.py``). The bar is the specification's
-5 % or 2 ps. The largest errors in the CI run of section 7 are given in the
-table below, 896 figures a corner for detclkdrv_2 and 448 for detffq_1.
-Every centre is also within 5 % without the 2 ps floor.
+5 % or 2 ps. The largest errors of ``make between`` on a build of commit
+c066957 are given in the table below, 896 figures a corner for detclkdrv_2
+and 448 for detffq_1. Every centre is also within 5 % without the 2 ps
+floor.
 
 .. list-table::
    :header-rows: 1
@@ -117,9 +124,9 @@ Every centre is also within 5 % without the 2 ps floor.
    * - detclkdrv_2
      - tt
      - CLK_N cell_rise, slew 1885 ps, load 3.5 fF
-     - 216.64 ps, 223.87 ps
+     - 216.61 ps, 223.84 ps
      - 0.65
-     - 4.7 %
+     - 4.0 %
    * - detclkdrv_2
      - ss
      - CLK_N fall_transition, slew 73.3 ps, load 3.5 fF
@@ -157,7 +164,8 @@ gives the edges. D settles 0.5 ns before CLK starts to move, and after each
 CLK edge Q has the settling time of section 1, so every capture is relaxed.
 The time step is that of section 1 but never below 5 ps. At three points
 5 ps moved every delay and slew by 0.2 ps at most against the 1.55 ps of the
-fastest slew, in half the time.
+fastest slew, in half the time. A point whose Q transition spans fewer than
+five steps runs again as in section 1, if need be below that floor.
 
 .. list-table::
    :header-rows: 1
@@ -306,8 +314,9 @@ of detclkdrv_2 and all 34 of detffq_1 at tt and ss in the run of
 does not simulate the setup, hold and pulse widths of a cell
 with ``clocked_on_also``. The figures below are checked once more by the
 project's own tests in ``tests/test_char.py`` and
-``tests/test_sequential.py``; the values are those of the tests on a
-build of commit f478404.
+``tests/test_sequential.py``, and the slowest slew at the lightest load
+in ``tests/test_edge_step.py``. The values of that row are those of a build
+of commit c066957, and the others those of a build of commit f478404.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +355,12 @@ build of commit f478404.
        ramp, thresholds and timing senses
      - 16 figures
      - all within 0.5 %
+   * - the same, tt and ss, slew 2507.4 ps, 1 fF, committed and built
+       Liberty
+     - ngspice's ``meas`` on the test's own deck at a largest step of
+       0.5 ps, which must be a tenth of every output transition or less
+     - 32 figures; CLKD_P fall_transition 12.12 ps (tt), 18.36 ps (ss)
+     - all within 1.1 % and 0.19 ps; 12.25 ps, 18.46 ps
    * - detffq_1 setup, falling edge, D rising, tt, D and CLK slew 18.6 ps
      - the same search at a time step of 1 ps, started 8 ps either side
      - -117.43 ps, and -103.39 ps for the rising edge
@@ -367,9 +382,11 @@ capacitance, and overlap, Miller and wiring, which raise it, so the test
 holds the measured value within 30 % of it. The energy test holds each edge
 within 10 %. At the tt point the two edges differ by more than 20 %, so
 tables with the edges swapped fail it. Leakage is held within 2 % and the
-delays and slews within 2 %, each with no absolute floor. The last test
-also checks the timing sense of every arc against the levels of the
-phases with CLK high. Leakage over a window is 0.03 fJ at most, so
+delays and slews at 329.4 ps within 2 %, each with no absolute floor. The
+test at 329.4 ps also checks the timing sense of every arc against the
+levels of the phases with CLK high. At 2507.4 ps and 1 fF the window's step
+is longest against the fastest output edge, and the delays and slews there
+are held within the specification's 5 % or 2 ps. Leakage over a window is 0.03 fJ at most, so
 no test can see whether it is taken off.
 
 The limits of detffq_1 are held within 3 ps of the finer search, and both
@@ -500,6 +517,38 @@ its probes start from.
      - 85
      - 373.1
 
+The points that the edge rule of section 1 runs again take one more session
+of a cell and corner. The table below gives these sessions on a build of
+commit c066957 beside the session of all 128 points, each run by ngspice's
+batch command on a core of its own, six at once on a machine of 8. That
+machine ran the driver's 128 points in 73 s against the 55 s of the table
+above. detffq_1 runs no point again at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 28 24 24
+
+   * - Cell
+     - Corner
+     - Points run again
+     - Their session (s)
+     - Session of all points (s)
+   * - detclkdrv_2
+     - tt
+     - 20
+     - 16.3
+     - 73.1
+   * - detclkdrv_2
+     - ss
+     - 9
+     - 5.4
+     - 72.6
+   * - detffq_1
+     - tt
+     - 1
+     - 8.2
+     - 494.5
+
 detffq_1 takes about 1,150 core-seconds a corner: 3.5 s a delay point and
 0.43 s a probe, with about 10 probes for each of its 160 searches and
 their checks just inside.
@@ -520,7 +569,7 @@ detclkdrv_2 is measured.
      - Basis
    * - detclkdrv_2
      - 12
-     - 55
+     - 66
      - measured
    * - detffq_1
      - 30
@@ -567,7 +616,8 @@ below turns that into wall time against the 60 minutes of CI.
 On the 2-core machine of the project's kind the characterisation alone
 would take more than four times the whole CI, so the budget stays on the
 pending list (``budget:characterisation``). Today's two cells take 2,416
-core-seconds for tt and ss, about 20 minutes on 2 cores. The parts to cut
+core-seconds for tt and ss in the run table above and 30 more in the
+sessions of the edge rule, about 20 minutes on 2 cores. The parts to cut
 are the search grids (four D slews by four CLK slews for every limit), the
 probes a search takes, and the settling time of each delay point.
 

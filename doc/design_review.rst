@@ -607,6 +607,12 @@ The faults, their fixes and their covers are listed below.
      - high
      - Longer delay channels, earlier CLK_P, earlier keeper release.
      - Window rows at four cold corners; cold mismatch captures.
+   * - D6
+     - At 2.5 ns CLK slew and 1 fF the 10.4 ps window step put CLKD_P's
+       transition 3 ps above ngspice.
+     - medium
+     - A point whose output edge spans under five steps runs again finer.
+     - ``tests/test_edge_step.py`` at tt and ss.
 
 6. Review of the router search
 ==============================
