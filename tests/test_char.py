@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, deck_figure, run_deck
 from updownflops.char import between, driver, liberty, measure, verilog
 from updownflops.char.cells import cell_job, combinational
 from updownflops.char.deck import deck, model_lines, pdk_root, spice_init
@@ -466,24 +466,6 @@ def _table_at(group, slew, load):
     return rows[index_1.index(slew)][index_2.index(load)]
 
 
-def _run_deck(folder, lines):
-    """Run a test's own deck and return its output."""
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(spice_init(pdk_root()))
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, env={"PATH": "/usr/bin:/usr/local/bin:/bin",
-                                            "SPICE_USERINIT_DIR": str(folder)})
-    assert "error" not in (result.stdout + result.stderr).lower(), result.stdout[-2000:]
-    return result.stdout
-
-
-def _figure(output, name):
-    match = re.search(rf"^{name} (\S+)$", output, re.M)
-    assert match, f"the deck printed no {name}"
-    return float(match.group(1))
-
-
 def _oxide_capacitance_per_area(kit, device):
     """Gate oxide capacitance in F/m2 of sg13g2_lv_nmos or _pmos at tt, from the kit's cards."""
     models = kit.root / "libs.tech/ngspice/models"
@@ -532,7 +514,7 @@ def test_energy_per_clk_edge_against_a_free_running_clock(tmp_path, request, cor
 
     ramp, start = slew * 1e-9 / 0.6, 1e-9
     rising, falling, end = start + period, start + 1.5 * period, start + 2 * period
-    output = _run_deck(tmp_path / "clocked", [
+    output = run_deck(tmp_path / "clocked", [
         "* detclkdrv_2 on a free-running clock",
         *model_lines(pdk_root(), where), f".temp {where.temp:g}",
         f".include {built(EXTRACTED)}",
@@ -546,11 +528,11 @@ def test_energy_per_clk_edge_against_a_free_running_clock(tmp_path, request, cor
         f"meas tran fall integ i(vvdd) from={falling} to={end}",
         'echo "rise $&rise"', 'echo "fall $&fall"', "op",
         'echo "idle $&i(vvdd)"', "quit", ".endc", ".end"])
-    idle = -_figure(output, "idle") * vdd
+    idle = -deck_figure(output, "idle") * vdd
 
     # two phases rise on each CLK edge, and their loads' C V^2 is their own (fJ)
     for clock_edge in tables:
-        supply = -_figure(output, clock_edge) * vdd
+        supply = -deck_figure(output, clock_edge) * vdd
         internal = (supply - idle * period / 2 - 2 * load * 1e-12 * vdd ** 2) * 1e15
         assert tables[clock_edge] == pytest.approx(internal, rel=0.1, abs=0), \
             f"CLK {clock_edge}: tables {tables[clock_edge]:.2f} fJ, clocked run {internal:.2f} fJ"
@@ -568,12 +550,12 @@ def test_leakage_against_a_second_operating_point(tmp_path, typical):
         lines += [f"alter vclk dc = {level}", "op",
                   f"let {state} = -i(vvdd) * 1.2 - i(vclk) * {level}",
                   f'echo "{state} ${"&"}{state}"']
-    output = _run_deck(tmp_path / "rest", lines + ["quit", ".endc", ".end"])
+    output = run_deck(tmp_path / "rest", lines + ["quit", ".endc", ".end"])
 
     states = {group.attributes["when"]: float(group.attributes["value"])
               for group in typical.children("leakage_power")}
-    assert states["!CLK"] == pytest.approx(_figure(output, "low") * 1e12, rel=0.02, abs=0)
-    assert states["CLK"] == pytest.approx(_figure(output, "high") * 1e12, rel=0.02, abs=0)
+    assert states["!CLK"] == pytest.approx(deck_figure(output, "low") * 1e12, rel=0.02, abs=0)
+    assert states["CLK"] == pytest.approx(deck_figure(output, "high") * 1e12, rel=0.02, abs=0)
     assert float(typical.attributes["cell_leakage_power"]) == \
         pytest.approx(sum(states.values()) / 2, rel=1e-4, abs=0)
 
@@ -591,10 +573,10 @@ def test_delays_and_slews_against_ngspice_meas(tmp_path, typical):
     nodes = [pin.lower() for pin in DRIVER.outputs]
 
     # sense from the levels with CLK high
-    output = _run_deck(tmp_path / "levels", [
+    output = run_deck(tmp_path / "levels", [
         "* detclkdrv_2 with CLK high", *circuit, "vclk clk 0 dc 1.2", ".control", "op",
         *[f'echo "{node} $&v({node})"' for node in nodes], "quit", ".endc", ".end"])
-    follows = {node: _figure(output, node) > 0.6 for node in nodes}
+    follows = {node: deck_figure(output, node) > 0.6 for node in nodes}
 
     slew, load = SLEW_INDEX[3], LOAD_INDEX[2]
     ramp, rising, falling = slew * 1e-9 / 0.6, 1e-9, 6e-9
@@ -615,15 +597,15 @@ def test_delays_and_slews_against_ngspice_meas(tmp_path, typical):
                       f"targ v({node}) val={high} {out}=1 td={start}",
                       f'echo "d_{node}_{out} $&d_{node}_{out}"',
                       f'echo "s_{node}_{out} $&s_{node}_{out}"']
-    output = _run_deck(tmp_path / "meas", lines + ["quit", ".endc", ".end"])
+    output = run_deck(tmp_path / "meas", lines + ["quit", ".endc", ".end"])
 
     for pin, node in zip(DRIVER.outputs, nodes):
         timing = typical.child("pin", pin).child("timing")
         sense = "positive_unate" if follows[node] else "negative_unate"
         assert timing.attributes["timing_sense"] == sense, pin
         for out in ("rise", "fall"):
-            delay = _figure(output, f"d_{node}_{out}") * 1e9
-            transition = _figure(output, f"s_{node}_{out}") * 1e9
+            delay = deck_figure(output, f"d_{node}_{out}") * 1e9
+            transition = deck_figure(output, f"s_{node}_{out}") * 1e9
             assert _table_at(timing.child(f"cell_{out}"), slew, load) == \
                 pytest.approx(delay, rel=0.02, abs=0), f"{pin} cell_{out}"
             assert _table_at(timing.child(f"{out}_transition"), slew, load) == \
@@ -838,8 +820,8 @@ def test_each_input_of_a_nand2_is_swept_on_its_own(tmp_path):
                  f"meas tran fall trig v({pin}) val=0.6 rise=1 targ v(y) val=0.6 fall=1",
                  f"meas tran rise trig v({pin}) val=0.6 fall=1 targ v(y) val=0.6 rise=1",
                  'echo "fall $&fall"', 'echo "rise $&rise"', "quit", ".endc", ".end"]
-        output = _run_deck(tmp_path / pin, deck)
-        figures[pin] = {edge: _figure(output, edge) for edge in ("rise", "fall")}
+        output = run_deck(tmp_path / pin, deck)
+        figures[pin] = {edge: deck_figure(output, edge) for edge in ("rise", "fall")}
 
     for pin in ("a", "b"):
         for edge in ("rise", "fall"):

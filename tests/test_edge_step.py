@@ -3,14 +3,11 @@
 # Driver tables at the slowest CLK against a fine step
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
-
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, deck_figure, run_deck
 from updownflops.char import between, liberty
-from updownflops.char.deck import model_lines, pdk_root, spice_init
+from updownflops.char.deck import model_lines, pdk_root
 from updownflops.char.job import Corner
 
 
@@ -30,24 +27,6 @@ CORNERS = {"tt": (Corner("tt", "tt", 1.2, 25.0), "updownflops_tt_1p20V_25C.lib")
 # outputs that follow CLK, and those that invert it
 SENSES = {"CLK_N": "negative_unate", "CLK_P": "positive_unate",
           "CLKD_N": "negative_unate", "CLKD_P": "positive_unate"}
-
-
-def _run(folder, lines):
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(spice_init(pdk_root()))
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, env={"PATH": "/usr/bin:/usr/local/bin:/bin",
-                                            "SPICE_USERINIT_DIR": str(folder)})
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and "error" not in output.lower(), output[-2000:]
-    return output
-
-
-def _figure(output, name):
-    match = re.search(rf"^{name} (\S+)$", output, re.M)
-    assert match, f"the deck printed no {name}"
-    return float(match.group(1))
 
 
 @pytest.fixture(scope="module", params=sorted(CORNERS))
@@ -84,9 +63,9 @@ def reference(request, tmp_path_factory):
                       f"meas tran {transition} trig v({node}) val={low} {out}=1 td={start} "
                       f"targ v({node}) val={high} {out}=1 td={start}"]
     lines += [f'echo "{name} $&{name}"' for name in names]
-    output = _run(tmp_path_factory.mktemp(f"edge_{corner.name}") / "run",
+    output = run_deck(tmp_path_factory.mktemp(f"edge_{corner.name}") / "run",
                   lines + ["quit", ".endc", ".end"])
-    figures = {name: _figure(output, name) for name in names}
+    figures = {name: deck_figure(output, name) for name in names}
 
     shortest = min(value for name, value in figures.items() if name.startswith("s_"))
     assert STEP <= SHARE * shortest, (f"a step of {STEP * 1e12:g} ps does not resolve a "
