@@ -64,7 +64,7 @@ def reference(request, tmp_path_factory):
                       f"targ v({node}) val={high} {out}=1 td={start}"]
     lines += [f'echo "{name} $&{name}"' for name in names]
     output = run_deck(tmp_path_factory.mktemp(f"edge_{corner.name}") / "run",
-                  lines + ["quit", ".endc", ".end"])
+                      lines + ["quit", ".endc", ".end"])
     figures = {name: deck_figure(output, name) for name in names}
 
     shortest = min(value for name, value in figures.items() if name.startswith("s_"))
