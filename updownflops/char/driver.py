@@ -60,7 +60,7 @@ def run_session(folder, job, corner, netlist, root, sweep=None, say=print):
 def _delete_waveforms(folder, sweep):
     # waveforms are measured; only the figures are kept
     for point in sweep:
-        (Path(folder) / waveform_name(point)).unlink(missing_ok=True)
+        (Path(folder) / waveform_name(point)).unlink()
 
 
 def _resolve_edges(folder, job, corner, netlist, root, sweep, raw, leak, say):
@@ -85,8 +85,8 @@ def _resolve_edges(folder, job, corner, netlist, root, sweep, raw, leak, say):
                                         f"{point.slew * 1e3:g} ps, load {point.load * 1e3:g} "
                                         f"fF) has an output edge shorter than its step allows "
                                         f"after {EDGE_RUNS - 1} finer runs")
-        say(f"char: {job.name} {corner.name} {len(again)} points again at a step that "
-            f"resolves their output edge")
+        say(f"char: {job.name} {corner.name} {len(again)} of {len(sweep)} points run again "
+            f"at a step that resolves their output edge")
         deck, _ = write_run_folder(folder, job, corner, netlist, root, again,
                                    name=f"edge_{run}.sp")
         run_ngspice(folder, deck.name, f"edge_{run}.log")
