@@ -62,9 +62,11 @@ kit's, as the table below gives them.
      - power of all sources at the operating point of each input state
 
 All four outputs of detclkdrv_2 carry the same load at a point, as the
-slices of a multi-bit cell load the four phases alike. The cell's internal
-energy in an edge window is shared equally among the four output arcs, so a
-power analysis that sums the arcs counts it once. The rise and fall
+slices of a multi-bit cell load the four phases alike. Its delays hold only
+when the four outputs carry equal loads, because each phase drives the next;
+a heavier load on an earlier phase delays every later one. The cell's
+internal energy in an edge window is shared equally among the four output
+arcs, so a power analysis that sums the arcs counts it once. The rise and fall
 capacitances are the means over the grid, and ``capacitance`` is the larger
 of the two.
 
@@ -404,7 +406,9 @@ The driver is compared below with the kit's inverters at tt, input slew
 ``sg13g2_stdcell_typ_1p20V_25C``. The driver's figures are those of the
 committed typical Liberty, written by ``make`` after the router's
 Boolean model redrew the cell in 9 sites (11 with the first trunk router). The kit's inverters carry only their own
-load, while CLK_N and CLKD_N of the driver also drive the next stage.
+load, while CLK_N and CLKD_N of the driver also drive the next stage. Like
+every delay of the driver, the figures hold only for equal loads on the four
+outputs (section 1).
 
 .. list-table::
    :header-rows: 1

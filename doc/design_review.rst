@@ -613,6 +613,13 @@ The faults, their fixes and their covers are listed below.
      - medium
      - A point whose output edge spans under five steps runs again finer.
      - ``tests/test_edge_step.py`` at tt and ss.
+   * - D7
+     - No document gave the operating range, or that detclkdrv_2's delays
+       need equal loads on its four phases.
+     - medium
+     - The README and detffq_1 datasheet give the range; Characterisation,
+       sections 1 and 5, the loads.
+     - Documents alone; no check.
 
 6. Review of the router search
 ==============================

@@ -38,7 +38,8 @@ The pins are listed below.
      - D at the last CLK edge
    * - VDD, VSS
      - supply
-     - 1.2 V and ground
+     - 1.2 V and ground; VDD 1.08 to 1.32 V, -40 to 125 C, at the kit's
+       tt, ss and ff corners
 
 The driver makes four phases from CLK. CLK_N is CLK inverted (stage 1) and
 CLK_P is CLK_N inverted (stage 2). CLKD_N is CLK_N delayed through a
@@ -204,10 +205,11 @@ bench integrates with Gear's method at a 5 ps largest step. At 2 ps and below
 ngspice stopped at some source breakpoints with "timestep too small"; where
 both ran, 5 ps agreed with 2 ps within 0.2 ps.
 
-The corners of the bench are listed below. The cells are designed for VDD
-from 1.08 to 1.32 V and -40 to 125 C, so the bench runs at the kit's
-Liberty corners, at the two skewed ones and cold at the low and the nominal
-supply.
+The corners of the bench are listed below. Within the range of the VDD row
+of section 1, the bench runs at the kit's typical and slow Liberty corners,
+at the two skewed ones and cold at the low and the nominal supply. It does
+not run the kit's fast Liberty corner (ff, 1.32 V, -40 C); fast transistors
+run only at 1.08 V and -40 C (ff_1p08_m40).
 
 .. list-table::
    :header-rows: 1
@@ -257,10 +259,12 @@ smallest and the largest CLK slew of the Liberty grid (18.6 ps and
 crossing of VDD/2 by X as the end of the write, but X can cross VDD/2 inside
 its window and still fall back before the keeper turns, so a margin alone
 does not show a lost write, and the capture rows are the binding ones. Of
-the corners run, the least margins lie at fs_cold. The write of 1 into X,
-through the pMOS pairs, is nearest to falling back cold at 1.08 V with slow
-and typical transistors (ss_1p08_m40, tt_1p08_m40), where the pMOS pass
-pair has little overdrive while the long nMOS of the delay inverter is fast.
+the eight corners run (tt, ss, sf_hot, fs_cold, ss_1p08_m40, tt_1p08_m40,
+ff_1p08_m40 and ss_1p20_m40), the least margins lie at fs_cold. The write
+of 1 into X, through the pMOS pairs, is nearest to falling back cold at
+1.08 V with slow and typical transistors (ss_1p08_m40, tt_1p08_m40), where
+the pMOS pass pair has little overdrive while the long nMOS of the delay
+inverter is fast.
 
 The margins at each corner and CLK slew are listed below in ps, on the
 schematic and on the netlist that ``signoff extract`` writes from the drawn
@@ -726,5 +730,5 @@ The mismatch rows take 200 of the bench's 216 runs.
 
 The parts below are not built yet, each with its row in ``signoff/pending``:
 a width nearer the kit's flip-flops and a generator time nearer its aim
-(``generator:detffq_1_width``), and the ff corner of the Liberty
-(``corner:ff``).
+(``generator:detffq_1_width``), and the ff corner of the Liberty and of the
+window bench (``corner:ff``).

@@ -6,16 +6,17 @@
 # updownflops
 
 updownflops is a cell library of double-edge-triggered (DET) and multi-bit
-flip-flops for IHP SG13G2 at 1.2 V. Its cells are drawn in the 3.78 um row of
-sg13g2_stdcell and abut the kit's cells. Every cell is generated from a CDL
-schematic by the package in `updownflops/`: a transistor placer (OR-Tools
-CP-SAT) that proposes placement candidates at each width, a Metal1 and poly
-router in which a negotiated-congestion search finds the wiring and z3
-decides it (with Metal2 on marked crossings where every search of a width
-fails), a drawing step (klayout.db), an independent checker and a LEF
-writer that reads the drawn layout back. The characteriser in `updownflops/char/`
-simulates the netlist that `signoff extract` writes in ngspice and writes
-the Liberty and Verilog views from the results.
+flip-flops for IHP SG13G2 at 1.2 V. The cells are designed for VDD 1.08 to
+1.32 V, -40 to 125 C, at the kit's tt, ss and ff corners. Its cells are drawn
+in the 3.78 um row of sg13g2_stdcell and abut the kit's cells. Every cell is
+generated from a CDL schematic by the package in `updownflops/`: a transistor
+placer (OR-Tools CP-SAT) that proposes placement candidates at each width, a
+Metal1 and poly router in which a negotiated-congestion search finds the
+wiring and z3 decides it (with Metal2 on marked crossings where every search
+of a width fails), a drawing step (klayout.db), an independent checker and a
+LEF writer that reads the drawn layout back. The characteriser in
+`updownflops/char/` simulates the netlist that `signoff extract` writes in
+ngspice and writes the Liberty and Verilog views from the results.
 
 ## 1. Commands
 
