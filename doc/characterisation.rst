@@ -388,8 +388,8 @@ delays and slews at 329.4 ps within 2 %, each with no absolute floor. The
 test at 329.4 ps also checks the timing sense of every arc against the
 levels of the phases with CLK high. At 2507.4 ps and 1 fF the window's step
 is longest against the fastest output edge, and the delays and slews there
-are held within the specification's 5 % or 2 ps. Leakage over a window is 0.03 fJ at most, so
-no test can see whether it is taken off.
+are held within the specification's 5 % or 2 ps. Leakage over a window is
+0.03 fJ at most, so no test can see whether it is taken off.
 
 The limits of detffq_1 are held within 3 ps of the finer search, and both
 lie further than that from the rising edge's and from twice their value,
@@ -404,11 +404,11 @@ place of A fails the test.
 The driver is compared below with the kit's inverters at tt, input slew
 96.6 ps and 12 fF on every output, with the kit's values interpolated from
 ``sg13g2_stdcell_typ_1p20V_25C``. The driver's figures are those of the
-committed typical Liberty, written by ``make`` after the router's
-Boolean model redrew the cell in 9 sites (11 with the first trunk router). The kit's inverters carry only their own
-load, while CLK_N and CLKD_N of the driver also drive the next stage. Like
-every delay of the driver, the figures hold only for equal loads on the four
-outputs (section 1).
+committed typical Liberty, written by ``make`` after the router's Boolean
+model redrew the cell in 9 sites (11 with the first trunk router). The kit's
+inverters carry only their own load, while CLK_N and CLKD_N of the driver
+also drive the next stage. Like every delay of the driver, the figures hold
+only for equal loads on the four outputs (section 1).
 
 .. list-table::
    :header-rows: 1
