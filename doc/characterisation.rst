@@ -38,8 +38,15 @@ short: at 2.5074 ns input slew and 1 fF the step is 10.4 ps against the
 steps therefore runs again at a step of that transition over 7.5, and once
 more if the finer run finds an edge shorter still. The raw results record
 the step of every point. Every output must end its window within 1 % of the
-rail it is driven to, and the point fails otherwise. The thresholds are the
-kit's, as the table below gives them.
+rail it is driven to, and the point fails otherwise.
+
+The supply must also have settled by the end of every window: VDD's charge
+over the window's last 0.5 ns may be at most 0.5 % of the window's charge, or
+0.05 fC where that is larger. A point with a window that has not settled runs
+again with 2 ns more settling in every window, and once more with 4 ns, and
+fails if one has still not settled. The raw results record the added
+settling of every point. The thresholds are the kit's, as the table below
+gives them.
 
 .. list-table::
    :header-rows: 1
@@ -73,12 +80,13 @@ of the two.
 The driver fails, and no raw results are written, on any ngspice error or
 non-converged point, a waveform file that is missing or garbled, a crossing
 that is not found in its window, a slew that is not positive, an output
-that does not settle, or an output edge still under five steps after two
-finer runs. The raw results record a digest of the netlist they were taken
-on. The Liberty writer reads the raw results of every cell and
-corner first, refuses results taken on another netlist than the one in
-``build/extracted/``, and writes no library when any of them is missing or
-garbled.
+that does not settle, a supply that has not settled after two longer runs,
+or an output edge still under five steps after two finer runs. The raw
+results record a digest of the netlist they were taken on. The Liberty
+writer reads the raw results of every cell and corner first, refuses results
+taken on another netlist than the one in ``build/extracted/`` or with a
+window whose supply has not settled, and writes no library when any of them
+is missing or garbled.
 
 2. Grids
 ========
@@ -162,12 +170,20 @@ and the storage node x (which holds the complement of the stored bit).
 
 Each point of the delay grid is one transient of seven CLK edges at the
 point's slew, with D moving at the same slew between them. The table below
-gives the edges. D settles 0.5 ns before CLK starts to move, and after each
-CLK edge Q has the settling time of section 1, so every capture is relaxed.
-The time step is that of section 1 but never below 5 ps. At three points
-5 ps moved every delay and slew by 0.2 ps at most against the 1.55 ps of the
-fastest slew, in half the time. A point whose Q transition spans fewer than
-five steps runs again as in section 1, if need be below that floor.
+gives the edges. D moves when the previous edge's window ends, and CLK
+starts to move 2 ns after D's ramp ends. Each CLK window holds the ramp and
+then the longer of 3 ns and the settling time of section 1. The cell's long
+windows close up to 1.27 ns after a fast CLK edge at ss, and up to 1.98 ns
+after the slowest (detffq_1 datasheet, section 3), so D moves only after
+they have closed and every capture is relaxed. The 2 ns and 3 ns come from a
+trial sweep at tt and ss with long windows, at CLK slews from 18.6 to
+1263 ps and loads of 1, 12 and 39 fF: every D window met the settling rule
+of section 1 within 2 ns of the end of its ramp, and every CLK window within
+3 ns. The time step is that of section 1 but never below 5 ps. At three
+points 5 ps moved every delay and slew by 0.2 ps at most against the 1.55 ps
+of the fastest slew, in half the time. A point whose Q transition spans
+fewer than five steps runs again as in section 1, if need be below that
+floor.
 
 .. list-table::
    :header-rows: 1

@@ -620,6 +620,12 @@ The faults, their fixes and their covers are listed below.
      - The README and detffq_1 datasheet give the range; Characterisation,
        sections 1 and 5, the loads.
      - Documents alone; no check.
+   * - D8
+     - Sweep windows closed before detffq_1's supply settled: at ss, capture
+       energy up to 15 % low, clock to Q 6 % fast.
+     - high
+     - Windows must settle; unsettled points run longer.
+     - ``tests/test_settling.py``; Characterisation, section 1.
 
 6. Review of the router search
 ==============================

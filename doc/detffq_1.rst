@@ -595,16 +595,16 @@ after the edge.
      - detffq_1, falling edge
      - sg13g2_dfrbp_1
    * - CLK to Q, Q rising (ps)
-     - 415.4
-     - 438.9
+     - 415.0
+     - 436.5
      - 286.6
    * - CLK to Q, Q falling (ps)
-     - 478.4
+     - 477.6
      - 501.4
      - 261.6
    * - Q rise and fall transition (ps)
-     - 157.9, 146.9
-     - 160.1, 145.8
+     - 158.2, 147.1
+     - 160.2, 145.9
      - 103.3, 79.0
    * - setup, D rising and falling (ps)
      - -103.4, -86.3
@@ -631,16 +631,16 @@ The same figures at ss (1.08 V, 125 C) are compared below with
      - detffq_1, falling edge
      - sg13g2_dfrbp_1
    * - CLK to Q, Q rising (ps)
-     - 656.0
-     - 685.0
+     - 655.9
+     - 678.8
      - 429.1
    * - CLK to Q, Q falling (ps)
-     - 739.0
-     - 769.3
+     - 735.4
+     - 768.7
      - 398.3
    * - Q rise and fall transition (ps)
-     - 249.1, 237.1
-     - 252.8, 235.7
+     - 250.0, 237.3
+     - 252.9, 235.9
      - 160.1, 130.1
    * - setup, D rising and falling (ps)
      - -168.7, -137.6
@@ -671,16 +671,16 @@ cell sees half the CLK edges.
      - 3.03
      - 2.80
    * - D capacitance (fF)
-     - 5.02
+     - 5.03
      - 1.55
    * - leakage, mean of states (pW)
      - 1,300
      - 567
    * - CLK energy, rise plus fall, Q held (fJ)
-     - 76.1
+     - 76.2
      - 31.0
    * - energy of a capture, Q rising and falling (fJ)
-     - 70.6, 68.1
+     - 70.7, 68.3
      - 46.6, 47.3
 
 The cell is slower than the kit's flip-flop by 45 to 90 %, and its hold is

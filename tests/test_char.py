@@ -18,8 +18,9 @@ from updownflops.char import between, driver, liberty, measure, verilog
 from updownflops.char.cells import cell_job, combinational
 from updownflops.char.deck import deck, model_lines, pdk_root, spice_init
 from updownflops.char.driver import run_session
-from updownflops.char.job import (EDGE_MARGIN, EDGE_STEPS, LOAD_INDEX, SLEW_INDEX, Corner, Point,
-                                  check_point, corners, points, resolving_step, timing)
+from updownflops.char.job import (EDGE_MARGIN, EDGE_STEPS, LOAD_INDEX, SETTLE_FLOOR,
+                                  SETTLE_SHARE, SLEW_INDEX, Corner, Point, check_point, corners,
+                                  points, resolving_step, timing, unsettled)
 from updownflops.char.measure import (MeasureError, crossing, integral, read_waveforms,
                                       value_at)
 from updownflops.char.results import parse_log, read_results
@@ -136,6 +137,36 @@ def test_the_shortest_transition_sets_the_step_in_both_orders():
 def test_a_point_with_no_transition_or_one_not_positive_is_refused(transitions):
     with pytest.raises(CharacterisationError, match="transition"):
         resolving_step(transitions, 1e-12)
+
+
+# ---- settling of the supply ----------------------------------------------------
+# VDD's charge is negative where the cell draws it; a tail may flow either way.
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_tail_at_the_share_stands_and_one_just_past_it_runs_again(sign):
+    charge = -50e-15
+    assert unsettled({"q_vdd_c1": charge, "t_vdd_c1": sign * 0.999 * SETTLE_SHARE * charge}) == []
+    assert unsettled({"q_vdd_c1": charge,
+                      "t_vdd_c1": sign * 1.001 * SETTLE_SHARE * charge}) == ["c1"]
+
+
+def test_a_window_of_little_charge_is_held_to_the_floor():
+    assert unsettled({"q_vdd_d2": -0.04e-15, "t_vdd_d2": -0.999 * SETTLE_FLOOR}) == []
+    assert unsettled({"q_vdd_d2": -0.04e-15, "t_vdd_d2": 1.001 * SETTLE_FLOOR}) == ["d2"]
+
+
+def test_each_window_is_judged_by_its_own_charge_in_both_orders():
+    big, small = (-50e-15, -0.2e-15), (-2e-15, -0.2e-15)
+    for first, second in ((big, small), (small, big)):
+        measures = {"q_vdd_a": first[0], "t_vdd_a": first[1],
+                    "q_vdd_b": second[0], "t_vdd_b": second[1]}
+        assert unsettled(measures) == ["b" if first is big else "a"]
+
+
+@pytest.mark.parametrize("measures", [{"q_vdd_c1": -50e-15}, {"t_vdd_c1": -0.1e-15}])
+def test_a_window_without_its_tail_or_charge_is_refused(measures):
+    with pytest.raises(CharacterisationError, match="charge"):
+        unsettled(measures)
 
 
 SLOW_LIGHT = dict(slew=SLEW_INDEX[-1], load=LOAD_INDEX[0])
@@ -385,8 +416,14 @@ def test_the_writer_writes_both_corners(tmp_path):
     lambda build: _edit_results(build, "ss", lambda raw: raw["points"][0].update(position=[1, 0])),
     lambda build: _edit_results(build, "ss", lambda raw: raw["points"][5].pop("step")),
     lambda build: _edit_results(build, "ss", lambda raw: raw["points"][5].update(step=0)),
+    lambda build: _edit_results(build, "ss", lambda raw: raw["points"][5].update(extra=-1e-9)),
+    lambda build: _edit_results(build, "ss", lambda raw: raw["points"][5]["measures"].update(
+        t_vdd_clk_r=raw["points"][5]["measures"]["q_vdd_clk_r"] * 0.01)),
+    lambda build: _edit_results(build, "ss", lambda raw: raw["points"][5]["measures"].pop(
+        "q_vdd_clk_f")),
 ], ids=["truncated", "not_results", "missing", "lef_without_size", "other_netlist",
-        "leakage_text", "leakage_negative", "point_misplaced", "step_missing", "step_zero"])
+        "leakage_text", "leakage_negative", "point_misplaced", "step_missing", "step_zero",
+        "extra_negative", "window_unsettled", "window_charge_missing"])
 def test_a_garbled_or_missing_input_writes_no_liberty(tmp_path, garble):
     build = _write_inputs(tmp_path, garble)
     (build / "lib").mkdir()

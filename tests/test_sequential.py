@@ -15,7 +15,8 @@ from updownflops.char import constraints, liberty
 from updownflops.char.cells import cell_job
 from updownflops.char.criterion import judge
 from updownflops.char.deck import pdk_root
-from updownflops.char.job import CONSTRAINT_INDEX, Corner, ramp
+from updownflops.char.job import (CONSTRAINT_INDEX, LOAD_INDEX, SETTLE_MORE, SLEW_INDEX, Corner,
+                                  Point, ramp, unsettled)
 from updownflops.char.measure import crossing, read_waveforms
 from updownflops.char.results import read_constraints
 from updownflops.errors import CharacterisationError
@@ -229,6 +230,38 @@ def test_a_probe_stopped_at_every_time_step_fails(tmp_path, monkeypatch):
         constraints.run_batch(tmp_path, "one", LATCH, TT, built(EXTRACTED), pdk_root(),
                               [entry], {("fall", 0, 0): 400e-12})
     assert len(runs) == constraints.RETRIES + 1
+
+
+# ---- settling of the sweep -----------------------------------------------------
+# At ss the cell's supply has not settled 1 ns after a fast CLK edge at a light
+# load, the window that section 1 of the Characterisation document gives.
+
+SS = Corner("ss", "ss", 1.08, 125.0)
+FAST_LIGHT = [Point(0, SLEW_INDEX[0], LOAD_INDEX[0], True, (0, 0))]
+
+
+def _fast_light_session(tmp_path):
+    from updownflops.char import driver
+    return driver.run_session(tmp_path / "run", LATCH, SS, built(EXTRACTED), pdk_root(),
+                              FAST_LIGHT, say=lambda text: None)
+
+
+def test_a_window_that_has_not_settled_runs_again_with_longer_settling(tmp_path, monkeypatch):
+    from updownflops.char import sequential
+    monkeypatch.setattr(sequential, "CLOCK_SETTLE", 0.0)
+    (entry,) = _fast_light_session(tmp_path)["points"]
+    assert (tmp_path / "run" / "settle_1.sp").is_file()
+    assert entry["extra"] == SETTLE_MORE and not unsettled(entry["measures"])
+    assert not list((tmp_path / "run").glob("wave_*"))
+
+
+def test_a_window_unsettled_after_the_last_run_fails(tmp_path, monkeypatch):
+    from updownflops.char import driver, sequential
+    monkeypatch.setattr(sequential, "CLOCK_SETTLE", 0.0)
+    monkeypatch.setattr(driver, "SETTLE_RUNS", 1)
+    with pytest.raises(CharacterisationError, match="has not settled by the end of window .*c1"):
+        _fast_light_session(tmp_path)
+    assert not (tmp_path / "run" / "results.json").exists()
 
 
 # ---- raw results and the writer ------------------------------------------------

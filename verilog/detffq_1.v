@@ -20,10 +20,10 @@ module detffq_1 (CLK, D, Q);
   buf output_stage (Q, IQ);
 
   specify
-    specparam rise_to_q_rise = 0.3616;
-    specparam rise_to_q_fall = 0.4275;
-    specparam fall_to_q_rise = 0.3843;
-    specparam fall_to_q_fall = 0.4509;
+    specparam rise_to_q_rise = 0.3612;
+    specparam rise_to_q_fall = 0.4269;
+    specparam fall_to_q_rise = 0.3818;
+    specparam fall_to_q_fall = 0.4510;
     specparam setup_rise     = 1.1130;
     specparam hold_rise      = 1.6692;
     specparam setup_fall     = 1.0692;

@@ -91,10 +91,10 @@ def group_windows(job):
             for k, (related, side) in enumerate(job.groups())]
 
 
-def window_starts(job, slew, load, step=None):
+def window_starts(job, slew, load, step=None, extra=0.0):
     """Start of every window by name, with the groups' own starts under
     "groups", the window length, stop time and time step."""
-    groups, length, stop, step = timing(slew, load, len(job.groups()), step)
+    groups, length, stop, step = timing(slew, load, len(job.groups()), step, extra)
     starts = {"groups": [group for group, _, _ in groups]}
     for (_, _, rise, fall), (_, rise_start, fall_start) in zip(group_windows(job), groups):
         starts[rise], starts[fall] = rise_start, fall_start
@@ -182,7 +182,8 @@ def deck(job, corner, netlist, pdk_root, sweep=None):
                   "destroy all"]
 
     for point in sweep:
-        starts, length, stop, step = window_starts(job, point.slew, point.load, point.step)
+        starts, length, stop, step = window_starts(job, point.slew, point.load, point.step,
+                                                   point.extra)
         lines += [f'echo "point {point.index} begin"']
         for pin in job.inputs:
             wave = input_wave(job, pin, starts, point.slew, vdd, stop)

@@ -17,8 +17,8 @@ from ..errors import CharacterisationError, GeneratorError
 from .cells import cell_job
 from .deck import pdk_root, waveform_name, write_run_folder
 from .constraints import search_edge
-from .job import (EDGE_RUNS, command_line, constraints_path, corners, netlist_path,
-                  resolving_step, run_folder)
+from .job import (EDGE_RUNS, SETTLE_MORE, SETTLE_RUNS, command_line, constraints_path,
+                  corners, netlist_path, resolving_step, run_folder, unsettled)
 from .results import collect, write_results
 from .sequential import leakage_deck
 
@@ -28,7 +28,8 @@ def run_session(folder, job, corner, netlist, root, sweep=None, say=print):
     folder = Path(folder)
     results = folder / "results.json"
     results.unlink(missing_ok=True)
-    for stale in (*folder.glob("wave_*.txt"), *folder.glob("edge_*")):
+    for stale in (*folder.glob("wave_*.txt"), *folder.glob("edge_*"),
+                  *folder.glob("settle_*")):
         stale.unlink()
     deck, sweep = write_run_folder(folder, job, corner, netlist, root, sweep)
     leak = None
@@ -45,7 +46,13 @@ def run_session(folder, job, corner, netlist, root, sweep=None, say=print):
         raw = collect(folder, job, corner, sweep, netlist,
                       leak_name=None if leak is None else "leak.log")
         _delete_waveforms(folder, sweep)
-        _resolve_edges(folder, job, corner, netlist, root, sweep, raw, leak, say)
+        points = _resolve_settling(folder, job, corner, netlist, root, sweep, raw, leak, say)
+        _resolve_edges(folder, job, corner, netlist, root, points, raw, leak, say)
+        for entry in raw["points"]:
+            if late := unsettled(entry["measures"]):
+                raise CharacterisationError(f"{job.name} {corner.name}: point {entry['index']} "
+                                            f"run again at a finer step has not settled by "
+                                            f"the end of window {', '.join(late)}")
         seconds = time.monotonic() - start
     except CharacterisationError:
         seconds = time.monotonic() - start
@@ -63,11 +70,48 @@ def _delete_waveforms(folder, sweep):
         (Path(folder) / waveform_name(point)).unlink()
 
 
-def _resolve_edges(folder, job, corner, netlist, root, sweep, raw, leak, say):
+def _run_again(folder, job, corner, netlist, root, again, name, leak, entries, points):
+    """Runs the points of again in one more session, named name; their
+    entries and points take the new run's figures, time step and settling."""
+    deck, _ = write_run_folder(folder, job, corner, netlist, root, again, name=f"{name}.sp")
+    run_ngspice(folder, deck.name, f"{name}.log")
+    rerun = collect(folder, job, corner, again, netlist, f"{name}.log",
+                    leak_name=None if leak is None else "leak.log")
+    _delete_waveforms(folder, again)
+    for entry, point in zip(rerun["points"], again):
+        entries[point.index].clear()
+        entries[point.index].update(entry)
+        points[point.index] = point
+
+
+def _resolve_settling(folder, job, corner, netlist, root, sweep, raw, leak, say):
+    """Run again, with longer settling, every point with a window whose supply
+    has not settled by its end, until each has; the raw results take the new
+    figures."""
+    entries = {entry["index"]: entry for entry in raw["points"]}
+    points = {point.index: point for point in sweep}
+    for run in range(1, SETTLE_RUNS + 1):
+        again = [replace(point, extra=run * SETTLE_MORE) for index, point in points.items()
+                 if unsettled(entries[index]["measures"])]
+        if not again:
+            return points
+        if run == SETTLE_RUNS:
+            point = again[0]
+            late = unsettled(entries[point.index]["measures"])
+            raise CharacterisationError(f"{job.name} {corner.name}: point {point.index} (slew "
+                                        f"{point.slew * 1e3:g} ps, load {point.load * 1e3:g} "
+                                        f"fF): the supply has not settled by the end of window "
+                                        f"{', '.join(late)} after {SETTLE_RUNS - 1} longer runs")
+        say(f"char: {job.name} {corner.name} {len(again)} of {len(sweep)} points run again "
+            f"with {run * SETTLE_MORE * 1e9:g} ns more settling in every window")
+        _run_again(folder, job, corner, netlist, root, again, f"settle_{run}", leak, entries,
+                   points)
+
+
+def _resolve_edges(folder, job, corner, netlist, root, points, raw, leak, say):
     """Run again, at a finer step, every point whose output edge spans too few
     time steps, until each is resolved; the raw results take the new figures."""
     entries = {entry["index"]: entry for entry in raw["points"]}
-    points = {point.index: point for point in sweep}
     for run in range(1, EDGE_RUNS + 1):
         again = []
         for index, point in points.items():
@@ -85,17 +129,10 @@ def _resolve_edges(folder, job, corner, netlist, root, sweep, raw, leak, say):
                                         f"{point.slew * 1e3:g} ps, load {point.load * 1e3:g} "
                                         f"fF) has an output edge shorter than its step allows "
                                         f"after {EDGE_RUNS - 1} finer runs")
-        say(f"char: {job.name} {corner.name} {len(again)} of {len(sweep)} points run again "
+        say(f"char: {job.name} {corner.name} {len(again)} of {len(points)} points run again "
             f"at a step that resolves their output edge")
-        deck, _ = write_run_folder(folder, job, corner, netlist, root, again,
-                                   name=f"edge_{run}.sp")
-        run_ngspice(folder, deck.name, f"edge_{run}.log")
-        finer = collect(folder, job, corner, again, netlist, f"edge_{run}.log",
-                        leak_name=None if leak is None else "leak.log")
-        _delete_waveforms(folder, again)
-        for entry, point in zip(finer["points"], again):
-            entries[point.index].update(step=entry["step"], measures=entry["measures"])
-            points[point.index] = point
+        _run_again(folder, job, corner, netlist, root, again, f"edge_{run}", leak, entries,
+                   points)
 
 
 def run_searches(build, job, corner, netlist, root, edge, say=print):

@@ -40,6 +40,18 @@ SETTLE_PER_LOAD = 40.0e-9 / 1.0e-12
 SETTLED         = 0.01
 LEAD            = 0.2e-9
 
+# ---- settling of the supply ------------------------------------------------
+# A window has settled when VDD's charge over its last SETTLE_TAIL is at most
+# SETTLE_SHARE of the window's charge, or SETTLE_FLOOR where that is larger.
+# A point with a window that has not runs again with SETTLE_MORE added to the
+# settling of every window, SETTLE_MORE more at each run, SETTLE_RUNS runs in
+# all.
+SETTLE_TAIL  = 0.5e-9
+SETTLE_SHARE = 0.005
+SETTLE_FLOOR = 0.05e-15
+SETTLE_MORE  = 2.0e-9
+SETTLE_RUNS  = 3
+
 # ---- time step -----------------------------------------------------------------
 # A point's time step follows from its input ramp and window, so at a slow
 # input and a light load it is as long as the output edge. Every output
@@ -119,13 +131,15 @@ class Corner:
 @dataclass(frozen=True)
 class Point:
     """One transient: an input slew and an output load, at a grid point or between,
-    with its largest time step in s where the window's own is too long."""
+    with its largest time step in s where the window's own is too long, and the
+    settling in s added to each of its windows where their own was too short."""
     index: int
     slew: float
     load: float
     on_grid: bool
     position: tuple
     step: float | None = None
+    extra: float = 0.0
 
 
 def run_folder(build, cell, corner):
@@ -220,20 +234,20 @@ def ramp(slew):
     return slew * 1e-9 / (SLEW_UPPER - SLEW_LOWER)
 
 
-def window(slew, load):
-    """Length in s of one edge window at a point."""
-    return ramp(slew) + SETTLE_BASE + SETTLE_PER_LOAD * load * 1e-12
+def window(slew, load, extra=0.0):
+    """Length in s of one edge window at a point, with extra settling."""
+    return ramp(slew) + SETTLE_BASE + SETTLE_PER_LOAD * load * 1e-12 + extra
 
 
-def timing(slew, load, groups=1, step=None):
+def timing(slew, load, groups=1, step=None, extra=0.0):
     """Start of each group and of its rise and fall windows, window length,
     stop time and time step, all in s.
 
     The first group opens after LEAD. Every later group first holds a whole
     window for its side inputs to change and the outputs to settle. A step
-    given replaces the window's own.
+    given replaces the window's own, and extra lengthens every window.
     """
-    length = window(slew, load)
+    length = window(slew, load, extra)
     starts = []
     group_start, rise = 0.0, LEAD
     for _ in range(groups):
@@ -243,6 +257,24 @@ def timing(slew, load, groups=1, step=None):
     if step is None:
         step = min(ramp(slew) / 20, length / 500)
     return starts, length, starts[-1][2] + length + step, step
+
+
+def unsettled(measures):
+    """Windows of a point whose supply has not settled by their end.
+
+    measures holds VDD's charge over each window as q_vdd_NAME and over its
+    last SETTLE_TAIL as t_vdd_NAME.
+    """
+    tails = {name[6:]: value for name, value in measures.items() if name.startswith("t_vdd_")}
+    if not tails:
+        raise CharacterisationError("a point with no supply charge at the end of a window")
+    found = []
+    for name, tail in tails.items():
+        if f"q_vdd_{name}" not in measures:
+            raise CharacterisationError(f"window {name} has a tail charge but no charge")
+        if abs(tail) > max(SETTLE_SHARE * abs(measures[f"q_vdd_{name}"]), SETTLE_FLOOR):
+            found.append(name)
+    return found
 
 
 def resolving_step(transitions, step):

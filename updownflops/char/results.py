@@ -13,12 +13,12 @@ from ..errors import CharacterisationError
 from ..textio import write_atomic
 from .deck import (group_windows, leakage_names, measure_name, output_edge, waveform_name,
                    window_starts)
-from .job import (DELAY_THRESHOLD, LOAD_INDEX, SETTLED, SLEW_INDEX, SLEW_LOWER, SLEW_UPPER,
-                  window)
+from .job import (DELAY_THRESHOLD, LOAD_INDEX, SETTLE_TAIL, SETTLED, SLEW_INDEX, SLEW_LOWER,
+                  SLEW_UPPER, unsettled, window)
 from .measure import MeasureError, crossing, integral, read_waveforms, value_at
 
 
-FORMAT = "updownflops-char-3"
+FORMAT = "updownflops-char-4"
 
 # any of these in a session's output voids it
 FAILURES = re.compile(r"error|timestep too small|aborted|singular matrix|no convergence|"
@@ -98,7 +98,7 @@ def measure_point(path, job, corner, point):
     if absent:
         raise CharacterisationError(f"{path}: no column {', '.join(absent)}")
     time = columns["time"]
-    starts, length, _, step = window_starts(job, point.slew, point.load, point.step)
+    starts, length, _, step = window_starts(job, point.slew, point.load, point.step, point.extra)
     vdd = corner.vdd
     low, middle, high = SLEW_LOWER * vdd, DELAY_THRESHOLD * vdd, SLEW_UPPER * vdd
 
@@ -137,6 +137,8 @@ def measure_point(path, job, corner, point):
                                                 f"{point.load * 1e3:g} fF), {related} {edge_in}, "
                                                 f"{arc.pin} {edge}: {error}") from None
             figures[f"q_vdd_{window_name}"] = integral(time, columns["i(vvdd)"], start, end)
+            figures[f"t_vdd_{window_name}"] = integral(time, columns["i(vvdd)"],
+                                                       end - SETTLE_TAIL, end)
             figures[f"q_in_{window_name}"] = integral(time, columns[f"i(v{source})"], start,
                                                       end)
     return figures
@@ -180,7 +182,8 @@ def collect(folder, job, corner, sweep, netlist, log_name="run.log", leak_name=N
                                 for index, state in enumerate(job.states)},
              "points": [{"index": point.index, "slew": point.slew, "load": point.load,
                          "on_grid": point.on_grid, "position": list(point.position),
-                         "window": window(point.slew, point.load),
+                         "window": window(point.slew, point.load, point.extra),
+                         "extra": point.extra,
                          "step": time_step(job, point),
                          "measures": measures[point.index]} for point in sweep]}
     if step_windows is not None:
@@ -194,8 +197,8 @@ def time_step(job, point):
     """Largest time step in s of a point's transient."""
     if job.sequential():
         from .sequential import sweep_timing
-        return sweep_timing(point.slew, point.load, point.step)[2]
-    return window_starts(job, point.slew, point.load, point.step)[3]
+        return sweep_timing(point.slew, point.load, point.step, point.extra)[2]
+    return window_starts(job, point.slew, point.load, point.step, point.extra)[3]
 
 
 def _check_states(job, corner, leakage, where):
@@ -250,10 +253,17 @@ def read_results(path, netlist=None):
             if not _finite(point["step"]) or point["step"] <= 0:
                 raise CharacterisationError(f"{path}: point {point['index']}: step is "
                                             f"{point['step']!r}")
+            if not _finite(point["extra"]) or point["extra"] < 0:
+                raise CharacterisationError(f"{path}: point {point['index']}: extra settling "
+                                            f"is {point['extra']!r}")
             for name, value in point["measures"].items():
                 if not _finite(value) or name.startswith("s_") and value <= 0:
                     raise CharacterisationError(f"{path}: point {point['index']}: {name} is "
                                                 f"{value!r}")
+            if late := unsettled(point["measures"]):
+                raise CharacterisationError(f"{path}: point {point['index']}: the supply has "
+                                            f"not settled by the end of window "
+                                            f"{', '.join(late)}")
             if point["on_grid"]:
                 i, j = point["position"]
                 if (not isinstance(i, int) or not isinstance(j, int) or (i, j) in taken

@@ -9,13 +9,19 @@ from pathlib import Path
 from ..errors import CharacterisationError
 from .criterion import judge
 from .deck import _pwl, model_lines, subcircuit_ports, waveform_name
-from .job import (DELAY_THRESHOLD, LEAD, SETTLE_BASE, SETTLE_PER_LOAD, SETTLED, SLEW_LOWER,
-                  SLEW_UPPER, check_point, points, ramp)
+from .job import (DELAY_THRESHOLD, LEAD, SETTLE_BASE, SETTLE_PER_LOAD, SETTLE_TAIL, SETTLED,
+                  SLEW_LOWER, SLEW_UPPER, check_point, points, ramp)
 from .measure import MeasureError, crossing, integral, last_crossing, read_waveforms, value_at
 
 
-# D is set up this long after its own ramp ends and before CLK starts to move
-D_SETTLE = 0.5e-9
+# D is set up this long after its own ramp ends and before CLK starts to move,
+# and a CLK window holds its ramp and then the longer of CLOCK_SETTLE and the
+# load's settling (Characterisation, section 1). In a trial sweep at tt and ss
+# every window of detffq_1 met the settling rule of job.py within these
+# times; its delayed phase closes the write window up to 1.27 ns after a fast
+# CLK edge at ss.
+D_SETTLE     = 2.0e-9
+CLOCK_SETTLE = 3.0e-9
 
 # The combinational sweep's time step, but never below this. At three points
 # 5 ps moved every delay and slew by 0.2 ps at most against 1.55 ps, and
@@ -74,25 +80,26 @@ class StepTimes:
     end: float
 
 
-def sweep_timing(slew, load, time_step=None):
+def sweep_timing(slew, load, time_step=None, extra=0.0):
     """Times of every step, stop time and time step of one point, all in s;
-    a time step given replaces the sweep's own."""
+    a time step given replaces the sweep's own, and extra lengthens the
+    settling of every window."""
     full = ramp(slew)
-    settle = SETTLE_BASE + SETTLE_PER_LOAD * load * 1e-12
+    settle = max(CLOCK_SETTLE, SETTLE_BASE + SETTLE_PER_LOAD * load * 1e-12) + extra
     times = [StepTimes(0.0, LEAD, LEAD + full + settle)]
     for _ in STEPS[1:]:
         data = times[-1].end
-        clock = data + full + D_SETTLE
+        clock = data + full + D_SETTLE + extra
         times.append(StepTimes(data, clock, clock + full + settle))
     if time_step is None:
         time_step = max(min(full / 20, (full + settle) / 500), STEP_FLOOR)
     return times, times[-1].end + time_step, time_step
 
 
-def waves(slew, load, vdd, time_step=None):
+def waves(slew, load, vdd, time_step=None, extra=0.0):
     """Breakpoints of CLK and D over the whole sweep of one point."""
     full = ramp(slew)
-    times, stop, _ = sweep_timing(slew, load, time_step)
+    times, stop, _ = sweep_timing(slew, load, time_step, extra)
     clock, data = [(0, 0.0)], [(0, 0.0)]
     clock_level, data_level = 0.0, 0.0
     for step, at in zip(STEPS, times):
@@ -156,8 +163,8 @@ def sweep_deck(job, corner, netlist, pdk_root, sweep=None):
               ".control", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(probes(job))]
     for point in sweep:
-        clock_wave, data_wave = waves(point.slew, point.load, vdd, point.step)
-        _, stop, step = sweep_timing(point.slew, point.load, point.step)
+        clock_wave, data_wave = waves(point.slew, point.load, vdd, point.step, point.extra)
+        _, stop, step = sweep_timing(point.slew, point.load, point.step, point.extra)
         lines += [f'echo "point {point.index} begin"',
                   f"alter @v{clock.lower()}[pwl] = {_pwl(clock_wave)}",
                   f"alter @v{data.lower()}[pwl] = {_pwl(data_wave)}",
@@ -228,7 +235,7 @@ def measure_point(path, job, corner, point):
     q = columns[f"v({output})"]
     vdd = corner.vdd
     low, middle, high = SLEW_LOWER * vdd, DELAY_THRESHOLD * vdd, SLEW_UPPER * vdd
-    times, _, step_size = sweep_timing(point.slew, point.load, point.step)
+    times, _, step_size = sweep_timing(point.slew, point.load, point.step, point.extra)
 
     figures = {}
     for step, at in zip(STEPS, times):
@@ -273,6 +280,10 @@ def measure_point(path, job, corner, point):
         if step.number:
             figures[f"q_vdd_d{step.number}"] = integral(time, columns["i(vvdd)"], at.data,
                                                         at.clock)
+            figures[f"t_vdd_d{step.number}"] = integral(time, columns["i(vvdd)"],
+                                                        at.clock - SETTLE_TAIL, at.clock)
+            figures[f"t_vdd_c{step.number}"] = integral(time, columns["i(vvdd)"],
+                                                        at.end - SETTLE_TAIL, at.end)
             figures[f"q_data_d{step.number}"] = integral(time, columns[f"i(v{data})"],
                                                          at.data, at.clock)
             figures[f"q_vdd_c{step.number}"] = integral(time, columns["i(vvdd)"], at.clock,
@@ -284,6 +295,6 @@ def measure_point(path, job, corner, point):
 
 def step_windows(point):
     """Length in s of the D and CLK parts of every step after the first."""
-    times, _, _ = sweep_timing(point.slew, point.load)
+    times, _, _ = sweep_timing(point.slew, point.load, extra=point.extra)
     return {step.number: (at.clock - at.data, at.end - at.clock)
             for step, at in zip(STEPS[1:], times[1:])}
