@@ -117,7 +117,7 @@ beside the 72 grid points. ``make check`` compares every delay and slew
 table, interpolated bilinearly as a timer reads it, with ngspice at these
 centres (``updownflops/char/between.py``). The bar is the specification's
 5 % or 2 ps. The largest errors of ``make between`` on a build of commit
-c066957 are given in the table below, 896 figures a corner for detclkdrv_2
+55e20d4 are given in the table below, 896 figures a corner for detclkdrv_2
 and 448 for detffq_1. Every centre is also within 5 % without the 2 ps
 floor.
 
@@ -146,14 +146,14 @@ floor.
    * - detffq_1
      - tt
      - Q falling_edge fall_transition, slew 485 ps, load 3.5 fF
-     - 70.31 ps, 72.65 ps
-     - 0.65
-     - 3.2 %
+     - 70.63 ps, 73.05 ps
+     - 0.66
+     - 3.3 %
    * - detffq_1
      - ss
      - Q falling_edge fall_transition, slew 1885 ps, load 3.5 fF
-     - 111.91 ps, 115.70 ps
-     - 0.65
+     - 112.29 ps, 116.13 ps
+     - 0.66
      - 3.3 %
 
 3. Edge-triggered cells
@@ -569,12 +569,18 @@ above. detffq_1 runs no point again at ss.
      - 8.2
      - 494.5
 
-detffq_1 takes about 1,150 core-seconds a corner: 3.5 s a delay point and
-0.43 s a probe, with about 10 probes for each of its 160 searches and
-their checks just inside.
+The run table above predates the settling rule of section 1 (commit
+55e20d4), which lengthened the delay points of detffq_1. The sweep before
+and after that commit ran side by side on one machine of 8 cores, one
+session a core: its 128 points took 308.2 s at tt and 309.2 s at ss, against
+246.0 s and 255.8 s before, 25 % and 21 % more. The searches did not
+change. With the delay points of the run table scaled by these ratios,
+detffq_1 takes about 1,260 core-seconds a corner: 4.3 s a delay point and
+0.43 s a probe, with about 10 probes for each of its 160 searches and their
+checks just inside.
 
 The projection below for the ten cells scales the core-seconds of detffq_1
-by the device count of the plan's circuits (38 core-seconds a device and
+by the device count of the plan's circuits (42 core-seconds a device and
 corner), since every sequential cell has searches of the same kinds. The
 device counts of the cells not built are those of the plan.
 detclkdrv_2 is measured.
@@ -593,30 +599,30 @@ detclkdrv_2 is measured.
      - measured
    * - detffq_1
      - 30
-     - 1,150
-     - measured
+     - 1,260
+     - measured, delay points scaled
    * - detffq_2
      - 28
-     - 1,060
+     - 1,170
      - projected
    * - detffrq_1, detffeq_1
      - 32, 36
-     - 1,220, 1,370
+     - 1,340, 1,510
      - projected
    * - mdetffq2_1, mdetffq4_1
      - 40, 72
-     - 1,520, 2,740
+     - 1,670, 3,010
      - projected
    * - detsaff_1, cgdetsaff_1
      - 30, 36
-     - 1,140, 1,370
+     - 1,260, 1,510
      - projected
    * - sffq4_1
      - 96
-     - 3,650
+     - 4,020
      - projected
 
-The whole library then takes about 15,000 core-seconds a corner. The table
+The whole library then takes about 16,800 core-seconds a corner. The table
 below turns that into wall time against the 60 minutes of CI.
 
 .. list-table::
@@ -627,17 +633,18 @@ below turns that into wall time against the 60 minutes of CI.
      - 2 cores (min)
      - 8 cores (min)
    * - tt and ss
-     - 255
-     - 64
+     - 280
+     - 70
    * - tt, ss and ff
-     - 382
-     - 95
+     - 420
+     - 105
 
 On the 2-core machine of the project's kind the characterisation alone
 would take more than four times the whole CI, so the budget stays on the
 pending list (``budget:characterisation``). Today's two cells take 2,416
-core-seconds for tt and ss in the run table above and 30 more in the
-sessions of the edge rule, about 20 minutes on 2 cores. The parts to cut
+core-seconds for tt and ss in the run table above, about 2,620 with the
+settling rule, and 30 more in the sessions of the edge rule, about
+22 minutes on 2 cores. The parts to cut
 are the search grids (four D slews by four CLK slews for every limit), the
 probes a search takes, and the settling time of each delay point.
 
