@@ -421,9 +421,11 @@ def test_the_writer_writes_both_corners(tmp_path):
         t_vdd_clk_r=raw["points"][5]["measures"]["q_vdd_clk_r"] * 0.01)),
     lambda build: _edit_results(build, "ss", lambda raw: raw["points"][5]["measures"].pop(
         "q_vdd_clk_f")),
+    lambda build: _edit_results(build, "ss", lambda raw: [
+        raw["points"][5]["measures"].pop(name) for name in ("t_vdd_clk_r", "t_vdd_clk_f")]),
 ], ids=["truncated", "not_results", "missing", "lef_without_size", "other_netlist",
         "leakage_text", "leakage_negative", "point_misplaced", "step_missing", "step_zero",
-        "extra_negative", "window_unsettled", "window_charge_missing"])
+        "extra_negative", "window_unsettled", "window_charge_missing", "window_tails_missing"])
 def test_a_garbled_or_missing_input_writes_no_liberty(tmp_path, garble):
     build = _write_inputs(tmp_path, garble)
     (build / "lib").mkdir()

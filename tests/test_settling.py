@@ -46,8 +46,8 @@ def settled(tmp_path_factory):
     for number, (edge, wanted) in enumerate(EDGES):
         at = START + number * HALF
         if wanted != value:
-            # D moves half a period ahead of the edge, and MOVE after the one before
-            moves = at - HALF + MOVE if number else at - MOVE
+            # D moves MOVE after the edge before, half a period ahead of this one
+            moves = at - HALF + MOVE
             data += [(moves, vdd * value), (moves + ramp, vdd * wanted)]
             value = wanted
         target = vdd if edge == "rise" else 0.0

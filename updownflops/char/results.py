@@ -260,7 +260,11 @@ def read_results(path, netlist=None):
                 if not _finite(value) or name.startswith("s_") and value <= 0:
                     raise CharacterisationError(f"{path}: point {point['index']}: {name} is "
                                                 f"{value!r}")
-            if late := unsettled(point["measures"]):
+            try:
+                late = unsettled(point["measures"])
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{path}: point {point['index']}: {error}") from None
+            if late:
                 raise CharacterisationError(f"{path}: point {point['index']}: the supply has "
                                             f"not settled by the end of window "
                                             f"{', '.join(late)}")
