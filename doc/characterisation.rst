@@ -316,6 +316,22 @@ it moved no limit by more than 1.4 ps against 5 ps. A probe that ngspice
 stops with a time step too small runs again alone at 0.8 of the step, at most
 twice.
 
+Bisection alone can miss a trailing capture's limit where a pulse narrower
+than its ramp turns back. D then moves at the leading edge's hold while CLK
+is still above its 50 % point, and a width can pass while wider ones fail
+(at tt, 2.5074 ns and D rising, widths of 1006 to 1240 ps pass and 1261 to
+1392 ps fail). So, once the four searches of a CLK slew have ended, each
+trailing capture runs at every width of a grid above the largest of the
+four limits. Each grid width is 5 % (at least 2 ps) wider than the one
+before. The grid goes up to the first width at or past the CLK ramp, and
+past half the ramp after the end of D's move, beyond which a wider pulse
+changes nothing ahead of its trailing ramp. A capture that fails there is
+searched again by bisection between its widest failing width and the next
+grid width, and its limit is the result. The leading captures are not run
+on the grid (section 9). The raw results record for each trailing capture
+the widest width of its grid, and their reader refuses a capture whose
+grid stops short.
+
 When every limit is found, a change just inside each (5 % or 2 ps inside,
 whichever is larger) runs once. All of them must fail the criterion, and
 the Liberty writer refuses a cell for which one passes. The results record
@@ -740,6 +756,16 @@ The limits below are known and stated rather than mended.
    * - setup and hold are searched with Q changing at the edge
      - a late D change that leaves Q where it was is judged only in the
        trailing pulse capture, at the leading edge's hold
+   * - a leading pulse capture is not run on the grid above its limit, and
+       a trailing one only at steps of 5 %
+     - D holds still in a leading capture, and a wider pulse only raises
+       CLK's peak and keeps it longer above each level. A failing band
+       narrower than a step can lie unseen between two grid widths. A scan
+       at 10 ps steps of all 64 pulse captures of detffq_1 at tt and ss,
+       from 100 ps below each limit to at least 200 ps past the top of a
+       trailing capture's grid, with the characteriser and extracted
+       netlist of commit f139d20, found failing widths above a limit in
+       one capture alone, the one quoted in section 3.3
    * - the pulse width's trailing capture moves D at the leading edge's
        hold for D's fastest slew
      - the width covers that hold and the trailing edge's setup, so it is

@@ -626,6 +626,13 @@ The faults, their fixes and their covers are listed below.
      - high
      - Windows must settle; unsettled points run longer.
      - ``tests/test_settling.py``; Characterisation, section 1.
+   * - D9
+     - At tt and 2.5074 ns the Liberty allowed a 1260.8 ps high pulse;
+       1261 to 1392 ps failed the trailing capture.
+     - high
+     - Trailing captures run on a 5 % grid above the limit; failures are
+       searched again.
+     - ``tests/test_pulse.py``; Characterisation, section 3.3.
 
 6. Review of the router search
 ==============================

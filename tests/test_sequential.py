@@ -13,7 +13,7 @@ import pytest
 from conftest import CASES, ROOT
 from updownflops.char import constraints, liberty
 from updownflops.char.cells import cell_job
-from updownflops.char.criterion import judge
+from updownflops.char.criterion import Verdict, judge
 from updownflops.char.deck import pdk_root
 from updownflops.char.job import (CONSTRAINT_INDEX, LOAD_INDEX, SETTLE_MORE, SLEW_INDEX, Corner,
                                   Point, ramp, unsettled)
@@ -138,6 +138,96 @@ def test_the_guess_follows_its_neighbours():
     assert constraints.guess(replace(KEY, i=2, j=0), done) == pytest.approx(30e-12 + 20e-12 * step)
     assert constraints.guess(replace(KEY, i=0, j=2), done) == pytest.approx(20e-12)
     assert constraints.guess(replace(KEY, i=0, j=0), {}) is None
+
+
+# ---- confirmation of the pulse widths -------------------------------------------
+# Four pulse captures of the rising edge at the slowest CLK slew, where a
+# pulse narrower than 4.18 ns turns back; a model passes each capture above
+# its limit, except inside bands of widths.
+
+SLOWEST = len(CONSTRAINT_INDEX) - 1
+PULSES = [constraints.Key("pulse", "rise", data, 0, SLOWEST, case)
+          for case in ("lead", "trail") for data in ("rise", "fall")]
+TRAIL = PULSES[2]
+HOLD = 1047e-12
+
+
+def _confirm(limits, bands=(), banded=TRAIL):
+    done = dict(zip(PULSES, limits))
+    holds = {key: HOLD for key in PULSES if key.case == "trail"}
+    truth = dict(done)
+    asked = []
+
+    def batch(name, plans):
+        asked.append(name)
+        return [Verdict(entry.offset >= truth[entry.key]
+                        and not (entry.key == banded
+                                 and any(low <= entry.offset <= high for low, high in bands)),
+                        "") for entry in plans]
+
+    probed = constraints.confirm_pulses(done, holds, batch, 1.2)
+    return done, probed, asked
+
+
+def test_the_grid_steps_by_the_bar_up_to_the_first_width_past_the_top():
+    widths = constraints.confirming(1000e-12, 1200e-12)
+    assert widths[0] == pytest.approx(1050e-12)
+    assert all(later == pytest.approx(earlier * 1.05) for earlier, later in zip(widths, widths[1:]))
+    assert widths[-2] < 1200e-12 <= widths[-1]
+    assert constraints.confirming(30e-12, 33e-12) == [pytest.approx(32e-12), pytest.approx(34e-12)]
+    assert constraints.confirming(1200e-12, 1200e-12) == []
+    assert constraints.confirming(1199e-12, 1200e-12) == [pytest.approx(1199e-12 * 1.05)]
+
+
+def test_the_top_is_the_ramp_or_past_the_d_move_of_a_trailing_capture():
+    full = ramp(CONSTRAINT_INDEX[SLOWEST])
+    assert constraints.widest(TRAIL, HOLD) == pytest.approx(full)
+    late = 3e-9
+    assert constraints.widest(TRAIL, late) == pytest.approx(late + ramp(CONSTRAINT_INDEX[0]) / 2
+                                                            + full / 2)
+    with pytest.raises(CharacterisationError, match="no hold"):
+        constraints.widest(TRAIL, None)
+    with pytest.raises(CharacterisationError, match="only a trailing"):
+        constraints.widest(PULSES[0], HOLD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limits_that_hold_above_the_largest_stay_and_only_trailing_captures_are_probed(order):
+    limits = [900e-12, 1000e-12, 1100e-12, 1260e-12][::order]
+    done, probed, asked = _confirm(limits)
+    assert list(done.values()) == limits
+    assert asked == ["confirm"]
+    assert set(probed) == {key for key in PULSES if key.case == "trail"}
+    assert all(min(widths) == pytest.approx(1260e-12 * 1.05) for widths in probed.values())
+    assert all(widths[-1] >= ramp(CONSTRAINT_INDEX[SLOWEST]) for widths in probed.values())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_band_above_the_largest_moves_its_capture_past_the_band(order):
+    limits = [900e-12, 1000e-12, 1006e-12, 1260e-12][::order]
+    banded = PULSES[2] if order == 1 else PULSES[3]
+    done, _, asked = _confirm(limits, [(1266e-12, 1392e-12)], banded)
+    assert 1392e-12 < done[banded] <= 1392e-12 + constraints.RESOLUTION
+    assert asked[0] == "confirm" and all(name.startswith("again") for name in asked[1:])
+    assert [done[key] for key in PULSES if key != banded] == \
+        [limit for key, limit in zip(PULSES, limits) if key != banded]
+
+
+def test_of_two_bands_the_search_starts_above_the_wider_width():
+    done, _, _ = _confirm([900e-12, 1000e-12, 1006e-12, 1260e-12],
+                          [(1600e-12, 1700e-12), (1300e-12, 1400e-12)])
+    assert 1700e-12 < done[TRAIL] <= 1700e-12 + constraints.RESOLUTION
+
+
+def test_a_band_up_to_the_widest_grid_width_is_searched_past_it():
+    done, _, _ = _confirm([900e-12, 1000e-12, 1006e-12, 1260e-12], [(1266e-12, 5e-9)])
+    assert 5e-9 < done[TRAIL] <= 5e-9 + constraints.RESOLUTION
+
+
+def test_a_band_below_the_largest_is_not_probed():
+    done, probed, _ = _confirm([900e-12, 1000e-12, 1006e-12, 1260e-12], [(1100e-12, 1200e-12)])
+    assert done[TRAIL] == 1006e-12
+    assert min(probed[TRAIL]) > 1260e-12
 
 
 # ---- probe waveforms -----------------------------------------------------------
@@ -279,6 +369,13 @@ def _constraint_copy(tmp_path, edge="fall"):
     (lambda raw: raw.update(netlist="0" * 64), "another netlist"),
     (lambda raw: raw.update(edge="rise"), "not tt and fall"),
     (lambda raw: raw.pop("format"), "not constraint results"),
+    (lambda raw: [entry.pop("confirmed_to") for entry in raw["limits"]], "no 'confirmed_to'"),
+    (lambda raw: [entry.update(confirmed_to="far") for entry in raw["limits"]
+                  if entry["family"] == "pulse"], "confirmed_to is 'far'"),
+    (lambda raw: [entry.update(confirmed_to=entry["limit"]) for entry in raw["limits"]
+                  if entry["family"] == "pulse" and entry["j"] == 3], "are not confirmed up to"),
+    (lambda raw: [entry.update(confirmed_to=None) for entry in raw["limits"]
+                  if entry["family"] == "pulse" and entry["j"] == 2], "are not confirmed up to"),
 ])
 def test_garbled_constraint_results_are_refused(tmp_path, garble, message):
     path = _constraint_copy(tmp_path)
@@ -286,6 +383,24 @@ def test_garbled_constraint_results_are_refused(tmp_path, garble, message):
     garble(raw)
     path.write_text(json.dumps(raw))
     with pytest.raises(CharacterisationError, match=message):
+        read_constraints(path, built(EXTRACTED), TT, "fall")
+
+
+@pytest.mark.parametrize("short, refused", [(0.0, False), (1e-15, True)])
+def test_a_trailing_capture_confirmed_short_of_its_top_is_refused(tmp_path, short, refused):
+    path = _constraint_copy(tmp_path)
+    raw = json.loads(path.read_text())
+    (entry,) = [entry for entry in raw["limits"] if entry["family"] == "pulse"
+                and entry["case"] == "trail" and entry["data"] == "rise" and entry["j"] == 3]
+    (hold,) = [other["limit"] for other in raw["limits"] if other["family"] == "hold"
+               and other["data"] == "rise" and other["i"] == 0 and other["j"] == 3]
+    key = constraints.Key("pulse", "fall", "rise", 0, 3, "trail")
+    entry["confirmed_to"] = constraints.widest(key, hold) - short
+    path.write_text(json.dumps(raw))
+    if refused:
+        with pytest.raises(CharacterisationError, match="not confirmed up to"):
+            read_constraints(path, built(EXTRACTED), TT, "fall")
+    else:
         read_constraints(path, built(EXTRACTED), TT, "fall")
 
 

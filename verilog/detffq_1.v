@@ -28,7 +28,7 @@ module detffq_1 (CLK, D, Q);
     specparam hold_rise      = 1.6692;
     specparam setup_fall     = 1.0692;
     specparam hold_fall      = 1.7161;
-    specparam width_high     = 1.2608;
+    specparam width_high     = 1.3949;
     specparam width_low      = 1.0647;
 
     (posedge CLK => (Q +: D)) = (rise_to_q_rise, rise_to_q_fall);

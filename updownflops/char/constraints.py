@@ -49,6 +49,14 @@ EXPANSIONS = 5
 INSIDE_SHARE = 0.05
 INSIDE_FLOOR = 2e-12
 
+# Whether a trailing pulse capture passes need not rise steadily with the
+# width where the pulse turns back below the rail: D moves at the leading
+# edge's hold while CLK is still above its 50 % point. Above the largest
+# limit of its CLK slew, every width of a grid whose steps are the bar (this
+# share of the width, at least INSIDE_FLOOR) must pass, up to the width past
+# which a wider pulse changes nothing ahead of its trailing ramp.
+CONFIRM_SHARE = 0.05
+
 EDGES = ("rise", "fall")
 
 
@@ -147,6 +155,29 @@ class Search:
 
 def bisection_steps(low, high):
     return max(1, math.ceil(math.log2((high - low) / RESOLUTION)))
+
+
+def widest(key, hold):
+    """The width past which a wider pulse of a trailing capture leaves its
+    waveforms unchanged ahead of the trailing ramp: the leading ramp has
+    reached the rail and D's move at the hold has ended."""
+    if key.family != "pulse" or key.case != "trail":
+        raise CharacterisationError(f"{key.label()}: only a trailing pulse capture is "
+                                    f"confirmed")
+    if hold is None:
+        raise CharacterisationError(f"{key.label()}: no hold of the leading edge")
+    full = ramp(CONSTRAINT_INDEX[key.j])
+    return max(full, hold + ramp(CONSTRAINT_INDEX[0]) / 2 + full / 2)
+
+
+def confirming(least, top):
+    """Widths above least, each a bar wider than the one before, up to the
+    first at or past top."""
+    widths, width = [], least
+    while width < top:
+        width += max(CONFIRM_SHARE * width, INSIDE_FLOOR)
+        widths.append(width)
+    return widths
 
 
 def inside(limit):
@@ -512,6 +543,68 @@ def hold_key(key):
     return Key("hold", key.clock, key.data, 0, key.j)
 
 
+def bisect(searches, name, batch, vdd, holds):
+    """Rounds of probes, one from each unfinished search, until all end."""
+    round_number = 0
+    while True:
+        asked = [(search, search.next_offset()) for search in searches]
+        asked = [(search, offset) for search, offset in asked if offset is not None]
+        if not asked:
+            return
+        plans = [plan(Probe(search.key, offset), vdd, holds) for search, offset in asked]
+        verdicts = batch(f"{name}_{round_number}", plans)
+        for (search, offset), verdict in zip(asked, verdicts):
+            search.record(offset, verdict.passed)
+        round_number += 1
+
+
+def confirm_pulses(done, holds, batch, vdd):
+    """Confirm the pulse width of every CLK slew: each trailing capture must
+    pass at every width of the grid above the largest limit of that slew.
+
+    A capture that fails is searched again between its widest failing width
+    and the next width of the grid, which passed (or, past the last, by the
+    search's own moves), and done takes the new limit. Every width above it
+    then lies within a step of a passing one, so no second grid runs.
+    Returns the grid widths probed by key.
+    """
+    slews = {}
+    for key in done:
+        if key.family == "pulse":
+            slews.setdefault(key.j, []).append(key)
+    asked = []
+    for group in slews.values():
+        least = max(done[key] for key in group)
+        for key in group:
+            if key.case == "trail":
+                asked += [(key, width) for width in confirming(least, widest(key,
+                                                                             holds.get(key)))]
+    probed = {}
+    for key, width in asked:
+        probed.setdefault(key, []).append(width)
+    if not asked:
+        return probed
+    verdicts = batch("confirm", [plan(Probe(key, width), vdd, holds) for key, width in asked])
+    failing = {}
+    for (key, width), verdict in zip(asked, verdicts):
+        if not verdict.passed:
+            failing[key] = max(failing.get(key, width), width)
+    searches = []
+    for key, width in failing.items():
+        above = [other for entry, other in asked if entry == key and other > width]
+        if above:
+            searches.append(Search(key, width, min(above), bisection_steps(width, min(above)),
+                                   fails_at=width, passes_at=min(above)))
+        else:
+            high = width + max(CONFIRM_SHARE * width, INSIDE_FLOOR)
+            searches.append(Search(key, width, high, bisection_steps(width, high),
+                                   fails_at=width, probes=[(width, False)]))
+    bisect(searches, "again", batch, vdd, holds)
+    for search in searches:
+        done[search.key] = search.limit()
+    return probed
+
+
 def search_edge(folder, job, corner, netlist, pdk_root, edge, say=print):
     """Every search led by one CLK edge at one corner; returns the raw results."""
     folder = Path(folder)
@@ -563,19 +656,12 @@ def search_edge(folder, job, corner, netlist, pdk_root, edge, say=print):
             searches.append(Search(key, low, high, bisection_steps(low, high)))
             if key.family == "pulse" and key.case == "trail":
                 holds[key] = done[hold_key(key)]
-        round_number = 0
-        while True:
-            asked = [(search, search.next_offset()) for search in searches]
-            asked = [(search, offset) for search, offset in asked if offset is not None]
-            if not asked:
-                break
-            plans = [plan(Probe(search.key, offset), vdd, holds) for search, offset in asked]
-            verdicts = batch(f"wave{wave}_{round_number}", plans)
-            for (search, offset), verdict in zip(asked, verdicts):
-                search.record(offset, verdict.passed)
-            round_number += 1
+        bisect(searches, f"wave{wave}", batch, vdd, holds)
         for search in searches:
             done[search.key] = search.limit()
+
+    # each trailing capture must pass at the widths above its slew's largest limit
+    confirmed = confirm_pulses(done, holds, batch, vdd)
 
     # a change just inside every limit must fail
     order = list(done)
@@ -599,7 +685,9 @@ def search_edge(folder, job, corner, netlist, pdk_root, edge, say=print):
             "limits": [{"family": key.family, "clock": key.clock, "data": key.data,
                         "i": key.i, "j": key.j, "case": key.case, "limit": done[key],
                         "inside": inside(done[key]),
-                        "inside_passed": key in passed_inside} for key in order],
+                        "inside_passed": key in passed_inside,
+                        "confirmed_to": max(confirmed[key]) if confirmed.get(key) else None}
+                       for key in order],
             "rounds": rounds,
             "sessions": sessions,
             "probes": probes_run,

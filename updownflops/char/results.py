@@ -294,7 +294,7 @@ def read_results(path, netlist=None):
 
 # ---- constraint searches -------------------------------------------------------
 
-CONSTRAINT_FORMAT = "updownflops-constraints-1"
+CONSTRAINT_FORMAT = "updownflops-constraints-2"
 
 
 def read_constraints(path, netlist, corner, edge):
@@ -333,6 +333,7 @@ def read_constraints(path, netlist, corner, edge):
                                             f"{entry['inside_passed']!r}")
             found.add((entry["family"], entry["clock"], entry["data"], entry["i"], entry["j"],
                        entry["case"]))
+        _check_confirmed(path, limits)
     except (KeyError, TypeError) as error:
         raise CharacterisationError(f"{path}: garbled constraint results (no {error})") from None
     wanted = {(key.family, key.clock, key.data, key.i, key.j, key.case) for key in keys(edge)}
@@ -341,3 +342,26 @@ def read_constraints(path, netlist, corner, edge):
         raise CharacterisationError(f"{path}: {len(wanted - found)} searches missing "
                                     f"({missing[:1]}) and {len(found - wanted)} unknown")
     return limits
+
+
+def _check_confirmed(path, limits):
+    """Every trailing pulse capture was probed up to its widest width above
+    the largest limit of its CLK slew, where that lies below it."""
+    from .constraints import Key, widest
+    holds = {(entry["clock"], entry["data"], entry["j"]): entry["limit"] for entry in limits
+             if entry["family"] == "hold" and entry["i"] == 0}
+    pulses = [entry for entry in limits if entry["family"] == "pulse"]
+    for entry in pulses:
+        reached = entry["confirmed_to"]
+        if reached is not None and not _finite(reached):
+            raise CharacterisationError(f"{path}: pulse {entry['case']} confirmed_to is "
+                                        f"{reached!r}")
+        if entry["case"] != "trail":
+            continue
+        key = Key("pulse", entry["clock"], entry["data"], 0, entry["j"], entry["case"])
+        least = max(other["limit"] for other in pulses if other["j"] == entry["j"])
+        top = widest(key, holds.get((entry["clock"], entry["data"], entry["j"])))
+        if least < top and (reached is None or reached < top):
+            raise CharacterisationError(f"{path}: {key.label()}: widths above "
+                                        f"{least * 1e12:.1f} ps are not confirmed up to "
+                                        f"{top * 1e12:.1f} ps")
