@@ -589,14 +589,18 @@ The run table above predates the settling rule of section 1 (commit
 55e20d4), which lengthened the delay points of detffq_1. The sweep before
 and after that commit ran side by side on one machine of 8 cores, one
 session a core: its 128 points took 308.2 s at tt and 309.2 s at ss, against
-246.0 s and 255.8 s before, 25 % and 21 % more. The searches did not
-change. With the delay points of the run table scaled by these ratios,
-detffq_1 takes about 1,260 core-seconds a corner: 4.3 s a delay point and
-0.43 s a probe, with about 10 probes for each of its 160 searches and their
-checks just inside.
+246.0 s and 255.8 s before, 25 % and 21 % more. The run table also
+predates the grid of the trailing pulse captures of section 3.3 (commit
+6be886e). The searches of detffq_1 before and after that commit ran side by
+side in the same way: they took 424.5 s against 368.7 s at tt and 442.1 s
+against 394.7 s at ss, 15 % and 12 % more, with 1,866 and 1,856 probes
+against 1,599 and 1,650. With the delay points and the searches of the run
+table scaled by these ratios, detffq_1 takes about 1,350 core-seconds a
+corner: 4.3 s a delay point and 0.43 s a probe, with about 11.6 probes for
+each of its 160 searches and their checks just inside.
 
 The projection below for the ten cells scales the core-seconds of detffq_1
-by the device count of the plan's circuits (42 core-seconds a device and
+by the device count of the plan's circuits (45 core-seconds a device and
 corner), since every sequential cell has searches of the same kinds. The
 device counts of the cells not built are those of the plan.
 detclkdrv_2 is measured.
@@ -615,30 +619,30 @@ detclkdrv_2 is measured.
      - measured
    * - detffq_1
      - 30
-     - 1,260
-     - measured, delay points scaled
+     - 1,350
+     - measured, delay points and searches scaled
    * - detffq_2
      - 28
-     - 1,170
+     - 1,260
      - projected
    * - detffrq_1, detffeq_1
      - 32, 36
-     - 1,340, 1,510
+     - 1,440, 1,620
      - projected
    * - mdetffq2_1, mdetffq4_1
      - 40, 72
-     - 1,670, 3,010
+     - 1,800, 3,240
      - projected
    * - detsaff_1, cgdetsaff_1
      - 30, 36
-     - 1,260, 1,510
+     - 1,350, 1,620
      - projected
    * - sffq4_1
      - 96
-     - 4,020
+     - 4,320
      - projected
 
-The whole library then takes about 16,800 core-seconds a corner. The table
+The whole library then takes about 18,100 core-seconds a corner. The table
 below turns that into wall time against the 60 minutes of CI.
 
 .. list-table::
@@ -649,20 +653,20 @@ below turns that into wall time against the 60 minutes of CI.
      - 2 cores (min)
      - 8 cores (min)
    * - tt and ss
-     - 280
-     - 70
+     - 300
+     - 75
    * - tt, ss and ff
-     - 420
-     - 105
+     - 450
+     - 113
 
 On the 2-core machine of the project's kind the characterisation alone
 would take more than four times the whole CI, so the budget stays on the
 pending list (``budget:characterisation``). Today's two cells take 2,416
-core-seconds for tt and ss in the run table above, about 2,620 with the
-settling rule, and 30 more in the sessions of the edge rule, about
-22 minutes on 2 cores. The parts to cut
-are the search grids (four D slews by four CLK slews for every limit), the
-probes a search takes, and the settling time of each delay point.
+core-seconds for tt and ss in the run table above, about 2,810 with the
+settling rule and the pulse grid, and 30 more in the sessions of the edge
+rule, about 24 minutes on 2 cores. The parts to cut are the search grids
+(four D slews by four CLK slews for every limit), the probes a search
+takes, and the settling time of each delay point.
 
 7. CI stages
 ============
