@@ -318,13 +318,14 @@ twice.
 
 Bisection alone can miss a trailing capture's limit where a pulse narrower
 than its ramp turns back. D then moves at the leading edge's hold while CLK
-is still above its 50 % point, and a width can pass while wider ones fail
-(at tt, 2.5074 ns and D rising, widths of 1006 to 1240 ps pass and 1261 to
-1392 ps fail). So, once the four searches of a CLK slew have ended, each
+is still above its 50 % point, and a width can pass while wider ones fail.
+In the scan of section 9, at tt, 2.5074 ns and D rising, widths of 1006 to
+1256 ps pass, 1266 to 1386 ps fail and wider ones pass again, in steps of
+10 ps. So, once the four searches of a CLK slew have ended, each
 trailing capture runs at every width of a grid above the largest of the
 four limits. Each grid width is 5 % (at least 2 ps) wider than the one
-before. The grid goes up to the first width at or past the CLK ramp, and
-past half the ramp after the end of D's move, beyond which a wider pulse
+before. The grid goes up to the first width at or past both the CLK ramp
+and the end of D's move plus half the ramp, beyond which a wider pulse
 changes nothing ahead of its trailing ramp. A capture that fails there is
 searched again by bisection between its widest failing width and the next
 grid width, and its limit is the result. The leading captures are not run

@@ -628,7 +628,7 @@ The faults, their fixes and their covers are listed below.
      - ``tests/test_settling.py``; Characterisation, section 1.
    * - D9
      - At tt and 2.5074 ns the Liberty allowed a 1260.8 ps high pulse;
-       1261 to 1392 ps failed the trailing capture.
+       1266 to 1386 ps failed the trailing capture.
      - high
      - Trailing captures run on a 5 % grid above the limit; failures are
        searched again.
