@@ -8,7 +8,8 @@ import pytest
 from conftest import ROOT, run_deck
 from updownflops.char import liberty
 from updownflops.char.deck import model_lines, pdk_root, subcircuit_ports
-from updownflops.char.job import Corner
+from updownflops.char.job import CONSTRAINT_INDEX, Corner
+from updownflops.char.verilog import constraint_values
 
 
 # The slowest CLK slew at tt, where a high pulse narrower than its ramp
@@ -61,16 +62,12 @@ def table(cell, pin, kind, field):
     return timing.child(field)
 
 
-def numbers(group, name):
-    return [float(value) for value in ",".join(group.attributes[name]).split(",")]
-
-
 def bounds(path):
     """The Liberty's least high pulse at SLEW, and the rising edge's hold of
     D rising at D slew FAST and CLK slew SLEW, in s."""
     cell = liberty.read_liberty(path.read_text(), str(path)).child("cell", "detffq_1")
-    widths = table(cell, "CLK", "min_pulse_width", "rise_constraint")
-    least = numbers(widths, "values")[numbers(widths, "index_1").index(SLEW)]
+    widths = constraint_values(table(cell, "CLK", "min_pulse_width", "rise_constraint"), 1)
+    least = widths[CONSTRAINT_INDEX.index(SLEW)]
     data, clock, holds = liberty.table_values(table(cell, "D", "hold_rising", "rise_constraint"))
     return least * 1e-9, holds[data.index(FAST)][clock.index(SLEW)] * 1e-9
 
